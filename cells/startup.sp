@@ -1,0 +1,47 @@
+* startup: reference-less self-biasing start-up stage of the class-C pair
+*
+* Ports: vbias vcm wake vdd vss
+*   vbias  output: the pair's gate bias (through RB in vco_pair); CX sits here
+*   vcm    input: the pair's common source, on the stage pMOS gate
+*   wake   CMOS, high = awake
+*
+* Topology (start-up paper, fig. 2(b), with the replica of design review DR-1):
+*   stage:   VDD - sw - RX - Mp (gate vcm) - vbias - Mn (sinks IX) - vss, CX on vbias
+*   replica: VDD - sw - Rref - Mpr (gate at vss) - Mnr (diode) - vss; Mn mirrors Mnr
+* Sizing chain:
+*   The replica's pMOS sits at VSG(IX) with its gate at 0 V, so IX = (VDD - VSGp)/Rref.
+*   The stage changes state where Mp carries IX, at eq. (5):
+*     VCM = VDD - RX IX - VSGp = VDD - rho (VDD - VSGp) - VSGp = (1 - rho)(VDD - VSGp),
+*   with Mp matched to Mpr (same W/L, bulk on its own source, same current), so rsil's
+*   corner and tempco cancel in RX/Rref and |VTp| enters only through VSGp.
+*   IX = 0.25 mA at tt: VSGp ~0.55 V (48 um / 0.2 um at 0.25 mA) -> Rref = 0.65/0.25m = 2.6 kohm.
+*   VCM 0.28 V at tt -> 1 - rho = 0.28/0.65 -> rho = 0.57 -> RX = 1.48 kohm.
+*   Then ~0.20 V at ss (VDD 1.08, VSGp ~0.62) and ~0.35 V at ff_hot (VDD 1.32, VSGp ~0.50).
+*   Mnr/Mn run at low overdrive (VGS ~0.40 V), so Mpr keeps VSD ~0.15 V: saturated like Mp.
+*   At wake VCM is near 0 after the tail has pulled it down: Mp is ohmic and vbias sits
+*   at VDD - RX IX (~0.85 V), the pair has full gain; as the amplitude grows VCM rises and
+*   the stage pulls vbias down to the class-C point of eq. (4).
+*   CX sets the bias loop's dominant pole: UGB ~ gm_eff/(2 pi CX), gm_eff = gm_p/(1 + gm_p RX)
+*   ~0.6 mS -> CX 2 pF: ~45 MHz without the load line's attenuation (below 1): 20-40 MHz.
+*   Slew: IX 0.25 mA into CX 2 pF is 0.125 V/ns.
+*   Asleep: both branches cut at the top by their switches, Mn's gate clamped to vss,
+*   vbias pulled to VDD: no static path.
+.subckt startup vbias vcm wake vdd vss
+* supply switches, on when awake (wakeb low); matched so their drops match
+xsw1 sx0 wakeb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=10 ; stage switch: ~15 ohm, 4 mV at IX
+xsw2 sr0 wakeb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=10 ; replica switch, matched to xsw1
+* stage
+xrx sx0 sx vss rsil w=1u l=212u ; RX = rho Rref = 1.48 kohm (rho 0.57): VCM ~0.28 V at tt
+xmp vbias vcm sx sx sg13_lv_pmos w=48u l=0.2u ng=12 ; stage pMOS: VSG ~0.55 V at IX, matched to xmpr
+xmn vbias nd vss vss sg13_lv_nmos w=80u l=0.3u ng=20 ; sinks IX, mirror of xmnr (1:1)
+xcx vbias vss cap_cmim w=36.5u l=36.5u ; CX 2 pF: bias-loop dominant pole, UGB 20-40 MHz
+* replica
+xrref sr0 sr vss rsil w=1u l=372u ; Rref 2.6 kohm: IX = (VDD - VSGp)/Rref = 0.25 mA at tt
+xmpr nd vss sr sr sg13_lv_pmos w=48u l=0.2u ng=12 ; replica pMOS, gate at 0 V (VCM = 0 reference)
+xmnr nd nd vss vss sg13_lv_nmos w=80u l=0.3u ng=20 ; replica diode: VGS ~0.40 V, keeps xmpr saturated
+* sleep
+xpu vbias wake vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; holds vbias at VDD asleep
+xcln nd wakeb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; clamps the IX mirror off asleep
+xinp wakeb wake vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; wake inverter: drives 80 um of switch gate
+xinn wakeb wake vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; wake inverter
+.ends startup

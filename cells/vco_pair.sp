@@ -1,0 +1,42 @@
+* vco_pair: NMOS class-C cross pair, RB-CB gate coupling, tail mirror with CTAIL, wake gate
+*
+* Ports: tank_p tank_n vbias vcm ibt wake vdd vss
+*   tank_p/n  drains, on the tank (centre tap at VDD)
+*   vbias     gate bias from the start-up stage, fed to each gate through RB
+*   vcm       common source (tail node), sensed by the start-up stage
+*   ibt       200 uA from the bias block into the tail diode (0 asleep)
+*   wake      CMOS, high = awake
+*
+* Sizing chain (architecture: block 1; start-up paper, section II):
+*   IB = 12.5 x ibt = 2.5 mA (tail 25 fingers against the diode's 2, same finger).
+*   Tail VDSAT <= 0.10 V at L = 0.2 um: 100 um at L 0.2 carries 2.4 mA at VGS 0.50 V
+*   (moderate inversion, tt DC sweep), so it stays saturated down to VCM ~ 0.15 V.
+*   Tail gate ~0.3 pF on ibt 200 uA: 0.3p x 0.5 V / 200u = 0.75 ns (<= 3 ns at ss_hot).
+*   Pair: class-B start-up needs gm/2 well above 1/Rp (Rp ~ 300 ohm diff): gm ~ 20 mS
+*   per device at 1.25 mA; 24 um at L 0.13 um, Cgs ~ 50 fF.
+*   CB >= 5 Cgs: 300 fF (14.1 um square MIM). RB (CB + Cgs) = 2k x 0.35p = 0.7 ns:
+*   pole 230 MHz, >= 5x the 20-40 MHz bias-loop UGB. RB = 2 kohm loads each gate:
+*   4 kohm diff, ~7% of the tank's Rp.
+*   CTAIL: ripple IB T0 / (4 CTAIL) = 2.5m x 410p / (4 x 6p) = 43 mV <= 50 mV.
+*   Asleep: the wake gate opens, the tail gate is pulled to vss, vbias is held at VDD by
+*   the start-up stage: no static path (the pair has no tail current).
+.subckt vco_pair tank_p tank_n vbias vcm ibt wake vdd vss
+* cross pair: each gate AC-coupled to the opposite drain
+xm1 tank_p gp vcm vss sg13_lv_nmos w=24u l=0.13u ng=6 ; pair: gm ~20 mS at 1.25 mA, Cgs ~50 fF
+xm2 tank_n gn vcm vss sg13_lv_nmos w=24u l=0.13u ng=6 ; pair: matched to xm1, separate instance
+xcb1 tank_n gp cap_cmim w=14.1u l=14.1u ; CB 300 fF >= 5 Cgs (gate swing ~0.86 of the drain's)
+xcb2 tank_p gn cap_cmim w=14.1u l=14.1u ; CB 300 fF, matched to xcb1
+xrb1 vbias gp vss rsil w=0.5u l=140u ; RB 2 kohm: RB(CB+Cgs) = 0.7 ns, pole >= 5x loop UGB
+xrb2 vbias gn vss rsil w=0.5u l=140u ; RB 2 kohm, matched to xrb1
+* tail mirror: diode 2 fingers, tail 25 fingers of 4 um at L 0.2 um -> IB = 12.5 ibt
+xmd ibt ibt vss vss sg13_lv_nmos w=8u l=0.2u ng=2 ; tail diode: 200 uA, same finger as the tail
+xmt vcm tg vss vss sg13_lv_nmos w=100u l=0.2u ng=25 ; tail: 2.5 mA, VDSAT ~0.10 V, L <= 0.2 um
+xct vcm vss cap_cmim w=63u l=63u ; CTAIL 6 pF: ripple IB T0/(4 CTAIL) = 43 mV <= 50 mV
+* wake transmission gate between diode and tail gate; tail gate clamped to vss asleep
+xtgn ibt wake tg vss sg13_lv_nmos w=4u l=0.13u ng=1 ; TG nMOS: ~150 ohm, tail gate RC ~50 ps
+xtgp ibt wakeb tg vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; TG pMOS: passes the ~0.5 V diode level
+xcl tg wakeb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; clamp: tail gate to vss asleep
+* local wake inverter
+xinp wakeb wake vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; wake inverter, drives two small gates
+xinn wakeb wake vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; wake inverter
+.ends vco_pair
