@@ -31,8 +31,8 @@
 * Junction areas: kit defaults.
 
 .subckt cml2cmos in_p in_n out ibias vdd vss
-XMB  ibias ibias vss vss sg13_lv_nmos w=1u l=0.4u ng=1   ; 25 uA diode, ~25 uA/um like the other CML diodes
-XMT  t     ibias vss vss sg13_lv_nmos w=3u l=0.4u ng=3   ; 3 x MB -> IT 75 uA (budget 0.3 mA with stage 2)
+XMB  ibias ibias vss vss sg13_lv_nmos w=1u l=0.2u ng=1   ; 25 uA diode, ~25 uA/um like the other CML diodes
+XMT  t     ibias vss vss sg13_lv_nmos w=3u l=0.2u ng=3   ; 3 x MB -> IT 75 uA (budget 0.3 mA with stage 2)
 XM1  x     in_n  t   vss sg13_lv_nmos w=6u l=0.18u ng=2  ; input pair: VOV ~0.1 V at IT/2, switched by 0.3 V diff
 XM2  y     in_p  t   vss sg13_lv_nmos w=6u l=0.18u ng=2  ; matched to XM1; in_p high -> current in y -> o high
 XP1  x     x     vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2  ; diode load, VSG ~0.55 V at 75 uA (ss_cold)

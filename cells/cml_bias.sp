@@ -17,5 +17,5 @@
 * Junction areas: kit defaults.
 
 .subckt cml_bias ibias vss
-XMB ibias ibias vss vss sg13_lv_nmos w=2u l=0.4u ng=1 ; 50 uA diode; latch tails are 11 x -> 0.55 mA each
+XMB ibias ibias vss vss sg13_lv_nmos w=2u l=0.2u ng=1 ; 50 uA diode; latch tails are 11 x -> 0.55 mA each
 .ends cml_bias

@@ -31,16 +31,16 @@
 
 .subckt cml_buf in_p in_n out_p out_n ibias vdd vss
 * bias: diode and tail mirror
-XMD  ibias ibias vss vss sg13_lv_nmos w=2u  l=0.4u ng=1  ; 50 uA at ~25 uA/um, VGS ~0.55 V; L 0.4 for mirror accuracy
-XMT  tail  ibias vss vss sg13_lv_nmos w=48u l=0.4u ng=8  ; 24 x MD -> IT 1.2 mA (budget 1.5 mA); VDSAT ~0.15 V
+XMD  ibias ibias vss vss sg13_lv_nmos w=2u  l=0.2u ng=1  ; 50 uA diode, VGS ~0.55 V (tt); L 0.2: the halo's higher VT leaks 3x less per uA than L 0.4
+XMT  tail  ibias vss vss sg13_lv_nmos w=44u l=0.2u ng=8  ; 22 x MD -> IT 1.1 mA nominal (1.27 tt, 1.36 ff_hot with its higher VDS; budget 1.5 mA)
 * input coupling and gate bias
-XCCP in_p gp cap_cmim w=8u l=8u          ; 96 fF: 80% of the tank swing to the gate, ~10 fF diff on the tank
-XCCN in_n gn cap_cmim w=8u l=8u          ; matched to XCCP
-XRGP gp tap_n vss rsil w=0.5u l=36u b=19 ; 10 kohm: HP corner ~130 MHz, DC gate level from the opposite tap
-XRGN gn tap_p vss rsil w=0.5u l=36u b=19 ; matched to XRGP
+XCCP in_p gp cap_cmim w=10u l=10u        ; 150 fF: ~75% of the tank swing reaches the gate; ~19 fF diff on the tank
+XCCN in_n gn cap_cmim w=10u l=10u        ; matched to XCCP
+XRGP gp vss tap_n vdd sg13_lv_pmos w=0.15u l=1u ng=1 ; pseudo-resistor RG, gate on vss: ~100k+, <1 fF on the gate; the tank sees no RG loss
+XRGN gn vss tap_p vdd sg13_lv_pmos w=0.15u l=1u ng=1 ; matched to XRGP
 * switching pair
-XM1  out_n gp tail vss sg13_lv_nmos w=12u l=0.18u ng=4 ; full switch of 1.2 mA with 0.3 V diff; 3u fingers for low drain C
-XM2  out_p gn tail vss sg13_lv_nmos w=12u l=0.18u ng=4 ; matched to XM1
+XM1  out_n gp tail vss sg13_lv_nmos w=18u l=0.18u ng=6 ; 33 uA/um at 0.6 mA: switches 1.2 mA with ~0.35 V diff at the gates; 3u fingers
+XM2  out_p gn tail vss sg13_lv_nmos w=18u l=0.18u ng=6 ; matched to XM1
 * loads, each split at a tap for the gate bias
 XRLAP vdd tap_p vss rsil w=1u l=25u b=0 ; 180 ohm: RL = 360 ohm (tt), IT*RL = 0.43 V diff zero-peak
 XRLBP tap_p out_p vss rsil w=1u l=25u b=0 ; second half of RL

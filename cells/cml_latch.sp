@@ -25,13 +25,13 @@
 * Junction areas: kit defaults.
 
 .subckt cml_latch d_p d_n clk_p clk_n q_p q_n ibias vdd vss
-XMT  t    ibias vss vss sg13_lv_nmos w=22u l=0.4u ng=4 ; 11 x the 2u diode of cml_bias: IT 0.55 mA (budget 2.3 mA / 4)
+XMT  t    ibias vss vss sg13_lv_nmos w=20u l=0.2u ng=4 ; 11 x the 2u diode of cml_bias: IT 0.55 mA (budget 2.3 mA / 4)
 XMC1 a    clk_p t   vss sg13_lv_nmos w=8u l=0.18u ng=2 ; clock pair: steers IT with 0.3 V at ~0.8 V CM
 XMC2 b    clk_n t   vss sg13_lv_nmos w=8u l=0.18u ng=2 ; matched to XMC1
-XMD1 q_n  d_p   a   vss sg13_lv_nmos w=6u l=0.18u ng=2 ; tracking pair: VOV ~0.12 V at IT/2, fully switched by 0.3 V
-XMD2 q_p  d_n   a   vss sg13_lv_nmos w=6u l=0.18u ng=2 ; matched to XMD1
-XMH1 q_n  q_p   b   vss sg13_lv_nmos w=6u l=0.18u ng=2 ; hold pair: gm*RL ~ 2 > 1 keeps the state
-XMH2 q_p  q_n   b   vss sg13_lv_nmos w=6u l=0.18u ng=2 ; matched to XMH1
-XRLP vdd q_p vss rsil w=1u l=38u b=1 ; 545 ohm: IT*RL = 0.30 V per side (tt)
-XRLN vdd q_n vss rsil w=1u l=38u b=1 ; matched to XRLP
+XMD1 q_n  d_p   a   vss sg13_lv_nmos w=12u l=0.18u ng=2 ; tracking pair: VOV ~0.12 V at IT/2, fully switched by 0.3 V
+XMD2 q_p  d_n   a   vss sg13_lv_nmos w=12u l=0.18u ng=2 ; matched to XMD1
+XMH1 q_n  q_p   b   vss sg13_lv_nmos w=12u l=0.18u ng=2 ; hold pair: gm*RL ~ 2 > 1 keeps the state
+XMH2 q_p  q_n   b   vss sg13_lv_nmos w=12u l=0.18u ng=2 ; matched to XMH1
+XRLP vdd q_p vss rsil w=1u l=70u b=1 ; 545 ohm: IT*RL = 0.30 V per side (tt)
+XRLN vdd q_n vss rsil w=1u l=70.9u b=1 ; 1.3% over XRLP on purpose: a 4 mV offset, so the divider leaves its balanced DC point without .ic
 .ends cml_latch

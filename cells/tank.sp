@@ -5,7 +5,7 @@
 * (the specification places it outside; the kit has no inductor model).
 .subckt tank tank_p tank_n ct
 L1 ct n1 1n      ; half coil, 1 nH (architecture: tank)
-R1 n1 tank_p 1.508 noisy=1 ; series loss for Q 10 at 2.4 GHz
+R1 n1 tank_p 1.508 ; series loss for Q 10 at 2.4 GHz
 L2 ct n2 1n      ; half coil, 1 nH
 R2 n2 tank_n 1.508 ; series loss for Q 10 at 2.4 GHz
 .ends tank

@@ -22,15 +22,15 @@
 *   the start-up stage: no static path (the pair has no tail current).
 .subckt vco_pair tank_p tank_n vbias vcm ibt wake vdd vss
 * cross pair: each gate AC-coupled to the opposite drain
-xm1 tank_p gp vcm vss sg13_lv_nmos w=24u l=0.13u ng=6 ; pair: gm ~20 mS at 1.25 mA, Cgs ~50 fF
-xm2 tank_n gn vcm vss sg13_lv_nmos w=24u l=0.13u ng=6 ; pair: matched to xm1, separate instance
-xcb1 tank_n gp cap_cmim w=14.1u l=14.1u ; CB 300 fF >= 5 Cgs (gate swing ~0.86 of the drain's)
-xcb2 tank_p gn cap_cmim w=14.1u l=14.1u ; CB 300 fF, matched to xcb1
-xrb1 vbias gp vss rsil w=0.5u l=140u ; RB 2 kohm: RB(CB+Cgs) = 0.7 ns, pole >= 5x loop UGB
-xrb2 vbias gn vss rsil w=0.5u l=140u ; RB 2 kohm, matched to xrb1
+xm1 tank_p gp vcm vss sg13_lv_nmos w=96u l=0.13u ng=24 ; pair: moderate inversion at 1.25 mA for gm/Id; VGS < stage VSG; Cgs ~0.2 pF
+xm2 tank_n gn vcm vss sg13_lv_nmos w=96u l=0.13u ng=24 ; pair: matched to xm1, separate instance
+xcb1 tank_n gp cap_cmim w=25.8u l=25.8u ; CB 1 pF >= 5 Cgs (gate swing ~0.83 of the drain's)
+xcb2 tank_p gn cap_cmim w=25.8u l=25.8u ; CB 1 pF, matched to xcb1
+xrb1 vbias gp vss rsil w=0.5u l=84u ; RB 1.2 kohm: RB(CB+Cgs) = 1.4 ns, pole 110 MHz >= 5x a 20 MHz loop UGB
+xrb2 vbias gn vss rsil w=0.5u l=84u ; RB 1.2 kohm, matched to xrb1
 * tail mirror: diode 2 fingers, tail 25 fingers of 4 um at L 0.2 um -> IB = 12.5 ibt
-xmd ibt ibt vss vss sg13_lv_nmos w=8u l=0.2u ng=2 ; tail diode: 200 uA, same finger as the tail
-xmt vcm tg vss vss sg13_lv_nmos w=100u l=0.2u ng=25 ; tail: 2.5 mA, VDSAT ~0.10 V, L <= 0.2 um
+xmd ibt ibt vss vss sg13_lv_nmos w=16u l=0.2u ng=4 ; tail diode: 200 uA at 12.5 uA/um, same finger as the tail
+xmt vcm tg vss vss sg13_lv_nmos w=288u l=0.2u ng=72 ; tail: 18 fingers per diode finger; at VDS ~0.25 V against the diode's 0.5 V (DIBL at L 0.2) it carries ~14.5 x ibt = 2.9 mA (3.0 max)
 xct vcm vss cap_cmim w=63u l=63u ; CTAIL 6 pF: ripple IB T0/(4 CTAIL) = 43 mV <= 50 mV
 * wake transmission gate between diode and tail gate; tail gate clamped to vss asleep
 xtgn ibt wake tg vss sg13_lv_nmos w=4u l=0.13u ng=1 ; TG nMOS: ~150 ohm, tail gate RC ~50 ps

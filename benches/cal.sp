@@ -1,0 +1,56 @@
+* cal bench: whole circuit, band_cal co-simulated (d_cosim, Icarus); WAKE async, 30 ns sleep in the first gate
+*
+* Architecture, "Benches" (cal) and "Wake and calibration timeline"; DR-2, DR-3, DR-6, DR-8.
+* REFCLK 25 MHz (rising edges at 0, 40, 80 ... ns). WAKE rises at 13.3 ns, asynchronous to
+* REFCLK; band_cal releases its ref reset at 80 ns and opens the first gate at 120 ns (open
+* until 280 ns). WAKE then drops for 30 ns inside that gate (200 to 230 ns): the asynchronous
+* reset of both domains restarts the search (DR-3). From the last WAKE rise (230 ns) the gate
+* opens at 320 ns, the bits are read at 520, 720, 920 and 1120 ns, and done rises with the
+* final code at 1120 ns; the frequency is measured over the 460 ns after it.
+* At each WAKE rise a differential charge of C_diff x 1 mV (2.127 fC at 2.44 GHz) is injected
+* between the tank nodes by a 40 ps triangular current pulse (DR-2: no .ic on the tank).
+* post_cal.py reads cal.raw: wake_to_cal_ns, freq_error_mhz, cal_code.
+* Needs build/logic/band_cal_cosim.vvp: `make -C logic` first.
+
+.include cells/pilot_wake.sp
+.include cells/vco_core.sp
+.include cells/prescaler.sp
+
+.param tw1=13.3n tslp=200n twlen=30n tedge=20p
+.param tw2={tslp+twlen}
+.param cdiff=2.127p qkick={cdiff*1m} tkick=40p
+
+* supplies and bench inputs
+vdd vdd 0 {vdd}
+vss vss 0 0
+vref refclk 0 pulse(0 {vdd} 0 {tedge} {tedge} {20n-tedge} 40n)
+vwake wake 0 pwl(0 0 {tw1} 0 {tw1+tedge} {vdd} {tslp} {vdd} {tslp+tedge} 0 {tw2} 0 {tw2+tedge} {vdd})
+* IREF 50 uA from VDD into iref, gated by WAKE (power-down gates the bench reference)
+biref vdd iref i = 50u*max(0, min(1, v(wake)/{vdd}))
+vtune vtune 0 {vdd/2}
+
+xdut vdd vss iref wake vtune code3 code2 code1 code0 lo_p lo_n div4_p div4_n div4 pilot_wake
+* the mixer port's load on the LO outputs
+clop lo_p 0 100f
+clon lo_n 0 100f
+
+* the 1 mV imbalance, stated here: C_diff x 1 mV at each WAKE rise, a 40 ps triangle
+ikick xdut.tank_n xdut.tank_p pwl(0 0 {tw1} 0 {tw1+tkick/2} {2*qkick/tkick} {tw1+tkick} 0
++ {tw2} 0 {tw2+tkick/2} {2*qkick/tkick} {tw2+tkick} 0)
+
+* band_cal in d_cosim: din = {clk_div, clk_ref, wake}, dout = {done, code[3:0]}, MSB first
+abin [div4 refclk wake] [d_div d_ref d_wake] calin
+.model calin adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+adut [d_div d_ref d_wake] [d_done d_c3 d_c2 d_c1 d_c0] bandcal
+.model bandcal d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/band_cal_cosim.vvp"] delay=10p
+about [d_done d_c3 d_c2 d_c1 d_c0] [done code3 code2 code1 code0] calout
+.model calout dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p
+
+.control
+save v(xdut.tank_p) v(xdut.tank_n) v(wake) v(done) v(code3) v(code2) v(code1) v(code0) v(div4)
+* 4 ps print step; steps of at most 20 ps: ~20 points a period at 2.44 GHz
+tran 4p 1.6u 0 20p
+write cal.raw
+.endc
+
+.end

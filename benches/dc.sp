@@ -1,0 +1,49 @@
+pilot_wake dc: the awake operating point of the bias loop (DR-1 DC table)
+* Prints vcm_v, vbias_v, ix_ma (start-up stage current), ib_ma (pair tail current), with the
+* stage pMOS's VSG and the pair's VGS. The pair is not oscillating at this point: it is the
+* point the stage holds at wake, before the amplitude grows.
+.include cells/pilot_wake.sp
+.include cells/vco_core.sp
+.include cells/prescaler.sp
+vdd vdd 0 {vdd}
+vwake wake 0 {vdd}
+viref vref 0 {vdd}
+iref vref iref 50u
+vtune vtune 0 {vdd/2}
+vc3 code3 0 {vdd}
+vc2 code2 0 0
+vc1 code1 0 0
+vc0 code0 0 0
+xdut vdd 0 iref wake vtune code3 code2 code1 code0 lo_p lo_n div4_p div4_n div4 pilot_wake
+clop lo_p 0 100f
+clon lo_n 0 100f
+* sense copies of RX and Rref (same geometry, same corner) give their values at this corner
+isx 0 rxs 100u
+xrxs rxs 0 0 rsil w=1u l=186u
+isr 0 rrs 100u
+xrrs rrs 0 0 rsil w=1u l=372u
+.control
+op
+let rx = v(rxs)/100u
+let rref = v(rrs)/100u
+let ix = (v(xdut.xcore.xsu.sx0) - v(xdut.xcore.xsu.sx))/rx
+let ixr = (v(xdut.xcore.xsu.sr0) - v(xdut.xcore.xsu.sr))/rref
+let ib = i(l.xdut.xtank.l1) + i(l.xdut.xtank.l2)
+let vsgp = v(xdut.xcore.xsu.sx) - v(xdut.xcore.vcm)
+let vsgr = v(xdut.xcore.xsu.sr)
+let vgsn = v(xdut.xcore.vbias) - v(xdut.xcore.vcm)
+let vtg = v(xdut.xcore.xpair.tg)
+echo "vcm_v = $&v(xdut.xcore.vcm)"
+echo "vbias_v = $&v(xdut.xcore.vbias)"
+let ixm = ix*1000
+echo "ix_ma = $&ixm"
+let ixrm = ixr*1000
+echo "ix_replica_ma = $&ixrm"
+let ibm = ib*1000
+echo "ib_ma = $&ibm"
+echo "vsg_stage_v = $&vsgp"
+echo "vsg_replica_v = $&vsgr"
+echo "vgs_pair_v = $&vgsn"
+echo "tail_gate_v = $&vtg"
+.endc
+.end

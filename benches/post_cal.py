@@ -1,0 +1,142 @@
+"""Post script of the cal bench (benches/cal.sp): reads $SIGNOFF_DIR/cal.raw and prints
+
+    wake_to_cal_ns = X    the LAST rising WAKE edge to done rising (architecture, "Benches";
+                          DR-3: counted from the last WAKE rise)
+    freq_error_mhz = Y    the tank's frequency after done, less 2440 MHz: interpolated zero
+                          crossings of both polarities of v(tank_p) - v(tank_n) over the whole
+                          stretch from done + SETTLE to the end (at least 100 ns)
+    cal_code = N          the final code, code3..code0 read as a binary number
+
+and fails (non-zero exit, a message, no figure) when the raw file is missing, truncated or
+lacks a node, when done never rises after the last WAKE rise or falls again, or when done or a
+code bit is undefined (the dac_bridge's out_undef level, vdd/2: band_cal's output was X or Z)
+at any time after the first WAKE edge, or not steady over the frequency window.
+
+Usage: python3 benches/post_cal.py [RAW]   (default $SIGNOFF_DIR/cal.raw)
+"""
+
+import os
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+import meas  # noqa: E402
+from meas import MeasError  # noqa: E402
+
+F_TARGET = 2.44e9          # Hz
+SETTLE = 20e-9             # s after done before the frequency window (a code step settles in a few ns)
+MIN_WINDOW = 100e-9        # s, the architecture's least frequency window
+UNDEF_BAND = 0.15          # a logic node within +-15 % of vdd/2 ...
+UNDEF_LONG = 100e-12       # ... for longer than this is undefined (edges are 10 ps)
+
+NODES = ["time", "v(xdut.tank_p)", "v(xdut.tank_n)", "v(wake)", "v(done)",
+         "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
+
+
+def raw_path(argv):
+    if len(argv) > 1:
+        return argv[1]
+    d = os.environ.get("SIGNOFF_DIR")
+    if not d:
+        raise MeasError("SIGNOFF_DIR is not set and no raw file was named")
+    return os.path.join(d, "cal.raw")
+
+
+def supply(wake):
+    """vdd: the corner's, else the WAKE pulse's high level."""
+    v = os.environ.get("SIGNOFF_VDD")
+    if v:
+        return float(v)
+    return float(np.max(wake))
+
+
+def undefined_stretches(t, y, vdd, t_from):
+    """[t_start, t_end] of each stretch after t_from longer than UNDEF_LONG near vdd/2."""
+    mid = np.abs(y - vdd / 2) < UNDEF_BAND * vdd
+    mid &= t >= t_from
+    if not mid.any():
+        return []
+    edges = np.flatnonzero(np.diff(np.r_[0, mid.astype(int), 0]))
+    out = []
+    for a, b in zip(edges[0::2], edges[1::2]):
+        t0, t1 = t[a], t[min(b, t.size - 1)]
+        if t1 - t0 > UNDEF_LONG:
+            out.append((t0, t1))
+    return out
+
+
+def measure(path):
+    d = meas.read_raw(path)
+    t, vp, vn, wake, done, *bits = meas.require(d, NODES)
+    vdd = supply(wake)
+    lvl = vdd / 2
+
+    # WAKE: first and last rising edges
+    t_w_first = meas.crossing_time(t, wake, lvl, rising=True)
+    t_w = t_w_first
+    while True:
+        try:
+            t_w = meas.crossing_time(t, wake, lvl, rising=True, after=t_w + 1e-12)
+        except MeasError:
+            break
+    if wake[-1] < lvl:
+        raise MeasError("WAKE is low at the end of the run")
+
+    # done and code: never undefined after the first WAKE edge
+    for name, y in zip(["done", "code3", "code2", "code1", "code0"], [done] + bits):
+        bad = undefined_stretches(t, y, vdd, t_w_first)
+        if bad:
+            t0, t1 = bad[0]
+            raise MeasError(f"{name} is undefined (X/Z from band_cal, {y[np.searchsorted(t, t0)]:.3g} V) "
+                            f"from {t0 * 1e9:.3f} to {t1 * 1e9:.3f} ns, "
+                            f"{len(bad)} stretch(es) after the first WAKE rise")
+
+    # done rises after the last WAKE rise and stays high
+    try:
+        t_done = meas.crossing_time(t, done, lvl, rising=True, after=t_w)
+    except MeasError:
+        raise MeasError(f"done never rises after the last WAKE rise ({t_w * 1e9:.3f} ns; "
+                        f"the run ends at {t[-1] * 1e9:.1f} ns)") from None
+    low = np.flatnonzero((t > t_done + UNDEF_LONG) & (done < lvl))
+    if low.size:
+        raise MeasError(f"done falls again at {t[low[0]] * 1e9:.3f} ns with WAKE high")
+
+    # the code over the frequency window: defined and steady
+    t0, t1 = t_done + SETTLE, t[-1]
+    if t1 - t0 < MIN_WINDOW:
+        raise MeasError(f"only {(t1 - t0) * 1e9:.1f} ns after done + {SETTLE * 1e9:.0f} ns: "
+                        f"the frequency needs {MIN_WINDOW * 1e9:.0f} ns (run longer)")
+    sel = (t >= t_done + 1e-9) & (t <= t1)
+    code = 0
+    for k, y in zip([3, 2, 1, 0], bits):
+        w = y[sel]
+        hi, lo = np.all(w > 0.8 * vdd), np.all(w < 0.2 * vdd)
+        if not (hi or lo):
+            raise MeasError(f"code{k} is not a steady logic level after done "
+                            f"({w.min():.3g} to {w.max():.3g} V)")
+        code |= int(hi) << k
+
+    f = meas.zc_frequency(t, vp - vn, t0, t1, min_window=MIN_WINDOW)
+    return {
+        "wake_to_cal_ns": (t_done - t_w) * 1e9,
+        "freq_error_mhz": (f - F_TARGET) / 1e6,
+        "cal_code": code,
+    }
+
+
+def main(argv):
+    try:
+        r = measure(raw_path(argv))
+    except MeasError as e:
+        print(f"post_cal: FAIL: {e}", file=sys.stderr)
+        return 1
+    print(f"wake_to_cal_ns = {r['wake_to_cal_ns']:.3f}")
+    print(f"freq_error_mhz = {r['freq_error_mhz']:.3f}")
+    print(f"cal_code = {r['cal_code']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
