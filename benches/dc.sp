@@ -21,6 +21,8 @@ clon lo_n 0 100f
 isx 0 rxs 100u
 xrxs rxs 0 0 rsil w=1u l=186u
 isr 0 rrs 100u
+isd 0 rds 100u
+xrds rds 0 0 rsil w=0.5u l=101u
 xrrs rrs 0 0 rsil w=1u l=372u
 .control
 op
@@ -33,6 +35,9 @@ let vsgp = v(xdut.xcore.xsu.sx) - v(xdut.xcore.vcm)
 let vsgr = v(xdut.xcore.xsu.sr)
 let vgsn = v(xdut.xcore.vbias) - v(xdut.xcore.vcm)
 let vtg = v(xdut.xcore.xpair.tg)
+let rd = v(rds)/100u
+let ibt = (v(xdut.ibt) - v(xdut.xcore.xpair.dd))/rd*1e6
+let vdsd = v(xdut.xcore.xpair.dd)
 echo "vcm_v = $&v(xdut.xcore.vcm)"
 echo "vbias_v = $&v(xdut.xcore.vbias)"
 let ixm = ix*1000
@@ -45,5 +50,7 @@ echo "vsg_stage_v = $&vsgp"
 echo "vsg_replica_v = $&vsgr"
 echo "vgs_pair_v = $&vgsn"
 echo "tail_gate_v = $&vtg"
+echo "ibt_ua = $&ibt"
+echo "diode_vds_v = $&vdsd"
 .endc
 .end

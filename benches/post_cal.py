@@ -8,9 +8,10 @@
     cal_code = N          the final code, code3..code0 read as a binary number
 
 and fails (non-zero exit, a message, no figure) when the raw file is missing, truncated or
-lacks a node, when done never rises after the last WAKE rise or falls again, or when done or a
-code bit is undefined (the dac_bridge's out_undef level, vdd/2: band_cal's output was X or Z)
-at any time after the first WAKE edge, or not steady over the frequency window.
+lacks a node; when done never rises after the last WAKE rise, or falls again; when the code is
+not 1000 with done low while WAKE is low; or when done or a code bit is undefined (the
+dac_bridge's out_undef level, vdd/2: band_cal's output was X or Z) at any time after the
+first WAKE edge, or not steady over the frequency window.
 
 Usage: python3 benches/post_cal.py [RAW]   (default $SIGNOFF_DIR/cal.raw)
 """
@@ -68,7 +69,11 @@ def undefined_stretches(t, y, vdd, t_from):
 
 
 def measure(path):
-    d = meas.read_raw(path)
+    return measure_plot(meas.read_raw(path))
+
+
+def measure_plot(d):
+    """The figures from one transient plot (a dict of vectors, as meas.read_raw gives)."""
     t, vp, vn, wake, done, *bits = meas.require(d, NODES)
     vdd = supply(wake)
     lvl = vdd / 2
@@ -92,6 +97,21 @@ def measure(path):
             raise MeasError(f"{name} is undefined (X/Z from band_cal, {y[np.searchsorted(t, t0)]:.3g} V) "
                             f"from {t0 * 1e9:.3f} to {t1 * 1e9:.3f} ns, "
                             f"{len(bad)} stretch(es) after the first WAKE rise")
+
+    # asleep (WAKE low, from 1 ns after power-up or a WAKE fall): code 1000 and done low. An X
+    # that band_cal never drove to a value reaches the bridges as their initial 0, so this
+    # also catches registers left unreset (code 0000 asleep).
+    wl = wake < lvl
+    t_fall = np.r_[0.0, meas.zero_crossings(t, wake - lvl)]
+    since = t - t_fall[np.maximum(np.searchsorted(t_fall, t, side="right") - 1, 0)]
+    asleep = wl & (since > 1e-9)
+    want = [vdd, 0.0, 0.0, 0.0]
+    for name, y, v in zip(["done", "code3", "code2", "code1", "code0"], [done] + bits, [0.0] + want):
+        off = asleep & (np.abs(y - v) > 0.2 * vdd)
+        if off.any():
+            k = np.flatnonzero(off)[0]
+            raise MeasError(f"asleep at {t[k] * 1e9:.3f} ns, {name} is {y[k]:.3g} V, not "
+                            f"{v:.3g} V (code 1000 and done low asleep; band_cal not reset?)")
 
     # done rises after the last WAKE rise and stays high
     try:

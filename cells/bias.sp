@@ -23,25 +23,25 @@
 *   Asleep: X and Y clamped to VDD, A and B to vss: every gate off, no static path.
 .subckt bias iref wake ibt ibuf ipre ic2c vdd vss
 * nMOS input: low-voltage cascoded diode
-xrn iref b vss rsil w=0.5u l=290u ; Rn 4 kohm: I Rn = 0.2 V, xn1's VDS above its VDSAT
-xn2 b iref c vss sg13_lv_nmos w=2u l=0.2u ng=1 ; input cascode, gate at A = B + 0.2 V
-xn1 c b vss vss sg13_lv_nmos w=2u l=0.2u ng=1 ; input mirror device, 50 uA at VGS ~0.5 V
+xrn iref b vss rsil w=0.5u l=218u ; Rn 4 kohm: I Rn = 0.2 V, xn1's VDS above its VDSAT
+xn2 b iref c vss sg13_lv_nmos w=10u l=0.2u ng=2 ; input cascode, gate at A = B + 0.2 V
+xn1 c b vss vss sg13_lv_nmos w=10u l=0.2u ng=2 ; input mirror device, 50 uA at VGS ~0.5 V
 * nMOS 1:2 mirror into the pMOS input branch
-xn4 y iref d vss sg13_lv_nmos w=4u l=0.2u ng=2 ; cascode of the 1:2 mirror
-xn3 d b vss vss sg13_lv_nmos w=4u l=0.2u ng=2 ; 1:2 mirror: 100 uA for the pMOS side's slew
+xn4 y iref d vss sg13_lv_nmos w=20u l=0.2u ng=4 ; cascode of the 1:2 mirror
+xn3 d b vss vss sg13_lv_nmos w=20u l=0.2u ng=4 ; 1:2 mirror: 100 uA for the pMOS side's slew
 * pMOS input: low-voltage cascoded diode, 100 uA
-xp1 e x vdd vdd sg13_lv_pmos w=12u l=0.2u ng=4 ; pMOS mirror input, 4 units of 25 uA
-xp2 x y e vdd sg13_lv_pmos w=12u l=0.13u ng=4 ; its cascode, gate at Y = X - 0.2 V
-xrp x y vss rsil w=0.5u l=145u ; Rp 2 kohm: 100 uA x 2k = 0.2 V between mirror and cascode gates
+xp1 e x vdd vdd sg13_lv_pmos w=32u l=0.2u ng=8 ; pMOS mirror input, 4 units of 25 uA
+xp2 x y e vdd sg13_lv_pmos w=32u l=0.13u ng=8 ; its cascode, gate at Y = X - 0.2 V
+xrp x y vss rsil w=0.5u l=109u ; Rp 2 kohm: 100 uA x 2k = 0.2 V between mirror and cascode gates
 * outputs: mirror + cascode each, units of 3 um
-xpo1 f1 x vdd vdd sg13_lv_pmos w=24u l=0.2u ng=8 ; ibt: 8 units, 200 uA
-xpc1 ibt y f1 vdd sg13_lv_pmos w=24u l=0.13u ng=8 ; ibt cascode
-xpo2 f2 x vdd vdd sg13_lv_pmos w=6u l=0.2u ng=2 ; ibuf: 2 units, 50 uA
-xpc2 ibuf y f2 vdd sg13_lv_pmos w=6u l=0.13u ng=2 ; ibuf cascode
-xpo3 f3 x vdd vdd sg13_lv_pmos w=6u l=0.2u ng=2 ; ipre: 2 units, 50 uA
-xpc3 ipre y f3 vdd sg13_lv_pmos w=6u l=0.13u ng=2 ; ipre cascode
-xpo4 f4 x vdd vdd sg13_lv_pmos w=3u l=0.2u ng=1 ; ic2c: 1 unit, 25 uA
-xpc4 ic2c y f4 vdd sg13_lv_pmos w=3u l=0.13u ng=1 ; ic2c cascode
+xpo1 f1 x vdd vdd sg13_lv_pmos w=64u l=0.2u ng=16 ; ibt: 8 units, 200 uA
+xpc1 ibt y f1 vdd sg13_lv_pmos w=64u l=0.13u ng=16 ; ibt cascode
+xpo2 f2 x vdd vdd sg13_lv_pmos w=16u l=0.2u ng=4 ; ibuf: 2 units, 50 uA
+xpc2 ibuf y f2 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; ibuf cascode
+xpo3 f3 x vdd vdd sg13_lv_pmos w=16u l=0.2u ng=4 ; ipre: 2 units, 50 uA
+xpc3 ipre y f3 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; ipre cascode
+xpo4 f4 x vdd vdd sg13_lv_pmos w=8u l=0.2u ng=2 ; ic2c: 1 unit, 25 uA
+xpc4 ic2c y f4 vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; ic2c cascode
 * power-down clamps
 xcx x wake vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; X to VDD asleep: pMOS mirrors off
 xcy y wake vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; Y to VDD asleep: cascodes off

@@ -43,7 +43,7 @@ XN3  z     z     vss vss sg13_lv_nmos w=3u l=0.18u ng=1  ; diode for the pull-do
 XN4  o     z     vss vss sg13_lv_nmos w=3u l=0.18u ng=1  ; 1:1 copy of N3: pulls o down
 XMPD o     vdd   vss vss sg13_lv_nmos w=0.15u l=4u ng=1  ; weak always-on pull-down: o at vss asleep, ~1 uA awake
 XI1P o1    o     vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  ; inverter 1, PMOS 2x NMOS for a mid-rail threshold
-XI1N o1    o     vss vss sg13_lv_nmos w=1u l=0.13u ng=1  ; inverter 1 NMOS
+XI1N o1    o     vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ; inverter 1 NMOS: 1.5u puts the threshold where duty is 48-52% over the corners
 XI2P out   o1    vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  ; small output inverter: a few fF of adc_bridge
 XI2N out   o1    vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; output inverter NMOS
 .ends cml2cmos

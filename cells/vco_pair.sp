@@ -22,15 +22,16 @@
 *   the start-up stage: no static path (the pair has no tail current).
 .subckt vco_pair tank_p tank_n vbias vcm ibt wake vdd vss
 * cross pair: each gate AC-coupled to the opposite drain
-xm1 tank_p gp vcm vss sg13_lv_nmos w=96u l=0.13u ng=24 ; pair: moderate inversion at 1.25 mA for gm/Id; VGS < stage VSG; Cgs ~0.2 pF
-xm2 tank_n gn vcm vss sg13_lv_nmos w=96u l=0.13u ng=24 ; pair: matched to xm1, separate instance
-xcb1 tank_n gp cap_cmim w=25.8u l=25.8u ; CB 1 pF >= 5 Cgs (gate swing ~0.83 of the drain's)
-xcb2 tank_p gn cap_cmim w=25.8u l=25.8u ; CB 1 pF, matched to xcb1
-xrb1 vbias gp vss rsil w=0.5u l=84u ; RB 1.2 kohm: RB(CB+Cgs) = 1.4 ns, pole 110 MHz >= 5x a 20 MHz loop UGB
+xm1 tank_p gp vcm vss sg13_lv_nmos w=160u l=0.13u ng=40 ; pair: 9 uA/um at 1.45 mA, gm/Id ~14: small-signal loop gain >= 2 at ss_hot
+xm2 tank_n gn vcm vss sg13_lv_nmos w=160u l=0.13u ng=40 ; pair: matched to xm1, separate instance
+xcb1 tank_n gp cap_cmim w=32.7u l=32.7u ; CB 1.6 pF ~5 Cgs (gate swing ~0.8 of the drain's)
+xcb2 tank_p gn cap_cmim w=32.7u l=32.7u ; CB 1.6 pF, matched to xcb1
+xrb1 vbias gp vss rsil w=0.5u l=84u ; RB 1.2 kohm: RB(CB+Cgs) = 2.4 ns, pole 66 MHz
 xrb2 vbias gn vss rsil w=0.5u l=84u ; RB 1.2 kohm, matched to xrb1
 * tail mirror: diode 2 fingers, tail 25 fingers of 4 um at L 0.2 um -> IB = 12.5 ibt
-xmd ibt ibt vss vss sg13_lv_nmos w=16u l=0.2u ng=4 ; tail diode: 200 uA at 12.5 uA/um, same finger as the tail
-xmt vcm tg vss vss sg13_lv_nmos w=288u l=0.2u ng=72 ; tail: 18 fingers per diode finger; at VDS ~0.25 V against the diode's 0.5 V (DIBL at L 0.2) it carries ~14.5 x ibt = 2.9 mA (3.0 max)
+xmd dd ibt vss vss sg13_lv_nmos w=16u l=0.2u ng=4 ; tail diode: 200 uA at 12.5 uA/um, same finger as the tail
+xrd ibt dd vss rsil w=0.5u l=101u ; Rd 1.4 kohm: drops the diode's VDS to ~0.2 V, the tail's VDS at VCM (DIBL at L 0.2)
+xmt vcm tg vss vss sg13_lv_nmos w=232u l=0.2u ng=58 ; tail: 14.5 x the diode at matched VDS: IB 2.9 mA (3.0 max), VDSAT ~0.10 V, L <= 0.2 um
 xct vcm vss cap_cmim w=63u l=63u ; CTAIL 6 pF: ripple IB T0/(4 CTAIL) = 43 mV <= 50 mV
 * wake transmission gate between diode and tail gate; tail gate clamped to vss asleep
 xtgn ibt wake tg vss sg13_lv_nmos w=4u l=0.13u ng=1 ; TG nMOS: ~150 ohm, tail gate RC ~50 ps
