@@ -134,7 +134,7 @@ def _ascii_block(buf, pos, npts, nvars, cplx, path):
     return data, end
 
 
-def _plot(buf, pos, path):
+def _plot(buf, pos, path, keep_duplicates=False):
     """Parse the plot starting at pos; return (RawPlot, position after it)."""
     fields, variables, binary, pos = _header(buf, pos, path)
     missing = [k for k in _REQUIRED if k not in fields]
@@ -177,9 +177,14 @@ def _plot(buf, pos, path):
         if j == 0 and cplx and np.all(col.imag == 0):
             col = col.real.copy()
         if name in plot:
-            if not np.array_equal(plot[name], col):
+            if np.array_equal(plot[name], col):
+                continue
+            if not keep_duplicates:
                 raise MeasError(f"{path}: vector {name} appears twice with different data")
-            continue
+            k = 2
+            while f"{name}#{k}" in plot:
+                k += 1
+            name = f"{name}#{k}"
         plot[name] = col
     for name, typ in variables:
         for alias in _aliases(name, typ):
@@ -199,8 +204,13 @@ def _aliases(name, typ):
         yield f"v({name})"
 
 
-def read_raw_all(path):
-    """Every plot of an ngspice raw file, in file order, as a list of RawPlot."""
+def read_raw_all(path, keep_duplicates=False):
+    """Every plot of an ngspice raw file, in file order, as a list of RawPlot.
+
+    A name that appears twice with different data is an error, unless
+    keep_duplicates: then the later ones are kept as NAME#2, NAME#3 (ngspice
+    names two noise generators of one PSP device alike).
+    """
     try:
         with open(path, "rb") as f:
             buf = f.read()
@@ -213,21 +223,21 @@ def read_raw_all(path):
             pos += 1
         if pos >= len(buf):
             break
-        plot, pos = _plot(buf, pos, path)
+        plot, pos = _plot(buf, pos, path, keep_duplicates)
         plots.append(plot)
     if not plots:
         raise MeasError(f"{path}: empty raw file")
     return plots
 
 
-def read_raw(path, plot=-1):
+def read_raw(path, plot=-1, keep_duplicates=False):
     """One plot of an ngspice raw file as a RawPlot (a dict name -> array).
 
     plot: an index into the file's plots (default -1, the last), or a string
     matched case-insensitively against the plot names (the last plot whose
     name contains it, e.g. "noise spectral").
     """
-    plots = read_raw_all(path)
+    plots = read_raw_all(path, keep_duplicates)
     if isinstance(plot, str):
         hits = [p for p in plots if plot.lower() in p.plotname.lower()]
         if not hits:

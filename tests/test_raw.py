@@ -163,3 +163,32 @@ def test_committed_files_match_this_ngspice(tmp_path):
             assert pn.names == po.names
             for k in po.names:
                 np.testing.assert_allclose(pn[k], po[k], rtol=1e-9, atol=1e-25)
+
+
+DUP_RAW = """Title: duplicate names, as ngspice writes a PSP device's two flicker generators
+Date: none
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 4
+No. Points: 1
+Variables:
+\t0\tfrequency\tfrequency
+\t1\tonoise_m1\tvoltage-density
+\t2\tonoise_m1_flicker\tvoltage-density
+\t3\tonoise_m1_flicker\tvoltage-density
+Values:
+ 0\t1e6
+\t5e-9
+\t3e-9
+\t4e-9
+"""
+
+
+def test_duplicate_names_refused_unless_kept(tmp_path):
+    p = tmp_path / "dup.raw"
+    p.write_text(DUP_RAW)
+    with pytest.raises(meas.MeasError, match="appears twice"):
+        meas.read_raw(str(p))
+    d = meas.read_raw(str(p), keep_duplicates=True)
+    assert d["onoise_m1_flicker"][0] == pytest.approx(3e-9)
+    assert d["onoise_m1_flicker#2"][0] == pytest.approx(4e-9)
