@@ -1,0 +1,35 @@
+# pilot-wake: make sim (the main job) and make test (what CI runs).
+#   make sim    builds the logic, runs the cal bench at tt (whole circuit, band_cal in
+#               d_cosim), prints its figures and writes doc/cal_tt.png
+#   make test   pytest, the whole sign-off (signoff run), then the pending list
+#   make dc     the DC table of the bias loop (DR-1) at the four corners
+# signoff is a tool the project needs: only its last line SIGNOFF PASS is signed off.
+
+CONFIG := signoff/pilot_wake.toml
+CORNERS := tt ss_cold ss_hot ff_hot
+
+.PHONY: all logic sim test pytest signoff dc clean
+all: sim
+
+logic:
+	$(MAKE) -C logic
+
+sim: logic
+	signoff sim $(CONFIG) cal --corner tt
+	python3 benches/plot_cal.py build/signoff/pilot_wake.sim.cal/spec/cal/tt/cal.raw -o doc/cal_tt.png
+
+pytest:
+	python3 -m pytest -q
+
+signoff: logic
+	signoff run $(CONFIG)
+
+test: pytest signoff
+	@echo "---- signoff/pending: rows, cells and faults not met or not built yet ----"
+	@cat signoff/pending
+
+dc:
+	for c in $(CORNERS); do signoff sim $(CONFIG) dc --corner $$c || exit 1; done
+
+clean:
+	rm -rf build
