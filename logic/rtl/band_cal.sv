@@ -23,6 +23,8 @@
 // first trial) and done = 0. A short sleep during a gate clears the count and the
 // sequencer, so the search restarts from the MSB; done never stays high with a
 // code from an interrupted search.
+`timescale 1ns / 1ps
+
 module band_cal (
     input  logic       clk_ref,  // 25 MHz reference
     input  logic       wake,     // asynchronous, active high; low = reset

@@ -1,0 +1,43 @@
+# band_cal: the band-select logic of pilot-wake.
+#   make          (here, or `make -C logic` from the root) builds what the cal bench's d_cosim
+#                 loads: ../build/logic/band_cal_cosim.vvp (Icarus, simulation="ivlng")
+#   make tb       runs the fsm bench (tb/band_cal_tb.sv, Icarus) and prints its figures
+#                 (failures = N, wake_to_done_cycles = N); fails only if it did not finish
+#   make check    make tb, and fails unless failures = 0
+#   make lint     Verilator lint of the RTL
+#   make clean    removes ../build/logic
+# Outputs live under build/ (ignored, never committed).
+
+ROOT     := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
+OUT      := $(ROOT)/build/logic
+IVERILOG ?= iverilog
+VVP      ?= vvp
+VERILATOR ?= verilator
+
+RTL      := $(ROOT)/logic/rtl/band_cal.sv
+COSIM    := $(ROOT)/logic/rtl/band_cal_cosim.sv
+TB       := $(ROOT)/logic/tb/band_cal_tb.sv
+
+.PHONY: all tb check lint clean
+all: $(OUT)/band_cal_cosim.vvp
+
+$(OUT)/band_cal_cosim.vvp: $(RTL) $(COSIM) $(lastword $(MAKEFILE_LIST))
+	@mkdir -p $(OUT)
+	$(IVERILOG) -g2012 -Wall -s band_cal_cosim -o $@ $(RTL) $(COSIM)
+
+$(OUT)/band_cal_tb.vvp: $(RTL) $(TB) $(lastword $(MAKEFILE_LIST))
+	@mkdir -p $(OUT)
+	$(IVERILOG) -g2012 -Wall -s band_cal_tb -o $@ $(RTL) $(TB)
+
+tb: $(OUT)/band_cal_tb.vvp
+	$(VVP) -n $< > $(OUT)/band_cal_tb.log; rc=$$?; cat $(OUT)/band_cal_tb.log; \
+	  [ $$rc -eq 0 ] && grep -q '^failures = [0-9]' $(OUT)/band_cal_tb.log
+
+check: tb
+	@grep -q '^failures = 0$$' $(OUT)/band_cal_tb.log || { echo "band_cal_tb: failures"; exit 1; }
+
+lint:
+	$(VERILATOR) --lint-only -Wall $(RTL)
+
+clean:
+	rm -rf $(OUT)
