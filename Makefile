@@ -15,7 +15,7 @@ logic:
 	$(MAKE) -C logic
 
 sim: logic
-	signoff sim $(CONFIG) cal --corner tt
+	signoff sim $(CONFIG) cal --corner tt --samples 0
 	python3 benches/plot_cal.py build/signoff/pilot_wake.sim.cal/spec/cal/tt/cal.raw -o doc/cal_tt.png
 
 pytest:

@@ -5,43 +5,56 @@
 *   wake   CMOS, high = awake
 *   ibt    200 uA out, into the tail diode of vco_pair
 *   ibuf   50 uA out, into the diode of cml_buf
-*   ipre   50 uA out, into the diode of the prescaler
+*   ipre   50 uA out, into the diode of the prescaler (cml_bias)
 *   ic2c   25 uA out, into the diode of cml2cmos
 *
 * Sizing chain (architecture: block 4, budget <= 0.45 mA without IREF, 5 ns to settle):
-*   NMOS input: a low-voltage cascoded diode. IREF enters A, drops I Rn = 0.2 V to B;
-*   xn1 (gate B) is the mirror device, xn2 (gate A) its cascode, so VDS(xn1) ~ I Rn.
+*   NMOS input: a low-voltage cascoded diode. IREF enters A, drops I Rn = 0.15 V (tt;
+*   0.20 V ss_hot, rsil wcs and 85 C) to B; xn1 (gate B) is the mirror device, xn2 (gate A)
+*   its cascode, so VDS(xn1) ~ I Rn, just above its VDSAT (~0.16 V).
 *   xn3/xn4 mirror it 1:2 into the pMOS input branch (100 uA).
+*   Mirror devices at L 0.2 and 5 uA/um (moderate inversion, VDSAT ~0.16 V): at 1.08 V the
+*   pMOS branch stacks VSG(xp1) ~0.57 + I Rp 0.2 above Y, and Y must still hold xn4 and xn3
+*   in saturation (~0.17 + 0.17 V). Denser devices (first cut: 25 uA/um) put xn3/xn4 and
+*   xp1 in triode at ss_hot and the outputs 8-15% low.
+*   Cascodes xn2/xn4 at L 0.4: less DIBL, so their VGS hardly moves with the ~0.2 V
+*   (ss) to ~0.5 V (ff) difference between their drains (B against Y).
 *   PMOS input: the same low-voltage cascode: xp1 (gate X) mirror, xp2 (gate Y) cascode,
-*   X - Y = 100 uA x Rp = 0.2 V, so VSD(xp1) ~0.2 V and an output keeps VDS headroom
-*   for a block diode at ~0.5 V down to VDD = 1.08 V.
-*   Unit pMOS 3 um / 0.2 um carries 25 uA at VSG ~0.6 V: input 4 units (100 uA),
-*   ibt 8, ibuf 2, ipre 2, ic2c 1. Total 425 uA from VDD.
-*   Settling, C dV/I at ss_hot: node X carries 17 units of 3 um x 0.2 um (~0.19 pF with
-*   overlap), slewed 0.62 V by 100 uA: 1.2 ns; nodes A/B ~30 fF on 50 uA: < 0.5 ns;
-*   node Y (cascode gates, L 0.13) ~0.1 pF: < 1 ns. About 3 ns in all against 5 ns.
+*   X - Y = 100 uA x Rp = 0.15 V (tt), so VSD(xp1) ~0.15-0.2 V and an output keeps VDS
+*   headroom for a block diode at ~0.55-0.65 V down to VDD = 1.08 V.
+*   Unit pMOS 6 um / 0.2 um (one finger) carries 25 uA at VSG ~0.55 V: input 4 units
+*   (100 uA), ibt 8, ibuf 2, ipre 2, ic2c 1; each with a 6 um / 0.2 um cascode finger.
+*   Total 425 uA from VDD (tt); the mirror error runs -2% (ss) to +5% (ff_hot, DIBL of
+*   the cascodes at the higher VDD): 416-443 uA over the corners.
+*   Settling, C dV/I at ss_hot (DR-4), WAKE and IREF rising together:
+*     A, B: xn1-xn4 gates ~0.15 pF, charged 0.55-0.65 V by IREF 50 uA        ~1.0 ns
+*     X: 17 units of 6u x 0.2u + their overlap ~0.25 pF, falls 0.55 V by 100 uA  ~1.5 ns
+*        (starts once B is up); Y follows X through Rp
+*     lines: ibt 0.25 pF (vco tail gate + diode) x 0.6 V / 200 uA ~0.8 ns;
+*        ipre 0.2 pF (four latch tails) x 0.6 V / 50 uA ~2 ns, partly overlapping X
+*     simulated (bias bench, ss_hot): every output line within 10% at 4.5 ns after WAKE.
 *   Asleep: X and Y clamped to VDD, A and B to vss: every gate off, no static path.
 .subckt bias iref wake ibt ibuf ipre ic2c vdd vss
 * nMOS input: low-voltage cascoded diode
-xrn iref b vss rsil w=0.5u l=218u ; Rn 4 kohm: I Rn = 0.2 V, xn1's VDS above its VDSAT
-xn2 b iref c vss sg13_lv_nmos w=10u l=0.2u ng=2 ; input cascode, gate at A = B + 0.2 V
-xn1 c b vss vss sg13_lv_nmos w=10u l=0.2u ng=2 ; input mirror device, 50 uA at VGS ~0.5 V
+xrn iref b vss rsil w=0.5u l=218u ; Rn 3 kohm: I Rn = 0.15 V (tt), 0.20 V (ss_hot): xn1's VDS at its VDSAT
+xn2 b iref c vss sg13_lv_nmos w=8u l=0.3u ng=2 ; input cascode, gate at A = B + I Rn; L 0.3 for less DIBL
+xn1 c b vss vss sg13_lv_nmos w=8u l=0.2u ng=2 ; input mirror device, 50 uA at 6 uA/um: VDSAT ~0.16 V
 * nMOS 1:2 mirror into the pMOS input branch
-xn4 y iref d vss sg13_lv_nmos w=20u l=0.2u ng=4 ; cascode of the 1:2 mirror
-xn3 d b vss vss sg13_lv_nmos w=20u l=0.2u ng=4 ; 1:2 mirror: 100 uA for the pMOS side's slew
+xn4 y iref d vss sg13_lv_nmos w=16u l=0.3u ng=4 ; cascode of the 1:2 mirror, matched to xn2
+xn3 d b vss vss sg13_lv_nmos w=16u l=0.2u ng=4 ; 1:2 mirror: 100 uA, the pMOS side's slew current
 * pMOS input: low-voltage cascoded diode, 100 uA
-xp1 e x vdd vdd sg13_lv_pmos w=32u l=0.2u ng=8 ; pMOS mirror input, 4 units of 25 uA
-xp2 x y e vdd sg13_lv_pmos w=32u l=0.13u ng=8 ; its cascode, gate at Y = X - 0.2 V
-xrp x y vss rsil w=0.5u l=109u ; Rp 2 kohm: 100 uA x 2k = 0.2 V between mirror and cascode gates
-* outputs: mirror + cascode each, units of 3 um
-xpo1 f1 x vdd vdd sg13_lv_pmos w=64u l=0.2u ng=16 ; ibt: 8 units, 200 uA
-xpc1 ibt y f1 vdd sg13_lv_pmos w=64u l=0.13u ng=16 ; ibt cascode
-xpo2 f2 x vdd vdd sg13_lv_pmos w=16u l=0.2u ng=4 ; ibuf: 2 units, 50 uA
-xpc2 ibuf y f2 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; ibuf cascode
-xpo3 f3 x vdd vdd sg13_lv_pmos w=16u l=0.2u ng=4 ; ipre: 2 units, 50 uA
-xpc3 ipre y f3 vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; ipre cascode
-xpo4 f4 x vdd vdd sg13_lv_pmos w=8u l=0.2u ng=2 ; ic2c: 1 unit, 25 uA
-xpc4 ic2c y f4 vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; ic2c cascode
+xp1 e x vdd vdd sg13_lv_pmos w=20u l=0.2u ng=4 ; pMOS mirror input, 4 units of 5u/0.2u (25 uA each)
+xp2 x y e vdd sg13_lv_pmos w=20u l=0.2u ng=4 ; its cascode, gate at Y = X - I Rp
+xrp x y vss rsil w=0.5u l=109u ; Rp 1.5 kohm: 100 uA x 1.5k = 0.15 V (tt), 0.2 V (ss_hot) between mirror and cascode gates
+* outputs: mirror + cascode each, units of 5u/0.2u
+xpo1 f1 x vdd vdd sg13_lv_pmos w=40u l=0.2u ng=8 ; ibt: 8 units, 200 uA
+xpc1 ibt y f1 vdd sg13_lv_pmos w=40u l=0.2u ng=8 ; ibt cascode
+xpo2 f2 x vdd vdd sg13_lv_pmos w=10u l=0.2u ng=2 ; ibuf: 2 units, 50 uA
+xpc2 ibuf y f2 vdd sg13_lv_pmos w=10u l=0.2u ng=2 ; ibuf cascode
+xpo3 f3 x vdd vdd sg13_lv_pmos w=10u l=0.2u ng=2 ; ipre: 2 units, 50 uA
+xpc3 ipre y f3 vdd sg13_lv_pmos w=10u l=0.2u ng=2 ; ipre cascode
+xpo4 f4 x vdd vdd sg13_lv_pmos w=5u l=0.2u ng=1 ; ic2c: 1 unit, 25 uA
+xpc4 ic2c y f4 vdd sg13_lv_pmos w=5u l=0.2u ng=1 ; ic2c cascode
 * power-down clamps
 xcx x wake vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; X to VDD asleep: pMOS mirrors off
 xcy y wake vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; Y to VDD asleep: cascodes off

@@ -1,48 +1,52 @@
 * cml_buf: CML buffer from the VCO tank to the LO port and the prescaler
 *
 * Ports
-*   in_p in_n    tank nodes: DC at VDD, up to 0.3 V zero-peak per side; AC coupled here
+*   in_p in_n    tank nodes: DC at VDD, 0.25 to 0.4 V zero-peak per side; AC coupled here
 *   out_p out_n  CML outputs: LO_P/LO_N (100 fF each) and the prescaler's first clock pairs
 *   ibias        CURRENT input: 50 uA sourced by the bias block's PMOS mirror into the
-*                NMOS diode MD here; MT mirrors it x24 into the tail
+*                NMOS diode MD here; MT mirrors it x22 into the tail
 *   vdd vss
 *
 * Function: NMOS pair M1/M2 steers IT between rsil loads. Each input is coupled through a
 * MIM cap CC; each gate is biased through RG from the mid-tap of the OPPOSITE side's load
 * (VDD - IT*RL/4 at balance). The DC loop is negative (in_p up -> out_n down -> tap_n
 * down -> in_p down), so the gate level tracks RL and IT at every corner with no extra
-* branch current, and leaves the tail 0.3 V or more at ss_hot.
+* branch current, and leaves the tail 0.28 V (ss_hot) to 0.58 V (ff_hot).
 *
-* Sizing chain
-*   IT  = 24 x 50 uA = 1.2 mA                (budget 1.5 mA; MT 48u = 24 x MD 2u, same L)
-*   RL  = RLA + RLB = 2 x 180 ohm (tt)       low-f diff zero-peak IT*RL = 0.43 V (tt),
-*                                            0.58 V at ss_hot (rsil +14% wcs, +18% at 85 C)
-*   Cout ~ 120 fF a side (100 fF LO + 2 clock gates of the prescaler + own drains):
-*          RL*Cout pole ~ 3.7 GHz (tt), 2.7 GHz (ss_hot); above it the swing is current
-*          limited, 4/pi * IT/(2 pi f Cout) ~ 0.7 V diff at 2.8 GHz > 0.3 V required
-*   M1/M2 12u/0.18u: L 0.18 is the fastest lv length here (0.13 has a higher VT from the
-*          halo); 12u switches 1.2 mA fully with 0.3 V diff at the gates
-*   CC 96 fF vs Cgate ~ 25 fF: 80% of the tank swing reaches the gate; the tank sees
-*          CC in series with Cgate, ~10 fF differential (reported by the chain bench)
-*   RG 10 kohm: RG*(CC+Cg) corner ~ 130 MHz, far under 2.15 GHz; the feedback through RG
-*          is ~1/(w RG Cg) ~ 7% of the signal at 2.15 GHz
-*   Asleep (ibias = 0): MD and MT off; every node rests at VDD; leakage only.
+* Sizing chain (figures from build/cml_dev chain bench, tank 0.25 V zero-peak per side)
+*   IT  = 22 x 50 uA = 1.1 mA nominal; 1.26 mA tt, 1.13 ss_hot, 1.35 ff_hot (L 0.2 mirror:
+*          the tail's VDS differs from the diode's). Budget 1.5 mA.
+*   RL  = RLA + RLB = 2 x 180 ohm (tt)       low-f diff zero-peak IT*RL = 0.45 V (tt)
+*   Cout ~ 150 fF a side (100 fF LO + two 8u clock gates of the prescaler + own drains):
+*          RL*Cout pole ~ 2.9 GHz (tt), 2.2 GHz (ss_hot, rsil +34%): at 2.8 GHz the output
+*          is 0.37 V diff zero-peak (tt), 0.38 (ss_hot), 0.36 (ff_hot) against >= 0.3
+*   M1/M2 18u/0.18u: 35 uA/um at 0.6 mA, switched by the ~0.4 V diff that reaches the
+*          gates (12u at 50 uA/um switched only 85% of IT: 0.28 V out at 2.8 GHz)
+*   CC 150 fF vs ~35 fF at the gate (Cgg 15 fF plus Miller and RG): ~80% of the tank
+*          swing reaches the gate; the tank sees 16 fF diff, ~25 kohm diff (tt, 2.44 GHz)
+*   RG pMOS 0.15u/1u, gate on vss, in triode: 80-130 kohm over the corners with < 1 fF at
+*          the gate. An rsil RG at 10 kohm was 720 um of poly with ~35 fF to substrate at
+*          the gate (38% of the swing lost); a short rsil RG of 3.5 kohm loaded the tank
+*          with 6.5 kohm diff. RG (CC + Cg) ~ 20 ns: a high-pass corner ~8 MHz; at wake the
+*          gates follow the taps' 0.1 V step in ~20 ns, during which the pair still switches.
+*   Asleep (ibias = 0): MD and MT off; every node rests at VDD; leakage only, MT's
+*          0.35 uA at ff_hot (L 0.2, whose halo VT leaks 3x less per uA than L 0.4).
 * Junction areas: kit defaults (as = ad = ps = pd = 0 -> computed from w, ng).
 
 .subckt cml_buf in_p in_n out_p out_n ibias vdd vss
 * bias: diode and tail mirror
-XMD  ibias ibias vss vss sg13_lv_nmos w=2u  l=0.2u ng=1  ; 50 uA diode, VGS ~0.55 V (tt); L 0.2: the halo's higher VT leaks 3x less per uA than L 0.4
-XMT  tail  ibias vss vss sg13_lv_nmos w=44u l=0.2u ng=8  ; 22 x MD -> IT 1.1 mA nominal (1.27 tt, 1.36 ff_hot with its higher VDS; budget 1.5 mA)
+XMD  ibias ibias vss vss sg13_lv_nmos w=2u  l=0.2u ng=1  ; 50 uA diode, VGS 0.56 V (tt); L 0.2 leaks 3x less per uA than L 0.4
+XMT  tail  ibias vss vss sg13_lv_nmos w=44u l=0.2u ng=8  ; 22 x MD: IT 1.26 mA tt, 1.35 ff_hot (budget 1.5 mA)
 * input coupling and gate bias
-XCCP in_p gp cap_cmim w=10u l=10u        ; 150 fF: ~75% of the tank swing reaches the gate; ~19 fF diff on the tank
+XCCP in_p gp cap_cmim w=10u l=10u        ; 150 fF: ~80% of the tank swing reaches the gate; 16 fF diff on the tank
 XCCN in_n gn cap_cmim w=10u l=10u        ; matched to XCCP
-XRGP gp vss tap_n vdd sg13_lv_pmos w=0.15u l=1u ng=1 ; pseudo-resistor RG, gate on vss: ~100k+, <1 fF on the gate; the tank sees no RG loss
+XRGP gp vss tap_n vdd sg13_lv_pmos w=0.15u l=1u ng=1 ; pseudo-resistor RG, gate on vss: 80-130 kohm, < 1 fF at the gate
 XRGN gn vss tap_p vdd sg13_lv_pmos w=0.15u l=1u ng=1 ; matched to XRGP
 * switching pair
-XM1  out_n gp tail vss sg13_lv_nmos w=18u l=0.18u ng=6 ; 33 uA/um at 0.6 mA: switches 1.2 mA with ~0.35 V diff at the gates; 3u fingers
+XM1  out_n gp tail vss sg13_lv_nmos w=18u l=0.18u ng=6 ; 35 uA/um at 0.6 mA: switched by ~0.4 V diff at the gates; 3u fingers
 XM2  out_p gn tail vss sg13_lv_nmos w=18u l=0.18u ng=6 ; matched to XM1
 * loads, each split at a tap for the gate bias
-XRLAP vdd tap_p vss rsil w=1u l=25u b=0 ; 180 ohm: RL = 360 ohm (tt), IT*RL = 0.43 V diff zero-peak
+XRLAP vdd tap_p vss rsil w=1u l=25u b=0 ; 180 ohm: RL = 360 ohm (tt), IT*RL = 0.45 V diff zero-peak
 XRLBP tap_p out_p vss rsil w=1u l=25u b=0 ; second half of RL
 XRLAN vdd tap_n vss rsil w=1u l=25u b=0 ; matched to XRLAP
 XRLBN tap_n out_n vss rsil w=1u l=25u b=0 ; matched to XRLBP

@@ -1,7 +1,7 @@
 * cml_latch: CML D latch, transparent while clk_p is high
 *
 * Ports
-*   d_p d_n      CML data in (VDD - 0.3 V swing)
+*   d_p d_n      CML data in (VDD - 0.5 V swing)
 *   clk_p clk_n  CML clock: clk_p high tracks d, clk_n high holds
 *   q_p q_n      CML outputs (rsil loads to vdd)
 *   ibias        tail BIAS VOLTAGE: the gate of the NMOS tail MT, driven from the 50 uA
@@ -11,27 +11,43 @@
 * Function: tail MT -> clock pair MC1/MC2 -> tracking pair MD1/MD2 (clk_p) or
 * cross-coupled hold pair MH1/MH2 (clk_n) -> loads RLP/RLN.
 *
-* Sizing chain
-*   IT = 11 x 50 uA = 0.55 mA               (MT 22u = 11 x cml_bias diode 2u, same L 0.4u);
-*                                           four latches 2.2 mA, prescaler budget 2.3 mA
-*   RL = 545 ohm (tt)                       swing IT*RL = 0.30 V per side (tt), 0.40 V at
-*                                           ss_hot (rsil +14%, +18% at 85 C), 0.30 V ff_hot
-*   MD, MH 6u/0.18u                         VOV ~0.12 V at IT/2: switched fully by 0.3 V;
-*                                           hold loop gain gm*RL ~ 2 > 1
-*   MC 8u/0.18u                             steers 0.55 mA with the buffer's swing at
-*                                           its ~0.8 V common mode (ss_hot)
-*   speed: RL * C(q) ~ 545 x 25 fF = 14 ps, against a 167 ps half period at 3.0 GHz
-*   Asleep (ibias at 0 V): MT off, no path from vdd except leakage.
+* Sizing chain (figures from the build/cml_dev chain bench)
+*   IT = 10 x 50 uA = 0.5 mA                (MT 20u = 10 x cml_bias diode 2u, L 0.2u);
+*                                           0.51 mA tt, 0.43 ss_hot (MT near triode),
+*                                           0.56 ff_hot: four latches 2.07 / 1.70 / 2.24 mA
+*                                           against the prescaler's 2.3 mA
+*   RL = 990 ohm (tt), 1.33 k (ss_hot)      swing IT*RL ~0.5 V per side at every corner.
+*                                           The swing carries the divider: hold-loop gain
+*                                           gm*RL = (gm/Id) * IT*RL/2 ~ 2.5 needs ~0.5 V at
+*                                           the gm/Id of ~10 these devices reach; and the
+*                                           second stage, clocked at its own data's common
+*                                           mode, only steers when its clock swings well
+*                                           beyond a VGS: the first cut's 0.3 V (545 ohm)
+*                                           latched nothing, balanced at the DC point.
+*   MD, MH 12u/0.18u                        ~21 uA/um at IT/2 (gm/Id ~10), switched by
+*                                           ~0.35 V; twice the first cut's 6u
+*   MC 8u/0.18u                             steers IT with the buffer's ~0.37 V diff at its
+*                                           ~0.8-1.07 V common mode (the clock pair runs in
+*                                           triode on the second stage; the off side is cut)
+*   RLN 1.3% longer than RLP                a built-in ~6 mV offset: a symmetric divider's
+*                                           balanced DC point is an exact equilibrium in
+*                                           simulation, and the whole circuit has no .ic on
+*                                           the divider; with it the prescaler locks /4
+*                                           within ~3 ns of a clock (from the DC point) and
+*                                           within ~10-18 ns of WAKE on a growing tank
+*   speed: RL * C(q) ~ 990 x 60 fF = 60 ps against a 167 ps half period at 3.0 GHz
+*   Asleep (ibias at 0 V): MT off, no path from vdd except leakage (MT L 0.2: 0.16 uA
+*   per latch at ff_hot; L 0.4 leaked 3x more per uA).
 * Junction areas: kit defaults.
 
 .subckt cml_latch d_p d_n clk_p clk_n q_p q_n ibias vdd vss
-XMT  t    ibias vss vss sg13_lv_nmos w=20u l=0.2u ng=4 ; 11 x the 2u diode of cml_bias: IT 0.55 mA (budget 2.3 mA / 4)
-XMC1 a    clk_p t   vss sg13_lv_nmos w=8u l=0.18u ng=2 ; clock pair: steers IT with 0.3 V at ~0.8 V CM
+XMT  t    ibias vss vss sg13_lv_nmos w=20u l=0.2u ng=4 ; 10 x the 2u diode of cml_bias: IT 0.5 mA (prescaler budget 2.3 mA / 4)
+XMC1 a    clk_p t   vss sg13_lv_nmos w=8u l=0.18u ng=2 ; clock pair: steers IT with ~0.37 V diff
 XMC2 b    clk_n t   vss sg13_lv_nmos w=8u l=0.18u ng=2 ; matched to XMC1
-XMD1 q_n  d_p   a   vss sg13_lv_nmos w=12u l=0.18u ng=2 ; tracking pair: VOV ~0.12 V at IT/2, fully switched by 0.3 V
+XMD1 q_n  d_p   a   vss sg13_lv_nmos w=12u l=0.18u ng=2 ; tracking pair: ~21 uA/um at IT/2, switched by ~0.35 V
 XMD2 q_p  d_n   a   vss sg13_lv_nmos w=12u l=0.18u ng=2 ; matched to XMD1
-XMH1 q_n  q_p   b   vss sg13_lv_nmos w=12u l=0.18u ng=2 ; hold pair: gm*RL ~ 2 > 1 keeps the state
+XMH1 q_n  q_p   b   vss sg13_lv_nmos w=12u l=0.18u ng=2 ; hold pair: gm*RL ~2.5 > 1 keeps and regenerates the state
 XMH2 q_p  q_n   b   vss sg13_lv_nmos w=12u l=0.18u ng=2 ; matched to XMH1
-XRLP vdd q_p vss rsil w=1u l=70u b=1 ; 545 ohm: IT*RL = 0.30 V per side (tt)
-XRLN vdd q_n vss rsil w=1u l=70.9u b=1 ; 1.3% over XRLP on purpose: a 4 mV offset, so the divider leaves its balanced DC point without .ic
+XRLP vdd q_p vss rsil w=1u l=70u b=1 ; 990 ohm (tt): IT*RL ~0.5 V per side
+XRLN vdd q_n vss rsil w=1u l=70.9u b=1 ; 1.3% over XRLP on purpose: a ~6 mV offset, so the divider leaves its balanced DC point without .ic
 .ends cml_latch

@@ -10,12 +10,16 @@
 * A level above: instances only. Each /2 is a master-slave pair with the slave's output
 * fed back inverted to the master's input; the second stage is clocked by the first
 * stage's slave output. All four latches are the same cell at the same tail current
-* (0.55 mA each, 2.2 mA in all against the 2.3 mA budget): the second stage then keeps
-* the first's 0.3 V swing, which cml2cmos and the second stage's clock pair need; a
-* smaller current in the same cell would only shrink its swing.
+* (0.5 mA each: 2.07 mA tt, 2.24 mA ff_hot in all against the 2.3 mA budget): the second
+* stage then keeps the first's ~0.5 V swing, which cml2cmos and the second stage's clock
+* pair need (that clock sits at the second stage's own data common mode); a smaller
+* current in the same cell would only shrink its swing.
+* Start: no .ic is needed. Each latch carries a small built-in offset (see cml_latch), so
+* from the DC point (or from sleep, with the bias and the tank coming up at WAKE) the
+* divider leaves its balanced equilibrium and locks /4 (chain bench, build/cml_dev).
 
 .subckt prescaler in_p in_n out_p out_n ibias vdd vss
-XB  ibias vss cml_bias                                             ; 50 uA diode: tail bias of the four latches
+XB  ibias vss cml_bias                                             ; 50 uA diode: tail bias of the four latches (10x each)
 * first /2, clocked by the buffer
 XM1 s1_n s1_p in_p in_n m1_p m1_n ibias vdd vss cml_latch           ; master: tracks the inverted slave output while in_p is high
 XS1 m1_p m1_n in_n in_p s1_p s1_n ibias vdd vss cml_latch           ; slave: tracks the master while in_n is high

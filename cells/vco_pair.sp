@@ -29,15 +29,19 @@ xcb2 tank_p gn cap_cmim w=32.7u l=32.7u ; CB 1.6 pF, matched to xcb1
 xrb1 vbias gp vss rsil w=0.5u l=84u ; RB 1.2 kohm: RB(CB+Cgs) = 2.4 ns, pole 66 MHz
 xrb2 vbias gn vss rsil w=0.5u l=84u ; RB 1.2 kohm, matched to xrb1
 * tail mirror: diode 2 fingers, tail 25 fingers of 4 um at L 0.2 um -> IB = 12.5 ibt
-xmd dd ibt vss vss sg13_lv_nmos w=16u l=0.2u ng=4 ; tail diode: 200 uA at 12.5 uA/um, same finger as the tail
+xmd dd ibt sd vss sg13_lv_nmos w=16u l=0.2u ng=4 ; tail diode: 200 uA at 12.5 uA/um, same finger as the tail
 xrd ibt dd vss rsil w=0.5u l=101u ; Rd 1.4 kohm: drops the diode's VDS to ~0.2 V, the tail's VDS at VCM (DIBL at L 0.2)
-xmt vcm tg vss vss sg13_lv_nmos w=232u l=0.2u ng=58 ; tail: 14.5 x the diode at matched VDS: IB 2.9 mA (3.0 max), VDSAT ~0.10 V, L <= 0.2 um
+xmt vcm tg st vss sg13_lv_nmos w=232u l=0.2u ng=58 ; tail: 14.5 x the diode at matched VDS: IB 2.9 mA (3.0 max), VDSAT ~0.10 V, L <= 0.2 um
+xftt st wk vss vss sg13_lv_nmos w=130u l=0.13u ng=26 ; tail footer: ~5 ohm, 15 mV at IB; asleep it stacks with the tail (VDS ~1.1 V) and cuts its leakage
+xftd sd wk vss vss sg13_lv_nmos w=9u l=0.13u ng=2 ; diode footer, 1/14.5 of xftt: the mirror sees equal drops
 xct vcm vss cap_cmim w=63u l=63u ; CTAIL 6 pF: ripple IB T0/(4 CTAIL) = 43 mV <= 50 mV
 * wake transmission gate between diode and tail gate; tail gate clamped to vss asleep
 xtgn ibt wake tg vss sg13_lv_nmos w=4u l=0.13u ng=1 ; TG nMOS: ~150 ohm, tail gate RC ~50 ps
 xtgp ibt wakeb tg vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; TG pMOS: passes the ~0.5 V diode level
 xcl tg wakeb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; clamp: tail gate to vss asleep
 * local wake inverter
-xinp wakeb wake vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; wake inverter, drives two small gates
-xinn wakeb wake vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; wake inverter
+xinp wakeb wake vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; wake inverter, drives the TG, the clamp and the second inverter
+xinn wakeb wake vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; wake inverter
+xibp wk wakeb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; second inverter: drives the footers' 0.3 pF of gate in ~0.1 ns
+xibn wk wakeb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; second inverter nMOS
 .ends vco_pair

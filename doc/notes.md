@@ -1,0 +1,51 @@
+# pilot-wake: design notes
+
+Design failures met while building the first whole circuit (issue 2), each with its cause
+and fix, the DC table of the bias loop (DR-1), the wake-path budget (DR-4) and the rows
+still missed. Figures name the run that made them: `signoff sim CONFIG BENCH --corner C`
+runs are private configurations under `build/` that list the same cells and decks as
+`signoff/pilot_wake.toml`.
+
+## Design failures
+
+1. **No oscillation: the start-up stage sank 26% more than its replica.** The IX mirror
+   (stage nMOS 1:1 with the replica diode, 80 um / 0.3 um) ran in weak inversion at
+   VGS 0.32 V; the replica sits at VDS 0.32 V, the stage at vbias ~0.7 V, and drain-induced
+   barrier lowering gave 0.31 mA against 0.246 mA (`dc` bench, tt). vbias at wake was
+   0.66 V instead of 0.83 V, VCM 0.07 V, the tail in triode, IB 1.2 mA: no start.
+   Fix: both at L 0.5 um, the stage device 100/130 of the replica (ratio for the measured
+   VDS difference), RX 1.30 kohm (rho 0.51). IX 0.26 mA, VCM 0.25 V at tt.
+2. **No oscillation: the pair needed more VGS than the stage's pMOS.** At wake the stage
+   holds vbias one VSGp above the VCM of its transition; a 24 um pair needed VGS above
+   that to carry IB, so VCM sat at the tail's triode edge. Fix: the pair widened (24, 48,
+   96, then 160 um at L 0.13 um) until VGS(IB/2) sits well below VSGp.
+3. **Tail mirror lost 20% to DIBL.** The tail at VDS = VCM ~0.2 V and its diode at
+   VDS = VGS ~0.5 V (L 0.2 um): IB 1.85 mA for a 12.5x ratio meant to give 2.5 mA
+   (`startup`, tt). Fix: Rd 1.4 kohm in the diode's drain drops its VDS to ~0.2 V, the
+   tail's at VCM; ratio 14.5 for IB 2.9 mA.
+4. **The first tank ran at 3.06 GHz at code 8.** Every fixed capacitance together was
+   only ~0.23 pF diff, and the bank's off state smaller than planned. Fix: 1.08 pF diff
+   of fixed MIM in `cap_bank.sp` (two crossed 542 fF MIMs), retuned with the band bench.
+5. **The bank's first LSB was 107 fF, not 69.** Long rsil bias resistors (14 kohm, ~2.9 mm)
+   add ~90 aF/um2 of substrate capacitance to the switch node, which raised the off-state
+   capacitance; with shorter resistors the step grew. Fix: unit MIM 10.5 um square, 44 um
+   switch (Q >= 30 at 2.7 GHz kept by scaling both), resistors 14 kohm per unit: 71 fF
+   (`bankac`, tt: 1436.5 / 2021.5 / 2507.4 fF diff at codes 0 / 8 / 15 before the fixed
+   MIM was retuned).
+6. **Start-up of 95 ns at tt.** With the tank at 2.35 GHz the coil's Q is 9.8 (fixed series
+   loss), Rp 287 ohm diff, 240 ohm loaded (AC of the tank, pair off); the 48 um pair at
+   2.5 mA gave a net negative conductance of only 0.57 mS (AC, awake DC point): an
+   envelope time constant of 7.7 ns. Fix: pair 160 um with CB 1.6 pF and IB 2.9 mA:
+   19.3 ns at tt, 25.4 ns at ss_hot (`startup`).
+7. **Sleep current 6.9 uA at ff_hot.** The tail (VDS ~1.1 V asleep, gate at 0) leaked
+   1.55 uA, the stage's IX sink (VDS = VDD) ~1.8 uA, the CML tails ~3 uA (per-block
+   supplies, ff_hot). Fix: footers under the tail and its diode (130 um / 9 um, ~15 mV at
+   IB) and under the IX mirror and its replica, each driven by WAKE, stack with the off
+   device asleep: the core dropped from 3.5 to 0.27 uA; the CML chain's tails were
+   reworked in their cells. Sleep bench: 2.31 uA at ff_hot.
+8. **ngspice names two flicker generators of a PSP device alike** in the noise plot, and
+   the raw reader refused the file. Fix: `meas.read_raw(..., keep_duplicates=True)` keeps
+   them as NAME#2 for the noise post script only; per-device totals are summed.
+
+## DC table of the bias loop (DR-1)
+
