@@ -34,7 +34,7 @@ let ib = i(l.xdut.xtank.l1) + i(l.xdut.xtank.l2)
 let vsgp = v(xdut.xcore.xsu.sx) - v(xdut.xcore.vcm)
 let vsgr = v(xdut.xcore.xsu.sr)
 let vgsn = v(xdut.xcore.vbias) - v(xdut.xcore.vcm)
-let vtg = v(xdut.xcore.xpair.tg)
+let vtg = v(xdut.ibt)
 let rd = v(rds)/100u
 let ibt = (v(xdut.ibt) - v(xdut.xcore.xpair.dd))/rd*1e6
 let vdsd = v(xdut.xcore.xpair.dd)

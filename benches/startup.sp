@@ -24,6 +24,9 @@ cdiv div4 0 3f
 * the stated 1 mV imbalance (DR-2): a triangular differential current pulse of 40 ps
 * whose charge is C_diff x 1 mV, into tank_p and out of tank_n at the WAKE edge
 ikick xdut.tank_n xdut.tank_p pwl 0 0 {twake} 0 {twake+20p} {kick/20p} {twake+40p} 0
+* trtol 1 (as ngspice sets with XSPICE devices in the cal bench): the default 7 read the
+* frequency 0.4% and the amplitude 1.7% low against a 4 ps step (startup bench, tt)
+.option trtol=1
 .control
 save v(vdd) v(xdut.tank_p) v(xdut.tank_n) v(wake) i(vdd) v(xdut.xcore.vcm) v(xdut.xcore.vbias) i(l.xdut.xtank.l1) i(l.xdut.xtank.l2)
 tran 5p 410n 0 10p

@@ -13,26 +13,32 @@
 *   0.20 V ss_hot, rsil wcs and 85 C) to B; xn1 (gate B) is the mirror device, xn2 (gate A)
 *   its cascode, so VDS(xn1) ~ I Rn, just above its VDSAT (~0.16 V).
 *   xn3/xn4 mirror it 1:2 into the pMOS input branch (100 uA).
-*   Mirror devices at L 0.2 and 5 uA/um (moderate inversion, VDSAT ~0.16 V): at 1.08 V the
+*   Mirror devices at L 0.2 and 5-6 uA/um (moderate inversion, VDSAT ~0.16 V): at 1.08 V the
 *   pMOS branch stacks VSG(xp1) ~0.57 + I Rp 0.2 above Y, and Y must still hold xn4 and xn3
 *   in saturation (~0.17 + 0.17 V). Denser devices (first cut: 25 uA/um) put xn3/xn4 and
 *   xp1 in triode at ss_hot and the outputs 8-15% low.
-*   Cascodes xn2/xn4 at L 0.4: less DIBL, so their VGS hardly moves with the ~0.2 V
+*   Cascodes xn2/xn4 at L 0.3: less DIBL, so their VGS hardly moves with the ~0.2 V
 *   (ss) to ~0.5 V (ff) difference between their drains (B against Y).
 *   PMOS input: the same low-voltage cascode: xp1 (gate X) mirror, xp2 (gate Y) cascode,
 *   X - Y = 100 uA x Rp = 0.15 V (tt), so VSD(xp1) ~0.15-0.2 V and an output keeps VDS
 *   headroom for a block diode at ~0.55-0.65 V down to VDD = 1.08 V.
-*   Unit pMOS 6 um / 0.2 um (one finger) carries 25 uA at VSG ~0.55 V: input 4 units
-*   (100 uA), ibt 8, ibuf 2, ipre 2, ic2c 1; each with a 6 um / 0.2 um cascode finger.
-*   Total 425 uA from VDD (tt); the mirror error runs -2% (ss) to +5% (ff_hot, DIBL of
-*   the cascodes at the higher VDD): 416-443 uA over the corners.
+*   Unit pMOS 5 um / 0.2 um (one finger) carries 25 uA at VSG ~0.57 V (ss_hot): input 4
+*   units (100 uA), ibt 8, ibuf 2, ipre 2, ic2c 1; each with a 5 um / 0.2 um cascode finger.
+*   Total 425 uA from VDD (tt); the mirror error runs -3% (ss, the 1.08 V stack leaves
+*   xn4 and xp1 at the edge of triode) to +5% (ff_hot, DIBL of the cascodes at 1.32 V).
 *   Settling, C dV/I at ss_hot (DR-4), WAKE and IREF rising together:
-*     A, B: xn1-xn4 gates ~0.15 pF, charged 0.55-0.65 V by IREF 50 uA        ~1.0 ns
-*     X: 17 units of 6u x 0.2u + their overlap ~0.25 pF, falls 0.55 V by 100 uA  ~1.5 ns
-*        (starts once B is up); Y follows X through Rp
-*     lines: ibt 0.25 pF (vco tail gate + diode) x 0.6 V / 200 uA ~0.8 ns;
-*        ipre 0.2 pF (four latch tails) x 0.6 V / 50 uA ~2 ns, partly overlapping X
-*     simulated (bias bench, ss_hot): every output line within 10% at 4.5 ns after WAKE.
+*     A, B: xn1-xn4 gates ~0.12 pF, charged 0.45-0.65 V by IREF 50 uA         ~1.0 ns
+*     X: 17 units of 5u x 0.2u + overlap ~0.2 pF, falls ~0.55 V by 100 uA      ~1.2 ns
+*        (once B is up); Y follows X through Rp
+*     lines, each charged by its own output once X is down:
+*        ibt  vco_pair diode 16u + tail 232u x 0.2u, ~0.6 pF x 0.55 V / 200 uA  ~1.6 ns
+*        ibuf cml_buf 2u + 44u x 0.2u, ~0.12 pF x 0.6 V / 50 uA                ~1.4 ns
+*        ipre cml_bias 2u + four latch tails 20u x 0.2u, ~0.2 pF x 0.6 V / 50 uA ~2.4 ns
+*        ic2c cml2cmos 1u + 3u x 0.2u, ~15 fF x 0.6 V / 25 uA                  ~0.4 ns
+*     simulated (benches/blk_bias.sp, ss_hot): outputs within 10% at 3.9 ns after WAKE,
+*     the blocks' mirrored currents at 4.4 ns (ibt), 4.1 (ibuf), 4.8 (ipre), 3.8 (ic2c).
+*   Output currents over the corners: 194/48.5/48.5/24.2 uA (ss) to 209/52.3/52.3/26.1 uA
+*   (ff_hot); supply 413-443 uA.
 *   Asleep: X and Y clamped to VDD, A and B to vss: every gate off, no static path.
 .subckt bias iref wake ibt ibuf ipre ic2c vdd vss
 * nMOS input: low-voltage cascoded diode

@@ -22,25 +22,25 @@
 *   the start-up stage: no static path (the pair has no tail current).
 .subckt vco_pair tank_p tank_n vbias vcm ibt wake vdd vss
 * cross pair: each gate AC-coupled to the opposite drain
-xm1 tank_p gp vcm vss sg13_lv_nmos w=160u l=0.13u ng=40 ; pair: 9 uA/um at 1.45 mA, gm/Id ~14: small-signal loop gain >= 2 at ss_hot
-xm2 tank_n gn vcm vss sg13_lv_nmos w=160u l=0.13u ng=40 ; pair: matched to xm1, separate instance
-xcb1 tank_n gp cap_cmim w=32.7u l=32.7u ; CB 1.6 pF ~5 Cgs (gate swing ~0.8 of the drain's)
-xcb2 tank_p gn cap_cmim w=32.7u l=32.7u ; CB 1.6 pF, matched to xcb1
-xrb1 vbias gp vss rsil w=0.5u l=84u ; RB 1.2 kohm: RB(CB+Cgs) = 2.4 ns, pole 66 MHz
-xrb2 vbias gn vss rsil w=0.5u l=84u ; RB 1.2 kohm, matched to xrb1
+xm1 tank_p gp vcm vss sg13_lv_nmos w=240u l=0.13u ng=60 ; pair: 6 uA/um at 1.45 mA: VGS(IB/2) well under the stage's VSG at ss_cold, gm/Id ~16
+xm2 tank_n gn vcm vss sg13_lv_nmos w=240u l=0.13u ng=60 ; pair: matched to xm1, separate instance
+xcb1 tank_n gp cap_cmim w=40u l=40u ; CB 2.4 pF ~5 Cgs (gate swing ~0.8 of the drain's)
+xcb2 tank_p gn cap_cmim w=40u l=40u ; CB 2.4 pF, matched to xcb1
+xrb1 vbias gp vss rsil w=0.5u l=72u ; RB 1.0 kohm: RB(CB+Cgs) = 2.9 ns, pole 55 MHz
+xrb2 vbias gn vss rsil w=0.5u l=72u ; RB 1.0 kohm, matched to xrb1
 * tail mirror: diode 2 fingers, tail 25 fingers of 4 um at L 0.2 um -> IB = 12.5 ibt
 xmd dd ibt sd vss sg13_lv_nmos w=16u l=0.2u ng=4 ; tail diode: 200 uA at 12.5 uA/um, same finger as the tail
 xrd ibt dd vss rsil w=0.5u l=101u ; Rd 1.4 kohm: drops the diode's VDS to ~0.2 V, the tail's VDS at VCM (DIBL at L 0.2)
-xmt vcm tg st vss sg13_lv_nmos w=232u l=0.2u ng=58 ; tail: 14.5 x the diode at matched VDS: IB 2.9 mA (3.0 max), VDSAT ~0.10 V, L <= 0.2 um
+xmt vcm ibt st vss sg13_lv_nmos w=232u l=0.2u ng=58 ; tail: 14.5 x the diode at matched VDS: IB 2.9 mA (3.0 max), VDSAT ~0.10 V, L <= 0.2 um
 xftt st wk vss vss sg13_lv_nmos w=130u l=0.13u ng=26 ; tail footer: ~5 ohm, 15 mV at IB; asleep it stacks with the tail (VDS ~1.1 V) and cuts its leakage
 xftd sd wk vss vss sg13_lv_nmos w=9u l=0.13u ng=2 ; diode footer, 1/14.5 of xftt: the mirror sees equal drops
 xct vcm vss cap_cmim w=63u l=63u ; CTAIL 6 pF: ripple IB T0/(4 CTAIL) = 43 mV <= 50 mV
-* wake transmission gate between diode and tail gate; tail gate clamped to vss asleep
-xtgn ibt wake tg vss sg13_lv_nmos w=4u l=0.13u ng=1 ; TG nMOS: ~150 ohm, tail gate RC ~50 ps
-xtgp ibt wakeb tg vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; TG pMOS: passes the ~0.5 V diode level
-xcl tg wakeb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; clamp: tail gate to vss asleep
+* wake gate: the tail gate is the diode's gate (a transmission gate in series, first cut, sat at
+* mid-rail where both its devices are near cut-off at ss_cold and let the tail gate creep for
+* 25 ns); asleep the clamp holds it at vss and the footers open the tail and diode sources
+xcl ibt wakeb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; clamp: tail gate to vss asleep (the bias line is off then)
 * local wake inverter
-xinp wakeb wake vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; wake inverter, drives the TG, the clamp and the second inverter
+xinp wakeb wake vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; wake inverter, drives the clamp and the second inverter
 xinn wakeb wake vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; wake inverter
 xibp wk wakeb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; second inverter: drives the footers' 0.3 pF of gate in ~0.1 ns
 xibn wk wakeb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; second inverter nMOS
