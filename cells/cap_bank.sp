@@ -93,6 +93,6 @@ xc37p tank_p m3p cap_cmim w=10.5u l=10.5u ; unit CM 165 fF: ~72 fF diff step wit
 xc37n tank_n m3n cap_cmim w=10.5u l=10.5u ; matched to xc37p
 xs37 m3p code3 m3n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
 * fixed part of the tank capacitance: sets code 0 at ~2.78 GHz (frequency plan, DR-6)
-xfa tank_p tank_n cap_cmim w=19u l=19u ; 542 fF: with xfb 1.08 pF diff of fixed MIM
-xfb tank_n tank_p cap_cmim w=19u l=19u ; 542 fF, plates crossed against xfa for symmetry
+xfa tank_p tank_n cap_cmim w=18.4u l=18.4u ; 508 fF: with xfb 1.02 pF diff of fixed MIM
+xfb tank_n tank_p cap_cmim w=18.4u l=18.4u ; 508 fF, plates crossed against xfa for symmetry
 .ends cap_bank

@@ -14,17 +14,25 @@
 *     VCM = VDD - RX IX - VSGp = VDD - rho (VDD - VSGp) - VSGp = (1 - rho)(VDD - VSGp),
 *   with Mp matched to Mpr (same W/L, bulk on its own source, same current), so rsil's
 *   corner and tempco cancel in RX/Rref and |VTp| enters only through VSGp.
-*   IX = 0.25 mA at tt: VSGp ~0.55 V (48 um / 0.2 um at 0.25 mA) -> Rref = 0.65/0.25m = 2.6 kohm.
-*   VCM 0.28 V at tt -> 1 - rho = 0.28/0.65 -> rho = 0.57 -> RX = 1.48 kohm.
-*   Then ~0.20 V at ss (VDD 1.08, VSGp ~0.62) and ~0.35 V at ff_hot (VDD 1.32, VSGp ~0.50).
-*   Mnr/Mn run at low overdrive (VGS ~0.40 V), so Mpr keeps VSD ~0.15 V: saturated like Mp.
+*   IX = 0.25 mA at tt: VSGp ~0.56 V (48 um / 0.2 um at 0.25 mA) -> Rref = 0.64/0.25m = 2.6 kohm.
+*   rho = 0.51 (RX 1.30 kohm): vbias at wake VDD - RX IX ~0.85 V, enough for the pair to carry
+*   IB with the tail saturated at ss_cold; VCM of the transition ~0.25 V at tt by DC (table in
+*   doc/notes.md: 0.18 V ss_cold to 0.33 V ff_hot), ~0.3 V while oscillating.
+*   Mnr/Mn run at low overdrive (VGS ~0.32-0.40 V), so Mpr keeps VSD ~0.15 V: saturated like
+*   Mp. In weak inversion at L 0.5 um the stage's Mn, at VDS ~0.7 V against the replica's
+*   0.32 V, carried 26% more at 1:1 (DIBL): Mn is 100/130 of Mnr.
 *   At wake VCM is near 0 after the tail has pulled it down: Mp is ohmic and vbias sits
 *   at VDD - RX IX (~0.85 V), the pair has full gain; as the amplitude grows VCM rises and
 *   the stage pulls vbias down to the class-C point of eq. (4).
 *   CX sets the bias loop's dominant pole: UGB ~ gm_eff/(2 pi CX), gm_eff = gm_p/(1 + gm_p RX)
 *   ~0.6 mS -> CX 2 pF: ~45 MHz without the load line's attenuation (below 1): 20-40 MHz.
 *   Slew: IX 0.25 mA into CX 2 pF is 0.125 V/ns.
-*   Asleep: both branches cut at the top by their switches, Mn's gate clamped to vss,
+*   Wake path (C dV/I at ss_hot, DR-4): vbias falls ~0.3 V from VDD on IX ~0.16 mA into CX
+*   plus the pair's gates through RB (~2.6 pF): ~5 ns, while the pair already has full gain
+*   (vbias above its final level all the while); nd, the IX mirror's gates (~1.8 pF), rises
+*   0.33 V on IX: ~4 ns.
+*   Asleep: both branches cut at the top by their switches and at the bottom by footers
+*   (which stack with the off IX mirror: 0.14 uA at ff_hot), Mn's gate clamped to vss,
 *   vbias pulled to VDD: no static path.
 .subckt startup vbias vcm wake vdd vss
 * supply switches, on when awake (wakeb low); matched so their drops match

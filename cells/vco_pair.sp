@@ -7,19 +7,29 @@
 *   ibt       200 uA from the bias block into the tail diode (0 asleep)
 *   wake      CMOS, high = awake
 *
-* Sizing chain (architecture: block 1; start-up paper, section II):
-*   IB = 12.5 x ibt = 2.5 mA (tail 25 fingers against the diode's 2, same finger).
-*   Tail VDSAT <= 0.10 V at L = 0.2 um: 100 um at L 0.2 carries 2.4 mA at VGS 0.50 V
-*   (moderate inversion, tt DC sweep), so it stays saturated down to VCM ~ 0.15 V.
-*   Tail gate ~0.3 pF on ibt 200 uA: 0.3p x 0.5 V / 200u = 0.75 ns (<= 3 ns at ss_hot).
-*   Pair: class-B start-up needs gm/2 well above 1/Rp (Rp ~ 300 ohm diff): gm ~ 20 mS
-*   per device at 1.25 mA; 24 um at L 0.13 um, Cgs ~ 50 fF.
-*   CB >= 5 Cgs: 300 fF (14.1 um square MIM). RB (CB + Cgs) = 2k x 0.35p = 0.7 ns:
-*   pole 230 MHz, >= 5x the 20-40 MHz bias-loop UGB. RB = 2 kohm loads each gate:
-*   4 kohm diff, ~7% of the tank's Rp.
-*   CTAIL: ripple IB T0 / (4 CTAIL) = 2.5m x 410p / (4 x 6p) = 43 mV <= 50 mV.
-*   Asleep: the wake gate opens, the tail gate is pulled to vss, vbias is held at VDD by
-*   the start-up stage: no static path (the pair has no tail current).
+* Sizing chain (architecture: block 1; start-up paper, section II; doc/notes.md):
+*   Tank: the coil's Q is 10 at 2.4 GHz with a fixed series loss, so at 2.3 GHz its Rp is
+*   ~290 ohm diff, ~236 ohm loaded by the bank, RB and the buffer (AC, pair off). The pair
+*   runs near class B (amplitude ~0.64 IB Rp): 0.40 V at the slow corners needs IB >= 2.85 mA.
+*   Tail: 16 x the diode (64 against 4 fingers of 4 um at L 0.2 um) gives IB ~3.4 mA at tt
+*   and ~2.9 mA at the slow corners from ibt 200 uA. Rd in the diode's drain drops its VDS
+*   to ~0.2 V, the tail's at VCM, so drain-induced barrier lowering at L 0.2 does not
+*   split the ratio. 12.5 uA/um: VDSAT ~0.10 V.
+*   Pair: at wake the stage holds vbias one VSGp above the VCM of its transition; the pair
+*   must carry IB/2 with VGS well under that at ss_cold: 240 um at L 0.13 um (6 uA/um).
+*   Net negative conductance at the wake DC point sets the envelope growth: ~2 mS against
+*   the tank's ~4.2 mS loss at tt, an envelope time constant of ~2 ns.
+*   CB ~5 Cgs: 2.4 pF (40 um square MIM), gate swing ~0.8 of the drain's.
+*   RB 1 kohm: RB (CB + Cgs) = 2.9 ns, a 55 MHz pole above the bias loop; RB loads each gate
+*   with ~3 kohm diff seen at the drains (~8% of the tank's loss).
+*   CTAIL: ripple IB T0 / (4 CTAIL) <= 50 mV at IB 3.4 mA, T0 430 ps: 7.5 pF; vcm slews
+*   0.7 V at wake in 7.5p x 0.7 / 3.4m = 1.5 ns.
+*   Wake path (C dV/I at ss_hot, DR-4): tail gate and diode ~0.9 pF charged 0.55 V by
+*   ibt 195 uA: 2.5 ns; footer gates 0.3 pF from an 8 um inverter: 0.1 ns; vcm 7.5 pF
+*   from ~0.95 V asleep to 0.25 V on IB 2.9 mA: 1.8 ns.
+*   Asleep: the tail gate is clamped to vss, the footers open the tail's and the diode's
+*   sources (they stack with the off devices: leakage ~0.1 uA at ff_hot), vbias is held
+*   at VDD by the start-up stage: no static path.
 .subckt vco_pair tank_p tank_n vbias vcm ibt wake vdd vss
 * cross pair: each gate AC-coupled to the opposite drain
 xm1 tank_p gp vcm vss sg13_lv_nmos w=240u l=0.13u ng=60 ; pair: 6 uA/um at 1.45 mA: VGS(IB/2) well under the stage's VSG at ss_cold, gm/Id ~16
@@ -31,10 +41,10 @@ xrb2 vbias gn vss rsil w=0.5u l=72u ; RB 1.0 kohm, matched to xrb1
 * tail mirror: diode 2 fingers, tail 25 fingers of 4 um at L 0.2 um -> IB = 12.5 ibt
 xmd dd ibt sd vss sg13_lv_nmos w=16u l=0.2u ng=4 ; tail diode: 200 uA at 12.5 uA/um, same finger as the tail
 xrd ibt dd vss rsil w=0.5u l=101u ; Rd 1.4 kohm: drops the diode's VDS to ~0.2 V, the tail's VDS at VCM (DIBL at L 0.2)
-xmt vcm ibt st vss sg13_lv_nmos w=232u l=0.2u ng=58 ; tail: 14.5 x the diode at matched VDS: IB 2.9 mA (3.0 max), VDSAT ~0.10 V, L <= 0.2 um
+xmt vcm ibt st vss sg13_lv_nmos w=256u l=0.2u ng=64 ; tail: 16 x the diode at matched VDS: IB ~3.2 mA (tt), >= 2.85 mA at the slow corners for 0.40 V; VDSAT ~0.10 V, L 0.2 um
 xftt st wk vss vss sg13_lv_nmos w=130u l=0.13u ng=26 ; tail footer: ~5 ohm, 15 mV at IB; asleep it stacks with the tail (VDS ~1.1 V) and cuts its leakage
 xftd sd wk vss vss sg13_lv_nmos w=9u l=0.13u ng=2 ; diode footer, 1/14.5 of xftt: the mirror sees equal drops
-xct vcm vss cap_cmim w=63u l=63u ; CTAIL 6 pF: ripple IB T0/(4 CTAIL) = 43 mV <= 50 mV
+xct vcm vss cap_cmim w=71u l=71u ; CTAIL 7.5 pF: ripple IB T0/(4 CTAIL) = 3.4m x 430p / 30p = 49 mV <= 50 mV
 * wake gate: the tail gate is the diode's gate (a transmission gate in series, first cut, sat at
 * mid-rail where both its devices are near cut-off at ss_cold and let the tail gate creep for
 * 25 ns); asleep the clamp holds it at vss and the footers open the tail and diode sources

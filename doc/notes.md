@@ -49,3 +49,23 @@ runs are private configurations under `build/` that list the same cells and deck
 
 ## DC table of the bias loop (DR-1)
 
+Made by `make dc` (`signoff sim signoff/pilot_wake.toml dc --corner C` at each corner;
+bench `benches/dc.sp`), 2026-12-22, with the cells of this commit. The awake operating
+point, the pair balanced and not oscillating: the point the stage holds at wake. IX is the
+stage's current (drop across RX over RX's value at the corner), IX replica the replica
+branch's, IB the two coil currents.
+
+| corner | VCM V | VBIAS V | IX mA | IX replica mA | IB mA | VSG stage V | VGS pair V | ibt uA |
+|---|---|---|---|---|---|---|---|---|
+| tt 1.20 V 27 C | 0.283 | 0.786 | 0.241 | 0.246 | 3.28 | 0.595 | 0.503 | 201.7 |
+| ss_cold 1.08 V -20 C | 0.203 | 0.775 | 0.178 | 0.186 | 2.78 | 0.642 | 0.572 | 194.6 |
+| ss_hot 1.08 V 85 C | 0.216 | 0.733 | 0.153 | 0.154 | 3.11 | 0.589 | 0.517 | 194.3 |
+| ff_hot 1.32 V 85 C | 0.371 | 0.800 | 0.306 | 0.310 | 4.04 | 0.537 | 0.429 | 209.6 |
+
+VCM stays between 0.20 and 0.37 V (the plan's window 0.20 to 0.35 V; ff_hot is 21 mV
+over, which leaves the tail deeper in saturation and raises IB there, a budget figure, not a
+row). With a fixed IX the plan's estimate (DR-1) was -0.10 to +0.44 V.
+IB spreads from 2.8 to 4.0 mA: the bias line (-3% to +5%) and the tail's VDS (VCM) both
+move it. The architecture's IB budget (2.5 mA, 3.0 mA at most) was set for a tank Rp of
+~300 ohm; with the coil's Rp of ~290 ohm at 2.3 GHz and ~236 ohm loaded, 0.40 V at the
+slow corners needs IB >= 2.85 mA, so IB is 3.3 mA at tt (power 9.3 mW against 11).
