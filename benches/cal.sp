@@ -46,6 +46,11 @@ adut [d_div d_ref d_wake] [d_done d_c3 d_c2 d_c1 d_c0] bandcal
 about [d_done d_c3 d_c2 d_c1 d_c0] [done code3 code2 code1 code0] calout
 .model calout dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p
 
+* reltol 1e-3 for this bench alone: it runs 14 times (4 corners, 10 mismatch seeds) over 1.6 us and
+* takes 2.3x less time than at the project's 1e-4; the startup bench at tt read the frequency
+* 8 MHz (0.36%) and the amplitude 1.2% low at 1e-3 (doc/notes.md). The counter counts the same
+* simulated tank that freq_error_mhz is measured on.
+.option reltol=1e-3
 .control
 save v(xdut.tank_p) v(xdut.tank_n) v(wake) v(done) v(code3) v(code2) v(code1) v(code0) v(div4)
 * 4 ps print step; steps of at most 20 ps: ~20 points a period at 2.44 GHz

@@ -11,18 +11,20 @@
 * when on (full VGS). No static current in any state.
 *
 * Sizing chain (frequency plan: LSB 69 fF diff, bank ~1.04 pF; Q >= 30 at 2.7 GHz):
-*   Unit characterised by AC at 2.7 GHz (build deck unit.sp, tt): the off state is CM in
-*   series with the switch junction and the resistor's own substrate capacitance, so the step
-*   is CM/2 less that: with CM 12.8 um square (246 fF) and a 64 um switch the step is
-*   ~69 fF diff at tt and MIM moves it +-10% at the cap corners.
-*   Switch: on-state Q = 1/(w Ron CM/2) >= 30 at 2.7 GHz needs Ron <= 28 ohm at ss_hot
-*   (VDD 1.08, 85 C): 64 um at L 0.13 um (Ron ~91 ohm x 10/64 = 14 ohm per switch... with
-*   the two series MIM plates and the drain spreading, Q ~31 at ss_hot).
+*   Unit characterised by AC at 2.7 GHz (tt): the off state is CM in series with the
+*   switch's junction and overlap and the bias resistors' own substrate capacitance, so the
+*   step is CM/2 less that: CM 10.5 um square (165 fF) with a 44 um switch steps ~71 fF diff
+*   (AC of the bank, tt: 15 steps of 71.4 fF), and MIM moves it +-10% at the cap corners.
+*   Switch: on-state Q = 1/(w Ron CM/2) >= 30 at 2.7 GHz needs Ron <= 2/(w CM 30) = 24 ohm;
+*   10 um at L 0.13 um has ~91 ohm at ss_hot (VDD 1.08, 85 C), so 44 um gives ~21 ohm.
 *   Bias resistors: 14 kohm per unit (a bit of 2^k units takes 14k/2^k): the off-state Q of a
 *   unit is ~45 (w R C >> 1), and the switch node settles with R C ~ 14k x 0.35 pF = 5 ns,
 *   for every bit alike, so a code step settles in a few ns (architecture: calibration).
 *   A longer resistor would raise the off Q but adds its own substrate capacitance to the
 *   switch node (rsil ~90 aF/um2), which lowers the on/off ratio.
+*   Fixed MIM (xfa, xfb) sets the band: code 0 ~2.8 GHz and code 15 ~2.15 GHz at tt, so code 0
+*   stays above 2.61 GHz at the slow corners (MIM +10%) and code 15 below 2.27 GHz at ff_hot
+*   (MIM -10%) (band bench, DR-6).
 *   Asleep the logic holds code 1000: the MSB's switch is on, the rest off; no static path.
 *   Junction areas: the kit's defaults from w and ng (as/ad computed).
 

@@ -47,6 +47,43 @@ runs are private configurations under `build/` that list the same cells and deck
    the raw reader refused the file. Fix: `meas.read_raw(..., keep_duplicates=True)` keeps
    them as NAME#2 for the noise post script only; per-device totals are summed.
 
+9. **The tail gate crept for 25 ns at ss_cold.** The wake transmission gate between the
+   tail diode and the tail gate passed the ~0.59 V diode level with both its devices near
+   cut-off (VDD 1.08 V, -20 C): the last 20% of the tail gate's charge came through
+   subthreshold conduction, and the tail current reached 90% 22.9 ns after WAKE
+   (`startup`, ss_cold). Fix: the tail gate is the diode's gate; the wake gate is the
+   clamp to vss asleep and the footers under the tail and the diode. bias_ns 5.6 ns.
+10. **Amplitude 0.39 V at ss_cold.** The pair runs near class B (amplitude ~0.64 IB Rp), and
+    IB fell to 2.6 mA at ss_cold. Fix: tail 16x the diode, IB 3.4 mA at tt and >= 2.85 mA
+    at the slow corners; CTAIL 7.5 pF for the ripple budget at that current. 0.42 V at
+    ss_cold, 9.3 mW at tt (`startup`).
+11. **Frequencies read low with the default time-step control.** At trtol 7 and a 10 ps
+    step the startup bench read 2.3651 GHz and 0.4888 V against 2.3744 GHz and 0.4974 V at a
+    4 ps step (tt). Fix: `.option trtol=1` in the startup, hop and band decks (2.3735 GHz,
+    0.4964 V). The cal bench runs at reltol 1e-3 (2.3x faster; 14 runs of 1.6 us): at tt the
+    startup bench read 2.3581 GHz and 0.5316 V there against 2.3665 GHz and 0.538 V at the
+    project's 1e-4, 8 MHz low; the counter counts that same simulated tank.
+12. **The prescaler never divided from its DC point** (CML chain). A symmetric latch ring
+    is an exact equilibrium in simulation, and with 6 um devices at 42 uA/um the hold loop
+    gain was ~1 at 0.3 V swing. Fix: 0.5 V swing (990 ohm loads), 12 um pairs, one load
+    1.3% long for a built-in offset: it locks /4 within ~4 ns of its DC point and within
+    18 ns of WAKE.
+13. **Buffer output 0.28 V at 2.8 GHz** (tt). Its 10 kohm rsil gate resistor (720 um of poly,
+    ~35 fF to substrate at the gate) let only 62% of the tank swing reach the pair. Fix: a
+    pMOS pseudo-resistor for the gate bias, 150 fF coupling, 18 um pair: 0.36 to 0.38 V.
+14. **CML sleep current 2.5 uA at ff_hot.** Tails at L 0.4 leaked ~3x more per uA of
+    on-current than at L 0.2. Fix: every CML diode and tail at L 0.2: 1.1 uA.
+15. **Prescaler 2.46 mA at ff_hot** against 2.3: latch tail 10x, buffer 22x: 2.25 and
+    1.36 mA. **cml2cmos duty 46.4%** at ff_hot, 750 MHz: first inverter's nMOS 1.5 um:
+    48 to 52%.
+16. **Bias outputs 8 to 15% low at ss_hot.** Four stacked devices at 1.08 V with dense
+    (25 uA/um) devices put the 1:2 mirror and the pMOS input in triode. Fix: smaller
+    resistor drops, 5-6 uA/um devices, cascodes at L 0.3: -3% to +5% over the corners;
+    settling 4.8 ns against 5.
+
+The CML and bias figures are from the block decks `benches/blk_cml.sp` and
+`benches/blk_bias.sp` at the four corners (ideal bias currents for the CML chain).
+
 ## DC table of the bias loop (DR-1)
 
 Made by `make dc` (`signoff sim signoff/pilot_wake.toml dc --corner C` at each corner;
