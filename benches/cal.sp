@@ -48,7 +48,7 @@ about [d_done d_c3 d_c2 d_c1 d_c0] [done code3 code2 code1 code0] calout
 
 * reltol 1e-3 for this bench alone: it runs 14 times (4 corners, 10 mismatch seeds) over 1.6 us and
 * takes 2.3x less time than at the project's 1e-4; the startup bench at tt read the frequency
-* 8 MHz (0.36%) and the amplitude 1.2% low at 1e-3 (doc/notes.md). The counter counts the same
+* 8 MHz (0.36%) and the amplitude 1.2% low at 1e-3 (design notes, failure 11). The counter counts the same
 * simulated tank that freq_error_mhz is measured on.
 .option reltol=1e-3
 .control

@@ -29,7 +29,7 @@
 *   Junction areas: the kit's defaults from w and ng (as/ad computed).
 
 .subckt cap_bank tank_p tank_n code3 code2 code1 code0 vdd vss
-* bit 0: 1 unit (69 fF diff step)
+* bit 0: 1 unit(s), a step of 1 x 71 fF diff
 xi0p cb0 code0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; inverts code0 for the switch-node bias
 xi0n cb0 code0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; inverter nMOS
 xr0p m0p cb0 vss rsil w=0.5u l=100u b=9 ; 14 kohm = 14k/1: switch node to the inverted bit, RC ~5 ns
@@ -37,7 +37,7 @@ xr0n m0n cb0 vss rsil w=0.5u l=100u b=9 ; matched to xr0p
 xc00p tank_p m0p cap_cmim w=10.5u l=10.5u ; unit CM 165 fF: ~72 fF diff step with the switch's off capacitance
 xc00n tank_n m0n cap_cmim w=10.5u l=10.5u ; matched to xc00p
 xs00 m0p code0 m0n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
-* bit 1: 2 units (138 fF diff step)
+* bit 1: 2 unit(s), a step of 2 x 71 fF diff
 xi1p cb1 code1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; inverts code1 for the switch-node bias
 xi1n cb1 code1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; inverter nMOS
 xr1p m1p cb1 vss rsil w=0.5u l=100u b=4 ; 7 kohm = 14k/2: switch node to the inverted bit, RC ~5 ns
@@ -48,7 +48,7 @@ xs10 m1p code1 m1n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fi
 xc11p tank_p m1p cap_cmim w=10.5u l=10.5u ; unit CM 165 fF: ~72 fF diff step with the switch's off capacitance
 xc11n tank_n m1n cap_cmim w=10.5u l=10.5u ; matched to xc11p
 xs11 m1p code1 m1n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
-* bit 2: 4 units (276 fF diff step)
+* bit 2: 4 unit(s), a step of 4 x 71 fF diff
 xi2p cb2 code2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; inverts code2 for the switch-node bias
 xi2n cb2 code2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; inverter nMOS
 xr2p m2p cb2 vss rsil w=0.5u l=50u b=4 ; 3.5 kohm = 14k/4: switch node to the inverted bit, RC ~5 ns
@@ -65,7 +65,7 @@ xs22 m2p code2 m2n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fi
 xc23p tank_p m2p cap_cmim w=10.5u l=10.5u ; unit CM 165 fF: ~72 fF diff step with the switch's off capacitance
 xc23n tank_n m2n cap_cmim w=10.5u l=10.5u ; matched to xc23p
 xs23 m2p code2 m2n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
-* bit 3: 8 units (552 fF diff step)
+* bit 3: 8 unit(s), a step of 8 x 71 fF diff
 xi3p cb3 code3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; inverts code3 for the switch-node bias
 xi3n cb3 code3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; inverter nMOS
 xr3p m3p cb3 vss rsil w=0.5u l=25u b=4 ; 1.75 kohm = 14k/8: switch node to the inverted bit, RC ~5 ns

@@ -16,8 +16,8 @@
 *   corner and tempco cancel in RX/Rref and |VTp| enters only through VSGp.
 *   IX = 0.25 mA at tt: VSGp ~0.56 V (48 um / 0.2 um at 0.25 mA) -> Rref = 0.64/0.25m = 2.6 kohm.
 *   rho = 0.51 (RX 1.30 kohm): vbias at wake VDD - RX IX ~0.85 V, enough for the pair to carry
-*   IB with the tail saturated at ss_cold; VCM of the transition ~0.25 V at tt by DC (table in
-*   doc/notes.md: 0.18 V ss_cold to 0.33 V ff_hot), ~0.3 V while oscillating.
+*   IB with the tail saturated at ss_cold; VCM of the transition ~0.28 V at tt by DC (the design
+*   notes' DC table: 0.20 V ss_cold to 0.37 V ff_hot), ~0.3 V while oscillating.
 *   Mnr/Mn run at low overdrive (VGS ~0.32-0.40 V), so Mpr keeps VSD ~0.15 V: saturated like
 *   Mp. In weak inversion at L 0.5 um the stage's Mn, at VDS ~0.7 V against the replica's
 *   0.32 V, carried 26% more at 1:1 (DIBL): Mn is 100/130 of Mnr.

@@ -7,7 +7,7 @@
 *   ibt       200 uA from the bias block into the tail diode (0 asleep)
 *   wake      CMOS, high = awake
 *
-* Sizing chain (architecture: block 1; start-up paper, section II; doc/notes.md):
+* Sizing chain (architecture, blocks table, block 1; start-up paper, section II; design notes):
 *   Tank: the coil's Q is 10 at 2.4 GHz with a fixed series loss, so at 2.3 GHz its Rp is
 *   ~290 ohm diff, ~236 ohm loaded by the bank, RB and the buffer (AC, pair off). The pair
 *   runs near class B (amplitude ~0.64 IB Rp): 0.40 V at the slow corners needs IB >= 2.85 mA.

@@ -3,7 +3,7 @@
 numpy and scipy only. Every function raises MeasError (a ValueError) when its
 measurement never triggers or its input cannot be measured; none returns NaN,
 zero or an old value in its place. The definitions are those of
-architecture.md, section "Benches".
+the architecture (pilot-wake: architecture and budgets), section "Benches".
 
 A bench post script runs as `python3 benches/post_X.py` from the project root
 and finds this package by putting the root on sys.path:

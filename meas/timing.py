@@ -1,7 +1,7 @@
 """Timing on the envelope: final amplitude, start-up, hop settle, ripple, crossings.
 
 All take the envelope as (t_pk, a_pk) from meas.envelope.envelope(), times in
-seconds, amplitudes in volts. Definitions (architecture.md, "Benches"):
+seconds, amplitudes in volts. Definitions (the architecture, section "Benches"):
 
 - final amplitude: mean envelope over the last `window` (100 ns) before t_end;
 - start-up: the last instant after WAKE at which the envelope is outside

@@ -33,12 +33,44 @@ Blocks, one a file in `cells/`: `tank`, `vco_pair`, `startup`, `cap_bank`, `vara
 above `prescaler`, `vco_core` (the drawn core: pair and start-up stage) and `pilot_wake`
 (the macro). Ports are those of the architecture's block table, with one leaf added:
 `cml_bias` (`ibias vss`), the prescaler's shared tail diode, so that the four latches take
-one 50 uA line as a voltage (`doc/notes.md`). Logic: `logic/rtl/band_cal.sv`, with
+one 50 uA line as a voltage (design notes). Logic: `logic/rtl/band_cal.sv`, with
 `band_cal_cosim.sv` for ngspice's d_cosim.
 
 ## Results
 
-RESULTS_TABLE
+Every row of the specification, with its limit and the worst figure over the corners it is
+judged at, from `signoff run signoff/pilot_wake.toml` of 2026-12-22 23:18 UTC on commit
+544bfd7 (20 minutes on 8 cores). All transistor rows are on the schematic: the core is not
+drawn yet, so none is signed off on the extracted core. That run, made before the pending
+list was written, ended SIGNOFF FAIL on four items, the four rows that `signoff/pending`
+now lists first (model and flow not built); with that list the verdict is SIGNOFF OPEN,
+not signed off.
+
+| row | limit | worst | where | state |
+|---|---|---|---|---|
+| start-up to within 1 dB | <= 40 ns | 17.1 ns | ss_cold | met (schematic) |
+| amplitude, diff zero-peak | >= 0.40 V | 0.428 V | ss_cold | met (schematic) |
+| hop: within 5% | <= 30 ns | 21.6 ns | ss_hot | met (schematic) |
+| hop: ripple from hop + 30 ns | < 2% | 1.05% | ss_hot | met (schematic) |
+| frequency after calibration | +-60 MHz | -27.8 MHz | tt | met (schematic) |
+| the same, 10 mismatch seeds | +-60 MHz | -29.6 MHz | tt, seed 8 | met (schematic) |
+| wake to calibrated | <= 1200 ns | 890 ns | all | met (schematic) |
+| power while oscillating | <= 11 mW | 9.33 mW | tt | met (schematic) |
+| sleep current | <= 5 uA | 2.31 uA | ff_hot | met (schematic) |
+| band top, code 0 | >= 2.61 GHz | 2.694 GHz | ss_cold | met (schematic) |
+| band bottom, code 15 | <= 2.27 GHz | 2.234 GHz | ff_hot | met (schematic) |
+| band-select bench failures | 0 | 0 | - | met |
+| model start-up error | +-20% | - | - | open: model not built |
+| counter setup / hold slack, violations | >= 0 ns / >= 0 ns / 0 | - | - | open: flow not built |
+| stretch: start-up | <= 20 ns | 17.1 ns | ss_cold | met (schematic) |
+| stretch: VBIAS noise at 1 MHz (.noise, an estimate) | <= 0.409 nV/rtHz | 22.9 nV/rtHz | ff_hot | missed, as the design review expected |
+
+Per-corner figures, the DC table of the bias loop and the design failures met are in the
+datasheet and the design notes under `doc/`.
+
+![start-up at the four corners](doc/startup_corners.png)
+
+![calibration at tt](doc/cal_tt.png)
 
 ## Use
 

@@ -106,3 +106,22 @@ IB spreads from 2.8 to 4.0 mA: the bias line (-3% to +5%) and the tail's VDS (VC
 move it. The architecture's IB budget (2.5 mA, 3.0 mA at most) was set for a tank Rp of
 ~300 ohm; with the coil's Rp of ~290 ohm at 2.3 GHz and ~236 ohm loaded, 0.40 V at the
 slow corners needs IB >= 2.85 mA, so IB is 3.3 mA at tt (power 9.3 mW against 11).
+
+## Wake-path budget, C dV/I at ss_hot (DR-4)
+
+Each node that must move before the pair has its gain, counted as C dV / I at ss_hot
+(1.08 V, 85 C) from the cells' sizes; the simulated figure is the startup bench's
+bias_ns (the cycle-averaged tail current at 90% of final, from WAKE).
+
+| node | C | dV | I | C dV/I |
+|---|---|---|---|---|
+| bias: A, B (nMOS input gates) | 0.15 pF | 0.6 V | IREF 50 uA | 1.0 ns |
+| bias: X (17 pMOS units' gates) | 0.25 pF | 0.55 V | 100 uA | 1.5 ns |
+| bias line ibt: tail gate and diode | 0.9 pF | 0.55 V | 195 uA | 2.5 ns |
+| footer gates (tail, diode) | 0.3 pF | 1.08 V | ~1 mA (8 um inverter) | 0.1 ns |
+| vcm: CTAIL from ~0.95 V asleep | 7.5 pF | 0.7 V | IB 2.9 mA | 1.8 ns |
+| vbias: CX and the pair's gates, from VDD | 2.6 pF | 0.3 V | IX 0.16 mA | 5 ns (not on the gain path: vbias stays above its final level) |
+| nd: the IX mirror's gates | 1.8 pF | 0.33 V | IX 0.16 mA | 4 ns |
+
+The bias block's lines settle within 10% in 4.8 ns at ss_hot (`benches/blk_bias.sp`). The
+tail current follows the ibt line; vcm's slew overlaps it.
