@@ -6,6 +6,14 @@ still missed. Figures name the run that made them: `signoff sim CONFIG BENCH --c
 runs are private configurations under `build/` that list the same cells and decks as
 `signoff/pilot_wake.toml`.
 
+## Ports against the architecture's block table
+
+Every block keeps the ports of the architecture's table. One leaf is added: `cml_bias`
+(`ibias vss`), the prescaler's tail diode. The four latches share one 50 uA line; a diode
+inside each latch would put four diodes in parallel on it, so the diode sits once in its
+own leaf (the prescaler, a level above, holds instances only) and `cml_latch`'s `ibias` is
+the tail gate voltage. The README's block list says the same.
+
 ## Design failures
 
 1. **No oscillation: the start-up stage sank 26% more than its replica.** The IX mirror
