@@ -43,8 +43,9 @@ judged at, from `signoff run signoff/pilot_wake.toml` of 2026-12-22 23:18 UTC on
 544bfd7 (20 minutes on 8 cores). All transistor rows are on the schematic: the core is not
 drawn yet, so none is signed off on the extracted core. That run, made before the pending
 list was written, ended SIGNOFF FAIL on four items, the four rows that `signoff/pending`
-now lists first (model and flow not built); with that list the verdict is SIGNOFF OPEN,
-not signed off.
+now lists first (model and flow not built). The clean-clone CI run of commit 1703727
+(`.ci/run` with an empty HOME, 2026-12-22 23:44 UTC, `make test` 1252 s on 8 cores) gave
+the same figures and ended SIGNOFF OPEN: not signed off.
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
