@@ -3,12 +3,13 @@
 #               d_cosim), prints its figures and writes doc/cal_tt.png
 #   make test   pytest, the whole sign-off (signoff run), then the pending list
 #   make dc     the DC table of the bias loop (DR-1) at the four corners
+#   make blocks the CML chain's and the bias block's own decks at the four corners
 # signoff is a tool the project needs: only its last line SIGNOFF PASS is signed off.
 
 CONFIG := signoff/pilot_wake.toml
 CORNERS := tt ss_cold ss_hot ff_hot
 
-.PHONY: all logic sim test pytest signoff dc clean
+.PHONY: all logic sim test pytest signoff dc blocks clean
 all: sim
 
 logic:
@@ -30,6 +31,10 @@ test: pytest signoff
 
 dc:
 	for c in $(CORNERS); do signoff sim $(CONFIG) dc --corner $$c || exit 1; done
+
+blocks:
+	for c in $(CORNERS); do for b in blk_cml blk_bias; do \
+	  signoff sim $(CONFIG) $$b --corner $$c || exit 1; done; done
 
 clean:
 	rm -rf build

@@ -42,7 +42,7 @@ xsw2 sr0 wakeb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=10 ; replica switch, matche
 xrx sx0 sx vss rsil w=1u l=186u ; RX = rho Rref = 1.30 kohm (rho 0.51): vbias ~0.88 V at wake, VCM ~0.28 V at tt
 xmp vbias vcm sx sx sg13_lv_pmos w=48u l=0.2u ng=12 ; stage pMOS: VSG ~0.55 V at IX, matched to xmpr
 xmn vbias nd sn vss sg13_lv_nmos w=100u l=0.5u ng=20 ; sinks IX: 100/130 of xmnr, which sits at VDS 0.32 V against ~0.7 V here (DIBL in weak inversion gave +26% at 1:1)
-xcx vbias vss cap_cmim w=36.5u l=36.5u ; CX 2 pF: bias-loop dominant pole, UGB 20-40 MHz
+xcx vbias vss cap_cmim w=36.5u l=36.5u ; CX 2 pF: the bias loop's dominant pole, UGB 20-40 MHz by estimate (not yet measured)
 * replica
 xrref sr0 sr vss rsil w=1u l=372u ; Rref 2.6 kohm: IX = (VDD - VSGp)/Rref = 0.25 mA at tt
 xmpr nd vss sr sr sg13_lv_pmos w=48u l=0.2u ng=12 ; replica pMOS, gate at 0 V (VCM = 0 reference)

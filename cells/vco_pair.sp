@@ -19,7 +19,8 @@
 *   must carry IB/2 with VGS well under that at ss_cold: 240 um at L 0.13 um (6 uA/um).
 *   Net negative conductance at the wake DC point sets the envelope growth: ~2 mS against
 *   the tank's ~4.2 mS loss at tt, an envelope time constant of ~2 ns.
-*   CB ~5 Cgs: 2.4 pF (40 um square MIM), gate swing ~0.8 of the drain's.
+*   CB >= 5 Cgs: Cgs ~0.4 pF (2/3 Cox W L = 0.32 pF plus overlap), CB 2.4 pF (40 um square
+*   MIM): 6x; the gate swing is ~0.8 of the drain's with the gate's other capacitance.
 *   RB 1 kohm: RB (CB + Cgs) = 2.9 ns, a 55 MHz pole above the bias loop; RB loads each gate
 *   with ~3 kohm diff seen at the drains (~8% of the tank's loss).
 *   CTAIL: ripple IB T0 / (4 CTAIL) <= 50 mV at IB 3.4 mA, T0 430 ps: 7.5 pF; vcm slews
@@ -34,7 +35,7 @@
 * cross pair: each gate AC-coupled to the opposite drain
 xm1 tank_p gp vcm vss sg13_lv_nmos w=240u l=0.13u ng=60 ; pair: 6 uA/um at 1.45 mA: VGS(IB/2) well under the stage's VSG at ss_cold, gm/Id ~16
 xm2 tank_n gn vcm vss sg13_lv_nmos w=240u l=0.13u ng=60 ; pair: matched to xm1, separate instance
-xcb1 tank_n gp cap_cmim w=40u l=40u ; CB 2.4 pF ~5 Cgs (gate swing ~0.8 of the drain's)
+xcb1 tank_n gp cap_cmim w=40u l=40u ; CB 2.4 pF, 6 Cgs (~0.4 pF): gate swing ~0.8 of the drain's
 xcb2 tank_p gn cap_cmim w=40u l=40u ; CB 2.4 pF, matched to xcb1
 xrb1 vbias gp vss rsil w=0.5u l=72u ; RB 1.0 kohm: RB(CB+Cgs) = 2.9 ns, pole 55 MHz
 xrb2 vbias gn vss rsil w=0.5u l=72u ; RB 1.0 kohm, matched to xrb1

@@ -1,4 +1,9 @@
-"""meas.raw on real ngspice raw files made from tests/cases/rc.sp and rc_batch.sp."""
+"""meas.raw on real ngspice raw files, made at test time from tests/cases/rc.sp and rc_batch.sp.
+
+The raw files are waveforms and are never committed: a session fixture runs ngspice on the
+two decks into a temporary folder. A missing ngspice, or a deck that fails, fails the tests
+that read them (never a skip).
+"""
 
 import os
 import shutil
@@ -13,8 +18,29 @@ CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 R, C = 1e3, 1e-12
 
 
+RAW_DIR = None
+
+
+@pytest.fixture(scope="session", autouse=True)
+def rc_raws(tmp_path_factory):
+    """Runs ngspice on rc.sp and rc_batch.sp once; case() then finds their raw files."""
+    global RAW_DIR
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not installed: the raw-file tests cannot run"
+    d = tmp_path_factory.mktemp("rc_raw")
+    for deck in ("rc.sp", "rc_batch.sp"):
+        shutil.copy(os.path.join(CASES, deck), d)
+    env = dict(os.environ, HOME=str(d))      # no user start-up file changes the decks
+    subprocess.run([ngspice, "-b", "rc.sp"], cwd=d, check=True, capture_output=True,
+                   timeout=120, env=env)
+    subprocess.run([ngspice, "-b", "-r", "rc_batch.raw", "rc_batch.sp"], cwd=d, check=True,
+                   capture_output=True, timeout=120, env=env)
+    RAW_DIR = str(d)
+    return d
+
+
 def case(name):
-    return os.path.join(CASES, name)
+    return os.path.join(RAW_DIR, name)
 
 
 def test_binary_and_ascii_transient_agree():
@@ -144,25 +170,6 @@ def test_trailing_bytes_and_empty_file_fail(tmp_path):
         meas.read_raw(e)
     with pytest.raises(meas.MeasError):
         meas.read_raw(tmp_path / "absent.raw")
-
-
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
-def test_committed_files_match_this_ngspice(tmp_path):
-    for deck in ("rc.sp", "rc_batch.sp"):
-        shutil.copy(case(deck), tmp_path)
-    subprocess.run(["ngspice", "-b", "rc.sp"], cwd=tmp_path, check=True,
-                   capture_output=True, timeout=60)
-    subprocess.run(["ngspice", "-b", "-r", "rc_batch.raw", "rc_batch.sp"], cwd=tmp_path,
-                   check=True, capture_output=True, timeout=60)
-    for name in ("rc_op.raw", "rc_tran.raw", "rc_tran_ascii.raw", "rc_ac.raw",
-                 "rc_ac_ascii.raw", "rc_batch.raw"):
-        new = meas.read_raw_all(tmp_path / name)
-        old = meas.read_raw_all(case(name))
-        assert [p.plotname for p in new] == [p.plotname for p in old]
-        for pn, po in zip(new, old):
-            assert pn.names == po.names
-            for k in po.names:
-                np.testing.assert_allclose(pn[k], po[k], rtol=1e-9, atol=1e-25)
 
 
 DUP_RAW = """Title: duplicate names, as ngspice writes a PSP device's two flicker generators

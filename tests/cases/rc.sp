@@ -1,5 +1,5 @@
 * rc.sp: a tiny RC deck whose raw files the meas tests read (tests/test_raw.py).
-* Generated the committed rc_*.raw with, from tests/cases:  ngspice -b rc.sp
+* tests/test_raw.py runs it (ngspice -b rc.sp) into a temporary folder; the raw files are not committed.
 * 1 kohm into 1 pF (tau = 1 ns), a 1 V pulse from source vdd; op, tran and ac,
 * each written binary and the tran and ac again ASCII.
 vdd in 0 pulse(0 1 1n 0.5n 0.5n 5n 10n) ac 1

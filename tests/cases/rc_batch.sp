@@ -1,5 +1,5 @@
 * rc_batch.sp: the RC deck in batch mode, three plots in one raw file (tests/test_raw.py).
-* Generated the committed rc_batch.raw with, from tests/cases:
+* tests/test_raw.py runs it into a temporary folder (the raw file is not committed):
 *   ngspice -b -r rc_batch.raw rc_batch.sp
 * Plots in file order: Transient Analysis, Noise Spectral Density Curves, Integrated Noise.
 vdd in 0 pulse(0 1 1n 0.5n 0.5n 5n 10n) ac 1

@@ -85,7 +85,9 @@ Verilog, signoff):
 - `make test`: what CI runs (`.ci/run` installs the Python packages first): `pytest`,
   then `signoff run signoff/pilot_wake.toml`, then prints `signoff/pending`.
 
-`make dc` prints the bias loop's DC table at the four corners (DR-1).
+`make dc` prints the bias loop's DC table at the four corners (DR-1); `make blocks` runs
+the CML chain's and the bias block's own decks at the four corners. Neither is part of CI:
+no row of the specification judges their figures (listed in `signoff/pending`).
 
 ## Sign-off
 

@@ -89,6 +89,20 @@ the tail gate voltage. The README's block list says the same.
     resistor drops, 5-6 uA/um devices, cascodes at L 0.3: -3% to +5% over the corners;
     settling 4.8 ns against 5.
 
+17. **band_cal had no time unit of its own.** The RTL had no `timescale`, so Icarus gave
+    the module its 1 s default while the cosim wrapper ran at 1 ns / 1 ps. Fix: a
+    `timescale 1ns / 1ps` line in band_cal.sv, as in the wrapper.
+18. **The logic's outputs read code 0000 until WAKE first fell** (cal bench stand-in, WAKE
+    high from t = 0). Registers start as X and only a reset edge clears them, and an X
+    reaches the analog side through the bridge as a silent 0. Fix: the cosim wrapper drops
+    `wake` for 1 ps at t = 1 ps, as WAKE is low at power-up; the cal post script fails the
+    run if a code bit or done is undefined after the first WAKE rise, or if the code is not
+    1000 asleep.
+19. **Committed ngspice raw files as test inputs.** The raw-reader tests read waveforms
+    committed under tests/cases, against the rule that waveforms are never committed, and
+    a check of them skipped itself when ngspice was missing. Fix: the tests run ngspice on
+    tests/cases/rc.sp and rc_batch.sp into a temporary folder; a missing ngspice fails them.
+
 The CML and bias figures are from the block decks `benches/blk_cml.sp` and
 `benches/blk_bias.sp` at the four corners (ideal bias currents for the CML chain).
 
