@@ -1,29 +1,14 @@
 pilot_wake band: code 0 for 150 ns from WAKE, then code 15 for 150 ns; prints f_code0_ghz, f_code15_ghz
 * Architecture, Benches: band rows (band_top, band_bottom), through benches/post_band.py
-* which reads band.raw. Same supply, reference, kick and loads as the startup bench.
-.include cells/pilot_wake.sp
-.include cells/vco_core.sp
-.include cells/prescaler.sp
-.param twake=10n
-* C_diff at 2.44 GHz (frequency plan): 2.127 pF; the kick is C_diff x 1 mV = 2.13 fC
-.param cdiff=2.127p kick={cdiff*1m}
-vdd vdd 0 {vdd}
+* which reads band.raw. Supply, reference (always on; the macro gates it), macro, loads,
+* the tank's kick at twake (10 ns) and the divider's stated offset: benches/harness.sp
+.include benches/harness.sp
 vwake wake 0 pwl 0 0 {twake} 0 {twake+50p} {vdd}
-* 50 uA bench reference, gated by WAKE (power-down gates it; not counted in the macro's power)
-viref vref 0 {vdd}
-biref vref iref i = 50u*max(0, min(1, v(wake)/{vdd}))
 vtune vtune 0 {vdd/2}
 vc3 code3 0 pwl 0 0 {twake+150n} 0 {twake+150.1n} {vdd}
 vc2 code2 0 pwl 0 0 {twake+150n} 0 {twake+150.1n} {vdd}
 vc1 code1 0 pwl 0 0 {twake+150n} 0 {twake+150.1n} {vdd}
 vc0 code0 0 pwl 0 0 {twake+150n} 0 {twake+150.1n} {vdd}
-xdut vdd 0 iref wake vtune code3 code2 code1 code0 lo_p lo_n div4_p div4_n div4 pilot_wake
-clop lo_p 0 100f
-clon lo_n 0 100f
-cdiv div4 0 3f
-* the stated 1 mV imbalance (DR-2): a triangular differential current pulse of 40 ps
-* whose charge is C_diff x 1 mV, into tank_p and out of tank_n at the WAKE edge
-ikick xdut.tank_n xdut.tank_p pwl 0 0 {twake} 0 {twake+20p} {kick/20p} {twake+40p} 0
 * trtol 1 (as ngspice sets with XSPICE devices in the cal bench): the default 7 read the
 * frequency 0.4% and the amplitude 1.7% low against a 4 ps step (startup bench, tt)
 .option trtol=1

@@ -1,7 +1,8 @@
 blk_cml: tank sine -> cml_buf -> prescaler /4 -> cml2cmos: swing, division from the DC point, duty, currents, Cin, asleep
 * One VDD, a zero-volt ammeter per block; ideal bias currents (the bias block's outputs).
 * Tank: DC at VDD, amp zero-peak per side, ramped in over tramp from tdel. No .ic anywhere:
-* the divider must leave its balanced DC point by itself.
+* the latches are symmetric, and the divider leaves its balanced DC point on the 6 mV
+* offset stated below (the same as the whole-circuit benches', benches/harness.sp).
 * Runs: (a) biased from t = 0, 0.25 V per side, 2.15 / 2.44 / 2.8 / 3.0 GHz, 24 ns, judged
 * over 12-24 ns; (m) 0.4 V per side at 2.15 and 3.0 GHz (currents, division); (w) wake:
 * asleep DC point, bias on at 2 ns, tank growing 3 -> 28 ns, 2.15 and 3.0 GHz, judged over
@@ -27,6 +28,8 @@ clon lo_n 0 100f
 xpre lo_p lo_n d4p d4n nbp vdd_p 0 prescaler
 xc2c d4p d4n div4 nbc vdd_c 0 cml2cmos
 cbr div4 0 3f
+* the stated divider imbalance: 3 uA from the first master's q_n to its q_p, 6 mV diff
+idiv xpre.m1_n xpre.m1_p 3u
 .include cells/prescaler.sp
 
 .control

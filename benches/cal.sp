@@ -12,31 +12,18 @@
 * post_cal.py reads cal.raw: wake_to_cal_ns, freq_error_mhz, cal_code.
 * Needs build/logic/band_cal_cosim.vvp: `make -C logic` first.
 
-.include cells/pilot_wake.sp
-.include cells/vco_core.sp
-.include cells/prescaler.sp
+.include benches/harness.sp
 
 .param tw1=13.3n tslp=200n twlen=30n tedge=20p
 .param tw2={tslp+twlen}
-.param cdiff=2.127p qkick={cdiff*1m} tkick=40p
+* the harness's kicks (C_diff x 1 mV, 40 ps) at both WAKE rises
+.param twake={tw1} twake2={tw2}
 
-* supplies and bench inputs
-vdd vdd 0 {vdd}
-vss vss 0 0
+* bench inputs; supply, reference (always on; the macro gates it), macro, loads, the
+* kicks and the divider's stated offset are the harness's (benches/harness.sp)
 vref refclk 0 pulse(0 {vdd} 0 {tedge} {tedge} {20n-tedge} 40n)
 vwake wake 0 pwl(0 0 {tw1} 0 {tw1+tedge} {vdd} {tslp} {vdd} {tslp+tedge} 0 {tw2} 0 {tw2+tedge} {vdd})
-* IREF 50 uA from VDD into iref, gated by WAKE (power-down gates the bench reference)
-biref vdd iref i = 50u*max(0, min(1, v(wake)/{vdd}))
 vtune vtune 0 {vdd/2}
-
-xdut vdd vss iref wake vtune code3 code2 code1 code0 lo_p lo_n div4_p div4_n div4 pilot_wake
-* the mixer port's load on the LO outputs
-clop lo_p 0 100f
-clon lo_n 0 100f
-
-* the 1 mV imbalance, stated here: C_diff x 1 mV at each WAKE rise, a 40 ps triangle
-ikick xdut.tank_n xdut.tank_p pwl(0 0 {tw1} 0 {tw1+tkick/2} {2*qkick/tkick} {tw1+tkick} 0
-+ {tw2} 0 {tw2+tkick/2} {2*qkick/tkick} {tw2+tkick} 0)
 
 * band_cal in d_cosim: din = {clk_div, clk_ref, wake}, dout = {done, code[3:0]}, MSB first
 abin [div4 refclk wake] [d_div d_ref d_wake] calin

@@ -1,22 +1,15 @@
 pilot_wake dc: the awake operating point of the bias loop (DR-1 DC table)
 * Prints vcm_v, vbias_v, ix_ma (start-up stage current), ib_ma (pair tail current), with the
 * stage pMOS's VSG and the pair's VGS. The pair is not oscillating at this point: it is the
-* point the stage holds at wake, before the amplitude grows.
-.include cells/pilot_wake.sp
-.include cells/vco_core.sp
-.include cells/prescaler.sp
-vdd vdd 0 {vdd}
+* point the stage holds at wake, before the amplitude grows. Supply, reference, macro and
+* loads: benches/harness.sp.
+.include benches/harness.sp
 vwake wake 0 {vdd}
-viref vref 0 {vdd}
-iref vref iref 50u
 vtune vtune 0 {vdd/2}
 vc3 code3 0 {vdd}
 vc2 code2 0 0
 vc1 code1 0 0
 vc0 code0 0 0
-xdut vdd 0 iref wake vtune code3 code2 code1 code0 lo_p lo_n div4_p div4_n div4 pilot_wake
-clop lo_p 0 100f
-clon lo_n 0 100f
 * sense copies of RX and Rref (same geometry, same corner) give their values at this corner
 isx 0 rxs 100u
 xrxs rxs 0 0 rsil w=1u l=186u

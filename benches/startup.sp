@@ -1,29 +1,15 @@
 pilot_wake startup: code 1000, WAKE at 10 ns with the 1 mV differential kick, 410 ns
 * Architecture, Benches: startup row. Prints startup_ns, amplitude_v, power_mw, vcm_v,
 * bias_ns through benches/post_startup.py, which reads startup.raw.
-.include cells/pilot_wake.sp
-.include cells/vco_core.sp
-.include cells/prescaler.sp
-.param twake=10n
-* C_diff at 2.44 GHz (frequency plan): 2.127 pF; the kick is C_diff x 1 mV = 2.13 fC
-.param cdiff=2.127p kick={cdiff*1m}
-vdd vdd 0 {vdd}
+* Supply, reference (always on; the macro gates it), macro, loads, the tank's kick at
+* twake (10 ns) and the divider's stated offset: benches/harness.sp
+.include benches/harness.sp
 vwake wake 0 pwl 0 0 {twake} 0 {twake+50p} {vdd}
-* 50 uA bench reference, gated by WAKE (power-down gates it; not counted in the macro's power)
-viref vref 0 {vdd}
-biref vref iref i = 50u*max(0, min(1, v(wake)/{vdd}))
 vtune vtune 0 {vdd/2}
 vc3 code3 0 {vdd}
 vc2 code2 0 0
 vc1 code1 0 0
 vc0 code0 0 0
-xdut vdd 0 iref wake vtune code3 code2 code1 code0 lo_p lo_n div4_p div4_n div4 pilot_wake
-clop lo_p 0 100f
-clon lo_n 0 100f
-cdiv div4 0 3f
-* the stated 1 mV imbalance (DR-2): a triangular differential current pulse of 40 ps
-* whose charge is C_diff x 1 mV, into tank_p and out of tank_n at the WAKE edge
-ikick xdut.tank_n xdut.tank_p pwl 0 0 {twake} 0 {twake+20p} {kick/20p} {twake+40p} 0
 * trtol 1 (as ngspice sets with XSPICE devices in the cal bench): the default 7 read the
 * frequency 0.4% and the amplitude 1.7% low against a 4 ps step (startup bench, tt)
 .option trtol=1

@@ -1,7 +1,8 @@
 * bias: cascoded bias mirror with power-down
 *
 * Ports: iref wake ibt ibuf ipre ic2c vdd vss
-*   iref   50 uA from the bench's reference (gated off asleep by the bench)
+*   iref   50 uA from the system's reference, which stays on: a WAKE-driven switch in series
+*          gates it (power-down gates the reference); asleep the source goes into compliance
 *   wake   CMOS, high = awake
 *   ibt    200 uA out, into the tail diode of vco_pair
 *   ibuf   50 uA out, into the diode of cml_buf
@@ -9,6 +10,9 @@
 *   ic2c   25 uA out, into the diode of cml2cmos
 *
 * Sizing chain (architecture: block 4, budget <= 0.45 mA without IREF, 5 ns to settle):
+*   Power-down switch: a transmission gate between the iref pin and A carries IREF awake and
+*   opens asleep, so nothing flows in from a reference that stays on; the reference's line
+*   then sits at its compliance, and at WAKE its charge flows into A's diode.
 *   NMOS input: a low-voltage cascoded diode. IREF enters A, drops I Rn = 0.15 V (tt;
 *   0.20 V ss_hot, rsil wcs and 85 C) to B; xn1 (gate B) is the mirror device, xn2 (gate A)
 *   its cascode, so VDS(xn1) ~ I Rn, just above its VDSAT (~0.16 V).
@@ -39,14 +43,18 @@
 *     the blocks' mirrored currents at 4.4 ns (ibt), 4.1 (ibuf), 4.8 (ipre), 3.8 (ic2c).
 *   Output currents over the corners: 194/48.5/48.5/24.2 uA (ss) to 209/52.3/52.3/26.1 uA
 *   (ff_hot); supply 413-443 uA.
-*   Asleep: X and Y clamped to VDD, A and B to vss: every gate off, no static path.
+*   Asleep: the reference switch open, X and Y clamped to VDD, A and B to vss: every gate
+*   off, no static path, and no current from the reference.
 .subckt bias iref wake ibt ibuf ipre ic2c vdd vss
+* power-down of the reference: transmission gate, iref pin to A
+xsn iref wake a vss sg13_lv_nmos w=4u l=0.13u ng=1 ; reference switch, nMOS half: A sits at ~0.6-0.75 V, VGS >= 0.33 V at 1.08 V
+xsp iref wakeb a vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; pMOS half, gate at 0 awake: VSG = the pin's ~0.7 V, carries the 50 uA at ss_cold
 * nMOS input: low-voltage cascoded diode
-xrn iref b vss rsil w=0.5u l=218u ; Rn 3 kohm: I Rn = 0.15 V (tt), 0.20 V (ss_hot): xn1's VDS at its VDSAT
-xn2 b iref c vss sg13_lv_nmos w=8u l=0.3u ng=2 ; input cascode, gate at A = B + I Rn; L 0.3 for less DIBL
+xrn a b vss rsil w=0.5u l=218u ; Rn 3 kohm: I Rn = 0.15 V (tt), 0.20 V (ss_hot): xn1's VDS at its VDSAT
+xn2 b a c vss sg13_lv_nmos w=8u l=0.3u ng=2 ; input cascode, gate at A = B + I Rn; L 0.3 for less DIBL
 xn1 c b vss vss sg13_lv_nmos w=8u l=0.2u ng=2 ; input mirror device, 50 uA at 6 uA/um: VDSAT ~0.16 V
 * nMOS 1:2 mirror into the pMOS input branch
-xn4 y iref d vss sg13_lv_nmos w=16u l=0.3u ng=4 ; cascode of the 1:2 mirror, matched to xn2
+xn4 y a d vss sg13_lv_nmos w=16u l=0.3u ng=4 ; cascode of the 1:2 mirror, matched to xn2
 xn3 d b vss vss sg13_lv_nmos w=16u l=0.2u ng=4 ; 1:2 mirror: 100 uA, the pMOS side's slew current
 * pMOS input: low-voltage cascoded diode, 100 uA
 xp1 e x vdd vdd sg13_lv_pmos w=20u l=0.2u ng=4 ; pMOS mirror input, 4 units of 5u/0.2u (25 uA each)
@@ -64,8 +72,8 @@ xpc4 ic2c y f4 vdd sg13_lv_pmos w=5u l=0.2u ng=1 ; ic2c cascode
 * power-down clamps
 xcx x wake vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; X to VDD asleep: pMOS mirrors off
 xcy y wake vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; Y to VDD asleep: cascodes off
-xca iref wakeb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; A to vss asleep
+xca a wakeb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; A to vss asleep
 xcb b wakeb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; B to vss asleep: nMOS mirrors off
-xinp wakeb wake vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; wake inverter, four small clamp gates
+xinp wakeb wake vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; wake inverter: two small clamp gates and the 8 um switch gate
 xinn wakeb wake vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; wake inverter
 .ends bias

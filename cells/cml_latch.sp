@@ -29,12 +29,10 @@
 *   MC 8u/0.18u                             steers IT with the buffer's ~0.37 V diff at its
 *                                           ~0.8-1.07 V common mode (the clock pair runs in
 *                                           triode on the second stage; the off side is cut)
-*   RLN 1.3% longer than RLP                a built-in ~6 mV offset: a symmetric divider's
-*                                           balanced DC point is an exact equilibrium in
-*                                           simulation, and the whole circuit has no .ic on
-*                                           the divider; with it the prescaler locks /4
-*                                           within ~3 ns of a clock (from the DC point) and
-*                                           within ~10-18 ns of WAKE on a growing tank
+*   RLN = RLP                               symmetric: a symmetric divider's balanced DC
+*                                           point is an exact equilibrium in simulation, so
+*                                           the benches state a 6 mV offset (benches/harness.sp)
+*                                           in place of the latch's random one
 *   speed: RL * C(q) ~ 990 x 60 fF = 60 ps against a 167 ps half period at 3.0 GHz
 *   Asleep (ibias at 0 V): MT off, no path from vdd except leakage (MT L 0.2: 0.16 uA
 *   per latch at ff_hot; L 0.4 leaked 3x more per uA).
@@ -49,5 +47,5 @@ XMD2 q_p  d_n   a   vss sg13_lv_nmos w=12u l=0.18u ng=2 ; matched to XMD1
 XMH1 q_n  q_p   b   vss sg13_lv_nmos w=12u l=0.18u ng=2 ; hold pair: gm*RL ~2.5 > 1 keeps and regenerates the state
 XMH2 q_p  q_n   b   vss sg13_lv_nmos w=12u l=0.18u ng=2 ; matched to XMH1
 XRLP vdd q_p vss rsil w=1u l=70u b=1 ; 990 ohm (tt): IT*RL ~0.5 V per side
-XRLN vdd q_n vss rsil w=1u l=70.9u b=1 ; 1.3% over XRLP on purpose: a ~6 mV offset, so the divider leaves its balanced DC point without .ic
+XRLN vdd q_n vss rsil w=1u l=70u b=1 ; matched to XRLP
 .ends cml_latch

@@ -14,9 +14,10 @@
 * stage then keeps the first's ~0.5 V swing, which cml2cmos and the second stage's clock
 * pair need (that clock sits at the second stage's own data common mode); a smaller
 * current in the same cell would only shrink its swing.
-* Start: no .ic is needed. Each latch carries a small built-in offset (see cml_latch), so
-* from the DC point (or from sleep, with the bias and the tank coming up at WAKE) the
-* divider leaves its balanced equilibrium and locks /4 (chain bench, build/cml_dev).
+* Start: the latches are symmetric. In silicon their random offsets take the divider off its
+* balanced point; in simulation that point is an exact equilibrium, so the benches state
+* a 6 mV offset on the first master (benches/harness.sp), and the mismatch runs draw
+* random ones.
 
 .subckt prescaler in_p in_n out_p out_n ibias vdd vss
 XB  ibias vss cml_bias                                             ; 50 uA diode: tail bias of the four latches (10x each)
