@@ -1,6 +1,8 @@
 blk_bias: bias mirror with its blocks' input devices: DC currents, supply, settling after WAKE, asleep
-* IREF 50 uA from the bench, switched with WAKE (at 5 ns, 50 ps edge); the DC point for the
-* transient is the asleep one. Each output runs through an ammeter (viout_*) into its block's
+* The reference stays on (as in benches/harness.sp: its own supply, ~0.2 V compliance,
+* 0.2 pF of line) and the block's power-down switch gates it; WAKE rises at 5 ns (50 ps
+* edge); the DC point for the transient is the asleep one. Each output runs through an
+* ammeter (viout_*) into its block's
 * diode (drain through vidio_*) and the mirror devices whose gates hang on the line (drains
 * at their awake tail-node level through vimir_*): ibt the vco_pair tail diode 16u/0.2u ng=4
 * with Rd 1.4 kohm in its drain and the tail 232u/0.2u ng=58 (vco_pair of 22 Dec, footers
@@ -13,7 +15,9 @@ blk_bias: bias mirror with its blocks' input devices: DC currents, supply, settl
 vdd vdd 0 {vdd}
 vbia vdd vdd_bias 0
 vwake wake 0 pwl(0 {won*vdd} {tw} {won*vdd} {tw+50p} {vdd})
-iref 0 iref pwl(0 {won*50u} {tw} {won*50u} {tw+50p} 50u)
+vrefs vrefs 0 {vdd}
+biref vrefs iref i = 50u*tanh(max(v(vrefs,iref), 0)/0.1)
+cref iref 0 0.2p
 xb iref wake ibt ibuf ipre ic2c vdd_bias 0 bias
 viout_bt ibt lt 0
 viout_buf ibuf lb 0
@@ -78,7 +82,7 @@ foreach src viout_bt viout_buf viout_pre viout_c2c vidio_bt vidio_buf vidio_pre 
 end
 echo "settle_worst_ns = $&worst"
 destroy all
-* asleep: WAKE low, IREF off
+* asleep: WAKE low, the reference on (its own supply, not counted)
 alterparam tw=100n
 reset
 save vbia#branch

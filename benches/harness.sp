@@ -16,8 +16,10 @@ vdd vdd 0 {vdd}
 * The system's 50 uA reference stays on; the macro's power-down gates it (bias.sp). It
 * has a supply of its own (not counted in the macro's current), an output that holds its
 * current down to ~0.2 V of headroom and then falls to zero (a pMOS mirror's compliance:
-* 76% at 0.1 V, 96% at 0.2 V), and 0.2 pF on its line (an estimate: ~1 mm of route and the source's own output). Asleep the macro's switch
-* is open and the line rises into compliance: nothing flows into the macro.
+* 76% at 0.1 V, 96% at 0.2 V), and 0.2 pF on its line (an estimate: ~1 mm of route and
+* the source's own output). Asleep the macro's switch is open and the line rises into
+* compliance: nothing flows into the macro. At WAKE the line's charge flows into the
+* bias block's input diode first.
 vrefs vrefs 0 {vdd}
 biref vrefs iref i = 50u*tanh(max(v(vrefs,iref), 0)/0.1)
 cref iref 0 0.2p
