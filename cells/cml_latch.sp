@@ -29,10 +29,11 @@
 *   MC 8u/0.18u                             steers IT with the buffer's ~0.37 V diff at its
 *                                           ~0.8-1.07 V common mode (the clock pair runs in
 *                                           triode on the second stage; the off side is cut)
-*   RLN = RLP                               symmetric: a symmetric divider's balanced DC
-*                                           point is an exact equilibrium in simulation, so
-*                                           the benches state a 6 mV offset (benches/harness.sp)
-*                                           in place of the latch's random one
+*   RLN = RLP                               symmetric: the benches state a 6 mV offset
+*                                           (benches/harness.sp) in place of the latch's
+*                                           random one, so that no run rests on the
+*                                           simulator's numerical asymmetry to leave the
+*                                           divider's balanced point
 *   speed: RL * C(q) ~ 990 x 60 fF = 60 ps against a 167 ps half period at 3.0 GHz
 *   Asleep (ibias at 0 V): MT off, no path from vdd except leakage (MT L 0.2: 0.16 uA
 *   per latch at ff_hot; L 0.4 leaked 3x more per uA).

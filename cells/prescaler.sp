@@ -15,9 +15,9 @@
 * pair need (that clock sits at the second stage's own data common mode); a smaller
 * current in the same cell would only shrink its swing.
 * Start: the latches are symmetric. In silicon their random offsets take the divider off its
-* balanced point; in simulation that point is an exact equilibrium, so the benches state
-* a 6 mV offset on the first master (benches/harness.sp), and the mismatch runs draw
-* random ones.
+* balanced point (the divider bench's mismatch samples: within 3 ns at tt); the whole-circuit
+* benches state a 6 mV offset on the first master (benches/harness.sp) so that no run rests
+* on numerical asymmetry to leave it.
 
 .subckt prescaler in_p in_n out_p out_n ibias vdd vss
 XB  ibias vss cml_bias                                             ; 50 uA diode: tail bias of the four latches (10x each)
