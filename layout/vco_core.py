@@ -34,6 +34,16 @@ CTAIL = (71, 71)            # xct cap_cmim w l
 CLAMP = (1, 0.13, 1)        # xcl
 INV1_P, INV1_N = (2, 0.13, 1), (1, 0.13, 1)    # xinp, xinn
 INV2_P, INV2_N = (8, 0.13, 2), (4, 0.13, 1)    # xibp, xibn
+# startup.sp
+SW = (40, 0.13, 10)         # xsw1, xsw2 pmos, matched, side by side
+RX = (1, 186, 6)            # xrx rsil w l, one PCell of 6 series segments ...
+RREF = (1, 372, 12)         # xrref: two PCells of 6 segments, above and below RX (common centroid)
+MP = (48, 0.2, 12)          # xmp, xmpr: each in its own n-well tied to its source (sx, sr)
+MN, MNR = (100, 0.5, 20), (130, 0.5, 26)       # xmn, xmnr, side by side
+CX = (36.5, 36.5)           # xcx cap_cmim w l
+FTN, FTR = (10, 0.13, 2), (13, 0.13, 2)        # xftn, xftr
+PU, CLN = (2, 0.13, 1), (1, 0.13, 1)           # xpu, xcln
+SINV_P, SINV_N = (2, 0.13, 1), (1, 0.13, 1)    # xinp, xinn
 
 # ---- layers (GDS layer, datatype); labels use the metals' label purpose 25 ----
 LAY = dict(Activ=(1, 0), GatPoly=(5, 0), Cont=(6, 0), pSD=(14, 0), NWell=(31, 0),
@@ -134,144 +144,149 @@ class Mos:
 
 
 # ============================== vco_pair ==============================
-pair = ly.create_cell("vco_pair")
-c = pair
-GAP = 0.6                                   # active to active between units
+# Top to bottom: tank buses (TopMetal1), p-tap, gate buses (Metal2, crossed on the axis), pair
+# row, vcm bus (Metal1), tail row, footer row, p-tap, Rd and the wake inverters, CTAIL; CB and
+# RB mirrored either side; vbias, vss, vcm, vdd and wake pins on the bottom edge.
+c = pair = ly.create_cell("vco_pair")
+GAP = 0.6                                     # active to active between devices in a row
 unit = (PAIR[0] / PAIR_UNITS, PAIR[1], PAIR[2] // PAIR_UNITS)
 dummy = (2 * PAIR[0] / PAIR[2], PAIR[1], 2)
-order = "ABBAABBAABBA"                      # common centroid: both centroids on x = 0
+ORDER = "ABBA" * (PAIR_UNITS // 2)            # common centroid: both centroids on x = 0
+WF = PAIR[0] / PAIR[2]                        # pair finger width: the row's active is y 0..WF
 uw, dw = 0.3 + unit[2] * (0.38 + unit[1]), 0.3 + 2 * (0.38 + dummy[1])
-x = -(len(order) * (uw + GAP) + 2 * dw + GAP) / 2
-# pair row: active y 0..4; vcm bus below, gate bars above, gate buses, p-tap, tank buses
-VCM = (-2.0, -0.3)
-GP, GN = (5.2, 5.8), (6.3, 6.9)             # M2 gate buses
-TAP_TOP = (7.6, 8.6)
-TP, TN = (9.0, 11.0), (12.8, 14.8)          # TopMetal1 tank buses
+VCM = (-2.0, -0.3)                            # Metal1 vcm bus under the pair row
+LO, HI = (WF + 1.2, WF + 1.8), (WF + 2.3, WF + 2.9)        # Metal2 gate tracks
+TAP_TOP = (WF + 3.6, WF + 4.6)
+TP, TN = (WF + 5.0, WF + 7.0), (WF + 8.8, WF + 10.8)      # TopMetal1 tank buses
+XR = (len(ORDER) * (uw + GAP) + 2 * dw + GAP) / 2          # half width of the pair row
+
+
+def dummy_to(m, y_to, side):
+    """A dummy with every strip and its gate on one net (LVS drops it)."""
+    m.extend(0, y_to); m.extend(1, y_to)
+    g = m.gate_bar(side)
+    m.extend(0, g[2] if side < 0 else g[3])
+    rect(c, "M1", m.sx(0) - 0.08, g[2], m.sx(m.ng) + 0.08, g[3])
+
+
 units = {"A": [], "B": []}
-d = Mos(c, "nmos", dummy, x, 0)
-d.extend(0, VCM[1]); d.extend(1, VCM[1]); g = d.gate_bar(1); d.extend(0, g[3]); rect(c, "M1", d.sx(0) - 0.08, g[2], d.sx(2) + 0.08, g[3])
-x += dw + GAP
-for side in order:
+x = -XR
+for k, side in enumerate("D" + ORDER + "D"):
+    if side == "D":
+        dummy_to(Mos(c, "nmos", dummy, x, 0), VCM[1], 1)
+        x += dw + GAP
+        continue
     m = Mos(c, "nmos", unit, x, 0)
     m.extend(0, VCM[1])
-    m.strap(1, 2.0, 3.9)
+    m.strap(1, WF / 2, WF - 0.1)
     g = m.gate_bar(1)
-    bus = GP if side == "A" else GN
-    sx = x + 1.0
+    right = x > 0
+    bus = LO if (side == "A") != right else HI    # gp: low left, high right; gn: the mirror
+    sx = x + uw - 1.0 if right else x + 1.0
     rect(c, "M1", sx - 0.2, g[2], sx + 0.2, bus[1])
     cuts(c, "V1", sx - 0.2, bus[0], sx + 0.2, bus[1], 0.19, 0.29, 0.05)
-    cx = x + uw / 2                          # drain stub on M3 up to the tank bus
-    tb = TP if side == "A" else TN
-    rect(c, "M3", cx - 0.5, 2.0, cx + 0.5, tb[0] + 1.5)
-    cuts(c, "V2", cx - 0.5, 2.0, cx + 0.5, 3.9, 0.19, 0.29, 0.05)
+    cx, tb = x + uw / 2, TP if side == "A" else TN         # drain riser on Metal3 to its tank bus
+    rect(c, "M3", cx - 0.5, WF / 2, cx + 0.5, tb[0] + 1.5)
+    cuts(c, "V2", cx - 0.5, WF / 2, cx + 0.5, WF - 0.1, 0.19, 0.29, 0.05)
     stack(c, cx - 0.5, tb[0] + 0.5, cx + 0.5, tb[0] + 1.5, "M3", "TM1")
     units[side].append(cx)
     x += uw + GAP
-d = Mos(c, "nmos", dummy, x, 0)
-d.extend(0, VCM[1]); d.extend(1, VCM[1]); g = d.gate_bar(1); d.extend(0, g[3]); rect(c, "M1", d.sx(0) - 0.08, g[2], d.sx(2) + 0.08, g[3])
-XR = x + dw                                  # right end of the pair row
 rect(c, "M1", -XR, VCM[0], XR, VCM[1])
 place(c, "ptap1", -XR, TAP_TOP[0], w=f"{2 * XR}u", l=f"{TAP_TOP[1] - TAP_TOP[0]}u")
+# gate tracks crossed on the axis: gp jogs on Metal2, gn bridges over it on Metal3
+XRB = XR + 2.0                                # RB centre lines
+rect(c, "M2", -XRB - 0.6, LO[0], 0.2, LO[1]); rect(c, "M2", -0.2, LO[0], 0.2, HI[1])
+rect(c, "M2", -0.2, HI[0], XR, HI[1]); label(c, "M2", "gp", -XR + 0.5, sum(LO) / 2)
+rect(c, "M2", -XR, HI[0], -0.45, HI[1]); rect(c, "M2", 0.45, LO[0], XRB + 0.6, LO[1])
+label(c, "M2", "gn", XR - 0.5, sum(LO) / 2)
+rect(c, "M3", -0.85, HI[0], 0.85, HI[1]); rect(c, "M3", 0.45, LO[0], 0.85, HI[1])
+cuts(c, "V2", -0.85, HI[0], -0.45, HI[1], 0.19, 0.29, 0.05); cuts(c, "V2", 0.45, LO[0], 0.85, LO[1], 0.19, 0.29, 0.05)
 
-# CB: 40 um MIMs either side, top plates (TopMetal1) joined by the tank buses
-XC = XR + 4.4                                # inner edge of the CB MIMs
-YCB = TN[1] + 0.2                            # top edge of the CB MIMs
-for s in (-1, 1):
+# CB either side, top plates (TopMetal1) on the tank buses, bottom plates (Metal5) on the gates;
+# RB from each gate down to the vbias bus
+XC = XR + 4.4                                 # inner edge of the CB MIMs
+YCB = TN[1] + 0.2                             # top edge of the CB MIMs
+YTOP = YCB + 1.5                              # top edge of the cell
+rect(c, "TM1", min(units["A"]) - 0.82, TP[0], XC + 2, TP[1])    # tank_p: xm1 drains, xcb2 (right)
+rect(c, "TM1", -XC - 2, TN[0], max(units["B"]) + 0.82, TN[1])   # tank_n: xm2 drains, xcb1 (left)
+for s, net, bus in ((1, "tank_p", TP), (-1, "tank_n", TN)):
     place(c, "cmim", XC if s > 0 else -XC - CB[0], YCB - CB[1], w=f"{CB[0]}u", l=f"{CB[1]}u")
-tank_p_l, tank_n_r = min(units["A"]) - 0.82, max(units["B"]) + 0.82
-rect(c, "TM1", tank_p_l, TP[0], XC + 2, TP[1])          # tank_p: xm1 drains and xcb2 (right)
-rect(c, "TM1", -XC - 2, TN[0], tank_n_r, TN[1])         # tank_n: xm2 drains and xcb1 (left)
-YTOP = YCB + 1.5
-rect(c, "TM1", XR + 0.3, TP[0], XR + 2.3, YTOP); label(c, "TM1", "tank_p", XR + 1.3, YTOP - 0.5)
-rect(c, "TM1", -XR - 2.3, TN[0], -XR - 0.3, YTOP); label(c, "TM1", "tank_n", -XR - 1.3, YTOP - 0.5)
-# gate buses to the CB bottom plates (Metal5) and the RB tops
-XRB = XR + 2.0                               # RB centre line
-for s, bus, net in ((-1, GP, "gp"), (1, GN, "gn")):
-    rect(c, "M2", -XR if s > 0 else -XRB - 0.6, bus[0], XRB + 0.6 if s > 0 else XR, bus[1])
-    stack(c, s * XRB - 0.6, bus[0] - 0.2, s * XRB + 0.6, bus[1] + 0.2, "M1", "M5")
-    rect(c, "M5", s * XRB, bus[0] - 0.2, s * (XC + 1), bus[1] + 0.2)
-    label(c, "M2", net, s * (XR - 0.5), (bus[0] + bus[1]) / 2)
-    place(c, "rsil", s * XRB - RB[0] / 2, GP[0] - 0.6 - RB[1], w=f"{RB[0]}u", l=f"{RB[1]}u")
-    rect(c, "M1", s * XRB - 0.23, GP[0] - 0.6, s * XRB + 0.23, bus[0])
-YRB = GP[0] - 0.6 - RB[1]                     # RB bottom ends (vbias), level on both sides
+    rect(c, "TM1", s * (XR + 0.3), bus[0], s * (XR + 2.3), YTOP); label(c, "TM1", net, s * (XR + 1.3), YTOP - 0.5)
+    stack(c, s * XRB - 0.6, LO[0] - 0.2, s * XRB + 0.6, LO[1] + 0.2, "M1", "M5")
+    rect(c, "M5", s * XRB, LO[0] - 0.2, s * (XC + 1), LO[1] + 0.2)
+    place(c, "rsil", s * XRB - RB[0] / 2, LO[0] - 0.6 - RB[1], w=f"{RB[0]}u", l=f"{RB[1]}u")
+    rect(c, "M1", s * XRB - 0.23, LO[0] - 0.6, s * XRB + 0.23, LO[0])
+YRB = LO[0] - 0.6 - RB[1]                     # RB bottom ends (vbias)
 
-# tail row: DUM T1 D T2 DUM, drains up into the vcm bus, gate bar (ibt) below
-tw = 0.3 + (TAIL[2] // 2) * (0.38 + TAIL[1])
+# tail row: DUM T1 D T2 DUM, tail drains up into the vcm bus, gate bars below (ibt)
 half = (TAIL[0] / 2, TAIL[1], TAIL[2] // 2)
 tdum = (2 * TAIL[0] / TAIL[2], TAIL[1], 2)
-dgw, tdw = 0.3 + DIODE[2] * (0.38 + DIODE[1]), 0.3 + 2 * (0.38 + TAIL[1])
 YT = VCM[0] - 0.3 - TAIL[0] / TAIL[2]         # tail active bottom
-x = -(2 * tw + dgw + 2 * tdw + 4 * GAP) / 2
 row = []
+x = -(sum(0.3 + n * (0.38 + TAIL[1]) for n in (2, half[2], DIODE[2], half[2], 2)) + 4 * GAP) / 2
 for kind, size in (("dum", tdum), ("t", half), ("d", DIODE), ("t", half), ("dum", tdum)):
-    m = Mos(c, "nmos", size, x, YT)
-    row.append((kind, m))
-    x += m.W + GAP
+    row.append((kind, Mos(c, "nmos", size, x, YT)))
+    x += row[-1][1].W + GAP
 for kind, m in row:
-    g = m.gate_bar(-1)
     if kind == "dum":
-        m.extend(0, VCM[0] + 0.1); m.extend(1, VCM[0] + 0.1); m.extend(0, g[2])
-        rect(c, "M1", m.sx(0) - 0.08, g[2], m.sx(2) + 0.08, g[3])
-    elif kind == "t":
+        dummy_to(m, VCM[0] + 0.1, -1)
+        continue
+    g = m.gate_bar(-1)
+    m.strap(0, YT + 0.1, YT + 1.8)            # st (tail halves), sd (diode)
+    if kind == "t":
         m.extend(1, VCM[0] + 0.1)
-        m.strap(0, YT + 0.1, YT + 1.8)                # st
     else:
-        m.strap(0, YT + 0.1, YT + 1.8)                # sd
-        m.strap(1, YT + 2.2, YT + 3.9)                # dd
+        m.strap(1, YT + 2.2, m.top - 0.1)     # dd
         label(c, "M2", "dd", m.x + m.W / 2, YT + 3.0)
 IBT = (g[2], g[3])
 t1, dg, t2 = row[1][1], row[2][1], row[3][1]
-rect(c, "M1", t1.x, IBT[0], t2.x + t2.W - 0.2, IBT[1])    # ibt line over the three gate bars
+rect(c, "M1", t1.x, IBT[0], t2.x + t2.W - 0.2, IBT[1])      # ibt line over the three gate bars
 
-# footer row under the tail: halves under the tail halves, xftd under the diode
+# footer row: xftt halves under the tail halves, xftd under the diode; gate bars above (wk)
 fhalf = (FOOT_T[0] / 2, FOOT_T[1], FOOT_T[2] // 2)
-YF = IBT[0] - 0.74                            # footer active top (its gate bar above)
-fw = 0.3 + fhalf[2] * (0.38 + fhalf[1])
-f1 = Mos(c, "nmos", fhalf, t1.x + t1.W / 2 - fw / 2, YF - fhalf[0] / fhalf[2])
-fd = Mos(c, "nmos", FOOT_D, dg.x + dg.W / 2 - (0.3 + 2 * (0.38 + FOOT_D[1])) / 2, YF - FOOT_D[0] / FOOT_D[2])
-f2 = Mos(c, "nmos", fhalf, t2.x + t2.W / 2 - fw / 2, YF - fhalf[0] / fhalf[2], flip=True)
+YF = IBT[0] - 0.74                            # footer active tops
+feet = [Mos(c, "nmos", size, top.x + top.W / 2 - (0.3 + size[2] * (0.38 + size[1])) / 2, YF - size[0] / size[2], flip=flip)
+        for size, top, flip in ((fhalf, t1, False), (FOOT_D, dg, False), (fhalf, t2, True))]
+f1, fd, f2 = feet
 YV = (f1.y - 1.6, f1.y - 0.6)                 # vss p-tap strip under the footers
 place(c, "ptap1", -XR + 0.5, YV[0], w=f"{2 * XR - 1}u", l="1u")
-for s in (-1, 1):
-    rect(c, "M1", s * (XR - 1), YV[0] + 0.2, s * (XR + 0.6), YV[1] - 0.2)
-for f, top in ((f1, t1), (fd, dg), (f2, t2)):
+for f, top in zip(feet, (t1, dg, t2)):
     g = f.gate_bar(1)
     f.extend(0, YV[1] - 0.4)
     a, b = f.strap(1, f.y + 0.1, YF - 0.1)
-    # tail (or diode) source strap down to the footer drain strap on M3
-    n = 3 if f is not fd else 1
+    n = 1 if f is fd else 3                   # source straps down to the footer drains on Metal3
     for i in range(n):
         xm = (a + b) / 2 + (i - (n - 1) / 2) * (b - a) / n
         rect(c, "M3", xm - 0.35, f.y + 0.1, xm + 0.35, YT + 1.8)
         cuts(c, "V2", xm - 0.35, f.y + 0.1, xm + 0.35, YF - 0.1, 0.19, 0.29, 0.05)
         cuts(c, "V2", xm - 0.35, YT + 0.1, xm + 0.35, YT + 1.8, 0.19, 0.29, 0.05)
-    if f is not fd:                           # the two halves' st joined over the diode on Metal5
+    if f is not fd:                           # the halves' st joined over the diode on Metal5
         xst = (a + b) / 2
         stack(c, xst - 0.35, YT + 0.1, xst + 0.35, YT + 1.8, "M3", "M5")
 rect(c, "M5", -xst - 0.35, YT + 0.1, xst + 0.35, YT + 1.8)
 WK = (g[2], g[3])
-rect(c, "M1", f1.x, WK[0], f2.x + f2.W + 1.5, WK[1])      # wk line over the footer gate bars
-# vss: M3 rails from the top p-tap down to the footer p-tap; Metal5 down to CTAIL's plate
+rect(c, "M1", f1.x, WK[0], f2.x + f2.W + 1.5, WK[1])        # wk line over the footer gate bars
+# vss: Metal3 rails from the top p-tap to the footer p-tap; Metal5 from it to CTAIL's bottom plate
+XS = f2.x + f2.W + 2.2
 for s in (-1, 1):
-    rect(c, "M1", s * (XR - 0.5), TAP_TOP[0] + 0.2, s * (XR + 0.6), TAP_TOP[1] - 0.2)
-    stack(c, s * (XR + 0.3) - 0.3, TAP_TOP[0] + 0.2, s * (XR + 0.3) + 0.3, TAP_TOP[1] - 0.2, "M1", "M3")
+    for y0, y1 in (TAP_TOP, YV):
+        rect(c, "M1", s * (XR - 1), y0 + 0.2, s * (XR + 0.6), y1 - 0.2)
+        stack(c, s * (XR + 0.3) - 0.3, y0 + 0.2, s * (XR + 0.3) + 0.3, y1 - 0.2, "M1", "M3")
     rect(c, "M3", s * (XR + 0.3) - 0.3, YV[0] + 0.2, s * (XR + 0.3) + 0.3, TAP_TOP[1] - 0.2)
-    stack(c, s * (XR + 0.3) - 0.3, YV[0] + 0.2, s * (XR + 0.3) + 0.3, YV[1] - 0.2, "M1", "M3")
+    stack(c, s * XS - 0.5, YV[0] + 0.25, s * XS + 0.5, YV[1] - 0.25, "M1", "M5")
 
-# vss: Metal5 from the footer p-tap down to CTAIL's bottom plate
-for s_ in (-1, 1):
-    stack(c, s_ * 18 - 0.5, YV[0] + 0.25, s_ * 18 + 0.5, YV[1] - 0.25, "M1", "M5")
-# wake inverters and the clamp, right of Rd under the footer p-tap: nMOS above (sources up to
-# the p-tap), pMOS below (sources down to an n-tap on vdd), gate bars merged between them
+# clamp and wake inverters right of Rd, under the p-tap: nMOS above (sources up to the p-tap),
+# pMOS below (sources down to an n-tap on vdd), one gate bar between them
 YNB = YV[0] - 4.7                             # nMOS active bottoms
 YPT = YNB - 0.8                               # pMOS active tops
-GX = 21.0                                     # xcl's left edge; its drain strip is the ibt line
+GX = t2.x + t2.W + 1.8                        # xcl's left edge: its drain strip is on the ibt riser
 cl = Mos(c, "nmos", CLAMP, GX, YNB)
 n2, p2 = Mos(c, "nmos", INV2_N, GX + 2.0, YNB), Mos(c, "pmos", INV2_P, GX + 2.0, YPT - INV2_P[0] / INV2_P[2])
 n1, p1 = Mos(c, "nmos", INV1_N, GX + 4.5, YNB), Mos(c, "pmos", INV1_P, GX + 4.5, YPT - INV1_P[0] / INV1_P[2])
-YNT = (YPT - 4.0 - 1.5, YPT - 4.0 - 0.5)      # n-tap strip (vdd)
-place(c, "ntap1", GX + 1.5, YNT[0], w=f"{GX + 13 - (GX + 1.5)}u", l="1u")
-rect(c, "NWell", GX + 1.5, YNT[0] - 0.24, GX + 13.24, YPT + 0.31)
+YNT = (YPT - max(INV1_P[0] / INV1_P[2], INV2_P[0] / INV2_P[2]) - 1.5, 0)
+YNT = (YNT[0], YNT[0] + 1.0)                  # n-tap strip (vdd)
+place(c, "ntap1", GX + 1.5, YNT[0], w=f"{p1.x + p1.W + 0.5 - GX - 1.5}u", l="1u")
+rect(c, "NWell", GX + 1.26, YNT[0] - 0.24, p1.x + p1.W + 0.74, YPT + 0.31)
 for n in (cl, n2, n1):
     n.extend(0, YV[0] + 0.4)
     n.strap(1, YNB + 0.1, n.top - 0.1)
@@ -279,72 +294,250 @@ cl.gate_bar(-1)
 for pm, nm in ((p2, n2), (p1, n1)):
     pm.extend(0, YNT[1] - 0.3)
     pm.strap(1, pm.y + 0.1, YPT - 0.1)
-    pm.gate_bar(1)                            # one bar: the nMOS finger reaches down to it
+    pm.gate_bar(1)                            # the nMOS fingers reach down to the pMOS bar
     for k in range(nm.ng):
-        xg = nm.x + 0.34 + k * nm.p
-        rect(c, "GatPoly", xg, YPT + 0.3, xg + nm.l, YNB - 0.1)
+        rect(c, "GatPoly", nm.x + 0.34 + k * nm.p, YPT + 0.3, nm.x + 0.34 + k * nm.p + nm.l, YNB - 0.1)
     xd = pm.sx(1)
-    rect(c, "M2", xd - 0.13, pm.y + 0.1, xd + 0.13, nm.top - 0.1)      # output: drains joined
-rect(c, "M1", cl.sx(0) + 0.04, YNB - 0.58, n2.sx(1) - 0.04, YNB - 0.22)   # wakeb gate bars (xcl, inv2)
-xb = n1.sx(1)                                 # inv1 output (wakeb) on Metal3 to the wakeb bar
+    rect(c, "M2", xd - 0.13, pm.y + 0.1, xd + 0.13, nm.top - 0.1)      # the inverter's output
+rect(c, "M1", cl.sx(0) + 0.04, YNB - 0.58, n2.sx(1) - 0.04, YNB - 0.22)  # wakeb: xcl and inv2 gates
+xb = n1.sx(1)                                 # inv1's output (wakeb) over inv2 on Metal3
 stack(c, xb - 0.2, YNB - 0.6, xb + 0.2, YNB - 0.2, "M2", "M3")
 rect(c, "M3", GX + 1.45, YNB - 0.6, xb + 0.2, YNB - 0.2)
 stack(c, GX + 1.45, YNB - 0.6, GX + 1.85, YNB - 0.2, "M1", "M3")
-# wk: inv2 output up to the footers' gate line (wk)
-xk = n2.sx(1)
+xk = n2.sx(1)                                 # wk: inv2's output up to the footers' gate line
 rect(c, "M2", xk - 0.13, n2.top - 0.1, xk + 0.13, WK[1])
 rect(c, "M2", f2.x + f2.W + 0.8, WK[0], xk + 0.13, WK[1])
 cuts(c, "V1", f2.x + f2.W + 0.8, WK[0], f2.x + f2.W + 1.5, WK[1], 0.19, 0.29, (0.05, 0.035))
-# ibt: tail gate line down Metal3 to the clamp's drain, Rd and the port on the right edge
-xi = cl.sx(1)
-stack(c, t2.x + t2.W - 0.9, IBT[0], t2.x + t2.W - 0.3, IBT[1], "M1", "M3")
-rect(c, "M3", t2.x + t2.W - 0.9, IBT[0], xi + 0.3, IBT[1])       # over the dummy (vcm)
-stack(c, xi - 0.2, YNB + 0.1, xi + 0.2, cl.top - 0.1, "M2", "M3")
-# Rd: four series segments of l/4 (one PCell), horizontal, terminals at its right end
+
+# Rd: series segments (one PCell), horizontal on the axis under the footers, both ends at the right
 YR0 = YV[0] - 8.0
 RX0 = RD[1] / RD[2] / 2
 place(c, "rsil", RX0, YR0, rot=1, w=f"{RD[0]}u", l=f"{RD[1] / RD[2]}u",
       NumberOfSegments=RD[2], SegmentConnection="Serial", SegmentSpacing="2u")
 yr_ibt, yr_dd = YR0 + 0.25, YR0 + 2.0 * (RD[2] - 1) + 0.25
-stack(c, RX0, yr_ibt - 0.2, RX0 + 0.4, yr_ibt + 0.2, "M1", "M3")
-YIB = -27.2
+# ibt: tail gate line to Metal3 (over the dummy), down to the clamp's drain, Rd and the right edge
+YCT = YNT[0] - 1.6                            # CTAIL's top edge
+YIB = YCT - 0.5
+xi = cl.sx(1)
+stack(c, t2.x + t2.W - 0.9, IBT[0], t2.x + t2.W - 0.3, IBT[1], "M1", "M3")
+rect(c, "M3", t2.x + t2.W - 0.9, IBT[0], xi + 0.3, IBT[1])
+stack(c, xi - 0.2, YNB + 0.1, xi + 0.2, cl.top - 0.1, "M2", "M3")
 rect(c, "M3", xi - 0.3, YIB - 0.3, xi + 0.3, IBT[1])
+stack(c, RX0, yr_ibt - 0.2, RX0 + 0.4, yr_ibt + 0.2, "M1", "M3")
 rect(c, "M3", RX0, yr_ibt - 0.2, xi, yr_ibt + 0.2)
-# dd: diode drain down Metal4 to Rd's other end
-xdd = dg.x + dg.W / 2
-stack(c, xdd - 0.5, YT + 2.2, xdd + 0.5, YT + 3.9, "M2", "M4")
-rect(c, "M4", xdd - 0.5, yr_dd - 0.2, xdd + 0.5, YT + 3.9)
+XE = XC + CB[0] + 0.6                         # right and left edges
+rect(c, "M3", xi - 0.3, YIB - 0.3, XE, YIB + 0.3); label(c, "M3", "ibt", XE - 0.5, YIB)
+xdd = dg.x + dg.W / 2                         # dd: diode drains down Metal4 to Rd's other end
+stack(c, xdd - 0.5, YT + 2.2, xdd + 0.5, dg.top - 0.1, "M2", "M4")
+rect(c, "M4", xdd - 0.5, yr_dd - 0.2, xdd + 0.5, dg.top - 0.1)
 rect(c, "M4", xdd - 0.5, yr_dd - 0.2, RX0 + 0.4, yr_dd + 0.2)
 stack(c, RX0, yr_dd - 0.2, RX0 + 0.4, yr_dd + 0.2, "M1", "M4")
 
 # CTAIL under the tail: top plate vcm (TopMetal1 drops from the vcm bus), bottom plate vss
-YCT = YNT[0] - 1.6                            # CTAIL's top edge
 place(c, "cmim", -CTAIL[0] / 2, YCT - CTAIL[1], w=f"{CTAIL[0]}u", l=f"{CTAIL[1]}u")
 XV = CTAIL[0] / 2 - 2.0                       # vcm drops, inside the top plate's width
-for s_ in (-1, 1):
-    stack(c, s_ * XV - 0.9, VCM[0], s_ * XV + 0.9, VCM[1], "M1", "TM1")
-    rect(c, "TM1", s_ * XV - 0.9, YCT - 1, s_ * XV + 0.9, VCM[1])
-    rect(c, "M5", s_ * 18 - 0.5, YCT, s_ * 18 + 0.5, YV[1] - 0.25)
-YBOT = YCT - CTAIL[1] - 3.5                   # bottom edge: vbias, vss, vcm, vdd, wake pins
-XP = dict(vbias=-6.0, vss=0.0, vcm=6.0, vdd=37.0, wake=38.5)
+for s in (-1, 1):
+    stack(c, s * XV - 0.9, VCM[0], s * XV + 0.9, VCM[1], "M1", "TM1")
+    rect(c, "TM1", s * XV - 0.9, YCT - 1, s * XV + 0.9, VCM[1])
+    rect(c, "M5", s * XS - 0.5, YCT, s * XS + 0.5, YV[1] - 0.25)
+# bottom edge: vbias, vss, vcm, and vdd and wake up the right side to the inverters
+YBOT = YCT - CTAIL[1] - 3.5
+XP = dict(vbias=-6.0, vss=0.0, vcm=6.0, vdd=CTAIL[0] / 2 + 1.5, wake=CTAIL[0] / 2 + 3.0)
 rect(c, "M5", XP["vss"] - 1, YBOT, XP["vss"] + 1, YCT - CTAIL[1]); label(c, "M5", "vss", XP["vss"], YBOT + 0.5)
 rect(c, "TM1", XP["vcm"] - 1, YBOT, XP["vcm"] + 1, YCT - CTAIL[1] + 1); label(c, "TM1", "vcm", XP["vcm"], YBOT + 0.5)
 YVB = (YCT - CTAIL[1] - 1.9, YCT - CTAIL[1] - 1.3)   # vbias bus under CTAIL, joining the RB ends
 rect(c, "M2", -XRB - 0.3, YVB[0], XRB + 0.3, YVB[1])
 rect(c, "M2", XP["vbias"] - 0.5, YBOT, XP["vbias"] + 0.5, YVB[1]); label(c, "M2", "vbias", XP["vbias"], YBOT + 0.5)
-for s_ in (-1, 1):
-    rect(c, "M2", s_ * XRB - 0.3, YVB[0], s_ * XRB + 0.3, YRB)
-    stack(c, s_ * XRB - 0.3, YRB - 0.3, s_ * XRB + 0.3, YRB + 0.1, "M1", "M2")
-# vdd and wake up the right side to the inverters
+for s in (-1, 1):
+    rect(c, "M2", s * XRB - 0.3, YVB[0], s * XRB + 0.3, YRB)
+    stack(c, s * XRB - 0.3, YRB - 0.3, s * XRB + 0.3, YRB + 0.1, "M1", "M2")
 rect(c, "M4", XP["vdd"] - 0.4, YBOT, XP["vdd"] + 0.4, YNT[1] - 0.2); label(c, "M4", "vdd", XP["vdd"], YBOT + 0.5)
 rect(c, "M1", p1.x, YNT[0] + 0.2, XP["vdd"] + 0.4, YNT[1] - 0.2)
 stack(c, XP["vdd"] - 0.4, YNT[0] + 0.2, XP["vdd"] + 0.4, YNT[1] - 0.2, "M1", "M4")
 rect(c, "M4", XP["wake"] - 0.4, YBOT, XP["wake"] + 0.4, YNB - 0.2); label(c, "M4", "wake", XP["wake"], YBOT + 0.5)
 rect(c, "M1", n1.sx(0), YNB - 0.58, XP["wake"] + 0.4, YNB - 0.22)
 stack(c, XP["wake"] - 0.4, YNB - 0.6, XP["wake"] + 0.4, YNB - 0.2, "M1", "M4")
-XE = XC + CB[0] + 0.6                          # right and left edges
-rect(c, "M3", xi - 0.3, YIB - 0.3, XE, YIB + 0.3); label(c, "M3", "ibt", XE - 0.5, YIB)
+
+
+# ============================== startup ==============================
+# Top edge y = 0, its pins under vco_pair's. Core on the axis (pMOS xmp | xmpr, nMOS xmn | xmnr,
+# footers, p-tap), CX left; right: the switches, inverter and pull-up in one n-well under the
+# vdd and wake pins, then RX between the two halves of Rref.
+c = su = ly.create_cell("startup")
+for net, metal, w, y1 in (("vbias", "M2", 1.0, -1.9), ("vss", "M5", 2.0, -26.0), ("vcm", "TM1", 2.0, -3.9),
+                          ("vdd", "M4", 0.8, -0.8), ("wake", "M4", 0.8, -2.3)):
+    rect(c, metal, XP[net] - w / 2, y1, XP[net] + w / 2, 0); label(c, metal, net, XP[net], -0.3)
+# core pMOS: xmp (gate vcm) and xmpr (gate vss), same orientation, each with its n-tap on its left
+YP = -5.0                                     # pMOS active tops; gate bars above, drains upper half
+mp = Mos(c, "pmos", MP, -9.0, YP - MP[0] / MP[2])
+mpr = Mos(c, "pmos", MP, 2.5, YP - MP[0] / MP[2])
+for m, net in ((mp, "sx"), (mpr, "sr")):
+    place(c, "ntap1", m.x - 1.6, m.y, w="1u", l=f"{m.wf}u")
+    rect(c, "NWell", m.x - 1.84, m.y - 0.31, m.x + m.W + 0.31, m.top + 0.31)
+    m.gate_bar(1)
+    m.strap(1, m.top - 1.9, m.top - 0.1)      # drains: vbias, nd
+    a, b = m.strap(0, m.y + 0.1, m.y + 1.8)   # sources: sx, sr, joined to the n-tap
+    stack(c, m.x - 1.52, m.y + 0.1, m.x - 0.68, m.y + 1.8, "M1", "M2")
+    rect(c, "M2", m.x - 1.52, m.y + 0.1, a, m.y + 1.8)
+    label(c, "M2", net, (a + b) / 2, m.y + 1.0)
+rect(c, "M1", mp.x + 4.8, YP + 0.22, mp.x + 6.6, YP + 1.1)      # vcm: TopMetal1 down onto xmp's gate bar
+stack(c, mp.x + 4.8, YP + 1.1, mp.x + 6.6, YP + 2.8, "M1", "TM1")
+rect(c, "TM1", mp.x + 4.8, YP + 1.1, XP["vcm"] + 1, YP + 2.8)
+rect(c, "M1", XP["vss"] - 0.5, YP + 0.22, mpr.x + 0.5, YP + 0.48)  # xmpr's gate to vss
+stack(c, XP["vss"] - 0.5, YP + 0.15, XP["vss"] + 0.5, YP + 0.55, "M1", "M5")
+rect(c, "M2", XP["vbias"] - 0.5, -1.9, XP["vbias"] + 0.5, mp.top - 0.1)   # vbias onto xmp's drains
+# core nMOS: xmn (vbias) and xmnr (nd), gates joined below (nd), sources down to the footers
+YN = -11.6
+mn = Mos(c, "nmos", MN, -21.5, YN - MN[0] / MN[2])
+mnr = Mos(c, "nmos", MNR, mn.x + mn.W + 0.6, YN - MNR[0] / MNR[2])
+for m in (mn, mnr):
+    m.strap(1, YN - 1.9, YN - 0.1)
+    m.strap(0, m.y + 0.1, m.y + 1.9)
+    g = m.gate_bar(-1)
+rect(c, "M1", mn.x + 0.2, g[2], mnr.x + 1, g[3])
+xnd = mpr.x + 3.5
+for x_, top in ((XP["vbias"], mp), (xnd, mpr)):   # vbias and nd down Metal3
+    rect(c, "M3", x_ - 0.4, g[2] if top is mpr else YN - 1.9, x_ + 0.4, top.top - 0.1)
+    cuts(c, "V2", x_ - 0.4, top.top - 1.9, x_ + 0.4, top.top - 0.1, 0.19, 0.29, 0.05)
+    cuts(c, "V2", x_ - 0.4, YN - 1.9, x_ + 0.4, YN - 0.1, 0.19, 0.29, 0.05)
+stack(c, xnd - 0.4, g[2] - 0.12, xnd + 0.4, g[3], "M1", "M3")   # xmnr: diode
+label(c, "M1", "nd", xnd, (g[2] + g[3]) / 2)
+stack(c, mn.x + 0.2, YN - 1.9, mn.x + 2.0, YN - 0.1, "M2", "TM1")  # vbias up to CX's top plate
+# footers under the mirror, gate bars above (wake), sources down to the p-tap
+YF2 = g[2] - 0.94
+ftn, ftr = (Mos(c, "nmos", size, m.x + m.W / 2 - (0.3 + 2 * (0.38 + size[1])) / 2, YF2 - size[0] / size[2])
+            for size, m in ((FTN, mn), (FTR, mnr)))
+YPT2 = (min(ftn.y, ftr.y) - 1.7, min(ftn.y, ftr.y) - 0.7)     # vss p-tap strip
+for f, m in ((ftn, mn), (ftr, mnr)):
+    fg = f.gate_bar(1)
+    f.extend(0, YPT2[1] - 0.4)
+    f.strap(1, f.y + 0.1, YF2 - 0.1)
+    xm = f.sx(1)
+    rect(c, "M3", xm - 0.35, f.y + 0.1, xm + 0.35, m.y + 1.9)
+    cuts(c, "V2", xm - 0.35, f.y + 0.1, xm + 0.35, YF2 - 0.1, 0.19, 0.29, 0.05)
+    cuts(c, "V2", xm - 0.35, m.y + 0.1, xm + 0.35, m.y + 1.9, 0.19, 0.29, 0.05)
+rect(c, "M1", ftn.x + 0.2, fg[2], ftr.x + ftr.W + 1.0, fg[3])   # footer gates (wake)
+stack(c, ftr.x + ftr.W + 0.4, fg[2] - 0.12, ftr.x + ftr.W + 1.0, fg[3] + 0.12, "M1", "M3")
+# xcln: nd to vss asleep, right of xmnr; gate bar above (wakeb)
+cln = Mos(c, "nmos", CLN, mnr.x + mnr.W + 0.62, YN - CLN[0])
+cln.gate_bar(1)
+cln.strap(1, cln.y + 0.1, YN - 0.1)
+rect(c, "M2", mnr.sx(mnr.ng - 1), cln.y + 0.1, cln.sx(1) + 0.13, YN - 0.1)
+cln.extend(0, YPT2[1] - 0.4)
+XW = cln.x + cln.W + 0.7                      # wake riser (Metal3) down to the footer gates
+rect(c, "M3", ftr.x + ftr.W + 0.4, fg[2] - 0.12, XW + 0.4, fg[3] + 0.12)
+rect(c, "M3", XW - 0.4, fg[2] - 0.12, XW + 0.4, -1.7)
+place(c, "ptap1", mn.x - 3.0, YPT2[0], w=f"{XP['wake'] + 2.0 - (mn.x - 3.0)}u", l="1u")
+stack(c, XP["vss"] - 1, YPT2[0] + 0.2, XP["vss"] + 1, YPT2[1] - 0.2, "M1", "M5")
+# switches, inverter and pull-up: one n-well on vdd, gate bars above, sources down to the n-tap
+YS = -5.0
+sw1 = Mos(c, "pmos", SW, XW + 1.0, YS - SW[0] / SW[2])
+sw2 = Mos(c, "pmos", SW, sw1.x + sw1.W + 0.8, YS - SW[0] / SW[2])
+ip = Mos(c, "pmos", SINV_P, sw2.x + sw2.W + 0.8, YS - SINV_P[0] / SINV_P[2])
+pu = Mos(c, "pmos", PU, ip.x + 1.6, YS - PU[0] / PU[2])
+YNT2 = (sw1.y - 1.4, sw1.y - 0.4)             # n-tap strip (vdd)
+place(c, "ntap1", sw1.x, YNT2[0], w=f"{pu.x + pu.W - sw1.x}u", l="1u")
+rect(c, "NWell", sw1.x - 0.31, YNT2[0] - 0.24, pu.x + pu.W + 0.31, YS + 0.31)
+for m in (sw1, sw2, ip, pu):
+    m.extend(0, YNT2[1] - 0.3)
+    m.strap(1, m.top - min(1.9, m.wf - 0.1), m.top - 0.1)
+    g2 = m.gate_bar(1)
+rect(c, "M1", XW - 0.2, g2[2], sw2.x + sw2.W + 0.4, g2[3])        # wakeb: switches' gates
+rect(c, "M1", XW - 0.2, cln.top + 0.22, XW + 0.2, g2[3])          # ... down to xcln's gate
+rect(c, "M1", cln.x + 0.19, cln.top + 0.22, XW + 0.2, cln.top + 0.48)
+XWK = pu.x + pu.W + 0.8                       # wake: from its pin along Metal4 to a riser right of xpu
+stack(c, XP["wake"] - 0.4, -2.3, XP["wake"] + 0.4, -1.7, "M3", "M4")
+rect(c, "M3", XW - 0.4, -2.3, XP["wake"] + 0.4, -1.7)                # ... and Metal3 to the footers
+rect(c, "M4", XP["wake"] - 0.4, -1.3, XWK + 0.4, -0.7)
+in_ = Mos(c, "nmos", SINV_N, ip.x, YNT2[0] - 1.0 - SINV_N[0] / SINV_N[2])   # xinn under xinp
+gi = in_.gate_bar(1)
+rect(c, "M4", XWK - 0.4, gi[2] - 0.12, XWK + 0.4, -0.7)
+for y0, y1 in ((g2[2], g2[3]), (gi[2], gi[3])):                      # inverter and pull-up gates
+    rect(c, "M1", in_.x + 0.19, y0, XWK + 0.4, y1)
+    stack(c, XWK - 0.4, y0 - 0.12, XWK + 0.4, y1 + 0.12, "M1", "M4")
+in_.strap(1, in_.y + 0.1, in_.top - 0.1)
+in_.extend(0, YPT2[1] - 0.4)
+xo = ip.sx(1)                                 # wakeb: inverter drains joined, to the switches' gates
+rect(c, "M2", xo - 0.13, in_.y + 0.1, xo + 0.13, YS + 0.6)
+rect(c, "M2", sw2.x + sw2.W - 0.2, YS + 0.15, xo + 0.13, YS + 0.6)
+rect(c, "M1", sw2.x + sw2.W - 0.2, g2[2], sw2.x + sw2.W + 0.4, g2[3])
+cuts(c, "V1", sw2.x + sw2.W - 0.2, g2[2], sw2.x + sw2.W + 0.4, g2[3], 0.19, 0.29, (0.05, 0.035))
+xv = pu.sx(1)                                 # vbias: top strip on Metal2 to the pull-up's drain
+rect(c, "M2", XP["vbias"] - 0.5, -1.9, xv + 0.13, -1.3)
+rect(c, "M2", xv - 0.13, pu.top - 0.1, xv + 0.13, -1.3)
+XVD = ip.x - 0.5                              # vdd: Metal5 from its pin down to the n-tap, left of xinp
+stack(c, XP["vdd"] - 0.4, -0.8, XP["vdd"] + 0.4, -0.2, "M4", "M5")
+rect(c, "M5", XVD - 0.4, -0.8, XP["vdd"] + 0.4, -0.2)
+rect(c, "M5", XVD - 0.4, YNT2[0] + 0.2, XVD + 0.4, -0.2)
+stack(c, XVD - 0.4, YNT2[0] + 0.2, XVD + 0.4, YNT2[1] - 0.2, "M1", "M5")
+# RX between the halves of Rref (common centroid), segments horizontal, 2 um apart from the top;
+# each PCell's free ends on the left, facing Metal columns at RXL - 4.3 .. RXL - 0.7
+RXL = XWK + 7.0                               # left end of the resistor bodies
+rows, y0 = {}, -2.5
+for size, n, name in ((RREF, RREF[2] // 2, "ra"), (RX, RX[2], "x"), (RREF, RREF[2] // 2, "rb")):
+    place(c, "rsil", RXL, y0, rot=3, w=f"{size[0]}u", l=f"{size[1] / size[2]}u",
+          NumberOfSegments=n, SegmentConnection="Serial", SegmentSpacing="2u")
+    rows[name] = (y0 - size[0] / 2, y0 - size[0] / 2 - 2.0 * (n - 1))   # its first and last segment
+    y0 -= 2.0 * n
+
+
+def free_end(y, dx, top):
+    """A Metal1 stub from a free end at height y to RXL - dx, with a stack up to top there."""
+    rect(c, "M1", RXL - dx - 0.4, y - 0.3, RXL - 0.07, y + 0.3)
+    stack(c, RXL - dx - 0.4, y - 0.3, RXL - dx + 0.4, y + 0.3, "M1", top)
+
+
+free_end(rows["ra"][1], 1.1, "M2"); free_end(rows["rb"][0], 1.1, "M2")   # Rref's halves in series
+rect(c, "M2", RXL - 1.5, rows["rb"][0] - 0.3, RXL - 0.7, rows["ra"][1] + 0.3)
+for sw, row, net in ((sw2, rows["ra"][0], "sr0"), (sw1, rows["x"][0], "sx0")):   # switch drains
+    free_end(row, 2.5, "M3")
+    xs = sw.sx(sw.ng - 1)
+    stack(c, xs - 0.3, sw.top - 1.9, xs + 0.3, sw.top - 0.1, "M2", "M3")
+    rect(c, "M3", xs - 0.3, min(row - 0.3, sw.top - 1.9), xs + 0.3, max(row + 0.3, sw.top - 0.1))
+    rect(c, "M3", xs - 0.3, row - 0.3, RXL - 2.1, row + 0.3)
+    label(c, "M3", net, RXL - 5.0, row)
+# sx and sr to the stage pMOS sources: Metal4 runs under the switches, sr's riser on Metal5
+YSX, YSR = mp.y + 0.3, mp.y + 1.5
+XSX = XW + 0.9                                # risers right of the wake riser
+free_end(rows["x"][1], 3.3, "M4")             # sx
+rect(c, "M4", XSX - 0.4, rows["x"][1] - 0.3, RXL - 2.9, rows["x"][1] + 0.3)
+rect(c, "M4", XSX - 0.4, YSX - 0.3, XSX + 0.4, rows["x"][1] + 0.3)
+rect(c, "M4", mp.x + 0.5, YSX - 0.3, XSX + 0.4, YSX + 0.3)
+stack(c, mp.x + 0.5, YSX - 0.3, mp.x + 1.5, YSX + 0.3, "M2", "M4")
+free_end(rows["rb"][1], 4.3, "M4")            # sr
+rect(c, "M4", XSX + 0.6, rows["rb"][1] - 0.3, RXL - 3.9, rows["rb"][1] + 0.3)
+stack(c, XSX + 0.6, rows["rb"][1] - 0.3, XSX + 1.4, rows["rb"][1] + 0.3, "M4", "M5")
+rect(c, "M5", XSX + 0.6, rows["rb"][1] - 0.3, XSX + 1.4, YSR + 0.3)
+stack(c, XSX + 0.6, YSR - 0.3, XSX + 1.4, YSR + 0.3, "M4", "M5")
+rect(c, "M4", mpr.x + 0.5, YSR - 0.3, XSX + 1.4, YSR + 0.3)
+stack(c, mpr.x + 0.5, YSR - 0.3, mpr.x + 1.5, YSR + 0.3, "M2", "M4")
+# CX beside vbias, left of the core: top plate vbias (from xmn's drain strap), bottom plate vss
+XCX = mn.x - 5.0                              # CX's right edge
+place(c, "cmim", XCX - CX[0], -1.5 - CX[1], w=f"{CX[0]}u", l=f"{CX[1]}u")
+rect(c, "TM1", XCX - 1, YN - 1.9, mn.x + 2.0, YN - 0.1)
+stack(c, mn.x - 3.0, YPT2[0] + 0.2, mn.x - 2.2, YPT2[1] - 0.2, "M1", "M5")
+rect(c, "M5", XCX - 1, YPT2[0] + 0.2, mn.x - 2.2, YPT2[1] - 0.2)
+
+# ============================== vco_core ==============================
+core = ly.create_cell("vco_core")
+core.insert(pya.DCellInstArray(pair.cell_index(), pya.DTrans()))
+core.insert(pya.DCellInstArray(su.cell_index(), pya.DTrans(0, YBOT)))
+for name, metal, x_, y_ in (("tank_p", "TM1", XR + 1.3, YTOP - 0.5), ("tank_n", "TM1", -XR - 1.3, YTOP - 0.5),
+                            ("ibt", "M3", XE - 0.5, YIB), ("wake", "M4", XP["wake"], YBOT), ("vdd", "M4", XP["vdd"], YBOT),
+                            ("vss", "M5", XP["vss"], YBOT)):
+    label(core, metal, name, x_, y_)
 
 # ---- output ----
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 ly.write(OUT)
+if PNG:                                       # a picture of vco_core, from the file just written
+    view = pya.LayoutView()
+    view.load_layout(OUT, True)
+    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+    view.active_cellview().cell = view.active_cellview().layout().cell("vco_core")
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.zoom_fit()
+    view.save_image(PNG, 640, 600)

@@ -147,3 +147,64 @@ bias_ns (the cycle-averaged tail current at 90% of final, from WAKE).
 
 The bias block's lines settle within 10% in 4.8 ns at ss_hot (`benches/blk_bias.sp`). The
 tail current follows the ibt line; vcm's slew overlaps it.
+
+## Layout (layout/vco_core.py)
+
+The drawn core: `vco_pair` and `startup` from the kit's PCells with straight wiring, abutted
+on the pair's axis in `vco_core` (`doc/vco_core.png`). Figures are from `signoff run
+signoff/vco_pair.toml` and `signoff/startup.toml` (both SIGNOFF PASS) and the kit's deck on
+vco_core, 2026-12-23.
+
+Placement: the pair as 6 + 6 units of 40 um (10 fingers) in ABBA order with dummies (every
+terminal on vcm) at both ends, both centroids on the axis; the gate buses (Metal2) cross on
+the axis, so gp and gn are mirror images (extracted wiring 52.0 and 52.7 fF; 50.8 and 53.2
+before the crossing); tank buses on TopMetal1, tank pins at the top edge at +-39 um. CB,
+RB, their taps and their buses mirrored about the axis. Tail as two halves of 32 fingers
+either side of the diode, same orientation, dummies at both ends; footer halves under the
+tail halves, xftd under the diode; CTAIL under the tail, its top plate on the vcm bus by two
+TopMetal1 drops. Start-up stage below, on the axis: xmp beside xmpr (same orientation, each
+in its own n-well tied to its source), xmn beside xmnr, CX left of the mirror on the vbias
+strap, RX (6 segments) between the two halves of Rref (6 + 6 segments of the same 31 um).
+
+Split devices (LVS merges them): xm1, xm2 into 6 units each; xmt and xftt into halves; xrd
+into 4 series segments of 25.25 um, xrx into 6 and xrref into 12 of 31 um (the rsil model
+has no end resistance, so the segments add up exactly). No MIM is split: CTAIL (71 um,
+5041 um2) is under MIM.g's 5625 um2 and the cmim PCell's 8 pF.
+
+Layout failures met, each with its cause and fix:
+
+1. **LVS: vcm shorted to ibt.** The ibt line (Metal1 over the tail gate bars) ran on into
+   the end dummy's gate bar, which is on vcm. Fix: the line stops at the tail half and
+   jumps the dummy on Metal3.
+2. **LVS: vbias shorted to vdd.** The vdd riser to the wake inverters was Metal2, as is the
+   vbias bus under CTAIL that joins the two RB ends. Fix: vdd rises on Metal4.
+3. **LVS: 11 nMOS against 9.** Each tail half with its footer half had a source net of its
+   own (the diode's source straps lie between them). Fix: the halves' st straps joined over
+   the diode on Metal5.
+4. **LVS: RB2's vbias end open.** RB2's top was placed at its own gate bus, 1.1 um above
+   RB1's, so the vbias stack missed its lower end. Fix: both RBs at one height, mirrored.
+5. **LVS (startup): vbias shorted to wake, twice.** The pull-up's drain riser (vbias,
+   Metal2) ran into the Metal2 pad of the wake stack under the wake pin, first at the
+   first placement and again when the positions were derived from the sizes. Fix: wake
+   runs from its pin on Metal4 to a riser right of xpu, away from any drain.
+6. **LVS (startup): xcln's drain open.** Its Metal2 link to xmnr's drain strap started right
+   of xmnr's last drain strip. Fix: the link starts at the strap's end.
+7. **DRC V1.c1, M2.c1 (168 markers).** Via1 columns on the 0.16 um source/drain strips were
+   centred with 0.035 um on every side; the endcap along the strip needs 0.05. Fix: the
+   cuts take an (x, y) enclosure, (0.035, 0.05) on the strips.
+8. **DRC TV1.d.** TopVia1 in a via stack was enclosed 0.1 um by TopMetal1, which needs 0.42.
+   Fix: the stack helper gives TopVia1 0.42 where the box allows, else one cut centred in
+   1.64 um of TopMetal1.
+9. **DRC CntB.a, CntB.a1, CntB.b2, M1.c1.** In the wake inverters the nMOS and pMOS gate
+   bars overlapped by 0.1 um, and their contacts merged into contact bars. Fix: one gate bar
+   (the pMOS's); the nMOS fingers reach down to it in poly.
+10. **DRC EXTB.c.** The footer p-tap's pSD came 0.04 um from RB's EXTBlock (0.31 needed).
+    Fix: the p-tap ends 1.5 um inside RB.
+11. **DRC M1.b, M2.b, M3.b, pSD.b** (gaps of 0.14 to 0.24 um): a Metal1 extension that only
+    abutted the p-tap's inset Metal1, the diode's source and drain straps 0.2 um apart, the
+    vdd stack's pad 0.1 um from the inverter's output, two switches' pSD 0.24 um apart.
+    Fix: overlap, 0.4 um between straps, the stack moved, 0.8 um between pMOS.
+
+The kit's deck on vco_core (one thread, no density): no violation. With its density rules
+it reports the seven global minimum densities (Activ 35%, GatPoly 15%, Metal1 to Metal4 35%,
+TopMetal2 25%), one marker each over the whole cell: fill is not drawn in the macro.
