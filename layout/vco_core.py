@@ -19,31 +19,36 @@ ly = pya.Layout()
 ly.dbu = 0.001
 ly.technology_name = "sg13g2"
 
-# ---- sizes (um); each mirrors a line of cells/vco_pair.sp or cells/startup.sp ----
-# vco_pair.sp
-PAIR = (240, 0.13, 60)      # xm1, xm2 w l ng: drawn as PAIR_UNITS units each, ABBA, dummies at the ends
-PAIR_UNITS = 6
-CB = (40, 40)               # xcb1, xcb2 cap_cmim w l
-RB = (0.5, 72)              # xrb1, xrb2 rsil w l
-TAIL = (256, 0.2, 64)       # xmt: two halves either side of the diode
-DIODE = (16, 0.2, 4)        # xmd
-RD = (0.5, 101, 4)          # xrd rsil w l, drawn as 4 series segments of l/4 (one PCell)
-FOOT_T = (130, 0.13, 26)    # xftt: two halves under the tail halves
-FOOT_D = (9, 0.13, 2)       # xftd
-CTAIL = (71, 71)            # xct cap_cmim w l
-CLAMP = (1, 0.13, 1)        # xcl
-INV1_P, INV1_N = (2, 0.13, 1), (1, 0.13, 1)    # xinp, xinn
-INV2_P, INV2_N = (8, 0.13, 2), (4, 0.13, 1)    # xibp, xibn
-# startup.sp
-SW = (40, 0.13, 10)         # xsw1, xsw2 pmos, matched, side by side
-RX = (1, 186, 6)            # xrx rsil w l, one PCell of 6 series segments ...
-RREF = (1, 372, 12)         # xrref: two PCells of 6 segments, above and below RX (common centroid)
-MP = (48, 0.2, 12)          # xmp, xmpr: each in its own n-well tied to its source (sx, sr)
-MN, MNR = (100, 0.5, 20), (130, 0.5, 26)       # xmn, xmnr, side by side
-CX = (36.5, 36.5)           # xcx cap_cmim w l
-FTN, FTR = (10, 0.13, 2), (13, 0.13, 2)        # xftn, xftr
-PU, CLN = (2, 0.13, 1), (1, 0.13, 1)           # xpu, xcln
-SINV_P, SINV_N = (2, 0.13, 1), (1, 0.13, 1)    # xinp, xinn
+# ---- sizes (um): (w, l, ng) or (w, l), each beside the schematic line it mirrors ----
+# cells/vco_pair.sp
+PAIR = (240, 0.13, 60)      # xm1, xm2 sg13_lv_nmos w=240u l=0.13u ng=60: PAIR_UNITS units each, ABBA
+PAIR_UNITS = 6              #   (units of 40u, 10 fingers), dummies of 2 fingers at both ends
+CB = (40, 40)               # xcb1, xcb2 cap_cmim w=40u l=40u
+RB = (0.5, 72)              # xrb1, xrb2 rsil w=0.5u l=72u
+TAIL = (256, 0.2, 64)       # xmt sg13_lv_nmos w=256u l=0.2u ng=64: two halves either side of xmd
+DIODE = (16, 0.2, 4)        # xmd sg13_lv_nmos w=16u l=0.2u ng=4
+RD = (0.5, 101, 4)          # xrd rsil w=0.5u l=101u: one PCell of 4 series segments of l/4
+FOOT_T = (130, 0.13, 26)    # xftt sg13_lv_nmos w=130u l=0.13u ng=26: halves under the tail halves
+FOOT_D = (9, 0.13, 2)       # xftd sg13_lv_nmos w=9u l=0.13u ng=2
+CTAIL = (71, 71)            # xct cap_cmim w=71u l=71u
+CLAMP = (1, 0.13, 1)        # xcl sg13_lv_nmos w=1u l=0.13u ng=1
+INV1_P, INV1_N = (2, 0.13, 1), (1, 0.13, 1)    # xinp w=2u, xinn w=1u (l=0.13u ng=1)
+INV2_P, INV2_N = (8, 0.13, 2), (4, 0.13, 1)    # xibp w=8u ng=2, xibn w=4u ng=1 (l=0.13u)
+# cells/startup.sp
+SW = (40, 0.13, 10)         # xsw1, xsw2 sg13_lv_pmos w=40u l=0.13u ng=10
+RX = (1, 186, 6)            # xrx rsil w=1u l=186u: one PCell of 6 series segments of l/6
+RREF = (1, 372, 12)         # xrref rsil w=1u l=372u: two PCells of 6 segments, either side of RX
+MP = (48, 0.2, 12)          # xmp, xmpr sg13_lv_pmos w=48u l=0.2u ng=12
+MN, MNR = (100, 0.5, 20), (130, 0.5, 26)       # xmn w=100u ng=20, xmnr w=130u ng=26 (l=0.5u)
+CX = (36.5, 36.5)           # xcx cap_cmim w=36.5u l=36.5u
+FTN, FTR = (10, 0.13, 2), (13, 0.13, 2)        # xftn w=10u, xftr w=13u (l=0.13u ng=2)
+PU, CLN = (2, 0.13, 1), (1, 0.13, 1)           # xpu sg13_lv_pmos w=2u, xcln w=1u (l=0.13u ng=1)
+SINV_P, SINV_N = (2, 0.13, 1), (1, 0.13, 1)    # xinp w=2u, xinn w=1u (l=0.13u ng=1)
+# a split must be exact: units of whole fingers, halves of even counts, rsil segments on the
+# 5 nm grid; and every finger on the 10 nm grid (the PCells draw one under 0.3 um that is
+# off it without contacts, and KLayout goes on)
+assert PAIR[2] % PAIR_UNITS == 0 and PAIR_UNITS % 2 == 0 and TAIL[2] % 2 == 0 and FOOT_T[2] % 2 == 0
+assert RREF[2] % 2 == 0 and all(abs(l / n * 200 - round(l / n * 200)) < 1e-6 for _, l, n in (RD, RX, RREF))
 
 # ---- layers (GDS layer, datatype); labels use the metals' label purpose 25 ----
 LAY = dict(Activ=(1, 0), GatPoly=(5, 0), Cont=(6, 0), pSD=(14, 0), NWell=(31, 0),
@@ -101,10 +106,12 @@ def place(c, name, x, y, rot=0, mirror=False, **params):
 
 class Mos:
     """An nmos/pmos PCell with its lower-left active corner at (x, y); flip mirrors it in x.
-    Strip k (k = 0..ng) is a source for even k and a drain for odd k."""
+    Strip k (k = 0..ng) is a source for even k and a drain for odd k. The PCell's finger
+    pitch is l + 0.38 (contact 0.16, 0.11 to the gate each side); its ends add 0.3."""
 
     def __init__(self, c, kind, size, x, y, flip=False):
         w, l, ng = size
+        assert abs(w / ng * 100 - round(w / ng * 100)) < 1e-6, f"finger {w / ng} um off the 10 nm grid"
         self.c, self.l, self.ng, self.wf, self.p = c, l, ng, sn(w / ng), 0.38 + l
         self.W, self.x, self.y, self.flip = 0.3 + ng * self.p, x, y, flip
         # a flip is a mirror at the x axis turned by 180 degrees: x -> -x
@@ -123,11 +130,11 @@ class Mos:
         xs = [self.sx(k) for k in (0, self.ng)]
         x0, x1 = min(xs) + 0.19 - 0.15, max(xs) - 0.19 + 0.15
         e = self.top if side > 0 else self.y
+        y0, y1 = sorted((e + side * 0.22, e + side * 0.48))
         rect(self.c, "GatPoly", x0, e + side * 0.10, x1, e + side * 0.52)
-        cuts(self.c, "Cont", x0, e + side * 0.22, x1, e + side * 0.48, 0.16, 0.2, 0.11) if side > 0 else \
-            cuts(self.c, "Cont", x0, e - 0.48, x1, e - 0.22, 0.16, 0.2, 0.11)
-        rect(self.c, "M1", x0, e + side * 0.22, x1, e + side * 0.48)
-        return x0, x1, min(e + side * 0.22, e + side * 0.48), max(e + side * 0.22, e + side * 0.48)
+        cuts(self.c, "Cont", x0, y0, x1, y1, 0.16, 0.2, 0.11)
+        rect(self.c, "M1", x0, y0, x1, y1)
+        return x0, x1, y0, y1
 
     def strap(self, parity, y0, y1, metal="M2"):
         """Via1 columns on the strips of one parity between y0 and y1, joined by an M2 strap."""
@@ -427,8 +434,6 @@ cln.extend(0, YPT2[1] - 0.4)
 XW = cln.x + cln.W + 0.7                      # wake riser (Metal3) down to the footer gates
 rect(c, "M3", ftr.x + ftr.W + 0.4, fg[2] - 0.12, XW + 0.4, fg[3] + 0.12)
 rect(c, "M3", XW - 0.4, fg[2] - 0.12, XW + 0.4, -1.7)
-place(c, "ptap1", mn.x - 3.0, YPT2[0], w=f"{XP['wake'] + 2.0 - (mn.x - 3.0)}u", l="1u")
-stack(c, XP["vss"] - 1, YPT2[0] + 0.2, XP["vss"] + 1, YPT2[1] - 0.2, "M1", "M5")
 # switches, inverter and pull-up: one n-well on vdd, gate bars above, sources down to the n-tap
 YS = -5.0
 sw1 = Mos(c, "pmos", SW, XW + 1.0, YS - SW[0] / SW[2])
@@ -457,6 +462,8 @@ for y0, y1 in ((g2[2], g2[3]), (gi[2], gi[3])):                      # inverter 
     stack(c, XWK - 0.4, y0 - 0.12, XWK + 0.4, y1 + 0.12, "M1", "M4")
 in_.strap(1, in_.y + 0.1, in_.top - 0.1)
 in_.extend(0, YPT2[1] - 0.4)
+place(c, "ptap1", mn.x - 3.0, YPT2[0], w=f"{in_.x + in_.W + 1.0 - (mn.x - 3.0)}u", l="1u")   # vss
+stack(c, XP["vss"] - 1, YPT2[0] + 0.2, XP["vss"] + 1, YPT2[1] - 0.2, "M1", "M5")
 xo = ip.sx(1)                                 # wakeb: inverter drains joined, to the switches' gates
 rect(c, "M2", xo - 0.13, in_.y + 0.1, xo + 0.13, YS + 0.6)
 rect(c, "M2", sw2.x + sw2.W - 0.2, YS + 0.15, xo + 0.13, YS + 0.6)

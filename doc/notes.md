@@ -199,11 +199,16 @@ Layout failures met, each with its cause and fix:
    bars overlapped by 0.1 um, and their contacts merged into contact bars. Fix: one gate bar
    (the pMOS's); the nMOS fingers reach down to it in poly.
 10. **DRC EXTB.c.** The footer p-tap's pSD came 0.04 um from RB's EXTBlock (0.31 needed).
-    Fix: the p-tap ends 1.5 um inside RB.
+    Fix: the p-tap ends 0.5 um inside the pair row's end, 2 um from RB's EXTBlock.
 11. **DRC M1.b, M2.b, M3.b, pSD.b** (gaps of 0.14 to 0.24 um): a Metal1 extension that only
     abutted the p-tap's inset Metal1, the diode's source and drain straps 0.2 um apart, the
     vdd stack's pad 0.1 um from the inverter's output, two switches' pSD 0.24 um apart.
     Fix: overlap, 0.4 um between straps, the stack moved, 0.8 um between pMOS.
+12. **After a trial resize, xinn's source was open.** With every device 10 to 50% larger
+    (a scratch copy, schematics resized alike), the switches pushed xinn past the end of the
+    start-up's p-tap, whose length was fixed. Fix: the p-tap's length follows xinn; every
+    position is derived from the sizes, and the trial then passed DRC and the match on both
+    leaves and on vco_core as a whole.
 
 The kit's deck on vco_core (one thread, no density): no violation. With its density rules
 it reports the seven global minimum densities (Activ 35%, GatPoly 15%, Metal1 to Metal4 35%,
