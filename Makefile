@@ -1,29 +1,38 @@
 # pilot-wake: make sim (the main job) and make test (what CI runs).
 #   make sim    builds the logic, runs the cal bench at tt (whole circuit, band_cal in
 #               d_cosim), prints its figures and writes doc/cal_tt.png
-#   make test   pytest, the whole sign-off (signoff run), then the pending list
+#   make test   pytest, the whole sign-off (signoff run of every configuration in
+#               signoff/), then the pending list
+#   make layout the drawn core's GDS (layout/vco_core.py, KLayout with the kit's PCells)
 #   make dc     the DC table of the bias loop (DR-1) at the four corners
 #   make blocks the CML chain's and the bias block's own decks at the four corners
 # signoff is a tool the project needs: only its last line SIGNOFF PASS is signed off.
 
 CONFIG := signoff/pilot_wake.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_hot
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-.PHONY: all logic sim test pytest signoff dc blocks clean
+.PHONY: all logic layout sim test pytest signoff dc blocks clean
 all: sim
 
 logic:
 	$(MAKE) -C logic
 
-sim: logic
+layout:
+	klayout -zz -r layout/vco_core.py
+
+sim: logic layout
 	signoff sim $(CONFIG) cal --corner tt --samples 0
 	python3 benches/plot_cal.py build/signoff/pilot_wake.sim.cal/spec/cal/tt/cal.raw -o doc/cal_tt.png
 
 pytest:
 	python3 -m pytest -q
 
-signoff: logic
-	signoff run $(CONFIG)
+# every configuration runs whole, and the target fails if any of them failed
+signoff: logic layout
+	rc=0; for c in $(CONFIGS); do echo "---- signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
 
 test: pytest signoff
 	@echo "---- signoff/pending: rows, cells and faults not met or not built yet ----"
