@@ -13,36 +13,28 @@
 *   Power-down switch: a transmission gate between the iref pin and A carries IREF awake and
 *   opens asleep, so nothing flows in from a reference that stays on; the reference's line
 *   then sits at its compliance, and at WAKE its charge flows into A's diode.
-*   NMOS input: a low-voltage cascoded diode. IREF enters A, drops I Rn = 0.15 V (tt;
-*   0.20 V ss_hot, rsil wcs and 85 C) to B; xn1 (gate B) is the mirror device, xn2 (gate A)
-*   its cascode, so VDS(xn1) ~ I Rn, just above its VDSAT (~0.16 V).
+*   NMOS input: a low-voltage cascoded diode. IREF enters A, drops I Rn = 0.25 V (tt) to B;
+*   xn1 (gate B) is the mirror device, xn2 (gate A) its cascode, so VDS(xn1) ~0.2 V.
 *   xn3/xn4 mirror it 1:2 into the pMOS input branch (100 uA).
-*   Mirror devices at L 0.2 and 5-6 uA/um (moderate inversion, VDSAT ~0.16 V): at 1.08 V the
-*   pMOS branch stacks VSG(xp1) ~0.57 + I Rp 0.2 above Y, and Y must still hold xn4 and xn3
-*   in saturation (~0.17 + 0.17 V). Denser devices (first cut: 25 uA/um) put xn3/xn4 and
-*   xp1 in triode at ss_hot and the outputs 8-15% low.
-*   Cascodes xn2/xn4 at L 0.3: less DIBL, so their VGS hardly moves with the ~0.2 V
-*   (ss) to ~0.5 V (ff) difference between their drains (B against Y).
+*   Matching: ibt's spread under mismatch is set by this nMOS mirror. At L 0.2 um (8u/16u,
+*   weak inversion) ibt read sigma 5.7% over 20 seeds at tt; L 1 um (10u/20u) gives 1.9%
+*   (20 seeds, tt, ibt into the cascoded tail input: a private deck of the bias block). The
+*   pMOS mirror at L 0.2 adds little (L 1 there moved sigma from 11.4 to 11.2 uA).
+*   Cascodes xn2/xn4 at L 0.5: less DIBL, so their VGS moves less with the ~0.3 V (ss) to
+*   ~0.75 V (ff) of xn4's drain (Y) against xn2's (B).
 *   PMOS input: the same low-voltage cascode: xp1 (gate X) mirror, xp2 (gate Y) cascode,
-*   X - Y = 100 uA x Rp = 0.15 V (tt), so VSD(xp1) ~0.15-0.2 V and an output keeps VDS
-*   headroom for a block diode at ~0.55-0.65 V down to VDD = 1.08 V.
-*   Unit pMOS 5 um / 0.2 um (one finger) carries 25 uA at VSG ~0.57 V (ss_hot): input 4
-*   units (100 uA), ibt 8, ibuf 2, ipre 2, ic2c 1; each with a 5 um / 0.2 um cascode finger.
-*   Total 425 uA from VDD (tt); the mirror error runs -3% (ss, the 1.08 V stack leaves
-*   xn4 and xp1 at the edge of triode) to +5% (ff_hot, DIBL of the cascodes at 1.32 V).
-*   Settling, C dV/I at ss_hot (DR-4), WAKE and IREF rising together:
-*     A, B: xn1-xn4 gates ~0.12 pF, charged 0.45-0.65 V by IREF 50 uA         ~1.0 ns
-*     X: 17 units of 5u x 0.2u + overlap ~0.2 pF, falls ~0.55 V by 100 uA      ~1.2 ns
-*        (once B is up); Y follows X through Rp
-*     lines, each charged by its own output once X is down:
-*        ibt  vco_pair diode 16u + tail 232u x 0.2u, ~0.6 pF x 0.55 V / 200 uA  ~1.6 ns
-*        ibuf cml_buf 2u + 44u x 0.2u, ~0.12 pF x 0.6 V / 50 uA                ~1.4 ns
-*        ipre cml_bias 2u + four latch tails 20u x 0.2u, ~0.2 pF x 0.6 V / 50 uA ~2.4 ns
-*        ic2c cml2cmos 1u + 3u x 0.2u, ~15 fF x 0.6 V / 25 uA                  ~0.4 ns
-*     simulated (benches/blk_bias.sp, ss_hot): outputs within 10% at 3.9 ns after WAKE,
-*     the blocks' mirrored currents at 4.4 ns (ibt), 4.1 (ibuf), 4.8 (ipre), 3.8 (ic2c).
-*   Output currents over the corners: 194/48.5/48.5/24.2 uA (ss) to 209/52.3/52.3/26.1 uA
-*   (ff_hot); supply 413-443 uA.
+*   X - Y = 100 uA x Rp = 0.15 V (tt), so VSD(xp1) ~0.15 V and an output keeps headroom for
+*   a block input at ~0.6-0.72 V (the tail mirror's cascode gate at ss) down to VDD = 1.08 V.
+*   Unit pMOS 10 um / 0.2 um (two fingers) at 25 uA: 2.5 uA/um keeps VSG low at ss_cold
+*   (5 um units put xn4 at VDS 0.14 V there and ibt 4.5% low); input 4 units (100 uA),
+*   ibt 8, ibuf 2, ipre 2, ic2c 1; each with a like cascode.
+*   ibt over the corners (the same private deck): 195.9 (ss_cold), 194.8 (ss_hot), 201.1 (tt),
+*   206.0 uA (ff_hot): -2.6% to +2.4% (it was -4.5% to +4.2% with the first cut's sizes).
+*   Total ~425 uA from VDD (tt), 417 (ss_hot) to 438 uA (ff_hot) (benches/blk_bias.sp).
+*   Settling (benches/blk_bias.sp, WAKE and the reference's line at ss_hot): the blocks'
+*   mirrored currents within 10% at 6.6 ns after WAKE (ibt), 6.1 (ibuf), 6.6 (ipre), 5.9
+*   (ic2c); the L 1 um mirror's gates on B (~0.4 pF) charge from IREF through Rn, and set
+*   the pace: it was 3.8 ns with the first cut's L 0.2 um devices.
 *   Asleep: the reference switch open, X and Y clamped to VDD, A and B to vss: every gate
 *   off, no static path, and no current from the reference.
 .subckt bias iref wake ibt ibuf ipre ic2c vdd vss
@@ -50,25 +42,25 @@
 xsn iref wake a vss sg13_lv_nmos w=4u l=0.13u ng=1 ; reference switch, nMOS half: A sits at ~0.6-0.75 V, VGS >= 0.33 V at 1.08 V
 xsp iref wakeb a vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; pMOS half, gate at 0 awake: VSG = the pin's ~0.7 V, carries the 50 uA at ss_cold
 * nMOS input: low-voltage cascoded diode
-xrn a b vss rsil w=0.5u l=218u ; Rn 3 kohm: I Rn = 0.15 V (tt), 0.20 V (ss_hot): xn1's VDS at its VDSAT
-xn2 b a c vss sg13_lv_nmos w=8u l=0.3u ng=2 ; input cascode, gate at A = B + I Rn; L 0.3 for less DIBL
-xn1 c b vss vss sg13_lv_nmos w=8u l=0.2u ng=2 ; input mirror device, 50 uA at 6 uA/um: VDSAT ~0.16 V
+xrn a b vss rsil w=0.5u l=360u ; Rn 5 kohm: I Rn = 0.25 V (tt): xn1's and xn3's VDS ~0.2 V, out of the triode edge at every corner
+xn2 b a c vss sg13_lv_nmos w=8u l=0.5u ng=2 ; input cascode, gate at A = B + I Rn; L 0.5 for less DIBL
+xn1 c b vss vss sg13_lv_nmos w=10u l=1u ng=2 ; input mirror device, 50 uA: L 1 um for matching (at L 0.2 this mirror alone gave ibt a 5.7% sigma)
 * nMOS 1:2 mirror into the pMOS input branch
-xn4 y a d vss sg13_lv_nmos w=16u l=0.3u ng=4 ; cascode of the 1:2 mirror, matched to xn2
-xn3 d b vss vss sg13_lv_nmos w=16u l=0.2u ng=4 ; 1:2 mirror: 100 uA, the pMOS side's slew current
+xn4 y a d vss sg13_lv_nmos w=16u l=0.5u ng=4 ; cascode of the 1:2 mirror, matched to xn2
+xn3 d b vss vss sg13_lv_nmos w=20u l=1u ng=4 ; 1:2 mirror: 100 uA, the pMOS side's slew current; L 1 um as xn1
 * pMOS input: low-voltage cascoded diode, 100 uA
-xp1 e x vdd vdd sg13_lv_pmos w=20u l=0.2u ng=4 ; pMOS mirror input, 4 units of 5u/0.2u (25 uA each)
-xp2 x y e vdd sg13_lv_pmos w=20u l=0.2u ng=4 ; its cascode, gate at Y = X - I Rp
+xp1 e x vdd vdd sg13_lv_pmos w=40u l=0.2u ng=8 ; pMOS mirror input, 4 units of 10u/0.2u (25 uA each)
+xp2 x y e vdd sg13_lv_pmos w=40u l=0.2u ng=8 ; its cascode, gate at Y = X - I Rp
 xrp x y vss rsil w=0.5u l=109u ; Rp 1.5 kohm: 100 uA x 1.5k = 0.15 V (tt), 0.2 V (ss_hot) between mirror and cascode gates
 * outputs: mirror + cascode each, units of 5u/0.2u
-xpo1 f1 x vdd vdd sg13_lv_pmos w=40u l=0.2u ng=8 ; ibt: 8 units, 200 uA
-xpc1 ibt y f1 vdd sg13_lv_pmos w=40u l=0.2u ng=8 ; ibt cascode
-xpo2 f2 x vdd vdd sg13_lv_pmos w=10u l=0.2u ng=2 ; ibuf: 2 units, 50 uA
-xpc2 ibuf y f2 vdd sg13_lv_pmos w=10u l=0.2u ng=2 ; ibuf cascode
-xpo3 f3 x vdd vdd sg13_lv_pmos w=10u l=0.2u ng=2 ; ipre: 2 units, 50 uA
-xpc3 ipre y f3 vdd sg13_lv_pmos w=10u l=0.2u ng=2 ; ipre cascode
-xpo4 f4 x vdd vdd sg13_lv_pmos w=5u l=0.2u ng=1 ; ic2c: 1 unit, 25 uA
-xpc4 ic2c y f4 vdd sg13_lv_pmos w=5u l=0.2u ng=1 ; ic2c cascode
+xpo1 f1 x vdd vdd sg13_lv_pmos w=80u l=0.2u ng=16 ; ibt: 8 units, 200 uA
+xpc1 ibt y f1 vdd sg13_lv_pmos w=80u l=0.2u ng=16 ; ibt cascode
+xpo2 f2 x vdd vdd sg13_lv_pmos w=20u l=0.2u ng=4 ; ibuf: 2 units, 50 uA
+xpc2 ibuf y f2 vdd sg13_lv_pmos w=20u l=0.2u ng=4 ; ibuf cascode
+xpo3 f3 x vdd vdd sg13_lv_pmos w=20u l=0.2u ng=4 ; ipre: 2 units, 50 uA
+xpc3 ipre y f3 vdd sg13_lv_pmos w=20u l=0.2u ng=4 ; ipre cascode
+xpo4 f4 x vdd vdd sg13_lv_pmos w=10u l=0.2u ng=2 ; ic2c: 1 unit, 25 uA
+xpc4 ic2c y f4 vdd sg13_lv_pmos w=10u l=0.2u ng=2 ; ic2c cascode
 * power-down clamps
 xcx x wake vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; X to VDD asleep: pMOS mirrors off
 xcy y wake vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; Y to VDD asleep: cascodes off
