@@ -7,7 +7,22 @@ power_mw     VDD x I(VDD) of the macro, cycle-averaged over the last 100 ns (the
 vcm_v        mean tail node over the last 100 ns (DR-1)
 bias_ns      from WAKE until the cycle-averaged tail current (the two coil currents)
              first reaches 90% of its final value (DR-4)
-freq_ghz     oscillation frequency over the last 100 ns (code 1000, mid-scale varactor)
+ib_ma        the tail current: cycle mean of the two coil currents over the last 100 ns
+freq_ghz     oscillation frequency over the last 100 ns (code 1000, VTUNE as the deck sets it)
+conduction_deg  the pair's conduction angle (review RV-1): the share of each period in which
+             a pair device carries more than 10% of that period's peak current, times 360;
+             mean over the whole periods of the last 100 ns, the larger of the two devices.
+             Drain currents from the deck's sense copies of the pair devices
+i1_over_ib   fundamental amplitude of i(drain p) - i(drain n) over ib (class-B hard
+             switching 4/pi = 1.27, ideal class-C 2), same periods
+vdev_max_v   the worst device voltage on the tank nodes over the last 100 ns (review RV-2,
+             against the sg13_lv model cards' 1.6 V): the largest of
+               vdev_pair_v     pair: drain to bulk (the tank node), drain to gate, drain to source
+               vdev_varactor_v varactor: gate (tank node) to channel (vtune)
+               vdev_bank_v     off bank switches (bits 0 to 2 at code 1000): gate (code bit) to
+                               drain (the switch nodes mp/mn), and drain to bulk
+             (the varactor's gate to bulk is the tank node, as the pair's drain to bulk);
+             the log names the kind that set it
 
 Definitions: architecture, section Benches. Any measurement that does not trigger raises
 and the script exits non-zero with no figure printed for it.
@@ -26,6 +41,12 @@ d = meas.read_raw(os.path.join(os.environ["SIGNOFF_DIR"], "startup.raw"))
 t, vp, vn, idd, vdd, vcm, il1, il2 = meas.require(d, [
     "time", "v(xdut.tank_p)", "v(xdut.tank_n)", "i(vdd)", "v(vdd)",
     "v(xdut.xcore.vcm)", "i(l.xdut.xtank.l1)", "i(l.xdut.xtank.l2)"])
+gp, gn, ip, in_, vtune = meas.require(d, [
+    "v(xdut.xcore.xpair.gp)", "v(xdut.xcore.xpair.gn)",
+    "i(@n.xsp.nsg13_lv_nmos[ids])", "i(@n.xsn.nsg13_lv_nmos[ids])", "v(vtune)"])
+BANK_OFF = [(k, side) for k in range(3) for side in "pn"]   # bits 0..2 are off at code 1000
+bank = meas.require(d, [f"v(xdut.xbank.m{k}{side})" for k, side in BANK_OFF])
+codes = meas.require(d, [f"v(code{k})" for k, _ in BANK_OFF])
 t_end = t[-1]
 vd = vp - vn
 t_pk, a_pk = meas.envelope(t, vd)
@@ -40,6 +61,20 @@ ib_final = meas.cycle_mean(t, itail, t_end - WINDOW, t_end, period)
 tm, ib_avg = meas.moving_cycle_mean(t, itail, period)
 t_bias = meas.rise_time_to(tm, ib_avg, T_WAKE, ib_final, 0.9)
 
+t0 = t_end - WINDOW
+cond = max(meas.conduction_angle(t, ip, t0, t_end, period),
+           meas.conduction_angle(t, in_, t0, t_end, period))
+i1_ib = meas.i1_over_ib(t, ip, in_, ib_final, t0, t_end, period)
+
+vdev = {
+    "pair": max(meas.window_max(t, v, t0, t_end)
+                for v in (vp, vn, vp - gp, vn - gn, vp - vcm, vn - vcm)),
+    "varactor": max(meas.window_max(t, v - vtune, t0, t_end) for v in (vp, vn)),
+    "bank": max(max(meas.window_max(t, m - c, t0, t_end), meas.window_max(t, m, t0, t_end))
+                for m, c in zip(bank, codes)),
+}
+kind = max(vdev, key=vdev.get)
+
 print(f"startup_ns = {t_su * 1e9:.3f}")
 print(f"amplitude_v = {amp:.4f}")
 print(f"power_mw = {p * 1e3:.3f}")
@@ -47,3 +82,10 @@ print(f"vcm_v = {vcm_avg:.4f}")
 print(f"bias_ns = {t_bias * 1e9:.3f}")
 print(f"ib_ma = {ib_final * 1e3:.4f}")
 print(f"freq_ghz = {f / 1e9:.4f}")
+print(f"conduction_deg = {cond:.1f}")
+print(f"i1_over_ib = {i1_ib:.4f}")
+print(f"vdev_max_v = {vdev[kind]:.4f}")
+print(f"vdev_pair_v = {vdev['pair']:.4f}")
+print(f"vdev_varactor_v = {vdev['varactor']:.4f}")
+print(f"vdev_bank_v = {vdev['bank']:.4f}")
+print(f"# vdev_max_v is set by the {kind} (VTUNE {float(vtune[-1]):.3f} V)")

@@ -1,18 +1,22 @@
 pilot_wake startup: code 1000, WAKE at 10 ns with the 1 mV differential kick, 410 ns
 * Architecture, Benches: startup row. Prints startup_ns, amplitude_v, power_mw, vcm_v,
-* bias_ns through benches/post_startup.py, which reads startup.raw.
+* bias_ns, ib_ma, freq_ghz, the pair's conduction_deg and i1_over_ib (review RV-1) and the
+* worst device voltage on the tank nodes, vdev_max_v (RV-2), through benches/post_startup.py,
+* which reads startup.raw. VTUNE is vtune_frac x VDD (mid-scale by default); a row's `at`
+* sets it, e.g. at = {vtune_frac = [0, 1]} (a later .param line overrides this one).
 .include cells/pilot_wake.sp
 .include cells/vco_core.sp
 .include cells/prescaler.sp
 .param twake=10n
 * C_diff at 2.44 GHz (frequency plan): 2.127 pF; the kick is C_diff x 1 mV = 2.13 fC
 .param cdiff=2.127p kick={cdiff*1m}
+.param vtune_frac=0.5
 vdd vdd 0 {vdd}
 vwake wake 0 pwl 0 0 {twake} 0 {twake+50p} {vdd}
 * 50 uA bench reference, gated by WAKE (power-down gates it; not counted in the macro's power)
 viref vref 0 {vdd}
 biref vref iref i = 50u*max(0, min(1, v(wake)/{vdd}))
-vtune vtune 0 {vdd/2}
+vtune vtune 0 {vtune_frac*vdd}
 vc3 code3 0 {vdd}
 vc2 code2 0 0
 vc1 code1 0 0
@@ -24,11 +28,25 @@ cdiv div4 0 3f
 * the stated 1 mV imbalance (DR-2): a triangular differential current pulse of 40 ps
 * whose charge is C_diff x 1 mV, into tank_p and out of tank_n at the WAKE edge
 ikick xdut.tank_n xdut.tank_p pwl 0 0 {twake} 0 {twake+20p} {kick/20p} {twake+40p} 0
+* sense copies of the pair devices (review RV-1): the size of xm1/xm2 in cells/vco_pair.sp,
+* drain, gate and source driven by ideal copies of the pair's own nets (bulk 0, as the
+* pair's), so they load nothing; their channel currents are the pair's drain currents.
+* Net names survive extraction where the layout's device names do not. A mismatch run
+* draws their own offsets, not the pair's.
+esdp sdp 0 xdut.tank_p 0 1
+esgp sgp 0 xdut.xcore.xpair.gp 0 1
+esdn sdn 0 xdut.tank_n 0 1
+esgn sgn 0 xdut.xcore.xpair.gn 0 1
+essc ssc 0 xdut.xcore.vcm 0 1
+xsp sdp sgp ssc 0 sg13_lv_nmos w=360u l=0.13u ng=90
+xsn sdn sgn ssc 0 sg13_lv_nmos w=360u l=0.13u ng=90
 * trtol 1 (as ngspice sets with XSPICE devices in the cal bench): the default 7 read the
 * frequency 0.4% and the amplitude 1.7% low against a 4 ps step (startup bench, tt)
 .option trtol=1
 .control
 save v(vdd) v(xdut.tank_p) v(xdut.tank_n) v(wake) i(vdd) v(xdut.xcore.vcm) v(xdut.xcore.vbias) i(l.xdut.xtank.l1) i(l.xdut.xtank.l2)
+save v(xdut.xcore.xpair.gp) v(xdut.xcore.xpair.gn) @n.xsp.nsg13_lv_nmos[ids] @n.xsn.nsg13_lv_nmos[ids] v(vtune)
+save v(xdut.xbank.m0p) v(xdut.xbank.m0n) v(xdut.xbank.m1p) v(xdut.xbank.m1n) v(xdut.xbank.m2p) v(xdut.xbank.m2n) v(code0) v(code1) v(code2)
 tran 5p 410n 0 10p
 write startup.raw
 .endc

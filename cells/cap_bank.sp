@@ -22,9 +22,13 @@
 *   for every bit alike, so a code step settles in a few ns (architecture: calibration).
 *   A longer resistor would raise the off Q but adds its own substrate capacitance to the
 *   switch node (rsil ~90 aF/um2), which lowers the on/off ratio.
-*   Fixed MIM (xfa, xfb) sets the band: code 0 ~2.8 GHz and code 15 ~2.15 GHz at tt, so code 0
-*   stays above 2.61 GHz at the slow corners (MIM +10%) and code 15 below 2.27 GHz at ff_hot
-*   (MIM -10%) (band bench, DR-6).
+*   Fixed MIM (xfa, xfb) sets the band: code 0 stays above 2.61 GHz at the slow corners
+*   (MIM +10%) and code 15 below 2.27 GHz at ff_hot (MIM -10%) (band bench, DR-6): 2.642 /
+*   2.648 GHz at ss_hot / ss_cold, 2.212 GHz at ff_hot. It goes from each tank node to vss,
+*   not across the tank: the coil's halves are uncoupled, and this capacitance puts the
+*   tank's common-mode resonance (1 nH and ~3.2 pF per side) at ~2.8 GHz (estimate), under
+*   2 f0, so the pair's 2 f0 current pulses no longer flatten the drains' peaks (vco_pair,
+*   review RV-1).
 *   Asleep the logic holds code 1000: the MSB's switch is on, the rest off; no static path.
 *   Junction areas: the kit's defaults from w and ng (as/ad computed).
 
@@ -94,7 +98,7 @@ xs36 m3p code3 m3n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fi
 xc37p tank_p m3p cap_cmim w=10.5u l=10.5u ; unit CM 165 fF: ~72 fF diff step with the switch's off capacitance
 xc37n tank_n m3n cap_cmim w=10.5u l=10.5u ; matched to xc37p
 xs37 m3p code3 m3n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
-* fixed part of the tank capacitance: sets code 0 at ~2.78 GHz (frequency plan, DR-6)
-xfa tank_p tank_n cap_cmim w=18.4u l=18.4u ; 508 fF: with xfb 1.02 pF diff of fixed MIM
-xfb tank_n tank_p cap_cmim w=18.4u l=18.4u ; 508 fF, plates crossed against xfa for symmetry
+* fixed part of the tank capacitance, to vss: sets the band (frequency plan, DR-6) and the common mode under 2 f0
+xfa tank_p vss cap_cmim w=36.8u l=36.8u ; 2.03 pF to vss: with xfb 1.02 pF diff of fixed MIM, and the tank's common mode resonates under 2 f0
+xfb tank_n vss cap_cmim w=36.8u l=36.8u ; 2.03 pF to vss, matched to xfa
 .ends cap_bank

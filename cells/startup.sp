@@ -6,52 +6,61 @@
 *   wake   CMOS, high = awake
 *
 * Topology (start-up paper, fig. 2(b), with the replica of design review DR-1):
-*   stage:   VDD - sw - RX - Mp (gate vcm) - vbias - Mn (sinks IX) - vss, CX on vbias
-*   replica: VDD - sw - Rref - Mpr (gate at vss) - Mnr (diode) - vss; Mn mirrors Mnr
-* Sizing chain:
+*   stage:   VDD - sw - RX - Mp (gate vcm) - vbias - Mnc - Mn (sinks IX) - vss, CX on vbias
+*   replica: VDD - sw - Rref - Mpr (gate at vss) - na - Mnrc - Mnr - vss; Mn mirrors Mnr
+*   Mnr's gate is na, the drain of its cascode Mnrc; both cascodes have their gates on sr
+*   (Mpr's source, VSGp above ground), so Mn and Mnr sit at the same VDS = VSGp - VGS(cascode)
+*   whatever vbias does (review RV-2).
+* Sizing chain (figures from the DC table, benches/dc.sp with this cell's RX and Rc sense
+* copies, and from the startup bench, unless marked as estimates):
 *   The replica's pMOS sits at VSG(IX) with its gate at 0 V, so IX = (VDD - VSGp)/Rref.
 *   The stage changes state where Mp carries IX, at eq. (5):
 *     VCM = VDD - RX IX - VSGp = VDD - rho (VDD - VSGp) - VSGp = (1 - rho)(VDD - VSGp),
 *   with Mp matched to Mpr (same W/L, bulk on its own source, same current), so rsil's
 *   corner and tempco cancel in RX/Rref and |VTp| enters only through VSGp.
 *   IX = 0.25 mA at tt: VSGp ~0.56 V (48 um / 0.2 um at 0.25 mA) -> Rref = 0.64/0.25m = 2.6 kohm.
-*   rho = 0.51 (RX 1.30 kohm): vbias at wake VDD - RX IX ~0.85 V, enough for the pair to carry
-*   IB with the tail saturated at ss_cold; VCM of the transition ~0.28 V at tt by DC (the design
-*   notes' DC table: 0.20 V ss_cold to 0.37 V ff_hot), ~0.3 V while oscillating.
-*   Mnr/Mn run at low overdrive (VGS ~0.32-0.40 V), so Mpr keeps VSD ~0.15 V: saturated like
-*   Mp. In weak inversion at L 0.5 um the stage's Mn, at VDS ~0.7 V against the replica's
-*   0.32 V, carried 26% more at 1:1 (DIBL): Mn is 100/130 of Mnr.
+*   rho = 0.32 (RX 0.83 kohm): the pair's cascoded tail needs VCM >= ~0.30 V (its compliance
+*   ~0.25 V plus the CTAIL ripple), so the transition sits there at the slow corners: VCM
+*   0.28 (ss_cold) / 0.39 (tt) / 0.51 V (ff_hot) by DC, 0.30 / 0.41 / 0.53 V while
+*   oscillating. vbias at wake VDD - RX IX ~1.0 V (tt): the pair starts with full gain.
+*   IX mirror 1:1 (Mn = Mnr, 130 um / 0.5 um, weak inversion at VGS ~0.4 V) with cascodes
+*   80 um / 0.3 um: Mn and Mnr at VDS 0.14-0.18 V, IX(stage)/IX(replica) 1.018 (ss_cold) to
+*   1.034 (ff_hot); before, without cascodes, the stage's Mn at VDS ~0.7 V against the
+*   replica's 0.32 V carried 26% more at 1:1 (DIBL) and was cut to 100/130 for one point.
+*   Mpr keeps VSD 0.20-0.22 V: saturated like Mp.
 *   At wake VCM is near 0 after the tail has pulled it down: Mp is ohmic and vbias sits
-*   at VDD - RX IX (~0.85 V), the pair has full gain; as the amplitude grows VCM rises and
-*   the stage pulls vbias down to the class-C point of eq. (4).
-*   CX sets the bias loop's dominant pole: UGB ~ gm_eff/(2 pi CX), gm_eff = gm_p/(1 + gm_p RX)
-*   ~0.6 mS -> CX 2 pF: ~45 MHz without the load line's attenuation (below 1): 20-40 MHz.
-*   Slew: IX 0.25 mA into CX 2 pF is 0.125 V/ns.
-*   Wake path (C dV/I at ss_hot, DR-4): vbias falls ~0.3 V from VDD on IX ~0.16 mA into CX
-*   plus the pair's gates through RB (~2.6 pF): ~5 ns, while the pair already has full gain
-*   (vbias above its final level all the while); nd, the IX mirror's gates (~1.8 pF), rises
-*   0.33 V on IX: ~4 ns.
+*   at VDD - RX IX, the pair has full gain; as the amplitude grows VCM rises and the stage
+*   pulls vbias down to the class-C point of eq. (4) (VBIAS - VCM 0.39 V at tt, under the
+*   pair's threshold at VSB 0.4 V).
+*   CX 2 pF with both RB-CB branches (2 x 3.6 pF) on vbias: a 10 uA step into vbias while
+*   oscillating settles first-order with ~12 ns (tt, ff_hot): ~13 MHz (an estimate from a
+*   fast deck under build/, until the loop bench of RV-3).
+*   Wake path (C dV/I at ss_hot, DR-4): vbias falls ~0.2 V from VDD - RX IX on IX ~0.16 mA
+*   into ~9 pF: ~11 ns, while the pair already has full gain (vbias above its final level all the
+*   while); na, the IX mirror's gates (~1.9 pF), rises ~0.4 V on IX: ~5 ns.
 *   Asleep: both branches cut at the top by their switches and at the bottom by footers
-*   (which stack with the off IX mirror: 0.14 uA at ff_hot), Mn's gate clamped to vss,
-*   vbias pulled to VDD: no static path.
+*   (which stack with the off IX mirror), Mn's gate clamped to vss, vbias pulled to VDD: no
+*   static path.
 .subckt startup vbias vcm wake vdd vss
 * supply switches, on when awake (wakeb low); matched so their drops match
 xsw1 sx0 wakeb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=10 ; stage switch: ~15 ohm, 4 mV at IX
 xsw2 sr0 wakeb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=10 ; replica switch, matched to xsw1
 * stage
-xrx sx0 sx vss rsil w=1u l=186u ; RX = rho Rref = 1.30 kohm (rho 0.51): vbias ~0.88 V at wake, VCM ~0.28 V at tt
-xmp vbias vcm sx sx sg13_lv_pmos w=48u l=0.2u ng=12 ; stage pMOS: VSG ~0.55 V at IX, matched to xmpr
-xmn vbias nd sn vss sg13_lv_nmos w=100u l=0.5u ng=20 ; sinks IX: 100/130 of xmnr, which sits at VDS 0.32 V against ~0.7 V here (DIBL in weak inversion gave +26% at 1:1)
-xcx vbias vss cap_cmim w=36.5u l=36.5u ; CX 2 pF: the bias loop's dominant pole, UGB 20-40 MHz by estimate (not yet measured)
+xrx sx0 sx vss rsil w=1u l=119u ; RX = rho Rref = 0.83 kohm (rho 0.32): VCM of the transition 0.28 V at ss_cold (DC), above the cascoded tail's compliance
+xmp vbias vcm sx sx sg13_lv_pmos w=48u l=0.2u ng=12 ; stage pMOS: VSG ~0.56 V at IX, matched to xmpr
+xmnc vbias sr nc vss sg13_lv_nmos w=80u l=0.3u ng=20 ; cascode of the IX sink, gate on sr: xmn's VDS = VSGp - VGS, as xmnr's, whatever vbias
+xmn nc na sn vss sg13_lv_nmos w=130u l=0.5u ng=26 ; sinks IX: 1:1 with xmnr at equal VDS
+xcx vbias vss cap_cmim w=36.5u l=36.5u ; CX 2 pF: with the RB-CB branches (7.2 pF) the loop settles in ~12 ns, no overshoot
 * replica
 xrref sr0 sr vss rsil w=1u l=372u ; Rref 2.6 kohm: IX = (VDD - VSGp)/Rref = 0.25 mA at tt
-xmpr nd vss sr sr sg13_lv_pmos w=48u l=0.2u ng=12 ; replica pMOS, gate at 0 V (VCM = 0 reference)
-xmnr nd nd snr vss sg13_lv_nmos w=130u l=0.5u ng=26 ; replica diode: VGS ~0.40 V, keeps xmpr saturated
+xmpr na vss sr sr sg13_lv_pmos w=48u l=0.2u ng=12 ; replica pMOS, gate at 0 V (VCM = 0 reference)
+xmnrc na sr ncr vss sg13_lv_nmos w=80u l=0.3u ng=20 ; replica cascode, gate on sr, matched to xmnc
+xmnr ncr na snr vss sg13_lv_nmos w=130u l=0.5u ng=26 ; replica mirror input, gate on the cascode's drain (na)
 * sleep
-xftn sn wake vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ; footer under xmn: 16 mV at IX awake; asleep it stacks with xmn (VDS = VDD) and cuts its leakage
-xftr snr wake vss vss sg13_lv_nmos w=13u l=0.13u ng=2 ; footer under xmnr, scaled with it so the mirror sees equal drops
+xftn sn wake vss vss sg13_lv_nmos w=13u l=0.13u ng=2 ; footer under xmn: ~16 mV at IX awake; asleep it stacks with xmn and cuts its leakage
+xftr snr wake vss vss sg13_lv_nmos w=13u l=0.13u ng=2 ; footer under xmnr, matched to xftn
 xpu vbias wake vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; holds vbias at VDD asleep
-xcln nd wakeb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; clamps the IX mirror off asleep
+xcln na wakeb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; clamps the IX mirror off asleep
 xinp wakeb wake vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; wake inverter: drives 80 um of switch gate
 xinn wakeb wake vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; wake inverter
 .ends startup

@@ -26,6 +26,7 @@ from .corners import worst
 from .envelope import envelope, zero_crossings
 from .errors import MeasError
 from .freq import zc_frequency
+from .pair import conduction_angle, fundamental, i1_over_ib, window_max
 from .power import cycle_mean, moving_cycle_mean, rise_time_to
 from .raw import RawPlot, read_raw, read_raw_all, require
 from .timing import (crossing_time, final_amplitude, ripple_pct, settle_time,
@@ -36,4 +37,5 @@ __all__ = [
     "envelope", "zero_crossings", "final_amplitude", "startup_time",
     "settle_time", "ripple_pct", "crossing_time", "zc_frequency",
     "cycle_mean", "moving_cycle_mean", "rise_time_to", "worst",
+    "conduction_angle", "fundamental", "i1_over_ib", "window_max",
 ]
