@@ -1,7 +1,8 @@
 pilot_wake dc: the awake operating point of the bias loop (DR-1 DC table)
 * Prints vcm_v, vbias_v, ix_ma (start-up stage current), ib_ma (pair tail current), with the
-* stage pMOS's VSG and the pair's VGS. The pair is not oscillating at this point: it is the
-* point the stage holds at wake, before the amplitude grows. Supply, reference, macro and
+* stage pMOS's VSG, the pair's VGS, ibt, and the tail mirror's input and VDS. The pair is
+* not oscillating at this point: it is the point the stage holds at wake, before the
+* amplitude grows. Supply, reference, macro and
 * loads: benches/harness.sp.
 .include benches/harness.sp
 vwake wake 0 {vdd}
@@ -10,27 +11,29 @@ vc3 code3 0 {vdd}
 vc2 code2 0 0
 vc1 code1 0 0
 vc0 code0 0 0
-* sense copies of RX and Rref (same geometry, same corner) give their values at this corner
+* sense copies of RX, Rref and the tail mirror's Rc (same geometry, same corner) give
+* their values at this corner: cells/startup.sp xrx, xrref; cells/vco_pair.sp xrc
 isx 0 rxs 100u
-xrxs rxs 0 0 rsil w=1u l=186u
+xrxs rxs 0 0 rsil w=1u l=119u
 isr 0 rrs 100u
-isd 0 rds 100u
-xrds rds 0 0 rsil w=0.5u l=101u
 xrrs rrs 0 0 rsil w=1u l=372u
+isc 0 rcs 100u
+xrcs rcs 0 0 rsil w=0.5u l=46u
 .control
 op
 let rx = v(rxs)/100u
 let rref = v(rrs)/100u
+let rc = v(rcs)/100u
 let ix = (v(xdut.xcore.xsu.sx0) - v(xdut.xcore.xsu.sx))/rx
 let ixr = (v(xdut.xcore.xsu.sr0) - v(xdut.xcore.xsu.sr))/rref
 let ib = i(l.xdut.xtank.l1) + i(l.xdut.xtank.l2)
 let vsgp = v(xdut.xcore.xsu.sx) - v(xdut.xcore.vcm)
 let vsgr = v(xdut.xcore.xsu.sr)
 let vgsn = v(xdut.xcore.vbias) - v(xdut.xcore.vcm)
-let vtg = v(xdut.ibt)
-let rd = v(rds)/100u
-let ibt = (v(xdut.ibt) - v(xdut.xcore.xpair.dd))/rd*1e6
-let vdsd = v(xdut.xcore.xpair.dd)
+let vin = v(xdut.ibt)
+let ibt = (v(xdut.ibt) - v(xdut.xcore.xpair.tb))/rc*1e6
+let vdsd = v(xdut.xcore.xpair.dd) - v(xdut.xcore.xpair.sd)
+let vdst = v(xdut.xcore.xpair.td) - v(xdut.xcore.xpair.st)
 echo "vcm_v = $&v(xdut.xcore.vcm)"
 echo "vbias_v = $&v(xdut.xcore.vbias)"
 let ixm = ix*1000
@@ -42,8 +45,9 @@ echo "ib_ma = $&ibm"
 echo "vsg_stage_v = $&vsgp"
 echo "vsg_replica_v = $&vsgr"
 echo "vgs_pair_v = $&vgsn"
-echo "tail_gate_v = $&vtg"
 echo "ibt_ua = $&ibt"
+echo "mirror_input_v = $&vin"
 echo "diode_vds_v = $&vdsd"
+echo "tail_vds_v = $&vdst"
 .endc
 .end
