@@ -4,9 +4,9 @@ blk_bias: bias mirror with its blocks' input devices: DC currents, supply, settl
 * edge); the DC point for the transient is the asleep one. Each output runs through an
 * ammeter (viout_*) into its block's
 * diode (drain through vidio_*) and the mirror devices whose gates hang on the line (drains
-* at their awake tail-node level through vimir_*): ibt the vco_pair tail diode 16u/0.2u ng=4
-* with Rd 1.4 kohm in its drain and the tail 232u/0.2u ng=58 (vco_pair of 22 Dec, footers
-* left out); ibuf cml_buf 2u/0.2u and 44u/0.2u; ipre cml_bias 2u/0.2u and four
+* at their awake tail-node level through vimir_*): ibt the vco_pair cascoded tail mirror
+* (Rc 0.65 kohm, diode 16u/0.2u and its cascode 16u/0.3u, tail 204u/0.2u and its cascode
+* 204u/0.3u at VCM 0.35 V; footers and the wake precharge left out); ibuf cml_buf 2u/0.2u and 44u/0.2u; ipre cml_bias 2u/0.2u and four
 * latch tails 20u/0.2u; ic2c cml2cmos 1u/0.2u and 3u/0.2u.
 * Prints: dc_* (uA; block tails in mA), supply_ua, settle_*_ns (last instant after WAKE
 * outside +-10% of the final value: the output current, the diode current and the block's
@@ -23,11 +23,13 @@ viout_bt ibt lt 0
 viout_buf ibuf lb 0
 viout_pre ipre lp 0
 viout_c2c ic2c lc 0
-xrd lt ltr 0 rsil w=0.5u l=101u
-vidio_bt ltr ltd 0
-xmd ltd lt 0 0 sg13_lv_nmos w=16u l=0.2u ng=4
-vimir_bt vtn 0 0.25
-xmtl vtn lt 0 0 sg13_lv_nmos w=232u l=0.2u ng=58
+xrc lt ltb 0 rsil w=0.5u l=46u
+xmdc ltb lt ltd 0 sg13_lv_nmos w=16u l=0.3u ng=4
+vidio_bt ltd ltd2 0
+xmd ltd2 ltb 0 0 sg13_lv_nmos w=16u l=0.2u ng=4
+vimir_bt vtn 0 0.35
+xmtc vtn lt vtd 0 sg13_lv_nmos w=204u l=0.3u ng=51
+xmtl vtd ltb 0 0 sg13_lv_nmos w=204u l=0.2u ng=51
 vidio_buf lb lbd 0
 xbmd lbd lb 0 0 sg13_lv_nmos w=2u l=0.2u ng=1
 vimir_buf vbn 0 0.35

@@ -13,28 +13,33 @@
 *   Power-down switch: a transmission gate between the iref pin and A carries IREF awake and
 *   opens asleep, so nothing flows in from a reference that stays on; the reference's line
 *   then sits at its compliance, and at WAKE its charge flows into A's diode.
-*   NMOS input: a low-voltage cascoded diode. IREF enters A, drops I Rn = 0.25 V (tt) to B;
+*   NMOS input: a low-voltage cascoded diode. IREF enters A, drops I Rn = 0.2 V (tt) to B;
 *   xn1 (gate B) is the mirror device, xn2 (gate A) its cascode, so VDS(xn1) ~0.2 V.
 *   xn3/xn4 mirror it 1:2 into the pMOS input branch (100 uA).
 *   Matching: ibt's spread under mismatch is set by this nMOS mirror. At L 0.2 um (8u/16u,
-*   weak inversion) ibt read sigma 5.7% over 20 seeds at tt; L 1 um (10u/20u) gives 1.9%
-*   (20 seeds, tt, ibt into the cascoded tail input: a private deck of the bias block). The
-*   pMOS mirror at L 0.2 adds little (L 1 there moved sigma from 11.4 to 11.2 uA).
-*   Cascodes xn2/xn4 at L 0.5: less DIBL, so their VGS moves less with the ~0.3 V (ss) to
+*   weak inversion) ibt read sigma 5.7% (11.4 uA) over 20 seeds at tt, and IB's sigma at
+*   ss_cold was 5.9% (the startup bench's amplitude follows it one for one); L 1 um
+*   (10u/20u) gives 1.9% (blk_bias, 10 seeds; the row bias_ibt_mismatch). The pMOS mirror
+*   at L 0.2 adds little (L 1 there moved sigma from 11.4 to 11.2 uA).
+*   Cascodes xn2/xn4 at L 0.5: less DIBL, so their VGS moves less with the ~0.35 V (ss) to
 *   ~0.75 V (ff) of xn4's drain (Y) against xn2's (B).
 *   PMOS input: the same low-voltage cascode: xp1 (gate X) mirror, xp2 (gate Y) cascode,
 *   X - Y = 100 uA x Rp = 0.15 V (tt), so VSD(xp1) ~0.15 V and an output keeps headroom for
 *   a block input at ~0.6-0.72 V (the tail mirror's cascode gate at ss) down to VDD = 1.08 V.
 *   Unit pMOS 10 um / 0.2 um (two fingers) at 25 uA: 2.5 uA/um keeps VSG low at ss_cold
 *   (5 um units put xn4 at VDS 0.14 V there and ibt 4.5% low); input 4 units (100 uA),
-*   ibt 8, ibuf 2, ipre 2, ic2c 1; each with a like cascode.
-*   ibt over the corners (the same private deck): 195.9 (ss_cold), 194.8 (ss_hot), 201.1 (tt),
-*   206.0 uA (ff_hot): -2.6% to +2.4% (it was -4.5% to +4.2% with the first cut's sizes).
-*   Total ~425 uA from VDD (tt), 417 (ss_hot) to 438 uA (ff_hot) (benches/blk_bias.sp).
-*   Settling (benches/blk_bias.sp, WAKE and the reference's line at ss_hot): the blocks'
-*   mirrored currents within 10% at 6.6 ns after WAKE (ibt), 6.1 (ibuf), 6.6 (ipre), 5.9
-*   (ic2c); the L 1 um mirror's gates on B (~0.4 pF) charge from IREF through Rn, and set
-*   the pace: it was 3.8 ns with the first cut's L 0.2 um devices.
+*   ibt 8, ibuf 2, ipre 2, ic2c 1; each with a like cascode. Cascodes at L 0.4 took the
+*   pMOS mirror's error from +-1.4% to +-0.6% but tripled the gate on Y and slowed the lines
+*   to 11.2 ns (ss_hot): not taken.
+*   ibt over the corners (benches/blk_bias.sp, into the cascoded tail input): 196.2
+*   (ss_cold), 196.6 (ss_hot), 201.6 (tt), 207.1 uA (ff_hot): -2.7% to +2.7% (the first
+*   cut's sizes gave 191.4 to 208.4 into the same input, -4.5% to +4.2%).
+*   Total 421 (ss) to 437 uA (ff_hot) from VDD.
+*   Settling (benches/blk_bias.sp, WAKE and the reference's line, no precharge): the
+*   blocks' mirrored currents within 10% of final at 7.1 ns after WAKE at ss_hot, 5.4 ns at
+*   tt; the L 1 um mirror's gates on B (~0.4 pF) charge from IREF through Rn and set the
+*   pace (3.8 ns with the first cut's L 0.2 um devices). The tail's own wake-edge precharge
+*   (vco_pair) carries the core over it.
 *   Asleep: the reference switch open, X and Y clamped to VDD, A and B to vss: every gate
 *   off, no static path, and no current from the reference.
 .subckt bias iref wake ibt ibuf ipre ic2c vdd vss
@@ -42,7 +47,7 @@
 xsn iref wake a vss sg13_lv_nmos w=4u l=0.13u ng=1 ; reference switch, nMOS half: A sits at ~0.6-0.75 V, VGS >= 0.33 V at 1.08 V
 xsp iref wakeb a vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; pMOS half, gate at 0 awake: VSG = the pin's ~0.7 V, carries the 50 uA at ss_cold
 * nMOS input: low-voltage cascoded diode
-xrn a b vss rsil w=0.5u l=360u ; Rn 5 kohm: I Rn = 0.25 V (tt): xn1's and xn3's VDS ~0.2 V, out of the triode edge at every corner
+xrn a b vss rsil w=0.5u l=290u ; Rn 4 kohm: I Rn = 0.2 V (tt): xn1's and xn3's VDS 0.17-0.23 V, off the triode edge; 5 kohm squeezed xn2 at ss_hot
 xn2 b a c vss sg13_lv_nmos w=8u l=0.5u ng=2 ; input cascode, gate at A = B + I Rn; L 0.5 for less DIBL
 xn1 c b vss vss sg13_lv_nmos w=10u l=1u ng=2 ; input mirror device, 50 uA: L 1 um for matching (at L 0.2 this mirror alone gave ibt a 5.7% sigma)
 * nMOS 1:2 mirror into the pMOS input branch
