@@ -6,6 +6,10 @@
                           crossings of both polarities of v(tank_p) - v(tank_n) over the whole
                           stretch from done + SETTLE to the end (at least 100 ns)
     cal_code = N          the final code, code3..code0 read as a binary number
+    vdev_tank_max_v = V   the highest tank node over the whole run after the first WAKE rise:
+                          the pair's drain to bulk (bulk at 0), the device voltage that the
+                          search's codes drive highest (design review RV-2: the model cards'
+                          1.6 V); the search visits codes above 2.44 GHz on its way
 
 and fails (non-zero exit, a message, no figure) when the raw file is missing, truncated or
 lacks a node; when done never rises after the last WAKE rise, or falls again; when the code is
@@ -139,7 +143,9 @@ def measure_plot(d):
         code |= int(hi) << k
 
     f = meas.zc_frequency(t, vp - vn, t0, t1, min_window=MIN_WINDOW)
+    awake = t >= t_w_first
     return {
+        "vdev_tank_max_v": float(max(np.max(vp[awake]), np.max(vn[awake]))),
         "wake_to_cal_ns": (t_done - t_w) * 1e9,
         "freq_error_mhz": (f - F_TARGET) / 1e6,
         "cal_code": code,
@@ -155,6 +161,7 @@ def main(argv):
     print(f"wake_to_cal_ns = {r['wake_to_cal_ns']:.3f}")
     print(f"freq_error_mhz = {r['freq_error_mhz']:.3f}")
     print(f"cal_code = {r['cal_code']}")
+    print(f"vdev_tank_max_v = {r['vdev_tank_max_v']:.4f}")
     return 0
 
 

@@ -1,8 +1,10 @@
 # pilot-wake: design notes
 
-Design failures met while building the first whole circuit (issue 2), each with its cause
-and fix, the DC table of the bias loop (DR-1), the wake-path budget (DR-4) and the rows
-still missed. Figures name the run that made them: `signoff sim CONFIG BENCH --corner C`
+Design failures met while building the first whole circuit (issue 2) and while making it
+class-C and drawing its core (issue 6), each with its cause and fix; the DC table of the
+bias loop (DR-1), the wake-path budget (DR-4), the bias loop's step response (RV-3), the
+amplitude window (RV-2), the attempts at the VBIAS noise stretch row (DR-7), and the
+layout. Figures name the run that made them: `signoff sim CONFIG BENCH --corner C`
 runs are private configurations under `build/` that list the same cells and decks as
 `signoff/pilot_wake.toml`.
 
@@ -103,50 +105,164 @@ the tail gate voltage. The README's block list says the same.
     a check of them skipped itself when ngspice was missing. Fix: the tests run ngspice on
     tests/cases/rc.sp and rc_batch.sp into a temporary folder; a missing ngspice fails them.
 
+### The class-C core (issue 6, design review RV-1 to RV-5)
+
+20. **Class B at any pair width.** The pair conducted for 206 to 211 deg whatever its width
+    (240, 360, 480 um on an ideal 2.7 mA tail, tt). Cause: the coil's halves are uncoupled,
+    so each drain sees 1 nH to VDD, and with only device capacitance to ground the tank's
+    common mode resonated near 2 f0; the pair's 2 f0 current pulses flattened the drain
+    peaks, and so the gate peaks. Fix: the bank's fixed MIM goes from each tank node to vss
+    (2 x 2.03 pF, the same 1.02 pF differential), which puts that resonance at ~2.8 GHz (an
+    estimate), under 2 f0: 162 deg at 240 um with nothing else changed; with the pair at
+    360 um and CB 3.2 pF, 150 to 173 deg over the corners.
+21. **IB/ibt spread 14.7 to 19.8 over VCM** (the design review's RV-2): the tail diode's
+    VDS was pinned by a resistor while the tail's followed VCM. Fix: a low-voltage cascoded
+    tail mirror (Rc 0.65 kohm, cascodes at L 0.3): 12.6 to 12.9 for VCM 0.30 to 0.45 V at
+    every corner. Cascodes at L 0.13 first put the mirror's input at 0.78 to 0.80 V at ss,
+    beyond the bias block's compliance (ibt 189.5 against 194.5 uA); at L 0.3 it sits at
+    0.59 to 0.72 V.
+22. **The IX mirror, cascoded through a resistor, crushed its replica.** The replica pMOS
+    went into triode (VSD 0.09 V) and the sinks to VDS 0.03 to 0.08 V; IX over the replica's
+    current read 1.17. Fix: the cascodes' gates on `sr`: 1.02 to 1.03, VSD 0.20 to 0.22 V.
+23. **Start-up of 20 to 25 ns once the tail was cascoded** (bias_ns 6.5 to 7.6 ns): ~1.5 pF of
+    mirror gate charged by ibt alone while the 1 mV kick decayed in the idle tank. Fix: a
+    wake-edge precharge (the architecture's alternative to a fast tail gate): CP 2.4 pF at
+    VDD asleep shares its charge onto the cascode gates at WAKE. An nMOS switch first stopped
+    at VDD - VT (~0.5 V at ss; ss_hot stayed at 21 ns); 3.6 pF through the pMOS switch
+    overshot at ff_hot (22.5 ns); 2.4 pF: bias_ns 1.2 to 4.9 ns, start-up 7.5 to 18 ns.
+24. **Tank peak 1.602 V at ff_hot with VTUNE at VDD**, on the model cards' 1.6 V, with a
+    13x tail. Fix: 12.75x (51 against 4 fingers): 1.594 V; ss_hot's amplitude gives 9 mV.
+25. **Two of ten mismatch seeds under 0.40 V at ss_cold** (0.360 and 0.386 V; sigma 30 mV,
+    IB's sigma 5.9%). Cause: the bias block's nMOS mirror at L 0.2 um in weak inversion
+    (ibt's sigma 5.7% by itself). Fix: that mirror at L 1 um (10u/20u): ibt's sigma 1.8%,
+    IB's 3.6%, amplitude 0.403 to 0.463 V over the ten seeds (sigma 18 mV).
+26. **ibt 4.5% low at ss into the cascoded tail's input** (0.72 V at 1.08 V): with 5 um pMOS
+    units at 25 uA the pMOS input sat at VSG 0.64 V and left the 1:2 nMOS mirror's cascode
+    at VDS 0.14 V. Fix: 10 um units: ibt -2.7% to +2.7% over the corners.
+27. **A stage that changes its figures by the way its reference is modelled.** With the
+    reference modelled as a current source that stays on, with its compliance and 0.5 pF
+    of line, the line's charge at WAKE took bias_ns from 5.2 to 2.1 ns at tt (start-up 14.5
+    to 11.3 ns): a flattering line. Fix: 0.2 pF, an estimate of ~1 mm of route and the
+    source's output (benches/harness.sp), stated beside it.
+28. **ngspice would not change reltol within a run.** The cal bench stopped at 1130 ns,
+    set reltol 1e-4 and resumed for the frequency window: 'Too many iterations without
+    convergence' (tt). The cal bench stays at reltol 1e-3 and the simulator error beside
+    its frequency row is stated (README, datasheet): at tt the same code read 11 MHz higher
+    at 1e-4 (design review, issue 6).
+29. **The symmetric divider left its balance without help** in the divider bench's plain
+    run (8.2 ns at tt), on numerical asymmetry. The whole-circuit benches state a 6 mV
+    offset (benches/harness.sp) so that none rests on that; the cal bench at tt read the
+    same figures without it (-27.778 MHz, 890.0 ns, the first cut's core). The divider
+    bench's row runs mismatch samples only: 1.6 to 2.9 ns to divide.
+
+
 The CML and bias figures are from the block decks `benches/blk_cml.sp` and
 `benches/blk_bias.sp` at the four corners (ideal bias currents for the CML chain).
 
 ## DC table of the bias loop (DR-1)
 
-Made by `make dc` (`signoff sim signoff/pilot_wake.toml dc --corner C` at each corner;
-bench `benches/dc.sp`), 2026-12-22, with the cells of this commit. The awake operating
-point, the pair balanced and not oscillating: the point the stage holds at wake. IX is the
-stage's current (drop across RX over RX's value at the corner), IX replica the replica
-branch's, IB the two coil currents.
+`make dc` (bench `benches/dc.sp`) on the schematic, 2026-12-23, with the cells of issue 6.
+The awake operating point with the pair balanced and not oscillating: the point the stage
+holds at wake. IX is the stage's current (the drop across RX over RX's value at the corner),
+IX replica the replica branch's, IB the two coil currents, ibt the current through Rc.
 
-| corner | VCM V | VBIAS V | IX mA | IX replica mA | IB mA | VSG stage V | VGS pair V | ibt uA |
-|---|---|---|---|---|---|---|---|---|
-| tt 1.20 V 27 C | 0.283 | 0.786 | 0.241 | 0.246 | 3.28 | 0.595 | 0.503 | 201.7 |
-| ss_cold 1.08 V -20 C | 0.203 | 0.775 | 0.178 | 0.186 | 2.78 | 0.642 | 0.572 | 194.6 |
-| ss_hot 1.08 V 85 C | 0.216 | 0.733 | 0.153 | 0.154 | 3.11 | 0.589 | 0.517 | 194.3 |
-| ff_hot 1.32 V 85 C | 0.371 | 0.800 | 0.306 | 0.310 | 4.04 | 0.537 | 0.429 | 209.6 |
+| corner | VCM V | VBIAS V | IX mA | IX replica mA | IB mA | VSG stage V | VGS pair V | ibt uA | mirror input V | diode VDS V | tail VDS V |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt 1.20 V 27 C | 0.393 | 0.869 | 0.251 | 0.245 | 2.539 | 0.587 | 0.476 | 201.5 | 0.659 | 0.153 | 0.146 |
+| ss_cold 1.08 V -20 C | 0.280 | 0.832 | 0.189 | 0.186 | 2.426 | 0.636 | 0.552 | 195.9 | 0.724 | 0.154 | 0.135 |
+| ss_hot 1.08 V 85 C | 0.317 | 0.806 | 0.158 | 0.154 | 2.424 | 0.577 | 0.489 | 196.2 | 0.728 | 0.182 | 0.160 |
+| ff_hot 1.32 V 85 C | 0.511 | 0.904 | 0.321 | 0.310 | 2.655 | 0.527 | 0.392 | 207.0 | 0.590 | 0.150 | 0.153 |
 
-VCM stays between 0.20 and 0.37 V (the plan's window 0.20 to 0.35 V; ff_hot is 21 mV
-over, which leaves the tail deeper in saturation and raises IB there, a budget figure, not a
-row). With a fixed IX the plan's estimate (DR-1) was -0.10 to +0.44 V.
-IB spreads from 2.8 to 4.0 mA: the bias line (-3% to +5%) and the tail's VDS (VCM) both
-move it. The architecture's IB budget (2.5 mA, 3.0 mA at most) was set for a tank Rp of
-~300 ohm; with the coil's Rp of ~290 ohm at 2.3 GHz and ~236 ohm loaded, 0.40 V at the
-slow corners needs IB >= 2.85 mA, so IB is 3.3 mA at tt (power 9.3 mW against 11).
+VCM runs 0.28 to 0.51 V. rho is 0.32 (RX 0.83 kohm) so that VCM stays at or above 0.30 V,
+the cascoded tail's compliance, at the slow corners; eq. (5), VCM ~ (1 - rho)(VDD - VSGp),
+then puts ff_hot at 0.51 V, over the plan's 0.35 V (a budget, not a row: the tail has more
+VDS there, the pair less VGS). IB spreads 2.42 to 2.66 mA (-4.5% to +4.6% of tt), of which
+ibt gives -2.7% to +2.7% and the tail mirror the rest; the first cut spread 2.78 to 4.04 mA.
 
 ## Wake-path budget, C dV/I at ss_hot (DR-4)
 
 Each node that must move before the pair has its gain, counted as C dV / I at ss_hot
-(1.08 V, 85 C) from the cells' sizes; the simulated figure is the startup bench's
-bias_ns (the cycle-averaged tail current at 90% of final, from WAKE).
+(1.08 V, 85 C) from the cells' sizes (estimates, but for vbias, whose capacitance the loop
+bench measures); the simulated figure is the startup bench's bias_ns (the cycle-averaged
+tail current at 90% of final, from WAKE).
 
 | node | C | dV | I | C dV/I |
 |---|---|---|---|---|
-| bias: A, B (nMOS input gates) | 0.15 pF | 0.6 V | IREF 50 uA | 1.0 ns |
-| bias: X (17 pMOS units' gates) | 0.25 pF | 0.55 V | 100 uA | 1.5 ns |
-| bias line ibt: tail gate and diode | 0.9 pF | 0.55 V | 195 uA | 2.5 ns |
+| bias: A, B (the L 1 um nMOS mirror's and the cascodes' gates) | ~0.45 pF | 0.6 V | IREF 50 uA, after the reference line's 0.2 pF | ~5 ns |
+| bias: X (17 pMOS units of 10u x 0.2u) | ~0.5 pF | 0.55 V | 100 uA | ~2.8 ns |
+| tail mirror: the cascodes' and mirror's gates (vco_pair A, B) | ~1.5 pF | 0.6 V | CP 2.4 pF shares its charge at WAKE | ~0.2 ns, then held by ibt |
 | footer gates (tail, diode) | 0.3 pF | 1.08 V | ~1 mA (8 um inverter) | 0.1 ns |
-| vcm: CTAIL from ~0.95 V asleep | 7.5 pF | 0.7 V | IB 2.9 mA | 1.8 ns |
-| vbias: CX and the pair's gates, from VDD | 2.6 pF | 0.3 V | IX 0.16 mA | 5 ns (not on the gain path: vbias stays above its final level) |
-| nd: the IX mirror's gates | 1.8 pF | 0.33 V | IX 0.16 mA | 4 ns |
+| vcm: CTAIL from ~0.95 V asleep | 7.5 pF | 0.6 V | IB 2.4 mA | 1.9 ns |
+| vbias: CX and both RB-CB branches, from VDD | 7.6 pF (loop bench, ss_hot) | 0.27 V | IX 0.16 mA | 12.8 ns, off the gain path: vbias stays above its final level |
 
-The bias block's lines settle within 10% in 4.8 ns at ss_hot (`benches/blk_bias.sp`). The
-tail current follows the ibt line; vcm's slew overlaps it.
+The bias block's lines settle within 10% in 7.1 ns at ss_hot with no precharge
+(`benches/blk_bias.sp`); the tail's precharge carries the core over that: bias_ns 4.6 ns
+at ss_hot, 4.7 at ss_cold, 2.5 at tt and 1.2 at ff_hot (startup bench, schematic).
+
+## The bias loop (RV-3)
+
+`benches/loop.sp`: while oscillating (code 1000), 10 uA into vbias at 160 ns; the post script
+(`meas/loop.py`) reads the cycle mean of vbias. On the schematic, 2026-12-23:
+
+| corner | 63% time ns | overshoot % | UGB MHz (fit) | C on vbias pF (fit) | vbias moves mV |
+|---|---|---|---|---|---|
+| tt | 9.4 | 0.00 | 16.8 | 6.8 | 14.0 |
+| ss_cold | 10.6 | 0.01 | 14.9 | 7.6 | 14.1 |
+| ss_hot | 14.3 | 0.02 | 11.2 | 7.6 | 18.7 |
+| ff_hot | 8.3 | 0.01 | 19.0 | 6.1 | 13.8 |
+
+The loop answers first order: no overshoot at any corner, and the two-pole fit finds no
+second pole (it runs to its bound), so its phase-margin estimate reads 90 deg with 2.2 to
+2.6% rms left. By RC, the RB-CB pole at 44 MHz, 2.3 to 3.9 times the UGB, would leave 67 to
+76 deg; the measured step shows no sign of it. The capacitance on vbias is CX (2 pF) and
+the two RB-CB branches: 6.1 to 7.6 pF, as the design review counted (7.6 pF), not the 2 pF
+the first cut's comments gave. The hop settle (21.6 ns at ss_hot) is about 1.5 times the
+loop's 63% time there.
+
+## The amplitude window (RV-2)
+
+Two bounds meet on the same tank: amplitude >= 0.40 V where it is smallest (the slow
+corners, and under mismatch at ss_cold), and every device on the tank nodes under the model
+cards' 1.6 V where the tank peaks highest (ff at 1.32 V, VTUNE at VDD). On the schematic
+(startup bench, code 1000, 2026-12-23): 0.429 V at ss_hot and 0.436 V at ss_cold against
+1.594 V at ff_hot with VTUNE at VDD (amplitude 0.571 V there). The ratio of those two
+amplitudes, 1.33, is made of:
+
+- the tank's Rp, x1.17 with the frequency: at the fixed code 1000 the tank runs at 2.26 GHz
+  at ss and 2.50 GHz at ff with VTUNE at VDD, and the coil's loss is a fixed series
+  resistance, so Rp grows as f squared (after calibration the tank runs at 2.44 +- 0.06 GHz
+  at every corner; the startup bench puts the two bounds at the ends of the band);
+- IB, x1.09: ibt -2.7% to +2.7% (the bias block), and the tail mirror's ratio;
+- the current's fundamental over IB, x1.05 (1.56 at ss_hot, 1.63 at ff_hot).
+
+On the fixed-seed mismatch run at ss_cold (ten seeds, the row amplitude_mismatch) the
+amplitude reads 0.403 to 0.463 V, sigma 18.4 mV: every seed holds 0.40 V, but the mean less
+three sigma is 0.381 V. IB's sigma is 3.6% there: 1.8% from the bias block (L 1 um nMOS
+mirror), the rest from the tail mirror's 16 um / 0.2 um diode. The next lever is the tail
+mirror at L 0.4 um (four times the diode's area; the tail's gate four times larger, which
+the precharge would have to carry); it was not taken in this issue.
+
+Code 0 at ff_hot (2.79 GHz) would lift the tank's peak further (Rp as f squared at the same
+IB); no row looks at the device voltage there. Asleep the tank sits at VDD.
+
+## VBIAS noise, the stretch row (DR-7)
+
+Three attempts, each a change to the stage that keeps start-up, none taken into the
+product (each misses the 0.409 nV/rtHz stretch target by about 30 dB, and each would have
+reopened the drawn stage). Noise bench (`benches/noise.sp`, .noise at the awake DC point,
+an estimate), tt, with the cells of this issue; start-up from the startup bench at tt.
+
+| attempt | vbias at 1 MHz nV/rtHz | start-up ns (tt) | cost |
+|---|---|---|---|
+| none (the product): contributors xmn 29%, xmnr 29%, xmp 11% | 19.5 | 10.8 | - |
+| 1: 400 ohm of rsil under each IX mirror device (xmn, xmnr) | 13.9 | 10.5 | 0.1 V of the replica pMOS's headroom |
+| 2: IX doubled (RX and Rref halved, every stage device doubled) | 14.5 | 10.6 | +0.6 mW (8.96 mW at tt) |
+| 3: the IX mirror at L 2 um (W x 4) against its flicker noise | 16.8 | 10.4 | 4x the mirror's gate area |
+
+The best, 13.9 nV/rtHz, is 30.6 dB above the target. Inside the loop's band the stage's
+noise current over its transconductance sets vbias's noise (DR-7), and filtering it at
+1 MHz needs a pole under 1 MHz on a node that must slew 0.3 V in a few ns at wake; the row
+stays printed as missed.
 
 ## Layout (layout/vco_core.py)
 
