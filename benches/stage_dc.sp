@@ -1,4 +1,4 @@
-stage_dc: startup alone at DC, awake, vcm swept 0 to 0.6 V
+stage_dc: startup alone at DC, awake, vcm swept 0 to 0.8 V
 * Prints vcm_t_v, the vcm at which vbias falls through VDD/2 (the stage's transition, eq. (5)),
 * and ix_ma, the stage's current IX at vcm = 0 (the drop across RX over a sense copy's value).
 * vbias is unloaded: at DC the pair's gates draw nothing through RB. A transition that is
@@ -10,9 +10,9 @@ vvcm vcm 0 0
 xdut vbias vcm wake vdd 0 startup
 * sense copy of RX (cells/startup.sp xrx: same geometry, same corner)
 isx 0 rxs 100u
-xrxs rxs 0 0 rsil w=1u l=186u
+xrxs rxs 0 0 rsil w=1u l=119u
 .control
-dc vvcm 0 0.6 0.005
+dc vvcm 0 0.8 0.005
 meas dc vt when v(vbias)=v(half) fall=1
 echo "vcm_t_v = $&vt"
 let ix = (v(xdut.sx0) - v(xdut.sx)) / (v(rxs) / 100u) * 1000

@@ -151,25 +151,42 @@ tail current follows the ibt line; vcm's slew overlaps it.
 ## Layout (layout/vco_core.py)
 
 The drawn core: `vco_pair` and `startup` from the kit's PCells with straight wiring, abutted
-on the pair's axis in `vco_core` (`doc/vco_core.png`). Figures are from `signoff run
-signoff/vco_pair.toml` and `signoff/startup.toml` (both SIGNOFF PASS) and the kit's deck on
-vco_core, 2026-12-23.
+on the pair's axis in `vco_core` (`doc/vco_core.png`), drawn to the schematics of RV-1 and
+RV-2. Figures are from `signoff run signoff/vco_pair.toml` and `signoff/startup.toml` (both
+SIGNOFF PASS), the kit's deck on vco_core and a scratch configuration that matches vco_core
+whole against `cells/vco_core.sp` (39 devices, 6 ports), 2026-12-23.
 
-Placement: the pair as 6 + 6 units of 40 um (10 fingers) in ABBA order with dummies (every
-terminal on vcm) at both ends, both centroids on the axis; the gate buses (Metal2) cross on
-the axis, so gp and gn are mirror images (extracted wiring 52.0 and 52.7 fF; 50.8 and 53.2
-before the crossing); tank buses on TopMetal1, tank pins at the top edge at +-39 um. CB,
-RB, their taps and their buses mirrored about the axis. Tail as two halves of 32 fingers
-either side of the diode, same orientation, dummies at both ends; footer halves under the
-tail halves, xftd under the diode; CTAIL under the tail, its top plate on the vcm bus by two
-TopMetal1 drops. Start-up stage below, on the axis: xmp beside xmpr (same orientation, each
-in its own n-well tied to its source), xmn beside xmnr, CX left of the mirror on the vbias
-strap, RX (6 segments) between the two halves of Rref (6 + 6 segments of the same 31 um).
+Placement: the pair as 6 + 6 units of 60 um (15 fingers of 4 um) in ABBA order with
+2-finger dummies (every terminal on vcm) at both ends, both centroids on the axis. 90 fingers
+leave no even unit with an even count, so the units are odd and the right half is mirrored:
+each device has three units of either orientation. The gate buses (Metal2) cross on the
+axis, so gp and gn are mirror images (extracted wiring 70.0 and 71.1 fF; tank_p and tank_n
+84.2 fF each); tank buses on TopMetal1, tank pins at the top edge at +-54 um. CB (46.2 um),
+RB, their taps and their buses mirrored about the axis. The tail mirror in two rows of 4 um
+fingers, one orientation: the cascode row (xmtc halves either side of xmdc) over the tail
+row (xmt halves either side of xmd), each half in line with its cascode half and joined to
+it on Metal2 (td, dd); the two td joined over the diode on Metal3, the two st on Metal5;
+dummies at the row ends (cascode row's on vcm, tail row's on vss). Footer halves under the
+tail halves, xftd under the diode. Rc (one straight segment) under the footers; the wake
+gate right of the tail: xcl over xpcs on one gate bar (both drains on ibt, where the bias
+line enters), the two inverters, xpcp. CTAIL under the tail, its top plate on the vcm bus by
+two TopMetal1 drops; CP right of CTAIL under CB2, on the ibt side, its top plate (pc) on
+TopMetal1 from the precharge switches. Start-up stage below, on the axis: xmp beside xmpr
+(same orientation, each in its own n-well tied to its source), the cascodes xmnc beside
+xmnrc each in line above its mirror device, xmn beside xmnr, xcln in the cascode row on na,
+CX left of the mirror on the vbias strap, RX (4 segments of 29.75 um) between the two
+halves of Rref (6 + 6 segments of 31 um). Areas (cell boxes): vco_pair 208.2 x 123.4 um
+(25,700 um2, was 19,450), startup 146.3 x 38.6 um (5,650 um2, was 5,450), vco_core
+208.2 x 162.0 um (33,740 um2, was 25,830).
 
-Split devices (LVS merges them): xm1, xm2 into 6 units each; xmt and xftt into halves; xrd
-into 4 series segments of 25.25 um, xrx into 6 and xrref into 12 of 31 um (the rsil model
-has no end resistance, so the segments add up exactly). No MIM is split: CTAIL (71 um,
-5041 um2) is under MIM.g's 5625 um2 and the cmim PCell's 8 pF.
+Split devices (LVS merges parallel parts, sizes within 1%): xm1, xm2 into 6 units each;
+xmt and xmtc into TAIL_NG // 2 and the rest (25 + 26 of 51), xftt into halves of 13;
+xrx into 4 and xrref into 12 series segments. xftt's 115 um over 26 fingers is 4.4231 um a
+finger, off the 5 nm grid: the PCell cuts each to 4.42 um, 114.92 um drawn (0.07% short).
+The tail ratio is one constant, TAIL_NG: trial layouts at 40, 47, 56 and 62 fingers (scratch
+schematics resized alike) passed DRC and LVS; at 66 the wake gate reaches the vdd riser and
+the script stops on an assertion. No MIM is split: CTAIL (71 um, 5041 um2) is under MIM.g's
+5625 um2 and the cmim PCell's 8 pF.
 
 Layout failures met, each with its cause and fix:
 
@@ -209,7 +226,30 @@ Layout failures met, each with its cause and fix:
     start-up's p-tap, whose length was fixed. Fix: the p-tap's length follows xinn; every
     position is derived from the sizes, and the trial then passed DRC and the match on both
     leaves and on vco_core as a whole.
+13. **DRC TV1.c (2 markers).** The stack from the pc line (Metal2, 0.6 um wide) up to
+    TopMetal1 took the line's height: TopVia1 (0.42 um) needs 0.1 um of Metal5 on each side,
+    0.62. Fix: that stack's box is 1.0 um tall.
+14. **The folded resistors simulate above the schematic's.** The earlier claim that rsil has
+    no end resistance was wrong: its model (R3_CMC, rc = 4.5e-6/w) gives every instance two
+    heads, 9 ohm at w = 1 um and 18 ohm at 0.5 um. By ngspice at tt, 119 um is 825.7 ohm in
+    one piece and 852.7 ohm as the drawn 4 segments (+3.3%); 372 um is 2561.9 ohm in one
+    piece, +99 ohm as 12 segments (+3.9%). The drawn segments have those heads (they are
+    joined by contacts and Metal1), so the extracted stage is right: IX 0.2438 / 0.1842 /
+    0.1543 / 0.3098 mA (tt / ss_cold / ss_hot / ff_hot, stage_dc with a sense copy of the 4
+    drawn segments) against 0.2517 / 0.1893 / 0.1587 / 0.3216 on the schematic (-2.7 to
+    -3.7%); rho 0.6% lower; vcm_t_v 2.5 to 4.7 mV higher. stage_dc's one-piece RX copy hides
+    the IX shift (ix_ma reads 0.2518 on the drawn leaf at tt). Fix: Rc, first drawn as 2
+    segments (+18 ohm, 2.8%), is one straight segment. RX and Rref stay folded (a straight
+    Rref is 372 um long); open: the schematic can carry their segments (xrx as 4 x 29.75u,
+    xrref as 12 x 31u) so that it simulates what is drawn.
 
-The kit's deck on vco_core (one thread, no density): no violation. With its density rules
-it reports the seven global minimum densities (Activ 35%, GatPoly 15%, Metal1 to Metal4 35%,
-TopMetal2 25%), one marker each over the whole cell: fill is not drawn in the macro.
+The kit's deck on vco_core (`run_drc.py --mp=1 --no_density`, maximal rule set): no
+violation. With its density rules it reports the seven global minimum densities (Activ
+35%, GatPoly 15%, Metal1 to Metal4 35%, TopMetal2 25%), one marker each over the whole cell:
+fill is not drawn in the macro.
+
+DC rows on the extracted leaves (signoff run, 2026-12-23; the schematic's figures from the
+same decks in brackets), tt / ss_cold / ss_hot / ff_hot: pair_dc ib_ratio_lo (vcm 0.30 V)
+12.402 / 12.435 / 12.258 / 12.367 (12.403 / 12.437 / 12.260 / 12.369), ib_ratio_hi
+(0.45 V) 12.669 / 12.632 / 12.642 / 12.749 (12.671 / 12.634 / 12.644 / 12.750); stage_dc
+vcm_t_v 0.4350 / 0.3248 / 0.3654 / 0.5524 V (0.4315 / 0.3223 / 0.3627 / 0.5477).
