@@ -12,11 +12,26 @@ vc2 code2 0 0
 vc1 code1 0 0
 vc0 code0 0 0
 * sense copies of RX, Rref and the tail mirror's Rc (same geometry, same corner) give
-* their values at this corner: cells/startup.sp xrx, xrref; cells/vco_pair.sp xrc
+* their values at this corner: cells/startup.sp xrx1-4, xrref1-12 (in segments, as drawn);
+* cells/vco_pair.sp xrc
 isx 0 rxs 100u
-xrxs rxs 0 0 rsil w=1u l=119u
+xrxs1 rxs rxs1 0 rsil w=1u l=29.75u
+xrxs2 rxs1 rxs2 0 rsil w=1u l=29.75u
+xrxs3 rxs2 rxs3 0 rsil w=1u l=29.75u
+xrxs4 rxs3 0 0 rsil w=1u l=29.75u
 isr 0 rrs 100u
-xrrs rrs 0 0 rsil w=1u l=372u
+xrrs1 rrs rrs1 0 rsil w=1u l=31u
+xrrs2 rrs1 rrs2 0 rsil w=1u l=31u
+xrrs3 rrs2 rrs3 0 rsil w=1u l=31u
+xrrs4 rrs3 rrs4 0 rsil w=1u l=31u
+xrrs5 rrs4 rrs5 0 rsil w=1u l=31u
+xrrs6 rrs5 rrs6 0 rsil w=1u l=31u
+xrrs7 rrs6 rrs7 0 rsil w=1u l=31u
+xrrs8 rrs7 rrs8 0 rsil w=1u l=31u
+xrrs9 rrs8 rrs9 0 rsil w=1u l=31u
+xrrs10 rrs9 rrs10 0 rsil w=1u l=31u
+xrrs11 rrs10 rrs11 0 rsil w=1u l=31u
+xrrs12 rrs11 0 0 rsil w=1u l=31u
 isc 0 rcs 100u
 xrcs rcs 0 0 rsil w=0.5u l=46u
 .control

@@ -8,9 +8,12 @@ vhalf half 0 {vdd/2}
 vwake wake 0 {vdd}
 vvcm vcm 0 0
 xdut vbias vcm wake vdd 0 startup
-* sense copy of RX (cells/startup.sp xrx: same geometry, same corner)
+* sense copy of RX (cells/startup.sp xrx1-4: 4 segments, as drawn; same corner)
 isx 0 rxs 100u
-xrxs rxs 0 0 rsil w=1u l=119u
+xrxs1 rxs rxs1 0 rsil w=1u l=29.75u
+xrxs2 rxs1 rxs2 0 rsil w=1u l=29.75u
+xrxs3 rxs2 rxs3 0 rsil w=1u l=29.75u
+xrxs4 rxs3 0 0 rsil w=1u l=29.75u
 .control
 dc vvcm 0 0.8 0.005
 meas dc vt when v(vbias)=v(half) fall=1

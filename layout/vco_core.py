@@ -43,8 +43,8 @@ INV1_P, INV1_N = (2, 0.13, 1), (1, 0.13, 1)    # xinp w=2u, xinn w=1u (l=0.13u n
 INV2_P, INV2_N = (8, 0.13, 2), (4, 0.13, 1)    # xibp w=8u ng=2, xibn w=4u ng=1 (l=0.13u)
 # cells/startup.sp
 SW = (40, 0.13, 10)         # xsw1, xsw2 sg13_lv_pmos w=40u l=0.13u ng=10
-RX = (1, 119, 4)            # xrx rsil w=1u l=119u: one PCell of 4 series segments of l/4
-RREF = (1, 372, 12)         # xrref rsil w=1u l=372u: two PCells of 6 segments, either side of RX
+RX = (1, 119, 4)            # xrx1-4 rsil w=1u l=29.75u: one PCell of 4 series segments of l/4
+RREF = (1, 372, 12)         # xrref1-12 rsil w=1u l=31u: two PCells of 6 segments, either side of RX
 MP = (48, 0.2, 12)          # xmp, xmpr sg13_lv_pmos w=48u l=0.2u ng=12
 MN = (130, 0.5, 26)         # xmn, xmnr sg13_lv_nmos w=130u l=0.5u ng=26
 MNC = (80, 0.3, 20)         # xmnc, xmnrc sg13_lv_nmos w=80u l=0.3u ng=20
