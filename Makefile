@@ -4,6 +4,8 @@
 #   make test   pytest, the whole sign-off (signoff run of every configuration in
 #               signoff/), then the pending list
 #   make layout the drawn core's GDS (layout/vco_core.py, KLayout with the kit's PCells)
+#   make reduced the drawn leaves extracted (signoff extract) and their fingers merged
+#               (layout/reduce.py): the netlists the macro's benches simulate
 #   make dc     the DC table of the bias loop (DR-1) at the four corners
 #   make blocks the CML chain's and the bias block's own decks at the four corners
 # signoff is a tool the project needs: only its last line SIGNOFF PASS is signed off.
@@ -14,7 +16,7 @@ CORNERS := tt ss_cold ss_hot ff_hot
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all logic layout sim test pytest signoff dc blocks clean
+.PHONY: all logic layout reduced sim test pytest signoff dc blocks clean
 all: sim
 
 logic:
@@ -23,7 +25,13 @@ logic:
 layout:
 	klayout -zz -r layout/vco_core.py
 
-sim: logic layout
+DRAWN := vco_pair startup
+reduced: layout
+	mkdir -p build/reduced
+	for c in $(DRAWN); do signoff extract signoff/$$c.toml $$c && \
+	  python3 layout/reduce.py build/extracted/$$c.spice build/reduced/$$c.spice || exit 1; done
+
+sim: logic reduced
 	signoff sim $(CONFIG) cal --corner tt --samples 0
 	python3 benches/plot_cal.py build/signoff/pilot_wake.sim.cal/spec/cal/tt/cal.raw -o doc/cal_tt.png
 
@@ -31,17 +39,17 @@ pytest:
 	python3 -m pytest -q
 
 # every configuration runs whole, and the target fails if any of them failed
-signoff: logic layout
+signoff: logic reduced
 	rc=0; for c in $(CONFIGS); do echo "---- signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
 
 test: pytest signoff
 	@echo "---- signoff/pending: rows, cells and faults not met or not built yet ----"
 	@cat signoff/pending
 
-dc:
+dc: reduced
 	for c in $(CORNERS); do signoff sim $(CONFIG) dc --corner $$c || exit 1; done
 
-blocks:
+blocks: reduced
 	for c in $(CORNERS); do for b in blk_cml blk_bias; do \
 	  signoff sim $(CONFIG) $$b --corner $$c || exit 1; done; done
 
