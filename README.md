@@ -16,16 +16,17 @@ the drawn core.
          |            |                             +---------------------------+
   tank_p o------------o tank_n                      | band_cal (SystemVerilog,  |
          |  |  |  |   |                             | d_cosim): 4-bit binary    |
-         |  |  |  +---+-- cap_bank: 15 LSB of ~71 fF | search, 7-bit counter     |
+         |  |  |  +---+-- cap_bank: 15 LSB, fixed MIM | search, 7-bit counter     |
          |  |  +------+-- varactor <-- VTUNE        +--+---------------------^--+
          |  +---------+-- cml_buf --> LO_P/N           | code[3:0], done     | div4
     +----+-------------+        +--> prescaler /4 --> cml2cmos -------------+--> DIV4_P/N
     | vco_pair         |                               |
-    |  NMOS pair 160 um|<-- vbias -- startup <-- vcm --+   pMOS on VCM through RX,
-    |  RB-CB, tail,    |--- vcm --------^                  IX from a replica, CX
-    |  CTAIL, wake gate|
+    |  NMOS pair 360 um|<-- vbias -- startup <-- vcm --+   pMOS on VCM through RX,
+    |  RB-CB, cascoded |--- vcm --------^                  IX from a cascoded replica, CX
+    |  tail, CTAIL,    |
+    |  wake precharge  |       (vco_pair + startup: the drawn core, vco_core)
     +------------------+
-    IREF 50 uA --> bias: cascoded mirror, power-down --> ibt 200, ibuf 50, ipre 50, ic2c 25 uA
+    IREF 50 uA --> bias: power-down switch, cascoded mirror --> ibt 200, ibuf 50, ipre 50, ic2c 25 uA
 ```
 
 Blocks, one a file in `cells/`: `tank`, `vco_pair`, `startup`, `cap_bank`, `varactor`,
@@ -39,68 +40,102 @@ one 50 uA line as a voltage (design notes). Logic: `logic/rtl/band_cal.sv`, with
 ## Results
 
 Every row of the specification, with its limit and the worst figure over the corners it is
-judged at, from `signoff run signoff/pilot_wake.toml` of 2026-12-22 23:18 UTC on commit
-544bfd7 (20 minutes on 8 cores). All transistor rows are on the schematic: the core is not
-drawn yet, so none is signed off on the extracted core. That run, made before the pending
-list was written, ended SIGNOFF FAIL on four items, the four rows that `signoff/pending`
-now lists first (model and flow not built). The clean-clone CI run of commit 1703727
-(`.ci/run` with an empty HOME, 2026-12-22 23:44 UTC, `make test` 1252 s on 8 cores) gave
-the same figures and ended SIGNOFF OPEN: not signed off.
+judged at, from `signoff run signoff/pilot_wake.toml` of 2026-12-23 06:11 UTC on commit
+9388eb2 (`make test`: 28 minutes on 8 cores for the three configurations). The drawn core
+(vco_pair and startup, `layout/vco_core.py`) is extracted and simulated in the whole
+circuit; the blocks that the specification does not have drawn (tank, bank, varactor,
+bias, CML chain) are simulated from their schematics, which signoff's table writes as "met
+on the schematic". The run ended SIGNOFF FAIL on five items: the four rows not built yet
+and the project's own device_voltage_cal row, all five listed first in `signoff/pending`
+(the closing CI run's verdict is in the closing note). The drawn leaves' own configurations,
+`signoff/vco_pair.toml` and `signoff/startup.toml`, end SIGNOFF PASS (DRC clean, LVS
+matched, their rows and the two planted faults).
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
-| start-up to within 1 dB | <= 40 ns | 17.1 ns | ss_cold | met (schematic) |
-| amplitude, diff zero-peak | >= 0.40 V | 0.428 V | ss_cold | met (schematic) |
-| hop: within 5% | <= 30 ns | 21.6 ns | ss_hot | met (schematic) |
-| hop: ripple from hop + 30 ns | < 2% | 1.05% | ss_hot | met (schematic) |
-| frequency after calibration | +-60 MHz | -27.8 MHz | tt | met (schematic) |
-| the same, 10 mismatch seeds | +-60 MHz | -29.6 MHz | tt, seed 8 | met (schematic) |
-| wake to calibrated | <= 1200 ns | 890 ns | all | met (schematic) |
-| power while oscillating | <= 11 mW | 9.33 mW | tt | met (schematic) |
-| sleep current | <= 5 uA | 2.31 uA | ff_hot | met (schematic) |
-| band top, code 0 | >= 2.61 GHz | 2.694 GHz | ss_cold | met (schematic) |
-| band bottom, code 15 | <= 2.27 GHz | 2.234 GHz | ff_hot | met (schematic) |
+| start-up to within 1 dB | <= 40 ns | 16.5 ns | ss_hot | met, extracted core |
+| amplitude, diff zero-peak | >= 0.40 V | 0.435 V | ss_hot | met, extracted core |
+| hop: within 5% | <= 30 ns | 21.4 ns | ss_hot | met, extracted core |
+| hop: ripple from hop + 30 ns | < 2% | 1.20% | ss_hot | met, extracted core |
+| frequency after calibration (reltol 1e-3, see below) | +-60 MHz | -31.3 MHz | tt | met, extracted core |
+| the same, 10 mismatch seeds | +-60 MHz | -34.0 MHz | tt, seed 10 | met, extracted core |
+| wake to calibrated | <= 1200 ns | 890 ns | all | met, extracted core |
+| power while oscillating | <= 11 mW | 8.36 mW | tt | met, extracted core |
+| sleep current, reference on | <= 5 uA | 3.30 uA | ff_hot | met, extracted core |
+| band top, code 0 | >= 2.61 GHz | 2.652 GHz | ss_hot | met, extracted core |
+| band bottom, code 15 | <= 2.27 GHz | 2.219 GHz | ff_hot | met, extracted core |
 | band-select bench failures | 0 | 0 | - | met |
 | model start-up error | +-20% | - | - | open: model not built |
 | counter setup / hold slack, violations | >= 0 ns / >= 0 ns / 0 | - | - | open: flow not built |
-| stretch: start-up | <= 20 ns | 17.1 ns | ss_cold | met (schematic) |
-| stretch: VBIAS noise at 1 MHz (.noise, an estimate) | <= 0.409 nV/rtHz | 22.9 nV/rtHz | ff_hot | missed, as the design review expected |
+| stretch: start-up | <= 20 ns | 16.5 ns | ss_hot | met, extracted core |
+| stretch: VBIAS noise at 1 MHz (.noise, an estimate) | <= 0.409 nV/rtHz | 21.4 nV/rtHz | ff_hot | missed after three recorded attempts (best 13.9) |
 
-Per-corner figures, the DC table of the bias loop and the design failures met are in the
-datasheet and the design notes under `doc/`.
+The cal bench alone runs at reltol 1e-3 (14 runs of 1.6 us; the project's other benches run
+at 1e-4): at tt the same code read 11 MHz higher at 1e-4 (design review, issue 6), so its
+frequency rows carry about that simulator error, within the +-60 MHz limit either way.
+
+The project's own rows (the design review's findings; limits are the design's budgets):
+
+| row | limit | worst | where | state |
+|---|---|---|---|---|
+| conduction angle of a pair device (RV-1) | < 180 deg | 168.5 deg | ss_hot | met, extracted core |
+| fundamental of the pair current over IB (RV-1) | > 1.27 | 1.574 | ss_hot | met, extracted core |
+| device voltage on the tank nodes, last 100 ns (RV-2) | < 1.6 V | 1.598 V | ff_hot, VTUNE at VDD | met, extracted core |
+| the same over the whole calibration (RV-2) | < 1.6 V | 1.627 V | ff_hot | missed: start-up overshoot and the search's high codes (`signoff/pending`) |
+| amplitude, 10 mismatch seeds (RV-2) | >= 0.40 V | 0.425 V | ss_cold, seed 7 | met (mean less 3 sigma 0.399 V) |
+| ibt over corners / 10 seeds (RV-2) | 190 to 210 uA | 207.1 / 208.0 uA | ff_hot / tt | met |
+| IB/ibt over VCM 0.30 to 0.45 V, drawn pair alone (RV-2) | 12 to 13 | 12.26 to 12.75 | ss_hot / ff_hot | met, extracted leaf |
+| bias loop phase margin, two-pole fit (RV-3, an estimate) | >= 60 deg | 90 deg | all | met, extracted core: first order, no overshoot |
+| divider leaves its balanced point, 10 seeds (RV-5) | <= 20 ns | 2.9 ns | tt, seed 5 | met |
+| the core's loss on the tank, drawn pair alone | >= 2 kohm | 2.58 kohm | ss_cold | met, extracted leaf |
+| the stage's transition, drawn stage alone (DR-1) | 0.28 to 0.60 V | 0.325 / 0.552 V | ss_cold / ff_hot | met, extracted leaf |
+
+Per-corner figures, the DC table of the bias loop, the bias loop's step response, the
+amplitude window and the design failures met are in the datasheet and the design notes
+under `doc/`.
 
 ![start-up at the four corners](doc/startup_corners.png)
 
 ![calibration at tt](doc/cal_tt.png)
 
+![the drawn core](doc/vco_core.png)
+
 ## Use
 
 Two commands do all the set-up on a fresh machine with the EDA image (ngspice, Icarus
-Verilog, signoff):
+Verilog, KLayout, Magic, Netgen, signoff):
 
-- `make sim`: the main job. Builds the logic for d_cosim, runs the cal bench at tt (the
-  whole circuit waking, with a 30 ns sleep inside the first gate, and calibrating its
-  band), prints `wake_to_cal_ns`, `freq_error_mhz` and `cal_code`, and writes
-  `doc/cal_tt.png` (envelope, code and done against time).
-- `make test`: what CI runs (`.ci/run` installs the Python packages first): `pytest`,
-  then `signoff run signoff/pilot_wake.toml`, then prints `signoff/pending`.
+- `make sim`: the main job. Builds the logic for d_cosim, draws and extracts the core, runs
+  the cal bench at tt (the whole circuit waking, with a 30 ns sleep inside the first gate,
+  and calibrating its band), prints `wake_to_cal_ns`, `freq_error_mhz` and `cal_code`, and
+  writes `doc/cal_tt.png` (envelope, code and done against time).
+- `make test`: what CI runs (`.ci/run` installs the Python packages first): `pytest`, then
+  `signoff run` of every configuration in `signoff/` (the macro's, and one for each drawn
+  leaf), then prints `signoff/pending`.
 
-`make dc` prints the bias loop's DC table at the four corners (DR-1); `make blocks` runs
-the CML chain's and the bias block's own decks at the four corners. Neither is part of CI:
-no row of the specification judges their figures (listed in `signoff/pending`).
+`make layout` writes the core's GDS (`build/layout/vco_core.gds`: cells vco_pair, startup and
+vco_core) and `make reduced` its leaves' extracted netlists with their parallel fingers
+merged (`layout/reduce.py`), the netlists the macro's benches simulate. `make dc` prints the
+bias loop's DC table at the four corners (DR-1); `make blocks` runs the CML chain's and the
+bias block's own decks at the four corners (the bias block's is also run by CI, for its
+rows; the others are listed in `signoff/pending`).
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool on the image. `signoff/pilot_wake.toml`
-holds the leaf blocks and the benches and includes the locked limits
-(`signoff/pilot_wake.limits.toml`, an equal copy of the specification's). Only a last line
-of SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is on the pending
-list, `signoff/pending`, with its figure and reason.
+The project needs `signoff`, the sign-off tool on the image: only a last line of SIGNOFF
+PASS is signed off; SIGNOFF OPEN means every failing item is on the pending list,
+`signoff/pending`, with its figure and reason. `signoff/pilot_wake.toml` holds the leaf
+blocks, the drawn leaves' layouts and the benches, includes the locked limits
+(`signoff/pilot_wake.limits.toml`, an equal copy of the specification's) and adds the
+project's own rows. `signoff/vco_pair.toml` and `signoff/startup.toml` (kind analog) run DRC,
+LVS and extraction of each drawn leaf, its rows on the leaf alone, and a planted fault each
+(`tests/faults/`).
 
 ## Layout
 
-- `cells/` blocks; `benches/` ngspice decks and their post scripts; `meas/` measurements
-  (numpy, scipy) with `tests/`; `logic/` RTL, its bench and Makefile; `signoff/` the
-  configuration, the locked limits and the pending list; `doc/` the review table
-  (`review.md`), design notes (`notes.md`) and plots.
+- `cells/` blocks; `benches/` ngspice decks (with their shared harness, `harness.sp`) and
+  their post scripts; `meas/` measurements (numpy, scipy) with `tests/`; `layout/` the
+  core's KLayout script and the finger reduction; `logic/` RTL, its bench and Makefile;
+  `signoff/` the configurations, the locked limits and the pending list; `doc/` the
+  datasheet, the review table (`review.md`), design notes (`notes.md`) and plots.
 - Build output stays under `build/`.

@@ -217,7 +217,12 @@ second pole (it runs to its bound), so its phase-margin estimate reads 90 deg wi
 76 deg; the measured step shows no sign of it. The capacitance on vbias is CX (2 pF) and
 the two RB-CB branches: 6.1 to 7.6 pF, as the design review counted (7.6 pF), not the 2 pF
 the first cut's comments gave. The hop settle (21.6 ns at ss_hot) is about 1.5 times the
-loop's 63% time there.
+loop's 63% time there. With CX left out (schematic, private runs) the loop stays first
+order: 4.8 pF on vbias at tt, 63% in 6.8 ns, UGB 23 MHz, no overshoot, and the hop at
+ss_hot reads 21.6 ns and 1.28%: here the RB-CB branches, not CX, keep the loop from
+squegging, and no row catches CX's absence (`signoff/pending`: CX_fault). With the extracted
+core (`signoff run` of 2026-12-23 06:11 UTC, commit 9388eb2): 63% in 9.8 (tt), 11.0
+(ss_cold), 14.8 (ss_hot) and 8.7 ns (ff_hot), 6.2 to 7.7 pF, no overshoot over 0.03%.
 
 ## The amplitude window (RV-2)
 
@@ -236,14 +241,27 @@ amplitudes, 1.33, is made of:
 - the current's fundamental over IB, x1.05 (1.56 at ss_hot, 1.63 at ff_hot).
 
 On the fixed-seed mismatch run at ss_cold (ten seeds, the row amplitude_mismatch) the
-amplitude reads 0.403 to 0.463 V, sigma 18.4 mV: every seed holds 0.40 V, but the mean less
-three sigma is 0.381 V. IB's sigma is 3.6% there: 1.8% from the bias block (L 1 um nMOS
-mirror), the rest from the tail mirror's 16 um / 0.2 um diode. The next lever is the tail
-mirror at L 0.4 um (four times the diode's area; the tail's gate four times larger, which
-the precharge would have to carry); it was not taken in this issue.
+amplitude read 0.403 to 0.463 V on the schematic (sigma 18.4 mV), and 0.425 to 0.467 V with
+the extracted core (`signoff run` of 2026-12-23 06:11 UTC on commit 9388eb2: mean 0.439 V,
+sigma 13.3 mV): every seed holds 0.40 V, but the mean less three sigma is 0.3993 V. IB's
+sigma was 3.6% on the schematic: 1.8% from the bias block (its L 1 um nMOS mirror), the rest
+from the tail mirror's 16 um / 0.2 um diode. The next lever is the tail mirror at L 0.4 um
+(four times the diode's area; the tail's gate four times larger, which the precharge would
+have to carry); it was not taken in this issue. With the extracted core the two bounds
+read 0.435 V (ss_hot) and 1.5982 V (ff_hot, VTUNE at VDD): 1.8 mV to spare.
 
-Code 0 at ff_hot (2.79 GHz) would lift the tank's peak further (Rp as f squared at the same
-IB); no row looks at the device voltage there. Asleep the tank sits at VDD.
+In use the tank goes further than the startup bench takes it, at the fast corner. The cal
+bench's highest tank node at ff_hot is 1.6266 V (the row device_voltage_cal, missed): the
+envelope overshoots ~20% after each WAKE before the bias loop brings vbias down (1.613 V
+after the first WAKE, 1.627 V after the second), and the search runs codes 0100 and 0110 at
+~2.5 to 2.6 GHz, where Rp is larger (1.609 V). A fix keeps the tank's amplitude from growing
+with the band: a tail current trimmed by the code's MSB (which needs a code port on
+vco_pair or bias, not in the architecture's block table), with a faster pull-down of vbias
+at wake against the overshoot. Not built in this issue (`signoff/pending`).
+
+Code 0 at ff_hot (2.80 GHz) lifts the tank's peak to 1.656 V (startup bench with code 0,
+schematic, ff_hot, VTUNE mid-scale; code 0100: 1.613 V): the band bench drives it there, the
+search at ff_hot does not. Asleep the tank sits at VDD.
 
 ## VBIAS noise, the stretch row (DR-7)
 

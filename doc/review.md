@@ -1,26 +1,49 @@
 # pilot-wake: design review table
 
 The faults found in the plan (the project's design review of the plan, one round, DR-1 to
-DR-8) and the cases of its second review (issue 4), each with the test or run that closes
-it and its state. Issue 4 asked for its cases to be entered in doc/design_review.rst; the
+DR-8), the cases of its second review (issue 4), and the findings of the review of the
+first whole circuit (RV-1 to RV-5), each with the test or run that closes it and its state.
+Figures: `signoff run signoff/pilot_wake.toml` of 2026-12-23 06:11 UTC on commit 9388eb2
+with the drawn core extracted (vco_pair and startup; the blocks that are not drawn from
+their schematics), and the two drawn leaves' own runs (signoff/vco_pair.toml,
+signoff/startup.toml: SIGNOFF PASS) of the same commit, unless another run is named. Issue 4 asked for its cases to be entered in doc/design_review.rst; the
 project keeps one review table, this one, and they are entered here.
 
-States: **closed** (the test or run exists and passes), **open** (with the reason),
+States: **closed** (the test or run exists and passes; 'with the extracted core' where the run had the drawn core extracted), **open** (with the reason),
 **not built** (the part that closes it does not exist yet; listed in `signoff/pending`).
 
 | id | fault | test or run that closes it | state |
 |---|---|---|---|
-| DR-1 | Eq. (5) with a fixed IX cannot hold VCM in its window | `startup.sp` takes IX from a replica branch (VDD - Rref - pMOS with its gate at 0 - nMOS diode), RX = rho Rref; DC table of VCM, VBIAS, IX, IB at the four corners (`make dc`, bench `dc`), kept in the design notes; the startup bench prints `vcm_v` at every corner; rows amplitude and startup_time at ss_cold and ss_hot | closed on the schematic: the DC table holds VCM at 0.20 to 0.37 V over the corners (0.37 V at ff_hot is 21 mV over the plan's window: a budget, listed in `signoff/pending`), and amplitude (0.428 V) and start-up (17.1 ns) are met at ss_cold and ss_hot in the signoff run of 2026-12-22 23:18 UTC |
-| DR-2 | The 1 mV imbalance is gone before the pair has gain; `.ic` on the tank is wrong | every oscillating deck (`startup.sp`, `hop.sp`, `band.sp`, `cal.sp`) injects C_diff x 1 mV as a 40 ps differential current pulse at the WAKE edge, stated in the netlist; no `.ic` on the tank. The model bench (same kick) and the model_startup row | open: the model and its bench are not built (`signoff/pending`: model, DR-2); the transistor benches carry the kick |
-| DR-3 | A short sleep during calibration leaves a wrong code with done high | `band_cal.sv`: WAKE low resets both clock domains asynchronously, each released through its own synchroniser; the cal bench drops WAKE for 30 ns inside the first gate at every corner and counts from the last WAKE rise; the fsm bench (`logic/tb/band_cal_tb.sv`) pulses WAKE shorter than a ref period at each phase of a gate | closed on the schematic: the fsm bench (`make -C logic tb`, the fsm sign-off bench) reports failures = 0 over 960 WAKE pulses of 1 to 39 ns at 20 phases of each gate; the cal bench with the 30 ns drop calibrates at all four corners |
-| DR-4 | The 5 ns bias budget ignores slewing | C dV/I per wake-path node at ss_hot in the headers of `vco_pair.sp`, `startup.sp`, `bias.sp` and in the design notes; the startup bench prints `bias_ns` (tail current at 90%) and `startup_ns` at every corner; startup_time row | open: bias_ns is printed at every corner and start-up is met with 23 ns to spare, but the tail current reaches 90% in 5.2 to 5.9 ns at tt and the slow corners against the 5 ns budget (`signoff/pending`: DR-4) |
-| DR-5 | The hop ripple window started at the settle instant | `post_hop.py` takes ripple from a fixed 30 ns after each hop to the next hop or the end (second review, case 1), never from the settle instant; `tests/test_hop.py` (settling tail plus known ripple; the 30 MHz ring of case 1); hop_ripple row | closed: the synthetic test passes and hop_ripple is met at every corner (worst 1.05% at ss_hot) |
-| DR-6 | The band edges had no margin for the MIM corner, and the search truncated | bank of 15 LSB of ~71 fF diff, fixed MIM chosen for code 0 ~2.8 GHz and code 15 ~2.16 GHz at tt; band rows at every corner; `band_cal.sv` keeps a bit at a count >= 97; cal rows; the fsm bench sweeps the frequency finer than one count | closed on the schematic: band rows met at every corner (code 0 >= 2.694 GHz, code 15 <= 2.234 GHz); the fsm bench's sweep of 291 frequencies finer than a count chose codes within -37.4 MHz; cal rows met at every corner and seed |
-| DR-7 | The VBIAS noise stretch target is about 30 dB beyond the stage | the noise bench prints `vbias_nv` and its three largest contributors; vbias_noise stretch row | closed as an estimate: 18.1 to 22.9 nV/rtHz over the corners, led by the stage's IX mirror; the stretch row is printed as missed and listed in `signoff/pending` |
-| DR-8 | Six-cycle search steps leave 80 ns of the 1.2 us | `band_cal.sv`: five ref cycles a step, code 1000 held asleep, the first gate at the synchronised wake; the fsm bench prints the cycles from wake to done; wake_to_cal row | closed on the schematic: the fsm bench prints 23 ref cycles (920 ns) from WAKE to done at most; wake_to_cal 890 ns at every corner |
+| DR-1 | Eq. (5) with a fixed IX cannot hold VCM in its window | `startup.sp` takes IX from a replica branch (VDD - Rref - pMOS with its gate at 0 - nMOS diode), RX = rho Rref; DC table of VCM, VBIAS, IX, IB at the four corners (`make dc`, bench `dc`), kept in the design notes; the startup bench prints `vcm_v` at every corner; rows amplitude and startup_time at ss_cold and ss_hot | closed with the extracted core: the DC table (design notes) holds VCM at 0.28 to 0.51 V over the corners, above the cascoded tail's compliance at the slow corners (0.51 V at ff_hot is over the plan's 0.35 V: a budget, listed in `signoff/pending`: vcm_window); the drawn stage's transition, row stage_vcm_t, 0.325 (ss_cold) to 0.552 V (ff_hot); amplitude (0.435 V) and start-up (16.5 ns) met at ss_cold and ss_hot |
+| DR-2 | The 1 mV imbalance is gone before the pair has gain; `.ic` on the tank is wrong | every oscillating deck (`startup.sp`, `hop.sp`, `band.sp`, `cal.sp`, `loop.sp`) takes C_diff x 1 mV as a 40 ps differential current pulse at each WAKE edge from the shared harness (`benches/harness.sp`), stated in the netlist; no `.ic` on the tank. The model bench (same kick) and the model_startup row | open: the model and its bench are not built (`signoff/pending`: model, DR-2); the transistor benches carry the kick |
+| DR-3 | A short sleep during calibration leaves a wrong code with done high | `band_cal.sv`: WAKE low resets both clock domains asynchronously, each released through its own synchroniser; the cal bench drops WAKE for 30 ns inside the first gate at every corner and counts from the last WAKE rise; the fsm bench (`logic/tb/band_cal_tb.sv`) pulses WAKE shorter than a ref period at each phase of a gate | closed: the fsm bench (`make -C logic tb`, the fsm sign-off bench) reports failures = 0 over 960 WAKE pulses of 1 to 39 ns at 20 phases of each gate; the cal bench with the 30 ns drop calibrates at all four corners with the extracted core |
+| DR-4 | The 5 ns bias budget ignores slewing | C dV/I per wake-path node at ss_hot in the headers of `vco_pair.sp`, `startup.sp`, `bias.sp` and in the design notes; a wake-edge precharge of the tail mirror's gates (vco_pair: CP); the startup bench prints `bias_ns` (tail current at 90%) and `startup_ns` at every corner; startup_time row | closed with the extracted core: bias_ns 1.1 (ff_hot) to 4.6 ns (ss_cold), under the 5 ns budget, and start-up 9.7 to 16.5 ns against 40 (stretch 20) |
+| DR-5 | The hop ripple window started at the settle instant | `post_hop.py` takes ripple from a fixed 30 ns after each hop to the next hop or the end (second review, case 1), never from the settle instant; `tests/test_hop.py` (settling tail plus known ripple; the 30 MHz ring of case 1); hop_ripple row | closed: the synthetic test passes and hop_ripple is met at every corner (worst 1.20% at ss_hot with the extracted core) |
+| DR-6 | The band edges had no margin for the MIM corner, and the search truncated | bank of 15 LSB of ~71 fF diff, fixed MIM chosen for code 0 ~2.8 GHz and code 15 ~2.16 GHz at tt; band rows at every corner; `band_cal.sv` keeps a bit at a count >= 97; cal rows; the fsm bench sweeps the frequency finer than one count | closed with the extracted core: band rows met at every corner (code 0 >= 2.652 GHz, code 15 <= 2.219 GHz); the fsm bench's sweep of 291 frequencies finer than a count chose codes within -37.4 MHz; cal rows met at every corner (-31.3 to +22.5 MHz) and seed (-34.0 to +15.9 MHz) |
+| DR-7 | The VBIAS noise stretch target is about 30 dB beyond the stage | the noise bench prints `vbias_nv` and its three largest contributors; vbias_noise stretch row; three recorded attempts at the stage (design notes) | closed as an estimate: 17.0 to 21.4 nV/rtHz over the corners with the extracted core, led by the stage's IX mirror; the best attempt reached 13.9 nV/rtHz (tt), 30.6 dB short; the stretch row is printed as missed and listed in `signoff/pending` |
+| DR-8 | Six-cycle search steps leave 80 ns of the 1.2 us | `band_cal.sv`: five ref cycles a step, code 1000 held asleep, the first gate at the synchronised wake; the fsm bench prints the cycles from wake to done; wake_to_cal row | closed: the fsm bench prints 23 ref cycles (920 ns) from WAKE to done at most; wake_to_cal 890 ns at every corner with the extracted core |
 
 ## Second review (issue 4)
 
 | case | finding | resolution | state |
 |---|---|---|---|
 | 1 | The hop rows pass a bias loop that is close to squegging: ripple taken only over the last 100 ns before the next hop misses a ring that is still 5% peak-to-peak 30 ns after the hop and stays inside +-5% | the hop bench's post script takes ripple from a fixed 30 ns after each hop to the next hop or the end, and the settle row separately; `tests/test_hop.py::test_issue4_slow_ring_fails_the_ripple_row` plants that ring (30 MHz, +-4.8%, 60 ns) on a synthetic envelope and requires the ripple figure to exceed 2%. The case held for the plan: the architecture's definition (last 100 ns) would have passed it. The case's second point, that no row checks the bias loop's phase margin, stands: no bench measures it yet (`signoff/pending`: bias_loop_margin) | fixed (the ripple window); the margin bench is open |
+
+## Review of the first whole circuit (RV-1 to RV-5)
+
+| id | finding | test or run that closes it | state |
+|---|---|---|---|
+| RV-1 | The pair runs class-B, not class-C (200 deg of conduction, fundamental 1.36 IB) | the startup bench prints `conduction_deg` and `i1_over_ib` from the pair's own drain currents (sense copies driven by the pair's nets, which survive extraction); rows conduction_angle (under 180 deg) and class_c_current (over 4/pi = 1.27) at every corner. The cause was the tank's common mode resonating near 2 f0 (design notes, failure 20): the bank's fixed MIM now goes to vss; the pair is 360 um with CB 3.2 pF, IB 2.5 mA at tt | closed with the extracted core: 156.9 to 168.5 deg (ss_hot the widest, 11.5 deg under 180), i1/IB 1.57 to 1.63; power 8.36 mW at tt (9.33 before) |
+| RV-2 | IB spreads 2.9 to 4.2 mA; the tank peaks at the model cards' 1.6 V at ff_hot; no mismatch run looks at amplitude | a low-voltage cascoded tail mirror (rows tail_ratio_low_vcm and tail_ratio_high_vcm on the drawn vco_pair alone, VCM 0.30 and 0.45 V); the bias block's ibt over the corners and under mismatch (rows bias_ibt, bias_ibt_mismatch); the startup bench prints `vdev_max_v` over its last 100 ns, row device_voltage at ff_hot with VTUNE at 0 and VDD, at 85 and -20 C; row amplitude_mismatch (ten seeds at ss_cold); the cal bench prints the highest tank node over the whole calibration, row device_voltage_cal at ff_hot | IB/ibt closed: 12.26 to 12.75 over VCM at every corner (drawn leaf); ibt 196.2 to 207.1 uA, sigma 1.8%; device_voltage met with 1.8 mV to spare (1.5982 V, ff_hot, VTUNE at VDD); amplitude_mismatch met (0.425 to 0.467 V, every seed; sigma 13.3 mV), though the mean less three sigma, 0.3993 V, is 0.7 mV under 0.40 V (pending: amplitude_3sigma); device_voltage_cal open: 1.6266 V at ff_hot, from the start-up overshoot and the search's higher-frequency codes (pending, with the fix direction) |
+| RV-3 | The bias loop is slower than its comments, and unmeasured | `benches/loop.sp`: 10 uA into vbias while oscillating, at every corner; the post script prints the 63% time, the overshoot, a two-pole fit's unity-gain frequency, phase margin and node capacitance (`meas/loop.py`, with `tests/test_loop.py`); row loop_phase_margin (at least 60 deg); the comments in startup.sp and the wake-path budget carry the measured capacitance | closed with the extracted core: first order at every corner, no overshoot (at most 0.03%), the fit's phase-margin estimate 90 deg (it finds no second pole); 63% time 8.7 to 14.8 ns, UGB 10.9 to 18.1 MHz, 6.2 to 7.7 pF on vbias (not the first cut's 2 pF) |
+| RV-4 | Power-down does not gate the reference: the benches do | a transmission gate driven by WAKE in series with IREF in `bias.sp`; every bench's reference stays on, with a ~0.2 V compliance and 0.2 pF of line, from a supply of its own (`benches/harness.sp`, one include for the supply, reference, macro, loads, kick and the divider's offset); the sleep bench prints the reference's own leakage into the gate; sleep_current row at ff_hot | closed: 3.30 uA asleep at ff_hot against 5 with the reference on (2.31 uA with the first cut's core and an ideal reference switched by the bench); the reference delivers 38 nA into the open gate asleep (its own supply, not counted) |
+| RV-5 | A simulation crutch and stale figures in product cells | the prescaler latch's loads are equal again; the benches state a 6 mV divider offset beside the tank's kick (`benches/harness.sp`); `benches/divider.sp` (no stated offset) runs ten mismatch seeds, row divider_starts; the comments in vco_pair.sp, startup.sp and bias.sp say what the netlist and the runs show | closed: the divider leaves its balanced point on its own mismatch within 2.9 ns at every seed; the hop, startup and cal rows are met with the symmetric latch (cal at tt read the same figures with and without the stated offset, design notes, failure 29) |
+
+Faults planted on the drawn core (issue 6, each a patch in `tests/faults/` whose first lines
+say it is a deliberate test bug; `signoff run` of each leaf's configuration plants it):
+
+| fault | what it plants | caught by | state |
+|---|---|---|---|
+| rx_at_rref | a designer's slip in the bias loop, in the schematic and the layout alike: RX given the replica's Rref (rho ~1) | startup.toml, row stage_vcm_t on the extracted stage (no transition found at any corner but one) | caught |
+| rb_drawn_short | a layout slip that LVS does not catch (resistor bodies are not compared): RB drawn at half its length | vco_pair.toml, row core_loss on the extracted pair (1.33 to 1.82 kohm against at least 2) | caught |
+| CX left out | not planted: tried on the schematic, no row fails without CX (the loop bench at tt reads first order with 4.8 pF on vbias, UGB 23 MHz, no overshoot; start-up at ff_hot 10.4 ns; hop at ss_hot 21.6 ns, 1.28%) | - | a missing check, listed in `signoff/pending` (CX_fault) |
