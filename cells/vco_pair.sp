@@ -8,7 +8,8 @@
 *   wake      CMOS, high = awake
 *
 * Sizing chain (architecture, block 1; start-up paper, section II; review RV-1, RV-2).
-* Figures from the startup bench (signoff sim, schematic) unless marked as estimates.
+* Figures from the startup bench: 'schematic' from signoff sim runs while sizing, 'drawn'
+* from the signoff run of 2026-12-23 06:11 UTC with this cell extracted; estimates are marked.
 *   Class C: amplitude A = (i1/IB) IB Rp/2, i1 the fundamental of i(drain p) - i(drain n).
 *   The pair conducts in pulses when its gate swing is large against the VGS span from 10%
 *   to 100% of its peak current; the loop (start-up stage) then sets VBIAS - VCM under the
@@ -24,15 +25,15 @@
 *     needs CB 3.2 pF and RB 0.8 kohm for the same RB-CB pole; its drain and gate
 *     capacitance and RB's load cost more Rp than its narrower pulses give: A 0.493 V
 *     against 0.521 V at 360 um).
-*   Result (startup, code 1000, VTUNE mid): conduction 161.6 deg, i1/IB 1.60 at tt; 162 /
-*   174 / 160 deg and 1.61 / 1.55 / 1.61 at ss_cold / ss_hot / ff_hot (class B before:
-*   200 deg, 1.36).
+*   Result (startup, code 1000, VTUNE mid, drawn): conduction 157.4 deg, i1/IB 1.62 at tt;
+*   157.4 / 168.5 / 156.9 deg and 1.63 / 1.57 / 1.63 at ss_cold / ss_hot / ff_hot (class B
+*   before: 200 deg, 1.36).
 *   Pair 360 um at L 0.13 um: gate capacitance 0.41 pF on (VGS 0.55 V), 0.30 pF off (AC, tt).
 *   CB 3.2 pF = 7.8 x Cgs(on): the gate swing is 0.85-0.88 of the drain's.
-*   RB 1 kohm: RB (CB + Cgs) = 3.6 ns, a 44 MHz pole. A 10 uA step into vbias while
-*   oscillating settles first-order with ~12 ns (tt, ff_hot; no overshoot): a loop
-*   bandwidth of ~13 MHz, 3.4x under the pole (fast deck under build/, an estimate until
-*   the loop bench of RV-3). RB loads each gate with ~2.6 kohm diff seen at the drains.
+*   RB 1 kohm: RB (CB + Cgs) = 3.6 ns, a 44 MHz pole by RC. The loop bench (RV-3, drawn)
+*   reads the bias loop first order at every corner, unity gain 10.9 to 18.1 MHz, no
+*   overshoot. The pair alone, off, puts 2.6 to 3.5 kohm diff on the tank at 2.44 GHz
+*   (benches/pair_ac.sp on the drawn leaf), RB's loss through CB.
 *   Tail: a low-voltage cascoded mirror, as in the bias block, so IB/ibt holds over VCM
 *   (RV-2): ibt enters A (the cascodes' gates) and drops ibt Rc = 0.13 V to B (the mirror
 *   gates, the diode cascode's drain), so the diode and the tail sit at VDS 0.15-0.18 V with
@@ -42,16 +43,17 @@
 *   (ff_hot) while oscillating, VCM 0.30 to 0.53 V (was 14.7 to 19.8 with the diode's drain
 *   dropped by a resistor). DC sweep of the mirror alone: 12.7 to 13.1 for VCM 0.35 to 0.6 V
 *   at every corner, 2% lower at 0.30 V (compliance VDS(tail) + VDSAT(cascode) ~0.25 V).
-*   IB 2.39 (ss) / 2.53 (tt) / 2.68 mA (ff_hot): the rest of its spread is ibt's, 191 to
-*   208 uA from the bias block.
-*   The ratio sets the amplitude between two bounds (RV-2): 0.416 V at ss_hot (>= 0.40) and
-*   the tank node's peak 1.596 V at ff_hot, VTUNE = VDD (<= 1.6 V, the sg13_lv cards' limit).
+*   IB 2.44 (ss) / 2.55 (tt) / 2.66 mA (ff_hot) (drawn): the rest of its spread is ibt's,
+*   196 to 207 uA from the bias block.
+*   The ratio sets the amplitude between two bounds (RV-2): 0.435 V at ss_hot (>= 0.40) and
+*   the tank node's peak 1.598 V at ff_hot, VTUNE = VDD (< 1.6 V, the sg13_lv cards' limit)
+*   (drawn); on the schematic 12.75 against 13 moved the peak from 1.602 to 1.596 V.
 *   CTAIL 7.5 pF: ripple IB T0/(4 CTAIL) = 2.68m x 412p / 30p = 37 mV <= 50 mV (ff_hot).
 *   Wake path (DR-4): A and B carry ~1.5 pF of gate (tail, diode, cascodes); charged by ibt
 *   alone they took ~4 ns after the bias block's own ~3 ns (bias_ns 6.8 ns tt, 7.6 ss_cold)
 *   while the 1 mV kick decayed with the idle tank. CP (2.4 pF, at VDD asleep) shares its
-*   charge onto A at WAKE: bias_ns 2.3 (tt), 3.9 (ss_cold), 3.7 (ss_hot), 1.2 (ff_hot);
-*   start-up 10.2 / 13.7 / 16.0 / 7.5 ns. vcm 7.5 pF from ~1 V asleep on IB: ~2 ns.
+*   charge onto A at WAKE: bias_ns 2.2 (tt), 4.6 (ss_cold), 4.5 (ss_hot), 1.1 (ff_hot);
+*   start-up 9.7 / 14.2 / 16.5 / 10.6 ns (drawn). vcm 7.5 pF from ~1 V asleep on IB: ~2 ns.
 *   Asleep: A is clamped to vss (B follows through Rc), the footers open the tail's and the
 *   diode's sources (they stack with the off devices), CP's switch is off, vbias is held at
 *   VDD by the start-up stage: no static path.
