@@ -161,19 +161,20 @@ The CML and bias figures are from the block decks `benches/blk_cml.sp` and
 
 ## DC table of the bias loop (DR-1)
 
-`make dc` (bench `benches/dc.sp`) on the schematic, 2026-12-23, with the cells of issue 6.
-The awake operating point with the pair balanced and not oscillating: the point the stage
-holds at wake. IX is the stage's current (the drop across RX over RX's value at the corner),
-IX replica the replica branch's, IB the two coil currents, ibt the current through Rc.
+`make dc` (bench `benches/dc.sp`), 2026-12-23, commit after 9388eb2 with the same cells,
+the drawn core extracted (`make reduced`). The awake operating point with the pair balanced
+and not oscillating: the point the stage holds at wake. IX is the stage's current (the drop
+across RX over a sense copy's value at the corner, RX in four segments as drawn), IX replica
+the replica branch's, IB the two coil currents, ibt the current through Rc.
 
 | corner | VCM V | VBIAS V | IX mA | IX replica mA | IB mA | VSG stage V | VGS pair V | ibt uA | mirror input V | diode VDS V | tail VDS V |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt 1.20 V 27 C | 0.393 | 0.869 | 0.251 | 0.245 | 2.539 | 0.587 | 0.476 | 201.5 | 0.659 | 0.153 | 0.146 |
-| ss_cold 1.08 V -20 C | 0.280 | 0.832 | 0.189 | 0.186 | 2.426 | 0.636 | 0.552 | 195.9 | 0.724 | 0.154 | 0.135 |
-| ss_hot 1.08 V 85 C | 0.317 | 0.806 | 0.158 | 0.154 | 2.424 | 0.577 | 0.489 | 196.2 | 0.728 | 0.182 | 0.160 |
-| ff_hot 1.32 V 85 C | 0.511 | 0.904 | 0.321 | 0.310 | 2.655 | 0.527 | 0.392 | 207.0 | 0.590 | 0.150 | 0.153 |
+| tt 1.20 V 27 C | 0.396 | 0.872 | 0.243 | 0.237 | 2.539 | 0.585 | 0.477 | 201.5 | 0.659 | 0.153 | 0.147 |
+| ss_cold 1.08 V -20 C | 0.282 | 0.834 | 0.184 | 0.181 | 2.427 | 0.634 | 0.552 | 195.9 | 0.724 | 0.154 | 0.135 |
+| ss_hot 1.08 V 85 C | 0.318 | 0.808 | 0.154 | 0.149 | 2.425 | 0.575 | 0.490 | 196.2 | 0.728 | 0.182 | 0.161 |
+| ff_hot 1.32 V 85 C | 0.515 | 0.908 | 0.309 | 0.298 | 2.656 | 0.524 | 0.393 | 207.0 | 0.590 | 0.150 | 0.153 |
 
-VCM runs 0.28 to 0.51 V. rho is 0.32 (RX 0.83 kohm) so that VCM stays at or above 0.30 V,
+VCM runs 0.28 to 0.52 V. rho is 0.32 (RX 0.87 kohm as drawn) so that VCM stays at or above 0.30 V,
 the cascoded tail's compliance, at the slow corners; eq. (5), VCM ~ (1 - rho)(VDD - VSGp),
 then puts ff_hot at 0.51 V, over the plan's 0.35 V (a budget, not a row: the tail has more
 VDS there, the pair less VGS). IB spreads 2.42 to 2.66 mA (-4.5% to +4.6% of tt), of which
