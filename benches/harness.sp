@@ -35,10 +35,10 @@ cdiv div4 0 3f
 ikick xdut.tank_n xdut.tank_p pwl(0 0 {twake} 0 {twake+tkick/2} {2*qkick/tkick} {twake+tkick} 0
 + {twake2} 0 {twake2+tkick/2} {2*qkick/tkick} {twake2+tkick} 0)
 * The divider's imbalance: the prescaler's latches are symmetric, and a symmetric divider's
-* balanced point is an equilibrium that, in simulation, only numerical asymmetry leaves (the
-* cal bench at tt read the same figures without this source; the divider bench's plain run
-* left it at 8.2 ns). So that no bench rests on that, 3 uA from the first master's q_n to
-* its q_p (990 ohm loads: a 6 mV differential offset, the size of a 1.3% load mismatch)
-* stands in for the latch's random offset; the current returns through the two loads, so
-* the supply sees none of it, awake or asleep.
+* balanced point is an equilibrium that, in simulation, only numerical asymmetry leaves (with
+* the first cut's core, the cal bench at tt read the same figures without this source; the
+* divider bench's plain run left it at 8.2 ns). So that no bench rests on that, 3 uA from
+* the first master's q_n to its q_p (990 ohm loads: a 6 mV differential offset, the size of
+* a 1.3% load mismatch) stands in for the latch's random offset; the current returns
+* through the two loads, so the supply sees none of it, awake or asleep.
 idiv xdut.xpre.m1_n xdut.xpre.m1_p 3u

@@ -45,9 +45,11 @@ judged at, from `signoff run signoff/pilot_wake.toml` of 2026-12-23 06:11 UTC on
 (vco_pair and startup, `layout/vco_core.py`) is extracted and simulated in the whole
 circuit; the blocks that the specification does not have drawn (tank, bank, varactor,
 bias, CML chain) are simulated from their schematics, which signoff's table writes as "met
-on the schematic". The run ended SIGNOFF FAIL on five items: the four rows not built yet
-and the project's own device_voltage_cal row, all five listed first in `signoff/pending`
-(the closing CI run's verdict is in the closing note). The drawn leaves' own configurations,
+on the schematic". That run ended SIGNOFF FAIL on five items, the four rows not built yet and the
+project's own device_voltage_cal row, before the last was entered in `signoff/pending`;
+all five now stand first there. The clean-clone CI run of commit e61d452 (`.ci/run` with an
+empty HOME, 2026-12-23 06:53 UTC, `make test` 1857 s on 8 cores) gave the same figures and
+ended SIGNOFF OPEN: not signed off. The drawn leaves' own configurations,
 `signoff/vco_pair.toml` and `signoff/startup.toml`, end SIGNOFF PASS (DRC clean, LVS
 matched, their rows and the two planted faults).
 
