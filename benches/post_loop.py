@@ -39,3 +39,6 @@ print(f"loop_cnode_pf = {r['c_node'] * 1e12:.3f}")
 print(f"loop_dv_mv = {r['delta'] * 1e3:.3f}")
 print(f"loop_fit_rms_pct = {r['rms_pct']:.2f}")
 print(f"# second pole of the fit {r['p2_hz'] / 1e6:.1f} MHz, wu {r['wu_hz'] / 1e6:.2f} MHz")
+if r["p2_at_bound"]:
+    print("# the fit finds no second pole under 100 x the unity gain: the step is first order, and "
+          "loop_pm_deg is the first-order loop's 90 deg, an estimate that sees no RB-CB pole")

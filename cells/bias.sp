@@ -17,7 +17,8 @@
 *   xn1 (gate B) is the mirror device, xn2 (gate A) its cascode, so VDS(xn1) ~0.2 V.
 *   xn3/xn4 mirror it 1:2 into the pMOS input branch (100 uA).
 *   Matching: ibt's spread under mismatch is set by this nMOS mirror. At L 0.2 um (8u/16u,
-*   weak inversion) ibt read sigma 5.7% (11.4 uA) over 20 seeds at tt, and IB's sigma at
+*   weak inversion) ibt read sigma 5.7% (11.4 uA) over 20 seeds at tt (a private deck of
+*   this block into the cascoded tail input, not kept), and IB's sigma at
 *   ss_cold was 5.9% (the startup bench's amplitude follows it one for one); L 1 um
 *   (10u/20u) gives 1.9% (blk_bias, 10 seeds; the row bias_ibt_mismatch). The pMOS mirror
 *   at L 0.2 adds little (L 1 there moved sigma from 11.4 to 11.2 uA).

@@ -83,7 +83,8 @@ def loop_fit(t, y, t_step, t_end, i_step, base_window=20e-9, final_window=30e-9,
     """Fit the two-pole loop to the step response; returns a dict of
 
     ugb_hz (the loop's unity-gain frequency), pm_deg, c_node (farad), p2_hz, rms_pct (the
-    fit's residual, per cent of |delta|), plus step_figures(). Raises when the fit's
+    fit's residual, per cent of |delta|), p2_at_bound (the fit found no second pole under 100 x the unity gain), plus
+    step_figures(). Raises when the fit's
     residual exceeds max_rms_pct: a response the model cannot describe has no estimate.
     """
     fig = step_figures(t, y, t_step, t_end, base_window, final_window)
@@ -117,5 +118,9 @@ def loop_fit(t, y, t_step, t_end, i_step, base_window=20e-9, final_window=30e-9,
     c_node = i_step / (delta * wu)
     if not c_node > 0:
         raise MeasError(f"loop step: the fit gives a node capacitance of {c_node:.3g} F")
+    # a second pole over 100 times the loop's unity gain (or at the fit's bound): the step
+    # shows none, and the phase margin reads the first-order loop's 90 deg
+    at_bound = bool(p2 > 100 * wc or lp2 > 8 - 1e-3)
     return fig | {"ugb_hz": wc / (2 * np.pi), "pm_deg": pm, "c_node": float(c_node),
-                  "p2_hz": p2 / (2 * np.pi), "wu_hz": wu / (2 * np.pi), "rms_pct": rms}
+                  "p2_hz": p2 / (2 * np.pi), "wu_hz": wu / (2 * np.pi), "rms_pct": rms,
+                  "p2_at_bound": at_bound}

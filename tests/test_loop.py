@@ -68,6 +68,14 @@ def test_fit_recovers_the_loop(fu, fp2):
     assert r["ugb_hz"] == pytest.approx(wc / (2 * np.pi), rel=0.03)
     assert r["pm_deg"] == pytest.approx(pm, abs=2.0)
     assert r["c_node"] == pytest.approx(c, rel=0.03)
+    assert not r["p2_at_bound"]
+
+
+def test_a_first_order_response_shows_no_second_pole():
+    t = grid()
+    y = 0.5 + 14e-3 * np.where(t >= T_STEP, 1 - np.exp(-(t - T_STEP) / 10e-9), 0.0)
+    r = loop_fit(t, y, T_STEP, T_END, I_STEP)
+    assert r["p2_at_bound"] and r["pm_deg"] == pytest.approx(90.0, abs=0.5)
 
 
 def test_phase_margin_of_known_loops():

@@ -154,6 +154,14 @@ the tail gate voltage. The README's block list says the same.
     offset (benches/harness.sp) so that none rests on that; the cal bench at tt read the
     same figures without it (-27.778 MHz, 890.0 ns, the first cut's core). The divider
     bench's row runs mismatch samples only: 1.6 to 2.9 ns to divide.
+30. **The whole sign-off would have taken about 90 minutes on 8 cores** with Magic's
+    extraction of the drawn core, which holds every finger as a device (558 MOS devices in
+    the bench against ~120 on the schematic): the loop bench took 9.7 minutes at ss_hot and
+    a startup run 14 minutes. Fix: the parallel fingers merged into one device each
+    (`layout/reduce.py`, `make reduced`; signoff's `extracted` key, which matches the
+    result against the schematic and Magic's capacitance): the loop bench in 2.3 minutes
+    with the same figures (tau 14.8 against 15.0 ns, 7.73 against 7.95 pF), CI 27 to 31
+    minutes.
 
 
 The CML and bias figures are from the block decks `benches/blk_cml.sp` and
