@@ -48,7 +48,7 @@ module band_cal (
   logic       busy;       // a search is running
   logic [2:0] cyc;        // ref edges since the gate opened: 0..4
   logic [1:0] bit_idx;    // bit under trial, 3 (MSB) down to 0
-  logic [6:0] count;      // div-domain count, read only when still (below)
+  logic [6:0] count;      // div-domain count (saturated), read only when still (below)
   logic       keep;       // decision on the bit under trial
 
   // The count is a multi-bit value from the div domain, read with no gray code
@@ -101,18 +101,57 @@ module band_cal (
     if (!wake) {rst_div_n, wake_d1} <= 2'b00;
     else       {rst_div_n, wake_d1} <= {wake_d1, 1'b1};
 
-  // Gate into the div domain through two flops; gate_d3 finds its rising edge.
-  logic gate_d1, gate_d2, gate_d3;
+  // Gate into the div domain through two flops (gate_d1, gate_d2). start marks
+  // the first div edge that sees gate_d2 high; it is registered one edge ahead
+  // from the synchroniser chain (gate_d1 && !gate_d2), so that it comes from a
+  // flop rather than from gates in front of the counter.
+  logic gate_d1, gate_d2, start;
   always_ff @(posedge clk_div or negedge rst_div_n)
-    if (!rst_div_n) {gate_d3, gate_d2, gate_d1} <= 3'b000;
-    else            {gate_d3, gate_d2, gate_d1} <= {gate_d2, gate_d1, gate_ref};
+    if (!rst_div_n) {start, gate_d2, gate_d1} <= 3'b000;
+    else            {start, gate_d2, gate_d1} <= {gate_d1 && !gate_d2, gate_d1, gate_ref};
 
   // Counter: counts the div edges that see the gate high. Cleared in its own
   // domain on the gate's rising edge (that first edge counts as 1), so no reset
-  // or clear crosses a domain; held when the gate is low.
+  // or clear crosses a domain; held when the gate is low; saturates at 127.
+  // Built for 750 MHz at the slow corner with 5% derate, where a 7-bit
+  // increment with its carry and saturation tests in one cycle misses by about
+  // 0.1 ns (three or four gates after the flop fit, not five): here no flop
+  // sees more than three gates.
+  //   lo = count[2:0], a 3-bit counter; lo_full = (lo == 7), its carry into hi,
+  //     kept exact in a flop of its own (set on the edge that counts 6 -> 7).
+  //   hi = count[6:3], loaded with hi_inc on lo's carry. hi_inc = hi + 1 and
+  //     hi_full = (hi == 15) are registered from hi, so they settle two edges
+  //     after hi changes; hi steps again 8 edges after a step at the soonest (7
+  //     after a clear), so both are settled whenever they are read.
+  //   over: set by the edge that counts past 127; count reads 127 while it is
+  //     set, so the saturation puts no test in front of the increment.
+  logic [2:0] lo;
+  logic [3:0] hi, hi_inc;
+  logic       lo_full, hi_full, over;
   always_ff @(posedge clk_div or negedge rst_div_n)
-    if (!rst_div_n)                    count <= 7'd0;
-    else if (gate_d2 && !gate_d3)      count <= 7'd1;
-    else if (gate_d2 && count != CNT_MAX) count <= count + 7'd1;
+    if (!rst_div_n) begin
+      lo      <= 3'd0;
+      hi      <= 4'd0;
+      lo_full <= 1'b0;
+      over    <= 1'b0;
+    end else if (start) begin
+      lo      <= 3'd1;
+      hi      <= 4'd0;
+      lo_full <= 1'b0;
+      over    <= 1'b0;
+    end else if (gate_d2) begin
+      lo      <= lo + 3'd1;
+      lo_full <= (lo == 3'd6);
+      if (lo_full) begin
+        hi <= hi_inc;
+        if (hi_full) over <= 1'b1;
+      end
+    end
+
+  always_ff @(posedge clk_div or negedge rst_div_n)
+    if (!rst_div_n) {hi_full, hi_inc} <= {1'b0, 4'd1};
+    else            {hi_full, hi_inc} <= {hi == 4'd15, hi + 4'd1};
+
+  assign count = over ? CNT_MAX : {hi, lo};
 
 endmodule
