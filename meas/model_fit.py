@@ -1,0 +1,424 @@
+"""The Verilog-A model's parameters from block simulations, and the model's own decks.
+
+The model bench (benches/model.py) runs the block decks benches/model_*.sp at a corner and
+calls fit_all() on their output folder. Each parameter comes from one block run, never from
+the whole circuit's start-up transient (specification: the model; design review DR-2):
+
+  pair   (model_pair)  the pair's I-V at VSB 0.2/0.4/0.6 V and at a lower drain: beta, vt0,
+                       gam, eta, nsub, theta of eq. (7) of model/pilot_wake.va; the gate
+                       swing kg at 2.4 GHz; the vbias port (cg, rbe) and the vcm node (ct)
+  tail   (model_pair)  the tail's current over vcm (vk, lam); its level ib0 and its rise
+                       after WAKE (tb1, tb2) from model_wake (the bias block into the tail)
+  stage  (model_stage) Ist(vcm, vbias) of eq. (8): gs, v0, vs, rtop, ix0, vxn, lx; cx; the
+                       rise of IX after WAKE (tx1, tx2) and the pull-up asleep (rpu) from
+                       model_wake
+  tank   (model_tank)  resonance f0 and parallel resistance Rp of each code and VTUNE:
+                       C = 1/(L (2 pi f0)^2) and G = 1/Rp, fitted by the bank's bits and the
+                       varactor's tanh (c0, dc0..3, cva, vvm, svm; gw, g0, dg0..3, gv)
+  supply (model_supply) the macro's current awake (ia) and asleep (isl) at DC, and the tail
+                       node's level asleep (gcm, its leakage)
+
+numpy and scipy only; a block output that is missing or can't be fitted raises MeasError.
+"""
+import os
+import re
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from .errors import MeasError
+
+L_TANK = 2e-9          # the coil, differential (specification)
+K_B_Q = 8.617333e-5    # Boltzmann over the charge, V/K
+VT_FRACS_TANK = (0.0, 0.25, 0.5, 0.75, 1.0)   # model_tank's VTUNE points, x VDD
+Q_KICK = 2.127e-12 * 1e-3                     # benches/harness.sp: C_diff x 1 mV
+T_KICK = 40e-12
+
+
+def read_wrdata(path, ncols):
+    """Columns of an ngspice wrdata file (wr_singlescale, with or without wr_vecnames)."""
+    if not os.path.exists(path):
+        raise MeasError(f"{path}: missing (the block run did not write it)")
+    rows = []
+    with open(path) as fh:
+        for line in fh:
+            f = line.split()
+            if not f:
+                continue
+            try:
+                rows.append([float(x) for x in f])
+            except ValueError:
+                if rows:
+                    raise MeasError(f"{path}: unparsed line {line.strip()[:60]!r}")
+    a = np.array(rows)
+    if a.ndim != 2 or a.shape[0] < 2 or a.shape[1] != ncols + 1:
+        raise MeasError(f"{path}: expected {ncols + 1} columns and 2 rows or more, got {a.shape}")
+    return tuple(a[:, k] for k in range(ncols + 1))
+
+
+def read_printed(path, names):
+    """Values printed as 'name = number' (ngspice print > file, echo >> file)."""
+    if not os.path.exists(path):
+        raise MeasError(f"{path}: missing")
+    text = open(path).read()
+    out = []
+    for n in names:
+        m = re.search(rf"^\s*{re.escape(n)}\s*=\s*(\S+)", text, re.M)
+        if not m:
+            raise MeasError(f"{path}: no value for {n}")
+        out.append(float(m.group(1)))
+    return out
+
+
+def id_dev(vgs, vsb, vds, p, ut):
+    """Eq. (7) of model/pilot_wake.va: one pair device, weak to strong inversion."""
+    x = (vgs - p["vt0"] - p["gam"] * vsb + p["eta"] * vds) / (2 * p["nsub"] * ut)
+    vo = 2 * p["nsub"] * ut * np.where(x > 40, x, np.log1p(np.exp(np.minimum(x, 40))))
+    return 0.5 * p["beta"] * vo ** 2 / (1 + p["theta"] * vo)
+
+
+PAIR_KEYS = ["beta", "vt0", "gam", "eta", "nsub", "theta"]
+
+
+def fit_pair(d, vdd, ut):
+    """Pair I-V (two devices, tail off) at vcm 0.2/0.4/0.6 V, drains at VDD, and at vcm 0.4 V
+    with the drains 0.3 V lower: eq. (7) by least squares above 1 uA on the relative error
+    with a 0.2 mA floor (the class-C pulses reach several mA; the start-up grows from the
+    DC point at IB/2)."""
+    vg, vs, vd, idv = [], [], [], []
+    for vc, drop, name in [(0.2, 0.0, "pair_iv_vcm0.2.dat"), (0.4, 0.0, "pair_iv_vcm0.4.dat"),
+                           (0.6, 0.0, "pair_iv_vcm0.6.dat"), (0.4, 0.3, "pair_iv_low.dat")]:
+        vb, ip = read_wrdata(os.path.join(d, name), 1)
+        sel = ip / 2 > 1e-6
+        vg.append(vb[sel] - vc)
+        vs.append(np.full(sel.sum(), vc))
+        vd.append(np.full(sel.sum(), vdd - drop - vc))
+        idv.append(ip[sel] / 2)
+    vg, vs, vd, idv = map(np.concatenate, (vg, vs, vd, idv))
+    if idv.size < 40:
+        raise MeasError("pair fit: too few points above 1 uA")
+
+    def res(x):
+        p = dict(zip(PAIR_KEYS, x))
+        return (id_dev(vg, vs, vd, p, ut) - idv) / (idv + 0.2e-3)
+
+    x0 = [0.3, 0.35, 0.15, 0.05, 1.4, 1.0]
+    lo = [1e-3, 0.0, 0.0, 0.0, 1.0, 0.0]
+    hi = [10.0, 0.8, 0.6, 0.3, 3.0, 20.0]
+    r = least_squares(res, x0, bounds=(lo, hi))
+    rms = float(np.sqrt(np.mean(r.fun ** 2)) * 100)
+    if not r.success or rms > 15:
+        raise MeasError(f"pair fit failed: rms {rms:.1f}% ({r.message})")
+    return dict(zip(PAIR_KEYS, r.x)), rms
+
+
+def fit_kg(d, p, vdd, ut):
+    """The gate swing kg of eq. (2) from the pair's differential admittance at 2.4 GHz
+    (model_pair, pair_y.txt), on against off at vcm 0.4 V: the model's small-signal negative
+    conductance, gm (kg - eta) / 2, equals the block's at a device current of IB/2 (the
+    start-up's DC point). Returns (kg, the block's negative conductance there in mS)."""
+    vals = read_printed(os.path.join(d, "pair_y.txt"),
+                        [f"{n}{k}" for k in range(7) for n in ("id", "vb", "g")])
+    idk, vbk, gk = (np.array(vals[j::3]) for j in range(3))
+    g_off = gk[0]
+    target = 0.5 * p["ib0"] * np.tanh(0.4 / p["vk"])
+    on = slice(1, None)
+    if not idk[1] < target < idk[-1]:
+        raise MeasError(f"kg: IB/2 = {target * 1e3:.3g} mA outside the run's {idk[1] * 1e3:.3g}..{idk[-1] * 1e3:.3g} mA")
+    vb_t = float(np.interp(target, idk[on], vbk[on]))
+    dg = float(np.interp(target, idk[on], gk[on])) - g_off
+    e = 1e-4
+    vgs = vb_t - 0.4
+    gm = (id_dev(vgs + e, 0.4, vdd - 0.4, p, ut) - id_dev(vgs - e, 0.4, vdd - 0.4, p, ut)) / (2 * e)
+    return p["eta"] - 2 * dg / float(gm), -dg * 1e3
+
+
+def fit_tail(d):
+    """The tail's shape over vcm at ibt 200 uA (pair off): IB ~ tanh(vcm / vk) (1 + lam (vcm - 0.4))."""
+    vc, it = read_wrdata(os.path.join(d, "tail_ratio.dat"), 1)
+    sel = (vc > 0.02) & (vc <= 1.0)
+    vc, it = vc[sel], it[sel]
+    i04 = float(np.interp(0.4, vc, it))
+
+    def res(x):
+        vk, lam = x
+        m = np.tanh(vc / vk) * (1 + lam * (vc - 0.4)) / (np.tanh(0.4 / vk))
+        return (m - it / i04) * 100
+
+    r = least_squares(res, [0.1, 0.05], bounds=([0.01, -1.0], [0.5, 1.0]))
+    return r.x[0], r.x[1], float(np.max(np.abs(r.fun)))
+
+
+def two_stage(t, t1, t2):
+    """Step response of two first-order stages in cascade."""
+    t = np.maximum(t, 0.0)
+    if abs(t1 - t2) < 1e-3 * max(t1, t2):
+        t2 = t1 * 1.001
+    return 1 - (t1 * np.exp(-t / t1) - t2 * np.exp(-t / t2)) / (t1 - t2)
+
+
+def fit_rise_overshoot(t, y, t0, what):
+    """t1, t2 of the two-stage rise and the overshoot kov (exp(-t/to2) - exp(-t/to1)) fitted
+    to y(t) / its final value after t0: (t1, t2, kov, to1, to2, final, rms %)."""
+    sel = t >= t0
+    t, y = t[sel] - t0, y[sel]
+    final = float(np.mean(y[t > t[-1] - 5e-9]))
+    if final <= 0:
+        raise MeasError(f"{what}: no current after WAKE")
+    yn = y / final
+
+    def m(x):
+        t1, t2, k, ta, tb = x[0] * 1e-9, x[1] * 1e-9, x[2], x[3] * 1e-9, x[4] * 1e-9
+        return two_stage(t, t1, t2) + k * (np.exp(-t / tb) - np.exp(-t / ta))
+
+    r = least_squares(lambda x: m(x) - yn, [0.3, 0.3, 0.5, 3.0, 8.0],
+                      bounds=([0.01, 0.01, 0.0, 0.05, 0.1], [10.0, 10.0, 5.0, 30.0, 60.0]))
+    x = r.x
+    return (x[0] * 1e-9, x[1] * 1e-9, x[2], x[3] * 1e-9, x[4] * 1e-9, final,
+            float(np.sqrt(np.mean(r.fun ** 2)) * 100))
+
+
+def fit_rise(t, y, t0, what):
+    """t1, t2 of the two-stage step response fitted to y(t) / its final value after t0."""
+    sel = t >= t0
+    t, y = t[sel] - t0, y[sel]
+    final = float(np.mean(y[t > t[-1] - 5e-9]))
+    if final <= 0:
+        raise MeasError(f"{what}: no current after WAKE")
+    yn = np.clip(y / final, -0.5, 1.5)
+
+    def res(x):
+        return two_stage(t, x[0] * 1e-9, x[1] * 1e-9) - yn
+
+    r = least_squares(res, [1.0, 0.5], bounds=([0.01, 0.01], [30.0, 30.0]))
+    return r.x[0] * 1e-9, r.x[1] * 1e-9, final, float(np.sqrt(np.mean(r.fun ** 2)) * 100)
+
+
+STAGE_KEYS = ["gs", "v0", "vs", "rtop", "ix0", "vxn", "lx"]
+
+
+def stage_current(vcm, vb, p, vdd):
+    """Eq. (8) of model/pilot_wake.va, awake."""
+    isat = p["gs"] * p["vs"] * np.log1p(np.exp((p["v0"] - vcm) / p["vs"]))
+    ip = isat * np.tanh((vdd - vb) / (isat * p["rtop"] + 1e-15))
+    ix = p["ix0"] * np.tanh(vb / p["vxn"]) * (1 + p["lx"] * (vb - 0.8))
+    return ip - ix
+
+
+def fit_stage(d, vdd):
+    """Ist(vcm, vbias) over the grid of model_stage."""
+    vbs = read_printed(os.path.join(d, "stage_vb.txt"), [f"vb{k}" for k in range(8)])
+    vc_all, vb_all, i_all = [], [], []
+    for k, vb in enumerate(vbs):
+        vc, ist = read_wrdata(os.path.join(d, f"stage_iv_vb{k}.dat"), 1)
+        vc_all.append(vc)
+        vb_all.append(np.full(vc.size, vb))
+        i_all.append(ist)
+    vc, vb, ist = map(np.concatenate, (vc_all, vb_all, i_all))
+
+    def res(x):
+        return (stage_current(vc, vb, dict(zip(STAGE_KEYS, x)), vdd) - ist) * 1e6
+
+    x0 = [1e-3, 0.6, 0.05, 1e3, 0.25e-3, 0.1, 0.0]
+    lo = [1e-5, 0.0, 0.005, 100.0, 1e-5, 0.01, -1.0]
+    hi = [0.1, 1.5, 0.5, 2e4, 2e-3, 0.5, 1.0]
+    r = least_squares(res, x0, bounds=(lo, hi))
+    rms = float(np.sqrt(np.mean(r.fun ** 2)))
+    return dict(zip(STAGE_KEYS, r.x)), rms
+
+
+def tank_points(d, vdd):
+    """f0 (where the impedance is real, falling through zero phase) and Rp there, per code
+    and VTUNE point: arrays code, vtune, f0, rp."""
+    out = []
+    for code in range(16):
+        for j, fr in enumerate(VT_FRACS_TANK):
+            f, zr, zi = read_wrdata(os.path.join(d, f"tank_c{code}_v{j}.dat"), 2)
+            k = np.flatnonzero((zi[:-1] > 0) & (zi[1:] <= 0))
+            if k.size != 1:
+                raise MeasError(f"tank code {code} VTUNE {fr}: {k.size} resonances in {f[0]:.3g}..{f[-1]:.3g} Hz")
+            k = k[0]
+            s = zi[k] / (zi[k] - zi[k + 1])
+            f0 = f[k] + s * (f[k + 1] - f[k])
+            rp = zr[k] + s * (zr[k + 1] - zr[k])
+            out.append((code, fr * vdd, f0, rp))
+    return np.array(out).T
+
+
+def bits(code):
+    code = np.asarray(code, dtype=int)
+    return np.array([(code >> k) & 1 for k in range(4)], dtype=float)
+
+
+def fit_tank(d, vdd):
+    """C(code, vtune) and G(code, vtune) of eq. (6) and the loss term of eq. (1)."""
+    code, vt, f0, rp = tank_points(d, vdd)
+    c_meas = 1 / (L_TANK * (2 * np.pi * f0) ** 2)
+    b = bits(code)
+
+    def c_model(x):
+        c0, d0, d1, d2, d3, cva, vvm, svm = x
+        return c0 + d0 * b[0] + d1 * b[1] + d2 * b[2] + d3 * b[3] - cva * np.tanh((vt - vvm) / svm)
+
+    def res(x):
+        return (c_model(x) - c_meas) * 1e15
+
+    x0 = [1.7e-12, 70e-15, 140e-15, 280e-15, 560e-15, 70e-15, vdd / 2, 0.3]
+    lo = [0.5e-12, 0, 0, 0, 0, 0, -0.5, 0.02]
+    hi = [5e-12, 1e-12, 1e-12, 2e-12, 4e-12, 1e-12, vdd + 0.5, 2.0]
+    r = least_squares(res, x0, bounds=(lo, hi), x_scale=[1e-12, 1e-13, 1e-13, 1e-13, 1e-13, 1e-13, 0.1, 0.1])
+    c0, d0, d1, d2, d3, cva, vvm, svm = r.x
+    f_fit = 1 / (2 * np.pi * np.sqrt(L_TANK * c_model(r.x)))
+    f_err = float(np.max(np.abs(f_fit - f0)) / 1e6)
+    tv = np.tanh((vt - vvm) / svm)
+    fref = 2.44e9
+    A = np.column_stack([(fref / f0) ** 2, np.ones_like(f0), b[0], b[1], b[2], b[3], -tv])
+    g = 1 / rp
+    sol, *_ = np.linalg.lstsq(A, g, rcond=None)
+    g_err = float(np.max(np.abs(A @ sol - g) / g) * 100)
+    p = dict(c0=c0, dc0=d0, dc1=d1, dc2=d2, dc3=d3, cva=cva, vvm=vvm, svm=svm,
+             gw=sol[0], fref=fref, g0=sol[1], dg0=sol[2], dg1=sol[3], dg2=sol[4], dg3=sol[5], gv=sol[6])
+    return p, f_err, g_err, (code, vt, f0, rp)
+
+
+def fit_all(d, vdd, temp, supply_log):
+    """Every parameter of model/pilot_wake.va at this corner: (params, figures)."""
+    ut = K_B_Q * (temp + 273.15)
+    p, fig = {}, {}
+    pp, fig["fit_pair_rms_pct"] = fit_pair(d, vdd, ut)
+    p.update(pp)
+    yr1, yi1, yr2, yi2 = read_printed(os.path.join(d, "vbias_y.txt"),
+                                      ["yb1r", "yb1i", "yb2r", "yb2i"])
+    p["cg"] = yi1 / (2 * np.pi * 1e6)
+    z2 = 1 / complex(yr2, yi2)
+    p["rbe"] = z2.real
+    (yct,) = read_printed(os.path.join(d, "vcm_y.txt"), ["imag(ycm)"])
+    p["ct"] = yct / (2 * np.pi * 10e6)
+
+    p["vk"], p["lam"], fig["fit_tail_max_pct"] = fit_tail(d)
+    t, itail, ix = read_wrdata(os.path.join(d, "wake.dat"), 2)
+    tw = 5e-9
+    (p["tb1"], p["tb2"], p["kov"], p["to1"], p["to2"], ib_final,
+     fig["fit_bias_rise_rms_pct"]) = fit_rise_overshoot(t, itail, tw + 0.05e-9, "tail")
+    # ib0: the tail's level with the bias block's real ibt, at the wake deck's vcm 0.45 V
+    p["ib0"] = ib_final / (np.tanh(0.45 / p["vk"]) * (1 + p["lam"] * 0.05))
+    p["rpu"] = (vdd - 0.8) / max(-float(ix[0]), 1e-9)
+    p["tx1"], p["tx2"], _, fig["fit_ix_rise_rms_pct"] = fit_rise(t, ix, tw + 0.05e-9, "IX")
+    p["ts"] = 0.2e-9
+
+    p["kg"], fig["pair_g_on_ms"] = fit_kg(d, p, vdd, ut)
+    sp, fig["fit_stage_rms_ua"] = fit_stage(d, vdd)
+    p.update(sp)
+    (yst,) = read_printed(os.path.join(d, "stage_y.txt"), ["imag(yb)"])
+    p["cx"] = yst / (2 * np.pi * 10e6)
+
+    tp, fig["fit_tank_max_mhz"], fig["fit_tank_g_max_pct"], _ = fit_tank(d, vdd)
+    p.update(tp)
+    p["lt"] = L_TANK
+
+    ia, isl, vcm_sleep = read_printed_text(supply_log, ["idd_awake_ma", "idd_sleep_ua", "vcm_sleep_v"])
+    p["ia"], p["isl"] = ia * 1e-3, isl * 1e-6
+    # the tail node's leakage asleep, so that the model rests at the measured level
+    i_sleep_pair = 2 * float(id_dev(vdd - vcm_sleep, vcm_sleep, vdd - vcm_sleep, p, ut))
+    p["gcm"] = max(i_sleep_pair / max(vcm_sleep, 1e-3), 1e-12)
+    fig.update(ib_ma=p["ib0"] * 1e3 * np.tanh(0.45 / p["vk"]), kg=p["kg"], cx_pf=p["cx"] * 1e12,
+               cg_pf=p["cg"] * 1e12, ct_pf=p["ct"] * 1e12, ix_ma=p["ix0"] * 1e3,
+               idd_awake_ma=ia, idd_sleep_ua=isl)
+    fig["tb_ns"] = (p["tb1"] + p["tb2"]) * 1e9
+    fig["tx_ns"] = (p["tx1"] + p["tx2"]) * 1e9
+    return p, fig
+
+
+def read_printed_text(text, names):
+    out = []
+    for n in names:
+        m = re.search(rf"^\s*{re.escape(n)}\s*=\s*(\S+)", text, re.M)
+        if not m:
+            raise MeasError(f"supply run: no value for {n}")
+        out.append(float(m.group(1)))
+    return out
+
+
+# ---------------------------------------------------------------- the model's own decks
+
+def _instance(osdi, card):
+    return (".control\npre_osdi " + osdi + "\n.endc\n"
+            "npw vdd wake code3 code2 code1 code0 vtune env vb vc fghz pwm\n" + card + "\n")
+
+
+def _kick(t):
+    """The harness's kick: a 40 ps triangle of C_diff x 1 mV into the envelope at each t."""
+    pts = ["0 0"]
+    for tk in t:
+        pts += [f"{tk:.12g} 0", f"{tk + T_KICK / 2:.12g} {2 * Q_KICK / T_KICK:.6g}", f"{tk + T_KICK:.12g} 0"]
+    return "ikick 0 env pwl(" + " ".join(pts) + ")\n"
+
+
+def model_deck(osdi, card, vdd, t_wake, t_end):
+    """Code 1000, VTUNE mid-scale, WAKE at t_wake (50 ps edge) with the kick: model_run.dat."""
+    return (f"vdd vdd 0 {vdd}\n"
+            f"vwake wake 0 pwl(0 0 {t_wake:.12g} 0 {t_wake + 50e-12:.12g} {vdd})\n"
+            f"vc3 code3 0 {vdd}\nvc2 code2 0 0\nvc1 code1 0 0\nvc0 code0 0 0\n"
+            f"vvt vtune 0 {vdd / 2}\n" + _kick([t_wake]) + _instance(osdi, card) +
+            ".control\nset wr_singlescale\nset wr_vecnames\n"
+            f"tran 10p {t_end:.12g} 0 20p\nwrdata model_run.dat v(env) v(vb) v(vc) v(fghz)\n.endc\n.end\n")
+
+
+def table_deck(osdi, card, vdd, fracs):
+    """f(code, vtune) from the model: a DC sweep of VTUNE at each code (model_table.dat)."""
+    lines = [f"vdd vdd 0 {vdd}", "vwake wake 0 0",
+             "vc3 code3 0 0", "vc2 code2 0 0", "vc1 code1 0 0", "vc0 code0 0 0",
+             "vvt vtune 0 0", _instance(osdi, card), ".control", "set wr_singlescale"]
+    for code in range(16):
+        for k in range(4):
+            lines.append(f"alter vc{k} dc = {vdd if (code >> k) & 1 else 0}")
+        for j, f in enumerate(fracs):
+            lines += [f"alter vvt dc = {f * vdd:.6g}", "op", "let fk = v(fghz)",
+                      f"echo \"c{code}_v{j} = $&fk\" >> model_table.dat", "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_table(path, fracs):
+    """table[code][j]: the model's f in MHz at code and VTUNE fracs[j] x VDD."""
+    names = [f"c{c}_v{j}" for c in range(16) for j in range(len(fracs))]
+    vals = read_printed(path, names)
+    return [[vals[c * len(fracs) + j] * 1e3 for j in range(len(fracs))] for c in range(16)]
+
+
+def wakes_deck(osdi, card, vdd, n, t_awake, t_cycle):
+    """Envelope only: n wakes of t_awake every t_cycle, each with the kick; the supply current
+    i(vdd) for its mean (model_wakes.dat)."""
+    t0 = 10e-9
+    wk = ["0 0"]
+    for k in range(n):
+        ta = t0 + k * t_cycle
+        wk += [f"{ta:.12g} 0", f"{ta + 50e-12:.12g} {vdd}", f"{ta + t_awake:.12g} {vdd}",
+               f"{ta + t_awake + 50e-12:.12g} 0"]
+    t_end = t0 + n * t_cycle
+    return (f"vdd vdd 0 {vdd}\nvwake wake 0 pwl(" + " ".join(wk) + ")\n"
+            f"vc3 code3 0 {vdd}\nvc2 code2 0 0\nvc1 code1 0 0\nvc0 code0 0 0\n"
+            f"vvt vtune 0 {vdd / 2}\n" + _kick([t0 + k * t_cycle for k in range(n)]) +
+            _instance(osdi, card) +
+            ".control\nset wr_singlescale\nset wr_vecnames\n"
+            f"tran 1n {t_end:.12g} 0 2u\nlet idd = -i(vdd)\nwrdata model_wakes.dat idd v(env)\n.endc\n.end\n")
+
+
+def mean_supply(path, t_total):
+    """Mean of the supply current over the run (trapezoid over its own time steps)."""
+    t, idd, env = read_wrdata(path, 2)
+    if t[-1] < 0.999 * t_total:
+        raise MeasError(f"{path}: the run stopped at {t[-1]:.4g} s of {t_total:.4g} s")
+    return float(np.trapezoid(idd, t) / (t[-1] - t[0]))
+
+
+def transistor_startup(raw, t_wake, t_end, window):
+    """startup_ns and amplitude_v of the transistors' start-up run, as the startup bench's
+    post script measures them (benches/post_startup.py): (seconds, volts)."""
+    from . import envelope, final_amplitude, read_raw, require, startup_time
+    d = read_raw(raw)
+    t, vp, vn = require(d, ["time", "v(xdut.tank_p)", "v(xdut.tank_n)"])
+    t_pk, a_pk = envelope(t, vp - vn)
+    if abs(float(t[-1]) - t_end) > 1e-9:
+        raise MeasError(f"{raw}: ends at {float(t[-1]):.4g} s, not {t_end:.4g} s")
+    return startup_time(t_pk, a_pk, t_wake, t_end, window), final_amplitude(t_pk, a_pk, t_end, window)
