@@ -114,23 +114,23 @@ def fit_pair(d, vdd, ut):
 
 def fit_kg(d, p, vdd, ut):
     """The gate swing kg of eq. (2) from the pair's differential admittance at 2.4 GHz
-    (model_pair, pair_y.txt), on against off at vcm 0.4 V: the model's small-signal negative
-    conductance, gm (kg - eta) / 2, equals the block's at a device current of IB/2 (the
-    start-up's DC point). Returns (kg, the block's negative conductance there in mS)."""
+    (model_pair, pair_y.txt), on against off at vcm 0.4 V and device currents from ~0.05 to
+    ~6 mA: the model's small-signal negative conductance gm (kg - eta) / 2, with gm from
+    eq. (7), fitted to the block's by least squares over those points (weighted by gm, so
+    by the currents the pair works at while it grows and in its class-C pulses). Returns
+    (kg, the block's negative conductance at a device current of IB/2, mS)."""
     vals = read_printed(os.path.join(d, "pair_y.txt"),
                         [f"{n}{k}" for k in range(7) for n in ("id", "vb", "g")])
     idk, vbk, gk = (np.array(vals[j::3]) for j in range(3))
-    g_off = gk[0]
+    dg = gk[0] - gk[1:]
+    e = 1e-4
+    vgs = vbk[1:] - 0.4
+    gm = (id_dev(vgs + e, 0.4, vdd - 0.4, p, ut) - id_dev(vgs - e, 0.4, vdd - 0.4, p, ut)) / (2 * e)
+    kg = float(np.sum(gm * (2 * dg + p["eta"] * gm)) / np.sum(gm * gm))
     target = 0.5 * p["ib0"] * np.tanh(0.4 / p["vk"])
-    on = slice(1, None)
     if not idk[1] < target < idk[-1]:
         raise MeasError(f"kg: IB/2 = {target * 1e3:.3g} mA outside the run's {idk[1] * 1e3:.3g}..{idk[-1] * 1e3:.3g} mA")
-    vb_t = float(np.interp(target, idk[on], vbk[on]))
-    dg = float(np.interp(target, idk[on], gk[on])) - g_off
-    e = 1e-4
-    vgs = vb_t - 0.4
-    gm = (id_dev(vgs + e, 0.4, vdd - 0.4, p, ut) - id_dev(vgs - e, 0.4, vdd - 0.4, p, ut)) / (2 * e)
-    return p["eta"] - 2 * dg / float(gm), -dg * 1e3
+    return kg, float(np.interp(target, idk[1:], dg)) * 1e3
 
 
 def fit_tail(d):
