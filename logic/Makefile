@@ -2,7 +2,10 @@
 #   make          (here, or `make -C logic` from the root) builds what the cal bench's d_cosim
 #                 loads: ../build/logic/band_cal_cosim.vvp (Icarus, simulation="ivlng")
 #   make tb       runs the fsm bench (tb/band_cal_tb.sv, Icarus) and prints its figures
-#                 (failures = N, wake_to_done_cycles = N); fails only if it did not finish
+#                 (failures = N, wake_to_done_cycles = N); fails only if it did not finish.
+#                 Its VCO takes f(code) from the model's table: FREQ_TABLE=PATH on the
+#                 command line (absolute; default ../model/freq_table.txt). A table that is
+#                 missing, short or does not parse is a failure
 #   make check    make tb, and fails unless failures = 0
 #   make lint     Verilator lint of the RTL
 #   make clean    removes ../build/logic
@@ -17,6 +20,8 @@ VERILATOR ?= verilator
 RTL      := $(ROOT)/logic/rtl/band_cal.sv
 COSIM    := $(ROOT)/logic/rtl/band_cal_cosim.sv
 TB       := $(ROOT)/logic/tb/band_cal_tb.sv
+# the fsm bench's frequency table: moved on the command line only (not by the environment)
+FREQ_TABLE := $(ROOT)/model/freq_table.txt
 
 .PHONY: all tb check lint clean
 all: $(OUT)/band_cal_cosim.vvp
@@ -30,7 +35,7 @@ $(OUT)/band_cal_tb.vvp: $(RTL) $(TB) $(lastword $(MAKEFILE_LIST))
 	$(IVERILOG) -g2012 -Wall -s band_cal_tb -o $@ $(RTL) $(TB)
 
 tb: $(OUT)/band_cal_tb.vvp
-	$(VVP) -n $< > $(OUT)/band_cal_tb.log; rc=$$?; cat $(OUT)/band_cal_tb.log; \
+	$(VVP) -n $< +freq_table=$(FREQ_TABLE) > $(OUT)/band_cal_tb.log; rc=$$?; cat $(OUT)/band_cal_tb.log; \
 	  [ $$rc -eq 0 ] && grep -q '^failures = [0-9]' $(OUT)/band_cal_tb.log
 
 check: tb
