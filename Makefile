@@ -8,6 +8,9 @@
 #               (layout/reduce.py): the netlists the macro's benches simulate
 #   make dc     the DC table of the bias loop (DR-1) at the four corners
 #   make blocks the CML chain's and the bias block's own decks at the four corners
+#   make table  the model bench at the four corners, then model/freq_table.txt (the model's
+#               code-by-varactor table, a generated file: model/table.py)
+#   make plots  the datasheet's plots from the last `signoff run` (build/signoff/pilot_wake)
 # signoff is a tool the project needs: only its last line SIGNOFF PASS is signed off.
 
 CONFIG := signoff/pilot_wake.toml
@@ -16,7 +19,7 @@ CORNERS := tt ss_cold ss_hot ff_hot
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all logic layout reduced sim test pytest signoff dc blocks clean
+.PHONY: all logic layout reduced sim test pytest signoff dc blocks table plots clean
 all: sim
 
 logic:
@@ -52,6 +55,20 @@ dc: reduced
 blocks: reduced
 	for c in $(CORNERS); do for b in blk_cml blk_bias; do \
 	  signoff sim $(CONFIG) $$b --corner $$c || exit 1; done; done
+
+# the model bench at each corner at once (one ngspice thread each), then the table
+table: reduced
+	pids=""; for c in $(CORNERS); do signoff sim $(CONFIG) model --corner $$c --out build/signoff/table_$$c \
+	  > build/table_$$c.log 2>&1 & pids="$$pids $$!"; done; rc=0; for p in $$pids; do wait $$p || rc=1; done; \
+	  [ $$rc -eq 0 ] || { tail -n 5 build/table_*.log; exit 1; }
+	python3 model/table.py model/freq_table.txt $(foreach c,$(CORNERS),build/signoff/table_$(c)/spec/model/$(c))
+
+RUN := build/signoff/pilot_wake/spec
+plots:
+	python3 benches/plot_startup.py $(RUN)/startup -o doc/startup_corners.png
+	python3 model/plot_model.py $(RUN)/model -o doc
+	python3 benches/plot_hop.py $(RUN)/hop/tt/hop.raw -o doc/hop_tt.png
+	python3 benches/plot_cal.py $(RUN)/cal/tt/cal.raw -o doc/cal_tt.png
 
 clean:
 	rm -rf build

@@ -11,6 +11,8 @@
 #                 figures (failures = N, ...); fails only if it did not finish
 #   make reset-check  make reset, and fails unless failures = 0
 #   make lint     Verilator lint of the RTL
+#   make flow     band_cal through OpenROAD-flow-scripts at 750 MHz (flow/run.sh), then its
+#                 sign-off timing at the slow and fast corners: slack and violations
 #   make clean    removes ../build/logic
 # Outputs live under build/ (ignored, never committed).
 
@@ -27,7 +29,7 @@ RESET_TB := $(ROOT)/logic/tb/band_cal_reset_tb.sv
 # the fsm bench's frequency table: moved on the command line only (not by the environment)
 FREQ_TABLE := $(ROOT)/model/freq_table.txt
 
-.PHONY: all tb check reset reset-check lint clean
+.PHONY: all tb check reset reset-check lint flow clean
 all: $(OUT)/band_cal_cosim.vvp
 
 $(OUT)/band_cal_cosim.vvp: $(RTL) $(COSIM) $(lastword $(MAKEFILE_LIST))
@@ -55,6 +57,9 @@ reset: $(OUT)/band_cal_reset_tb.vvp
 
 reset-check: reset
 	@grep -q '^failures = 0$$' $(OUT)/band_cal_reset_tb.log || { echo "band_cal_reset_tb: failures"; exit 1; }
+
+flow:
+	$(ROOT)/logic/flow/run.sh
 
 lint:
 	$(VERILATOR) --lint-only -Wall $(RTL)

@@ -48,8 +48,8 @@ def main():
                  f"# (benches/model.py) at each corner, on commit {commit} with the drawn core extracted: do not edit.\n"
                  "# The frequency of model/pilot_wake.va, eq. (6) f = 1/(2 pi sqrt(L C(code, VTUNE))), with C fitted\n"
                  "# to the tank's AC resonance (benches/model_tank.sp: coil, bank, varactor, the pair held off,\n"
-                 "# buffer) at that corner: small-signal, so 0.3 to 0.8% under the oscillating transistors at code\n"
-                 "# 1000 (design notes, the model).\n"
+                 "# buffer) at that corner: small-signal, 0.2 to 0.8% under the oscillating transistors at codes\n"
+                 "# 0, 8 and 15 (the band and startup benches; design notes, the model).\n"
                  "# CORNER CODE then f in MHz at VTUNE = 0, 0.25, 0.5, 0.75 and 1.0 x VDD\n")
         for c in CORNERS:
             for code in range(16):

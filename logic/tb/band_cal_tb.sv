@@ -22,6 +22,9 @@
 //     f x 40 ns, a bit kept at >= 97): f(code) > 2.400 GHz unless code 0, f(code + 1) <
 //     2.425 GHz unless code 15, and lie within +-60 MHz of 2.44 GHz where the band reaches
 //     it; the share of runs that chose the nearest code and the worst error are printed.
+// 1b. over range: tt's table scaled to put code 15 at 3.25 and 3.6 GHz (counts of 130 to 144
+//     over a gate), 4 WAKE phases each: the saturating count (127 keeps the bit) must end the
+//     search on code 15; a counter that wraps would read a small count and end on code 0.
 //  2. DR-3: WAKE pulses of 1, 7, 30 and 39 ns (shorter than a ref period) at 20 phases of each
 //     of the four gates (through the gate and its read cycle), at three frequencies (tt's
 //     table scaled to put 2.44 GHz at codes 9.8, 4.7 and 1.0). After the last WAKE rise the
@@ -281,6 +284,8 @@ module band_cal_tb;
     end
   endtask
 
+  real f_over[2] = '{3.25e9, 3.6e9};   // Hz, code 15 of part 1b
+
   initial begin
     int n, c;
     real ph, ns, s_lo, s_hi;
@@ -324,6 +329,22 @@ module band_cal_tb;
       $display("corner %s: code 0 %0.1f MHz, code 15 %0.1f MHz; %0d runs, last code %0d at %0.1f MHz, nearest code in %0d, worst error %0.1f MHz",
                corner_name[i], f_of(0) / 1e6, f_of(15) / 1e6, n_runs, c, f_of(c) / 1e6, n_best, e_max / 1e6);
     end
+
+    // 1b. the VCO above the counter's range (the 7-bit count saturates, never wraps): tt's
+    // table scaled so that code 15 runs at 3.25 and 3.6 GHz, counts of 130 to 144 over a
+    // gate; a count of 127 keeps every bit, so the search must end on code 15
+    corner = 0;
+    n_runs = 0; n_best = 0; n_in = 0; e_max = 0.0;
+    foreach (f_over[i]) begin
+      scale = f_over[i] / f_tab[0][15];
+      for (int p = 0; p < 4; p++) begin
+        run_cal(p * 9.7 + 2.3, -1, 0.0, 0.0, c, ns);
+        if (c != 15) fail($sformatf("code %0d, not 15, with code 15 at %0.1f MHz (over the counter's range)",
+                                    c, f_of(15) / 1e6));
+        n_runs++;
+      end
+    end
+    $display("over range: %0d runs with code 15 at %0.0f and %0.0f MHz", n_runs, f_over[0] / 1e6, f_over[1] / 1e6);
 
     // 2. DR-3: WAKE pulses shorter than a ref period at each phase of each gate
     corner = 0;
