@@ -13,8 +13,9 @@ At the corner signoff sets (SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP), in $SIGN
      freq_table.txt, and an envelope-only run of 1,000 wakes, 20 us awake per 1 ms (2% duty,
      start-up included), for the mean supply current.
 Prints: startup_error_pct ((model - transistors) / transistors x 100), model_startup_ns,
-tr_startup_ns, model_amplitude_v, tr_amplitude_v, avg_current_ua, duty_pct, and the fitted
-figures. Exits non-zero when a simulation fails or a figure can't be read.
+tr_startup_ns, model_amplitude_v, tr_amplitude_v, avg_current_ua (the 1,000 wakes' mean
+supply current), duty_pct, wakes_full_in_40ns (wakes whose envelope was within 1 dB of its
+final level 40 ns after WAKE: all 1,000, or the bench fails), and the fitted figures. Exits non-zero when a simulation fails or a figure can't be read.
 Start-up and amplitude: the architecture's definitions (meas.startup_time, final_amplitude);
 the model's envelope is its state A(t), the transistors' the per-half-cycle peaks.
 """
@@ -118,7 +119,10 @@ def main():
         for code in range(16):
             fh.write(f"{corner} {code} " + " ".join(f"{table[code][j]:.1f}" for j in range(len(VT_FRACS))) + "\n")
     run_deck("model_wakes", mf.wakes_deck(osdi, card, vdd, N_WAKES, T_AWAKE, T_CYCLE), d, header, netlist)
-    i_avg = mf.mean_supply(os.path.join(d, "model_wakes.dat"), N_WAKES * T_CYCLE)
+    i_avg, n_full = mf.mean_supply(os.path.join(d, "model_wakes.dat"), N_WAKES * T_CYCLE,
+                                   [mf.T_WAKES0 + k * T_CYCLE for k in range(N_WAKES)], T_AWAKE)
+    if n_full != N_WAKES:
+        fail(f"1,000 wakes: only {n_full} reached 1 dB of their final envelope within 40 ns")
 
     err = (t_m - t_t) / t_t * 100.0
     print(f"startup_error_pct = {err:.2f}")
@@ -128,6 +132,7 @@ def main():
     print(f"tr_amplitude_v = {a_t:.4f}")
     print(f"avg_current_ua = {i_avg * 1e6:.3f}")
     print(f"duty_pct = {T_AWAKE / T_CYCLE * 100:.1f}")
+    print(f"wakes_full_in_40ns = {n_full}")
     print(f"f_code1000_mid_ghz = {table[8][2] / 1e3:.4f}")
     for k, v in fig.items():
         print(f"{k} = {v:.6g}")

@@ -33,6 +33,7 @@ K_B_Q = 8.617333e-5    # Boltzmann over the charge, V/K
 VT_FRACS_TANK = (0.0, 0.25, 0.5, 0.75, 1.0)   # model_tank's VTUNE points, x VDD
 Q_KICK = 2.127e-12 * 1e-3                     # benches/harness.sp: C_diff x 1 mV
 T_KICK = 40e-12
+T_WAKES0 = 10e-9        # the first of the 1,000 wakes
 
 
 def read_wrdata(path, ncols):
@@ -389,7 +390,7 @@ def read_table(path, fracs):
 def wakes_deck(osdi, card, vdd, n, t_awake, t_cycle):
     """Envelope only: n wakes of t_awake every t_cycle, each with the kick; the supply current
     i(vdd) for its mean (model_wakes.dat)."""
-    t0 = 10e-9
+    t0 = T_WAKES0
     wk = ["0 0"]
     for k in range(n):
         ta = t0 + k * t_cycle
@@ -404,12 +405,20 @@ def wakes_deck(osdi, card, vdd, n, t_awake, t_cycle):
             f"tran 1n {t_end:.12g} 0 2u\nlet idd = -i(vdd)\nwrdata model_wakes.dat idd v(env)\n.endc\n.end\n")
 
 
-def mean_supply(path, t_total):
-    """Mean of the supply current over the run (trapezoid over its own time steps)."""
+def mean_supply(path, t_total, t_wakes, t_awake, t_full=40e-9):
+    """Mean of the supply current over the run (trapezoid over its own time steps), and how
+    many wakes had the envelope within 1 dB of that wake's final level (100 ns before the
+    wake ends) t_full after WAKE: (amperes, count)."""
     t, idd, env = read_wrdata(path, 2)
     if t[-1] < 0.999 * t_total:
         raise MeasError(f"{path}: the run stopped at {t[-1]:.4g} s of {t_total:.4g} s")
-    return float(np.trapezoid(idd, t) / (t[-1] - t[0]))
+    full = 0
+    for ta in t_wakes:
+        final = float(np.interp(ta + t_awake - 100e-9, t, env))
+        a = float(np.interp(ta + t_full, t, env))
+        if final > 10e-3 and abs(20 * np.log10(a / final)) <= 1.0:
+            full += 1
+    return float(np.trapezoid(idd, t) / (t[-1] - t[0])), full
 
 
 def transistor_startup(raw, t_wake, t_end, window):

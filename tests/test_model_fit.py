@@ -119,3 +119,24 @@ def test_id_dev_monotonic_and_continuous():
     k = np.searchsorted(vgs, 0.0)
     slope = np.log(i[k + 10] / i[k]) / (vgs[k + 10] - vgs[k])
     assert slope == pytest.approx(1 / (1.3 * 0.0259), rel=0.05)
+
+
+def test_mean_supply_and_wakes(tmp_path):
+    # two wakes of 20 us in 2 ms: 7 mA awake, 3 uA asleep; the second envelope stays low
+    t = np.concatenate([np.linspace(0, 2e-3, 20001), [10e-9 + 30e-9, 1e-3 + 10e-9 + 30e-9]])
+    t = np.unique(t)
+    awake = ((t > 10e-9) & (t < 10e-9 + 20e-6)) | ((t > 1e-3 + 10e-9) & (t < 1e-3 + 10e-9 + 20e-6))
+    idd = np.where(awake, 7e-3, 3e-6)
+    env = np.where(awake, 0.5, 0.0)
+    env[(t > 1e-3 + 10e-9) & (t < 1e-3 + 10e-9 + 5e-6)] = 0.1   # the second wake grows late
+    write_cols(tmp_path / "w.dat", [t, idd, env], ["time", "idd", "env"])
+    i, n = mf.mean_supply(str(tmp_path / "w.dat"), 2e-3, [10e-9, 1e-3 + 10e-9], 20e-6)
+    assert i == pytest.approx(0.02 * 7e-3 + 0.98 * 3e-6, rel=0.01)
+    assert n == 1
+
+
+def test_mean_supply_short_run_fails(tmp_path):
+    t = np.linspace(0, 1e-3, 101)
+    write_cols(tmp_path / "w.dat", [t, t * 0, t * 0], ["time", "idd", "env"])
+    with pytest.raises(MeasError):
+        mf.mean_supply(str(tmp_path / "w.dat"), 2e-3, [10e-9], 20e-6)
