@@ -61,12 +61,17 @@ def read_printed(path, names):
     """Values printed as 'name = number' (ngspice print > file, echo >> file)."""
     if not os.path.exists(path):
         raise MeasError(f"{path}: missing")
-    text = open(path).read()
+    with open(path) as fh:
+        return read_printed_text(fh.read(), names, path)
+
+
+def read_printed_text(text, names, what="supply run"):
+    """The same from a log's text."""
     out = []
     for n in names:
         m = re.search(rf"^\s*{re.escape(n)}\s*=\s*(\S+)", text, re.M)
         if not m:
-            raise MeasError(f"{path}: no value for {n}")
+            raise MeasError(f"{what}: no value for {n}")
         out.append(float(m.group(1)))
     return out
 
@@ -305,7 +310,7 @@ def fit_all(d, vdd, temp, supply_log):
     p["ib0"] = ib_final / (np.tanh(0.45 / p["vk"]) * (1 + p["lam"] * 0.05))
     p["rpu"] = (vdd - 0.8) / max(-float(ix[0]), 1e-9)
     p["tx1"], p["tx2"], _, fig["fit_ix_rise_rms_pct"] = fit_rise(t, ix, tw + 0.05e-9, "IX")
-    p["ts"] = 0.2e-9
+    p["ts"] = 0.2e-9   # not fitted: the stage's top switch after WAKE, an estimate of its inverter's delay
 
     p["kg"], fig["pair_g_on_ms"] = fit_kg(d, p, vdd, ut)
     sp, fig["fit_stage_rms_ua"] = fit_stage(d, vdd)
@@ -328,16 +333,6 @@ def fit_all(d, vdd, temp, supply_log):
     fig["tb_ns"] = (p["tb1"] + p["tb2"]) * 1e9
     fig["tx_ns"] = (p["tx1"] + p["tx2"]) * 1e9
     return p, fig
-
-
-def read_printed_text(text, names):
-    out = []
-    for n in names:
-        m = re.search(rf"^\s*{re.escape(n)}\s*=\s*(\S+)", text, re.M)
-        if not m:
-            raise MeasError(f"supply run: no value for {n}")
-        out.append(float(m.group(1)))
-    return out
 
 
 # ---------------------------------------------------------------- the model's own decks

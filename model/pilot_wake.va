@@ -31,9 +31,11 @@
 // tail current (wb: tb1, tb2, with the overshoot its block run shows, kov, to1, to2: the
 // difference of two first-order lags, zero once settled) and the stage's IX (wx: tx1, tx2);
 // ws, the stage's top switch, follows WAKE within ts.
-// Every parameter comes from block simulations of the transistors at the same corner
-// (benches/model.py: DC and AC of the pair, the stage and the tank, a wake transient of the
-// bias block into the tail and of the stage alone, DC of the macro's supply). Continuous
+// Every parameter but three comes from block simulations of the transistors at the same
+// corner (benches/model.py: DC and AC of the pair, the stage and the tank, a wake transient of
+// the bias block into the tail and of the stage alone, DC of the macro's supply): lt is the
+// specification's coil, fref the reference of the loss's frequency term, and ts, the stage's
+// top switch after WAKE, is set at 0.2 ns, an estimate of its wake inverter's delay. Continuous
 // time only: no cross, timer, transition, idtmod or absdelay (they compile and are wrong);
 // events come from the deck's PWL sources.
 //
@@ -58,7 +60,8 @@ module pilot_wake_va(vdd, wake, code3, code2, code1, code0, vtune, env, vb, vc, 
   parameter real cva = 70e-15;    // varactor: C = -cva tanh((vtune - vvm) / svm), about its mid
   parameter real vvm = 0.6;
   parameter real svm = 0.3;
-  parameter real gw = 3e-3;       // coil loss as a parallel conductance at fref, scaling as (fref/f)^2
+  parameter real gw = 3e-3;       // the loss's term scaling as (fref/f)^2 (the coil's; the fit may give it
+                                  // either sign, the bank's loss rising with f against it)
   parameter real fref = 2.44e9;
   parameter real g0 = 0.5e-3;     // the rest of the tank's loss at code 0
   parameter real dg0 = 0.0;       // bank bit 0..3, loss added when on
@@ -95,7 +98,7 @@ module pilot_wake_va(vdd, wake, code3, code2, code1, code0, vtune, env, vb, vc, 
   parameter real lx = 0.0;
   parameter real tx1 = 1e-9;      // IX after WAKE: two first-order stages
   parameter real tx2 = 1e-9;
-  parameter real ts = 0.2e-9;     // the stage's top switch after WAKE
+  parameter real ts = 0.2e-9;     // the stage's top switch after WAKE (an estimate, not fitted)
   parameter real cx = 2e-12;      // vbias node: CX and the stage's devices
   parameter real cg = 7e-12;      // the two RB-CB branches: CB + Cgs each, in parallel
   parameter real rbe = 500;       // RB / 2

@@ -40,18 +40,16 @@ one 50 uA line as a voltage (design notes). Logic: `logic/rtl/band_cal.sv`, with
 ## Results
 
 Every row of the specification, with its limit and the worst figure over the corners it is
-judged at, from `signoff run signoff/pilot_wake.toml` of 2026-12-23 06:11 UTC on commit
-9388eb2 (`make test`: 28 minutes on 8 cores for the three configurations). The drawn core
-(vco_pair and startup, `layout/vco_core.py`) is extracted and simulated in the whole
-circuit; the blocks that the specification does not have drawn (tank, bank, varactor,
+judged at, from the clean-clone CI run of commit affbe28 (`.ci/run` with an empty HOME,
+2026-12-23 09:12 UTC: `make test` 1959 s on 8 cores for the three configurations). The
+drawn core (vco_pair and startup, `layout/vco_core.py`) is extracted and simulated in the
+whole circuit; the blocks that the specification does not have drawn (tank, bank, varactor,
 bias, CML chain) are simulated from their schematics, which signoff's table writes as "met
-on the schematic". That run ended SIGNOFF FAIL on five items, the four rows not built yet and the
-project's own device_voltage_cal row, before the last was entered in `signoff/pending`;
-all five now stand first there. The clean-clone CI run of commit e61d452 (`.ci/run` with an
-empty HOME, 2026-12-23 06:53 UTC, `make test` 1857 s on 8 cores) gave the same figures and
-ended SIGNOFF OPEN: not signed off. The drawn leaves' own configurations,
-`signoff/vco_pair.toml` and `signoff/startup.toml`, end SIGNOFF PASS (DRC clean, LVS
-matched, their rows and the two planted faults).
+on the schematic". `signoff/pilot_wake.toml` ended SIGNOFF OPEN: 25 of its 26 rows met, the
+one missed (the project's own device_voltage_cal) stands in `signoff/pending`, and its four
+planted faults were caught. Not signed off. The drawn leaves' own configurations,
+`signoff/vco_pair.toml` and `signoff/startup.toml`, ended SIGNOFF PASS (DRC clean, LVS
+matched, their rows and their planted faults).
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
@@ -67,8 +65,10 @@ matched, their rows and the two planted faults).
 | band top, code 0 | >= 2.61 GHz | 2.652 GHz | ss_hot | met, extracted core |
 | band bottom, code 15 | <= 2.27 GHz | 2.219 GHz | ff_hot | met, extracted core |
 | band-select bench failures | 0 | 0 | - | met |
-| model start-up error | +-20% | - | - | open: model not built |
-| counter setup / hold slack, violations | >= 0 ns / >= 0 ns / 0 | - | - | open: flow not built |
+| Verilog-A model start-up against the transistors | +-20% | +8.5% | ff_hot (-3.8 to +8.5%) | met, extracted core |
+| counter setup slack at 750 MHz, 5% derate | >= 0 ns | 0.139 ns | slow Liberty | met, routed |
+| counter hold slack, 5% derate | >= 0 ns | 0.097 ns | fast Liberty | met, routed |
+| counter layout: DRC, routing and timing violations | 0 | 0 | both | met, routed |
 | stretch: start-up | <= 20 ns | 16.5 ns | ss_hot | met, extracted core |
 | stretch: VBIAS noise at 1 MHz (.noise, an estimate) | <= 0.409 nV/rtHz | 21.4 nV/rtHz | ff_hot | missed after three recorded attempts (best 13.9) |
 
@@ -89,14 +89,19 @@ The project's own rows (the design review's findings; limits are the design's bu
 | IB/ibt over VCM 0.30 to 0.45 V, drawn pair alone (RV-2) | 12 to 13 | 12.26 to 12.75 | ss_hot / ff_hot | met, extracted leaf |
 | bias loop phase margin, two-pole fit (RV-3, an estimate) | >= 60 deg | 90 deg | all | met, extracted core: first order, no overshoot |
 | divider leaves its balanced point, 10 seeds (RV-5) | <= 20 ns | 2.9 ns | tt, seed 5 | met |
+| band-select reset test failures (DR-3) | 0 | 0 | - | met |
 | the core's loss on the tank, drawn pair alone | >= 2 kohm | 2.58 kohm | ss_cold | met, extracted leaf |
 | the stage's transition, drawn stage alone (DR-1) | 0.28 to 0.60 V | 0.325 / 0.552 V | ss_cold / ff_hot | met, extracted leaf |
 
-Per-corner figures, the DC table of the bias loop, the bias loop's step response, the
-amplitude window and the design failures met are in the datasheet and the design notes
-under `doc/`.
+The model's 1,000 wakes at 20 us awake per 1 ms (2%, start-up included) draw 138.2 uA on
+average at tt (120.1 to 154.4 uA over the corners); its code-by-varactor table is
+`model/freq_table.txt`. Per-corner figures, the model's parameters, the DC table of the
+bias loop, the bias loop's step response, the amplitude window and the design failures
+met are in the datasheet and the design notes under `doc/`.
 
 ![start-up at the four corners](doc/startup_corners.png)
+
+![the model and the transistors from WAKE](doc/model_startup.png)
 
 ![calibration at tt](doc/cal_tt.png)
 
@@ -105,7 +110,8 @@ under `doc/`.
 ## Use
 
 Two commands do all the set-up on a fresh machine with the EDA image (ngspice, Icarus
-Verilog, KLayout, Magic, Netgen, signoff):
+Verilog, KLayout, Magic, Netgen, OpenVAF, OpenROAD-flow-scripts with OpenROAD and Yosys,
+signoff):
 
 - `make sim`: the main job. Builds the logic for d_cosim, draws and extracts the core, runs
   the cal bench at tt (the whole circuit waking, with a 30 ns sleep inside the first gate,
@@ -120,7 +126,11 @@ vco_core) and `make reduced` its leaves' extracted netlists with their parallel 
 merged (`layout/reduce.py`), the netlists the macro's benches simulate. `make dc` prints the
 bias loop's DC table at the four corners (DR-1); `make blocks` runs the CML chain's and the
 bias block's own decks at the four corners (the bias block's is also run by CI, for its
-rows; the others are listed in `signoff/pending`).
+rows; the others are listed in `signoff/pending`). `make table` runs the model bench
+(`benches/model.py`) at the four corners and writes `model/freq_table.txt` anew; `make
+plots` draws the datasheet's plots from the last `signoff run`. In `logic/`: `make -C
+logic tb` (the fsm bench), `make -C logic reset` (the reset test), `make -C logic flow`
+(band_cal through OpenROAD-flow-scripts at 750 MHz, then its sign-off timing).
 
 ## Sign-off
 
@@ -129,15 +139,20 @@ PASS is signed off; SIGNOFF OPEN means every failing item is on the pending list
 `signoff/pending`, with its figure and reason. `signoff/pilot_wake.toml` holds the leaf
 blocks, the drawn leaves' layouts and the benches, includes the locked limits
 (`signoff/pilot_wake.limits.toml`, an equal copy of the specification's) and adds the
-project's own rows. `signoff/vco_pair.toml` and `signoff/startup.toml` (kind analog) run DRC,
-LVS and extraction of each drawn leaf, its rows on the leaf alone, and a planted fault each
-(`tests/faults/`).
+project's own rows. Its benches include the model bench (a command: the Verilog-A model
+against the transistors at each corner), the fsm bench and the reset test (Icarus), and the
+logic's flow, and it plants four faults (`tests/faults/`: the bank's MSB short of units, and
+three slips in band_cal). `signoff/vco_pair.toml` and `signoff/startup.toml` (kind analog)
+run DRC, LVS and extraction of each drawn leaf, its rows on the leaf alone, and a planted
+fault each.
 
 ## Layout
 
 - `cells/` blocks; `benches/` ngspice decks (with their shared harness, `harness.sp`) and
   their post scripts; `meas/` measurements (numpy, scipy) with `tests/`; `layout/` the
-  core's KLayout script and the finger reduction; `logic/` RTL, its bench and Makefile;
+  core's KLayout script and the finger reduction; `model/` the Verilog-A model, its table
+  (generated) and their generator and plots; `logic/` RTL, its benches, its flow
+  (`logic/flow/`) and Makefile;
   `signoff/` the configurations, the locked limits and the pending list; `doc/` the
   datasheet, the review table (`review.md`), design notes (`notes.md`) and plots.
 - Build output stays under `build/`.

@@ -1,10 +1,11 @@
 # pilot-wake: design notes
 
-Design failures met while building the first whole circuit (issue 2) and while making it
-class-C and drawing its core (issue 6), each with its cause and fix; the DC table of the
+Design failures met while building the first whole circuit (issue 2), while making it
+class-C and drawing its core (issue 6), and while building the Verilog-A model and the
+logic's flow (issue 7), each with its cause and fix; the DC table of the
 bias loop (DR-1), the wake-path budget (DR-4), the bias loop's step response (RV-3), the
 amplitude window (RV-2), the attempts at the VBIAS noise stretch row (DR-7), and the
-layout. Figures name the run that made them: `signoff sim CONFIG BENCH --corner C`
+layout; the model and the band-select logic. Figures name the run that made them: `signoff sim CONFIG BENCH --corner C`
 runs are private configurations under `build/` that list the same cells and decks as
 `signoff/pilot_wake.toml`.
 
@@ -162,6 +163,54 @@ the tail gate voltage. The README's block list says the same.
     result against the schematic and Magic's capacitance): the loop bench in 2.3 minutes
     with the same figures (tau 14.8 against 15.0 ns, 7.73 against 7.95 pF), CI 27 to 31
     minutes.
+
+### The model and the logic (issue 7)
+
+31. **The model's tank loss carried the pair's own gain.** The first model_tank deck held the
+    pair at its class-C DC point, VGS 0.25 V: at ff_hot (VT ~0.38 V) it conducts in weak
+    inversion, and its gm entered the real part of the tank's impedance at resonance as a
+    negative conductance. Rp read 345 ohm at code 1000, above the coil's own (w L)^2 / R =
+    306 ohm; the model then oscillated at 0.766 V against the transistors' 0.547 V and its
+    start-up read -21.6% (private runs of the model bench, 2026-12-23). Fix: the pair held
+    off in the tank deck (VGS -0.1 V), so that its conduction enters the model only through
+    the describing function of eq. (2): 0.573 V, +4.6%.
+32. **The model's operating point was NaN.** WAKE and the code bits were read as V(x)/V(vdd),
+    0/0 at Newton's first iteration, where every node starts at 0. Fix: the logic levels are
+    scaled by max(V(vdd), 0.5).
+33. **The model grew faster than the transistors.** With kg from an AC run that drove one
+    drain with the pair off (0.91), the envelope grew at 1.59 against 1.21 /ns at tt (2.45
+    against 1.53 at ff_hot), and start-up read -11.5% at ss_cold and -11.4% at ss_hot. Two
+    causes: with one drain driven, Cgd carries no Miller charge (0.87 with both drains
+    driven in antiphase, as they swing); and a kg set from the pair's RF admittance at one
+    current (IB/2: 0.95) carried the fitted law's gm error into the currents the pair works
+    at (eq. (7)'s gm is 5% low at 1.3 mA and 9% high at 3.7 mA per device, against the DC
+    sweep's own derivative). The same kit models in a block transient of the tank with the
+    pair biased on at a fixed point grew at 1.62 /ns where the AC admittance predicted 1.63,
+    so the AC run is the right reference. Fix: kg fitted by least squares to the pair's
+    differential admittance at 2.4 GHz at six bias points, 0.06 to 6.5 mA per device,
+    weighted by gm: 0.82 to 0.85 over the corners. Start-up errors -1.9 / -3.8 / +1.9 /
+    +8.5% (tt / ss_cold / ss_hot / ff_hot, `make table` runs below).
+34. **The counter missed setup at 750 MHz** in the flow's first cut (slow corner, 5% derate):
+    -83 ps on flop, and4, nand3, or2, a22oi. The library's gates take 0.25 to 0.3 ns at
+    1.08 V and 125 C, and clock-to-output plus setup take 0.5 of the 1.333 ns, so about
+    three gates fit. Moving the saturation test into a flop of its own still missed by 96 ps
+    (nand4, nor3, mux2). Fix: a 3-bit low part with its carry in its own flop, a 4-bit high
+    part loaded from a registered increment of itself (it steps at most once in 8 edges, so
+    the copy has settled), and a sticky overflow flag that reads the count as 127: +0.139 ns
+    (logic/rtl/band_cal.sv; the old and new RTL were run side by side on a scratch bench,
+    320,870 div edges in 400 random runs with short sleeps and 84,840 edges at saturation:
+    no difference in count, code or done).
+35. **Flow traps (OpenROAD 26Q2, the stock flow).** `sta::max_fanout_violation_count` crashed
+    in a fresh session (signal 11): `report_check_types -max_fanout` runs first.
+    `drt::check_drc` after `extract_parasitics` in the same session reported 431 shorts,
+    min-area and spacing markers that the router and a clean session do not see: the layout
+    checks run before extraction. The clock tree's dummy loads have undriven outputs, which
+    the annotation check skips. `check_setup` warned of wake without an input delay: an
+    unclocked 0 ns input delay with a 1.333 ns max delay. The flow's make does not rebuild
+    when config.mk or the SDC change: `logic/flow/run.sh` starts from an empty build/flow.
+36. **The fsm bench could run for ever.** A slip that kept done from resetting left a WAKE
+    pulse run waiting for a gate that never opened. Fix: that wait is bounded at 1500 ns and
+    counted as a failure.
 
 
 The CML and bias figures are from the block decks `benches/blk_cml.sp` and
@@ -396,3 +445,101 @@ same decks in brackets), tt / ss_cold / ss_hot / ff_hot: pair_dc ib_ratio_lo (vc
 12.402 / 12.435 / 12.258 / 12.367 (12.403 / 12.437 / 12.260 / 12.369), ib_ratio_hi
 (0.45 V) 12.669 / 12.632 / 12.642 / 12.749 (12.671 / 12.634 / 12.644 / 12.750); stage_dc
 vcm_t_v 0.4350 / 0.3248 / 0.3654 / 0.5524 V (0.4315 / 0.3223 / 0.3627 / 0.5477).
+
+## The Verilog-A model (model/pilot_wake.va)
+
+What it carries, in its own equations (the file's header): the envelope A of the tank,
+C dA/dt = (I1 - G A)/2 (1), with I1 the fundamental of the pair's differential current by
+quadrature over half a period (2); vcm on CTAIL against the tail, CT dvcm/dt = Ipair - IB
+(3); vbias on CX driven by the start-up stage (4) through the RB-CB branches (5); f = 1/(2 pi
+sqrt(L C(code, VTUNE))) (6); an EKV-style law for a pair device (7); the stage's pMOS through
+RX against IX (8); first-order wake states for the tail current (with the overshoot its
+block run shows) and for IX; the supply current asleep and awake. Continuous time only.
+
+Where each parameter comes from, at every corner, in the model bench's own block runs
+(benches/model.py; never from the start-up transient it is compared with):
+
+| block run | deck | parameters |
+|---|---|---|
+| pair I-V, tail off, vcm 0.2 / 0.4 / 0.6 V and the drains 0.3 V lower | model_pair.sp | beta, vt0, gam, eta, nsub, theta (eq. 7) |
+| pair's differential admittance at 2.4 GHz, off and at six on-currents | model_pair.sp | kg |
+| tail current over vcm at 200 uA | model_pair.sp | vk, lam |
+| vbias port at 1 and 100 MHz; vcm node at 10 MHz | model_pair.sp | cg, rbe; ct |
+| stage current into vbias over vcm at eight vbias levels; vbias node at 10 MHz | model_stage.sp | gs, v0, vs, rtop, ix0, vxn, lx; cx |
+| tank, bank, varactor, the pair held off, buffer: AC resonance and Rp, 16 codes x 5 VTUNE | model_tank.sp | c0, dc0..3, cva, vvm, svm; gw, g0, dg0..3, gv |
+| the bias block into the pair's tail, and the stage, from WAKE (60 ns transient, no tank) | model_wake.sp | ib0, tb1, tb2, kov, to1, to2; tx1, tx2; rpu |
+| the macro at DC, awake and asleep | model_supply.sp | ia, isl; gcm (vcm's level asleep) |
+
+Figures from the model bench at each corner (`make table`, 2026-12-23 09:06 UTC, commit
+047c859, the drawn core extracted; the clean-clone CI run of commit affbe28 gave the same
+figures, digit for digit):
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| start-up, transistors, ns | 9.672 | 14.246 | 16.508 | 10.564 |
+| start-up, model, ns | 9.484 | 13.713 | 16.819 | 11.466 |
+| model_startup error, % (limit +-20) | -1.94 | -3.75 | +1.88 | +8.54 |
+| amplitude, transistors / model, V | 0.489 / 0.493 | 0.441 / 0.445 | 0.435 / 0.441 | 0.547 / 0.557 |
+| frequency at code 1000, transistors / model, GHz | 2.348 / 2.337 | 2.278 / 2.260 | 2.269 / 2.260 | 2.435 / 2.427 |
+| IB, mA (the bias block into the tail, vcm 0.45 V) | 2.547 | 2.470 | 2.476 | 2.630 |
+| kg | 0.819 | 0.847 | 0.854 | 0.821 |
+| pair's negative conductance at IB/2, mS | 9.11 | 9.65 | 8.70 | 8.81 |
+| cx / cg / ct, pF | 2.12 / 6.99 / 9.67 | 2.32 / 7.62 / 10.39 | 2.32 / 7.62 / 10.74 | 1.94 / 6.36 / 8.56 |
+| IX, mA | 0.249 | 0.186 | 0.157 | 0.316 |
+| fit residuals: pair I-V rms %, stage rms uA, tank f max MHz | 3.2, 6.7, 2.2 | 2.8, 4.5, 2.6 | 1.8, 3.8, 2.7 | 3.0, 9.8, 1.5 |
+| macro at DC awake, mA / asleep, uA | 6.907 / 0.065 | 6.243 / 0.002 | 5.998 / 0.159 | 7.557 / 3.296 |
+| 1,000 wakes, 20 us per 1 ms: mean supply current, uA | 138.2 | 124.9 | 120.1 | 154.4 |
+
+Every one of the 1,000 wakes reached 1 dB of its envelope within 40 ns (the bench fails
+otherwise). The mean is, to 0.1%, the duty cycle times the awake current plus the rest
+times the sleep current: the start-up transient adds nothing visible at 2%.
+
+Limits of the model, seen in these runs:
+- The model's envelope overshoots more after WAKE than the transistors' (peak 0.540 against
+  0.520 V at tt, 0.719 against 0.646 V at ff_hot, the same runs), which is most of the
+  +8.5% at ff_hot: the tail's overshoot is a fitted lag pair from a block run with vcm held,
+  and the pair's law (eq. 7) is 9% high in gm at the pulses' currents (failure 33).
+- The frequency is small-signal (the tank's AC resonance with the pair held off): 0.2 to
+  0.8% under the oscillating transistors at codes 0, 8 and 15 (band and startup benches of
+  the same corner). The varactor's curve is the small-signal C-V, sharper than the
+  large-signal one (the effective capacitance at balance, the varactor seed's eq. (1), is
+  an average over the swing): the table's step between VTUNE 0.5 and 0.75 VDD is ~90 MHz.
+- The supply current is DC (the CML stages draw their tail currents switching or not); the
+  oscillating macro's cycle average at tt is 8.361 mW / 1.2 V = 6.97 mA against the DC 6.91.
+
+The fault that moves the model's figures (tests/faults/bank_msb_short.patch, bit 3 with 4
+units where the design has 8): on a patched copy the band bench at ff_hot read code 15 at
+2.363 GHz (row band_bottom, limit 2.27: caught), and the model bench at tt fitted a table
+with code 8 at 2530 MHz (2337 in the committed table), code 15 at 2263 (2121) and code 7 at
+2412 (2390), under code 8:
+the MSB step is no longer the largest and the search's monotonic assumption is broken
+(private runs of 2026-12-23 on commit 49db148 with the patch).
+
+## The band-select logic (issue 7)
+
+The architecture's later parts name Verilator for the band_cal bench; the fsm bench and the
+reset test run on Icarus, as the cal bench's d_cosim does (one simulator for the RTL; the
+Makefile's `lint` target runs Verilator's lint).
+
+- The fsm bench takes its VCO's frequency per code from the model's table
+  (model/freq_table.txt, VTUNE mid-scale): tt's table scaled across 2.44 GHz in steps of a
+  tenth of a count, each corner's table unscaled, the table scaled over the counter's
+  range (code 15 at 3.25 and 3.6 GHz: the saturating count must end the search on code
+  15), and the DR-3 WAKE pulses. A table that is missing, short or does not parse is a
+  failure.
+- The reset test (logic/tb/band_cal_reset_tb.sv): four power-up orders with every register
+  and input X, then 388 sleeps at edges and phases of clk_ref with clk_div running, stopped
+  high or low, X or undriven; code and done never unknown after WAKE first falls, 1000 and 0
+  asleep, and the release timing of the two-flop synchroniser (code first changes on the
+  8th clk_ref edge after WAKE, done on the 23rd).
+- Faults: ref_sync_one_flop (caught by the reset test's release timing: 353 failures;
+  the fsm bench passes it, 22 cycles against its limit of 24), keep_98 (the fsm bench's
+  guarantee: 701 failures), count_wraps (the fsm bench's runs over the counter's range: 16
+  failures; private runs with the provisional table, 2026-12-23). A dropped stage of the
+  div domain's synchroniser is caught by neither (pending: div_sync_fault).
+- The flow (logic/flow/run.sh): the stock OpenROAD-flow-scripts flow on ihp-sg13g2, 160 um
+  die, CORNERS slow fast, clk_div 1.333 ns and clk_ref 40 ns as asynchronous domains with the
+  crossings bounded by max delays (band_cal.sdc), then each corner timed alone on the routed
+  design with 5% derate. In the CI run of affbe28: setup slack 0.139 ns (clk_div, slow),
+  hold slack 0.097 ns (clk_div, fast), no violation of any kind; 140 cells, 33 flops, 2,638
+  um2 of cells; the flow took 55 s on 2 cores.

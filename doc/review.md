@@ -3,10 +3,12 @@
 The faults found in the plan (the project's design review of the plan, one round, DR-1 to
 DR-8), the cases of its second review (issue 4), and the findings of the review of the
 first whole circuit (RV-1 to RV-5), each with the test or run that closes it and its state.
-Figures: `signoff run signoff/pilot_wake.toml` of 2026-12-23 06:11 UTC on commit 9388eb2
-with the drawn core extracted (vco_pair and startup; the blocks that are not drawn from
-their schematics), and the two drawn leaves' own runs (signoff/vco_pair.toml,
-signoff/startup.toml: SIGNOFF PASS) of the same commit, unless another run is named. Issue 4 asked for its cases to be entered in doc/design_review.rst; the
+Figures: the clean-clone CI run of commit affbe28 (2026-12-23 09:12 UTC: `signoff run` of
+signoff/pilot_wake.toml with the drawn core extracted, vco_pair and startup, the blocks that
+are not drawn from their schematics; and the two drawn leaves' own runs, signoff/vco_pair.toml
+and signoff/startup.toml: SIGNOFF PASS), unless another run is named. Its transistor
+figures are those of the earlier run of 2026-12-23 06:11 UTC on commit 9388eb2, row for
+row. Issue 4 asked for its cases to be entered in doc/design_review.rst; the
 project keeps one review table, this one, and they are entered here.
 
 States: **closed** (the test or run exists and passes; 'with the extracted core' where the run had the drawn core extracted), **open** (with the reason),
@@ -15,11 +17,11 @@ States: **closed** (the test or run exists and passes; 'with the extracted core'
 | id | fault | test or run that closes it | state |
 |---|---|---|---|
 | DR-1 | Eq. (5) with a fixed IX cannot hold VCM in its window | `startup.sp` takes IX from a replica branch (VDD - Rref - pMOS with its gate at 0 - nMOS diode), RX = rho Rref; DC table of VCM, VBIAS, IX, IB at the four corners (`make dc`, bench `dc`), kept in the design notes; the startup bench prints `vcm_v` at every corner; rows amplitude and startup_time at ss_cold and ss_hot | closed with the extracted core: the DC table (design notes) holds VCM at 0.28 to 0.51 V over the corners, above the cascoded tail's compliance at the slow corners (0.51 V at ff_hot is over the plan's 0.35 V: a budget, listed in `signoff/pending`: vcm_window); the drawn stage's transition, row stage_vcm_t, 0.325 (ss_cold) to 0.552 V (ff_hot); amplitude (0.435 V) and start-up (16.5 ns) met at ss_cold and ss_hot |
-| DR-2 | The 1 mV imbalance is gone before the pair has gain; `.ic` on the tank is wrong | every oscillating deck (`startup.sp`, `hop.sp`, `band.sp`, `cal.sp`, `loop.sp`) takes C_diff x 1 mV as a 40 ps differential current pulse at each WAKE edge from the shared harness (`benches/harness.sp`), stated in the netlist; no `.ic` on the tank. The model bench (same kick) and the model_startup row | open: the model and its bench are not built (`signoff/pending`: model, DR-2); the transistor benches carry the kick |
-| DR-3 | A short sleep during calibration leaves a wrong code with done high | `band_cal.sv`: WAKE low resets both clock domains asynchronously, each released through its own synchroniser; the cal bench drops WAKE for 30 ns inside the first gate at every corner and counts from the last WAKE rise; the fsm bench (`logic/tb/band_cal_tb.sv`) pulses WAKE shorter than a ref period at each phase of a gate | closed: the fsm bench (`make -C logic tb`, the fsm sign-off bench) reports failures = 0 over 960 WAKE pulses of 1 to 39 ns at 20 phases of each gate; the cal bench with the 30 ns drop calibrates at all four corners with the extracted core |
+| DR-2 | The 1 mV imbalance is gone before the pair has gain; `.ic` on the tank is wrong | every oscillating deck (`startup.sp`, `hop.sp`, `band.sp`, `cal.sp`, `loop.sp`) takes C_diff x 1 mV as a 40 ps differential current pulse at each WAKE edge from the shared harness (`benches/harness.sp`), stated in the netlist; no `.ic` on the tank. The model bench (`benches/model.py`) injects the same charge, by the same PWL, into the Verilog-A model's envelope and runs the transistors' start-up deck itself; row model_startup | closed with the extracted core: the model's start-up within -3.75 to +8.54% of the transistors' at the four corners (9.48 against 9.67 ns at tt, 11.47 against 10.56 ns at ff_hot) |
+| DR-3 | A short sleep during calibration leaves a wrong code with done high | `band_cal.sv`: WAKE low resets both clock domains asynchronously, each released through its own synchroniser; the cal bench drops WAKE for 30 ns inside the first gate at every corner and counts from the last WAKE rise; the fsm bench (`logic/tb/band_cal_tb.sv`) pulses WAKE shorter than a ref period at each phase of a gate | closed: the fsm bench (`make -C logic tb`, the fsm sign-off bench) reports failures = 0 over 960 WAKE pulses of 1 to 39 ns at 20 phases of each gate; the cal bench with the 30 ns drop calibrates at all four corners with the extracted core; the reset test (`logic/tb/band_cal_reset_tb.sv`, row reset_bench) starts four power-up orders with every register and input X and sleeps 388 times at edges and phases of clk_ref with clk_div running, stopped, X or undriven: 0 failures (code and done never unknown, 1000 and 0 asleep, the synchroniser's release on the 8th and 23rd edges); the fault ref_sync_one_flop is caught by it |
 | DR-4 | The 5 ns bias budget ignores slewing | C dV/I per wake-path node at ss_hot in the headers of `vco_pair.sp`, `startup.sp`, `bias.sp` and in the design notes; a wake-edge precharge of the tail mirror's gates (vco_pair: CP); the startup bench prints `bias_ns` (tail current at 90%) and `startup_ns` at every corner; startup_time row | closed with the extracted core: bias_ns 1.1 (ff_hot) to 4.6 ns (ss_cold), under the 5 ns budget, and start-up 9.7 to 16.5 ns against 40 (stretch 20) |
 | DR-5 | The hop ripple window started at the settle instant | `post_hop.py` takes ripple from a fixed 30 ns after each hop to the next hop or the end (second review, case 1), never from the settle instant; `tests/test_hop.py` (settling tail plus known ripple; the 30 MHz ring of case 1); hop_ripple row | closed: the synthetic test passes and hop_ripple is met at every corner (worst 1.20% at ss_hot with the extracted core) |
-| DR-6 | The band edges had no margin for the MIM corner, and the search truncated | bank of 15 LSB of ~71 fF diff, fixed MIM chosen for code 0 ~2.8 GHz and code 15 ~2.16 GHz at tt; band rows at every corner; `band_cal.sv` keeps a bit at a count >= 97; cal rows; the fsm bench sweeps the frequency finer than one count | closed with the extracted core: band rows met at every corner (code 0 >= 2.652 GHz, code 15 <= 2.219 GHz); the fsm bench's sweep of 291 frequencies finer than a count chose codes within -37.4 MHz; cal rows met at every corner (-31.3 to +22.5 MHz) and seed (-34.0 to +15.9 MHz) |
+| DR-6 | The band edges had no margin for the MIM corner, and the search truncated | bank of 15 LSB of ~71 fF diff, fixed MIM chosen for code 0 ~2.8 GHz and code 15 ~2.16 GHz at tt; band rows at every corner; `band_cal.sv` keeps a bit at a count >= 97; cal rows; the fsm bench sweeps the frequency finer than one count | closed with the extracted core: band rows met at every corner (code 0 >= 2.652 GHz, code 15 <= 2.219 GHz); the fsm bench, its VCO now from the Verilog-A model's table, swept 352 frequencies finer than a count and chose codes within 37.9 MHz (the fault keep_98, the plan's first threshold, is caught by it with 701 failures); cal rows met at every corner (-31.3 to +22.5 MHz) and seed (-34.0 to +15.9 MHz) |
 | DR-7 | The VBIAS noise stretch target is about 30 dB beyond the stage | the noise bench prints `vbias_nv` and its three largest contributors; vbias_noise stretch row; three recorded attempts at the stage (design notes) | closed as an estimate: 17.0 to 21.4 nV/rtHz over the corners with the extracted core, led by the stage's IX mirror; the best attempt reached 13.9 nV/rtHz (tt), 30.6 dB short; the stretch row is printed as missed and listed in `signoff/pending` |
 | DR-8 | Six-cycle search steps leave 80 ns of the 1.2 us | `band_cal.sv`: five ref cycles a step, code 1000 held asleep, the first gate at the synchronised wake; the fsm bench prints the cycles from wake to done; wake_to_cal row | closed: the fsm bench prints 23 ref cycles (920 ns) from WAKE to done at most; wake_to_cal 890 ns at every corner with the extracted core |
 
@@ -39,11 +41,18 @@ States: **closed** (the test or run exists and passes; 'with the extracted core'
 | RV-4 | Power-down does not gate the reference: the benches do | a transmission gate driven by WAKE in series with IREF in `bias.sp`; every bench's reference stays on, with a ~0.2 V compliance and 0.2 pF of line, from a supply of its own (`benches/harness.sp`, one include for the supply, reference, macro, loads, kick and the divider's offset); the sleep bench prints the reference's own leakage into the gate; sleep_current row at ff_hot | closed: 3.30 uA asleep at ff_hot against 5 with the reference on (2.31 uA with the first cut's core and an ideal reference switched by the bench); the reference delivers 38 nA into the open gate asleep (its own supply, not counted) |
 | RV-5 | A simulation crutch and stale figures in product cells | the prescaler latch's loads are equal again; the benches state a 6 mV divider offset beside the tank's kick (`benches/harness.sp`); `benches/divider.sp` (no stated offset) runs ten mismatch seeds, row divider_starts; the comments in vco_pair.sp, startup.sp and bias.sp say what the netlist and the runs show | closed: the divider leaves its balanced point on its own mismatch within 2.9 ns at every seed; the hop, startup and cal rows are met with the symmetric latch (cal at tt read the same figures with and without the stated offset, design notes, failure 29) |
 
-Faults planted on the drawn core (issue 6, each a patch in `tests/faults/` whose first lines
-say it is a deliberate test bug; `signoff run` of each leaf's configuration plants it):
+Faults planted (each a patch in `tests/faults/` whose first lines say it is a deliberate
+test bug; `signoff run` of the configuration that lists it plants it in a copy): on the drawn
+core (issue 6, the leaves' configurations), and in the model's blocks and the logic (issue
+7, signoff/pilot_wake.toml: 4 of 4 caught in the run above):
 
 | fault | what it plants | caught by | state |
 |---|---|---|---|
 | rx_at_rref | a designer's slip in the bias loop, in the schematic and the layout alike: RX given the replica's Rref (rho ~1) | startup.toml, row stage_vcm_t on the extracted stage (no transition found at any corner but one) | caught |
 | rb_drawn_short | a layout slip that LVS does not catch (resistor bodies are not compared): RB drawn at half its length | vco_pair.toml, row core_loss on the extracted pair (1.33 to 1.82 kohm against at least 2) | caught |
+| bank_msb_short (issue 7) | a slip in a block whose AC run feeds the model's tank: the bank's MSB with 4 units where the design has 8 | pilot_wake.toml, row band_bottom (code 15 at ff_hot 2.363 GHz against at most 2.27, a private run of the patched copy); the model bench on the same copy fitted code 8 at 2530 MHz against 2337, code 7 under code 8 (design notes, the model) | caught |
+| ref_sync_one_flop (issue 7) | band_cal's ref-domain reset synchroniser with one flop | pilot_wake.toml, row reset_bench (the release one ref edge early) | caught |
+| keep_98 (issue 7) | band_cal keeps a bit at a count of 98, one count high | pilot_wake.toml, row fsm_bench (the guarantee of DR-6) | caught |
+| count_wraps (issue 7) | band_cal's 7-bit count wraps past 127 instead of saturating | pilot_wake.toml, row fsm_bench (the runs over the counter's range end on code 0) | caught |
+| div-domain synchroniser with one flop | not planted: tried on a scratch copy, it changes nothing at band_cal's outputs in a zero-delay simulation (every gate reloads the count long after the reset is released); neither logic bench fails | - | a missing check, listed in `signoff/pending` (div_sync_fault) |
 | CX left out | not planted: tried on the schematic, no row fails without CX (the loop bench at tt reads first order with 4.8 pF on vbias, UGB 23 MHz, no overshoot; start-up at ff_hot 10.4 ns; hop at ss_hot 21.6 ns, 1.28%) | - | a missing check, listed in `signoff/pending` (CX_fault) |
