@@ -13,7 +13,8 @@ vrefs vrefs 0 {vdd}
 biref vrefs iref i = 50u*tanh(max(v(vrefs,iref), 0)/0.1)
 cref iref 0 0.2p
 xb iref wake ibt ibuf ipre ic2c vdd 0 bias
-* the other lines into their blocks' diodes (as loads only)
+* the other lines into their blocks' input diodes, copies of cml_buf's XMD, cml_bias's and
+* cml2cmos's (as loads only: the bias block sees its real compliance)
 xbmd ibuf ibuf 0 0 sg13_lv_nmos w=2u l=0.2u ng=1
 xpmd ipre ipre 0 0 sg13_lv_nmos w=2u l=0.2u ng=1
 xcmd ic2c ic2c 0 0 sg13_lv_nmos w=1u l=0.2u ng=1

@@ -34,6 +34,15 @@ VT_FRACS_TANK = (0.0, 0.25, 0.5, 0.75, 1.0)   # model_tank's VTUNE points, x VDD
 Q_KICK = 2.127e-12 * 1e-3                     # benches/harness.sp: C_diff x 1 mV
 T_KICK = 40e-12
 T_WAKES0 = 10e-9        # the first of the 1,000 wakes
+# Each fit fails the run past its bound (the worst seen over the corners in the run of the
+# design notes, the Verilog-A model, in brackets): pair I-V rms 15% (3.2%), tail 5% (1.8%),
+# wake rises rms 15% (6.2%), stage rms 20 uA (9.8 uA, of IX 157 to 316 uA), tank frequency
+# 10 MHz (2.7 MHz; a quarter of a count) and loss 5% (1.2%)
+TAIL_MAX_PCT = 5.0
+RISE_RMS_PCT = 15.0
+STAGE_RMS_UA = 20.0
+TANK_F_MAX_MHZ = 10.0
+TANK_G_MAX_PCT = 5.0
 
 
 def read_wrdata(path, ncols):
@@ -133,6 +142,8 @@ def fit_kg(d, p, vdd, ut):
     vgs = vbk[1:] - 0.4
     gm = (id_dev(vgs + e, 0.4, vdd - 0.4, p, ut) - id_dev(vgs - e, 0.4, vdd - 0.4, p, ut)) / (2 * e)
     kg = float(np.sum(gm * (2 * dg + p["eta"] * gm)) / np.sum(gm * gm))
+    if not 0.5 <= kg <= 1.0:
+        raise MeasError(f"kg fit: {kg:.3f} outside 0.5..1 (a gate swing through CB above the drain's)")
     target = 0.5 * p["ib0"] * np.tanh(0.4 / p["vk"])
     if not idk[1] < target < idk[-1]:
         raise MeasError(f"kg: IB/2 = {target * 1e3:.3g} mA outside the run's {idk[1] * 1e3:.3g}..{idk[-1] * 1e3:.3g} mA")
@@ -152,7 +163,10 @@ def fit_tail(d):
         return (m - it / i04) * 100
 
     r = least_squares(res, [0.1, 0.05], bounds=([0.01, -1.0], [0.5, 1.0]))
-    return r.x[0], r.x[1], float(np.max(np.abs(r.fun)))
+    worst = float(np.max(np.abs(r.fun)))
+    if worst > TAIL_MAX_PCT:
+        raise MeasError(f"tail fit: worst {worst:.2f}% over {TAIL_MAX_PCT}%")
+    return r.x[0], r.x[1], worst
 
 
 def two_stage(t, t1, t2):
@@ -180,8 +194,10 @@ def fit_rise_overshoot(t, y, t0, what):
     r = least_squares(lambda x: m(x) - yn, [0.3, 0.3, 0.5, 3.0, 8.0],
                       bounds=([0.01, 0.01, 0.0, 0.05, 0.1], [10.0, 10.0, 5.0, 30.0, 60.0]))
     x = r.x
-    return (x[0] * 1e-9, x[1] * 1e-9, x[2], x[3] * 1e-9, x[4] * 1e-9, final,
-            float(np.sqrt(np.mean(r.fun ** 2)) * 100))
+    rms = float(np.sqrt(np.mean(r.fun ** 2)) * 100)
+    if rms > RISE_RMS_PCT:
+        raise MeasError(f"{what} rise fit: rms {rms:.1f}% over {RISE_RMS_PCT}%")
+    return x[0] * 1e-9, x[1] * 1e-9, x[2], x[3] * 1e-9, x[4] * 1e-9, final, rms
 
 
 def fit_rise(t, y, t0, what):
@@ -197,7 +213,10 @@ def fit_rise(t, y, t0, what):
         return two_stage(t, x[0] * 1e-9, x[1] * 1e-9) - yn
 
     r = least_squares(res, [1.0, 0.5], bounds=([0.01, 0.01], [30.0, 30.0]))
-    return r.x[0] * 1e-9, r.x[1] * 1e-9, final, float(np.sqrt(np.mean(r.fun ** 2)) * 100)
+    rms = float(np.sqrt(np.mean(r.fun ** 2)) * 100)
+    if rms > RISE_RMS_PCT:
+        raise MeasError(f"{what} rise fit: rms {rms:.1f}% over {RISE_RMS_PCT}%")
+    return r.x[0] * 1e-9, r.x[1] * 1e-9, final, rms
 
 
 STAGE_KEYS = ["gs", "v0", "vs", "rtop", "ix0", "vxn", "lx"]
@@ -230,6 +249,8 @@ def fit_stage(d, vdd):
     hi = [0.1, 1.5, 0.5, 2e4, 2e-3, 0.5, 1.0]
     r = least_squares(res, x0, bounds=(lo, hi))
     rms = float(np.sqrt(np.mean(r.fun ** 2)))
+    if rms > STAGE_RMS_UA:
+        raise MeasError(f"stage fit: rms {rms:.1f} uA over {STAGE_RMS_UA} uA")
     return dict(zip(STAGE_KEYS, r.x)), rms
 
 
@@ -282,6 +303,9 @@ def fit_tank(d, vdd):
     g = 1 / rp
     sol, *_ = np.linalg.lstsq(A, g, rcond=None)
     g_err = float(np.max(np.abs(A @ sol - g) / g) * 100)
+    if f_err > TANK_F_MAX_MHZ or g_err > TANK_G_MAX_PCT:
+        raise MeasError(f"tank fit: worst {f_err:.2f} MHz and {g_err:.2f}% over {TANK_F_MAX_MHZ} MHz "
+                        f"and {TANK_G_MAX_PCT}%")
     p = dict(c0=c0, dc0=d0, dc1=d1, dc2=d2, dc3=d3, cva=cva, vvm=vvm, svm=svm,
              gw=sol[0], fref=fref, g0=sol[1], dg0=sol[2], dg1=sol[3], dg2=sol[4], dg3=sol[5], gv=sol[6])
     return p, f_err, g_err, (code, vt, f0, rp)

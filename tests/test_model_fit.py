@@ -140,3 +140,13 @@ def test_mean_supply_short_run_fails(tmp_path):
     write_cols(tmp_path / "w.dat", [t, t * 0, t * 0], ["time", "idd", "env"])
     with pytest.raises(MeasError):
         mf.mean_supply(str(tmp_path / "w.dat"), 2e-3, [10e-9], 20e-6)
+
+
+def test_fit_rise_bad_shape_fails():
+    # a current that rings about its final value is no two-stage rise: the fit's bound fails it
+    t = np.linspace(0, 60e-9, 3001)
+    t0 = 5e-9
+    s = np.maximum(t - t0, 0)
+    y = (1 + 0.8 * np.sin(2 * np.pi * s / 6e-9) * np.exp(-s / 40e-9)) * (t >= t0)
+    with pytest.raises(MeasError):
+        mf.fit_rise(t, y, t0, "synthetic")

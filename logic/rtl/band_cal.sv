@@ -114,9 +114,10 @@ module band_cal (
   // domain on the gate's rising edge (that first edge counts as 1), so no reset
   // or clear crosses a domain; held when the gate is low; saturates at 127.
   // Built for 750 MHz at the slow corner with 5% derate, where a 7-bit
-  // increment with its carry and saturation tests in one cycle misses by about
-  // 0.1 ns (three or four gates after the flop fit, not five): here no flop
-  // sees more than three gates.
+  // increment with its carry and saturation tests in one cycle missed setup by
+  // 83 ps, and with the saturation test in a flop of its own by 96 ps (the
+  // flow's first cuts, design notes, failure 34): three or four gates after a
+  // flop fit, not five. Here no flop sees more than three gates.
   //   lo = count[2:0], a 3-bit counter; lo_full = (lo == 7), its carry into hi,
   //     kept exact in a flop of its own (set on the edge that counts 6 -> 7).
   //   hi = count[6:3], loaded with hi_inc on lo's carry. hi_inc = hi + 1 and

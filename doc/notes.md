@@ -490,6 +490,9 @@ figures, digit for digit):
 | macro at DC awake, mA / asleep, uA | 6.907 / 0.065 | 6.243 / 0.002 | 5.998 / 0.159 | 7.557 / 3.296 |
 | 1,000 wakes, 20 us per 1 ms: mean supply current, uA | 138.2 | 124.9 | 120.1 | 154.4 |
 
+Each fit fails the run past a bound set over the worst residual above (meas/model_fit.py:
+pair I-V rms 15%, tail 5%, wake rises rms 15%, stage rms 20 uA, tank frequency 10 MHz and
+loss 5%, kg 0.5 to 1), as does a tank run with no single resonance in 1.9 to 3.1 GHz.
 Every one of the 1,000 wakes reached 1 dB of its envelope within 40 ns (the bench fails
 otherwise). The mean is, to 0.1%, the duty cycle times the awake current plus the rest
 times the sleep current: the start-up transient adds nothing visible at 2%.
