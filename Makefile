@@ -11,6 +11,8 @@
 #   make table  the model bench at the four corners, then model/freq_table.txt (the model's
 #               code-by-varactor table, a generated file: model/table.py)
 #   make plots  the datasheet's plots from the last `signoff run` (build/signoff/pilot_wake)
+#   make venv   the project's own Python environment (build/venv: requirements.txt), which
+#               every target that runs Python uses; made on first use by sim and test
 # signoff is a tool the project needs: only its last line SIGNOFF PASS is signed off.
 
 CONFIG := signoff/pilot_wake.toml
@@ -19,8 +21,24 @@ CORNERS := tt ss_cold ss_hot ff_hot
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all logic layout reduced sim test pytest signoff dc blocks table plots clean
+# The project's Python (numpy, scipy, matplotlib, pytest: requirements.txt) lives in its own
+# environment under build/, made from the system's Python on first use, so that a fresh
+# machine needs nothing installed by hand; its bin/ comes first on PATH for every recipe, and
+# so for the post scripts and command benches that signoff starts (`python3 ...`).
+VENV := $(CURDIR)/build/venv
+PY_BASE ?= $(firstword $(wildcard /usr/bin/python3) python3)
+export PATH := $(VENV)/bin:$(PATH)
+export MPLCONFIGDIR := $(CURDIR)/build/mpl
+
+.PHONY: all venv logic layout reduced sim test pytest signoff dc blocks table plots clean
 all: sim
+
+venv: $(VENV)/.installed
+$(VENV)/.installed: requirements.txt
+	@[ -x $(VENV)/bin/python3 ] || $(PY_BASE) -m venv $(VENV) || { \
+	  echo "make venv: '$(PY_BASE) -m venv' failed: install Python's venv module (Debian: python3-venv)" >&2; exit 1; }
+	$(VENV)/bin/python3 -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 logic:
 	$(MAKE) -C logic
@@ -34,37 +52,39 @@ reduced: layout
 	for c in $(DRAWN); do signoff extract signoff/$$c.toml $$c && \
 	  python3 layout/reduce.py build/extracted/$$c.spice build/reduced/$$c.spice || exit 1; done
 
-sim: logic reduced
+# the plot goes under build/ (the datasheet's own plots change only through `make plots`)
+sim: venv logic reduced
 	signoff sim $(CONFIG) cal --corner tt --samples 0
-	python3 benches/plot_cal.py build/signoff/pilot_wake.sim.cal/spec/cal/tt/cal.raw -o doc/cal_tt.png
+	python3 benches/plot_cal.py build/signoff/pilot_wake.sim.cal/spec/cal/tt/cal.raw -o build/cal_tt.png
+	@echo "make sim: the calibration plot is build/cal_tt.png"
 
-pytest:
+pytest: venv
 	python3 -m pytest -q
 
 # every configuration runs whole, and the target fails if any of them failed
-signoff: logic reduced
+signoff: venv logic reduced
 	rc=0; for c in $(CONFIGS); do echo "---- signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
 
 test: pytest signoff
 	@echo "---- signoff/pending: rows, cells and faults not met or not built yet ----"
 	@cat signoff/pending
 
-dc: reduced
+dc: venv reduced
 	for c in $(CORNERS); do signoff sim $(CONFIG) dc --corner $$c || exit 1; done
 
-blocks: reduced
+blocks: venv reduced
 	for c in $(CORNERS); do for b in blk_cml blk_bias; do \
 	  signoff sim $(CONFIG) $$b --corner $$c || exit 1; done; done
 
 # the model bench at each corner at once (one ngspice thread each), then the table
-table: reduced
+table: venv reduced
 	pids=""; for c in $(CORNERS); do signoff sim $(CONFIG) model --corner $$c --out build/signoff/table_$$c \
 	  > build/table_$$c.log 2>&1 & pids="$$pids $$!"; done; rc=0; for p in $$pids; do wait $$p || rc=1; done; \
 	  [ $$rc -eq 0 ] || { tail -n 5 build/table_*.log; exit 1; }
 	python3 model/table.py model/freq_table.txt $(foreach c,$(CORNERS),build/signoff/table_$(c)/spec/model/$(c))
 
 RUN := build/signoff/pilot_wake/spec
-plots:
+plots: venv
 	python3 benches/plot_startup.py $(RUN)/startup -o doc/startup_corners.png
 	python3 model/plot_model.py $(RUN)/model -o doc
 	python3 benches/plot_hop.py $(RUN)/hop/tt/hop.raw -o doc/hop_tt.png

@@ -3,10 +3,13 @@
 * Architecture, "Benches" (cal) and "Wake and calibration timeline"; DR-2, DR-3, DR-6, DR-8.
 * REFCLK 25 MHz (rising edges at 0, 40, 80 ... ns). WAKE rises at 13.3 ns, asynchronous to
 * REFCLK; band_cal releases its ref reset at 80 ns and opens the first gate at 120 ns (open
-* until 280 ns). WAKE then drops for 30 ns inside that gate (200 to 230 ns): the asynchronous
-* reset of both domains restarts the search (DR-3). From the last WAKE rise (230 ns) the gate
-* opens at 320 ns, the bits are read at 520, 720, 920 and 1120 ns, and done rises with the
-* final code at 1120 ns; the frequency is measured over the 460 ns after it.
+* until 280 ns). WAKE then drops for 30 ns inside that gate (135 to 165 ns, clear of the ref
+* edges at 120 and 160 ns): the asynchronous reset of both domains restarts the search
+* (DR-3). From the last WAKE rise (165 ns) the gate opens at 280 ns, the bits are read at
+* 480, 680, 880 and 1080 ns, and done rises with the final code at 1080 ns; the frequency is
+* measured from done + 20 ns to the end (110 ns), and the code-1000 frequency from 100 ns
+* after the last WAKE rise to the first code change (265 to 480 ns: the restarted search's
+* first gate; review RV-7, against the startup bench's at code 1000).
 * At each WAKE rise a differential charge of C_diff x 1 mV (2.127 fC at 2.44 GHz) is injected
 * between the tank nodes by a 40 ps triangular current pulse (DR-2: no .ic on the tank).
 * post_cal.py reads cal.raw: wake_to_cal_ns, freq_error_mhz, cal_code.
@@ -14,7 +17,7 @@
 
 .include benches/harness.sp
 
-.param tw1=13.3n tslp=200n twlen=30n tedge=20p
+.param tw1=13.3n tslp=135n twlen=30n tedge=20p
 .param tw2={tslp+twlen}
 * the harness's kicks (C_diff x 1 mV, 40 ps) at both WAKE rises
 .param twake={tw1} twake2={tw2}
@@ -33,15 +36,14 @@ adut [d_div d_ref d_wake] [d_done d_c3 d_c2 d_c1 d_c0] bandcal
 about [d_done d_c3 d_c2 d_c1 d_c0] [done code3 code2 code1 code0] calout
 .model calout dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p
 
-* reltol 1e-3 for this bench alone: it runs 14 times (4 corners, 10 mismatch seeds) over 1.6 us and
-* takes 2.3x less time than at the project's 1e-4; the startup bench at tt read the frequency
-* 8 MHz (0.36%) and the amplitude 1.2% low at 1e-3 (design notes, failure 11). The counter counts the same
-* simulated tank that freq_error_mhz is measured on.
-.option reltol=1e-3
+* The step control of every oscillating bench (architecture, Benches; review RV-7): steps of at
+* most 10 ps, the project's reltol 1e-4, trtol 1. At 20 ps and reltol 1e-3 this bench ran the
+* tank 25 MHz slow (design notes, failure 37). Its time is bought back by a run that ends 1.21 us
+* after power-up (the search restarted earlier) and by saving only the nodes the post script reads.
+.option trtol=1
 .control
-save v(xdut.tank_p) v(xdut.tank_n) v(wake) v(done) v(code3) v(code2) v(code1) v(code0) v(div4)
-* 4 ps print step; steps of at most 20 ps: ~20 points a period at 2.44 GHz
-tran 4p 1.6u 0 20p
+save v(xdut.tank_p) v(xdut.tank_n) v(wake) v(done) v(code3) v(code2) v(code1) v(code0)
+tran 5p 1.21u 0 10p
 write cal.raw
 .endc
 

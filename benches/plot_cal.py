@@ -1,4 +1,4 @@
-"""Plot of a cal bench run (benches/cal.sp) for `make sim`: doc/cal_tt.png.
+"""Plot of a cal bench run (benches/cal.sp) for `make sim` (build/cal_tt.png) and `make plots` (doc/cal_tt.png).
 
 Top: the differential tank envelope (per half-cycle peak of v(tank_p) - v(tank_n)) and WAKE.
 Bottom: the code (code3..code0 as a number) and done against time. The title carries the
@@ -6,7 +6,7 @@ figures of benches/post_cal.py (wake_to_cal_ns, freq_error_mhz, cal_code).
 
 Usage: python3 benches/plot_cal.py [RAW] [-o PNG]
 RAW defaults to the newest of build/signoff/pilot_wake/spec/cal/tt/cal.raw (signoff run) and
-build/signoff/pilot_wake.sim.cal/spec/cal/tt/cal.raw (signoff sim); PNG to doc/cal_tt.png.
+build/signoff/pilot_wake.sim.cal/spec/cal/tt/cal.raw (signoff sim); PNG to build/cal_tt.png (`make plots` names doc/cal_tt.png).
 Exits non-zero, with a message, when the raw file is missing or cannot be measured.
 """
 
@@ -41,7 +41,7 @@ def find_raw():
 def main(argv):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("raw", nargs="?", help="the cal run's raw file")
-    ap.add_argument("-o", "--out", default=os.path.join(ROOT, "doc", "cal_tt.png"))
+    ap.add_argument("-o", "--out", default=os.path.join(ROOT, "build", "cal_tt.png"))
     args = ap.parse_args(argv[1:])
     try:
         path = args.raw or find_raw()

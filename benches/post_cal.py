@@ -6,6 +6,10 @@
                           crossings of both polarities of v(tank_p) - v(tank_n) over the whole
                           stretch from done + SETTLE to the end (at least 100 ns)
     cal_code = N          the final code, code3..code0 read as a binary number
+    f_gate_mhz = F        the tank's frequency at code 1000 (VTUNE mid-scale) in the first gate
+                          of the search that completes: from GATE_FROM after the last WAKE
+                          rise to the first code change (review RV-7: the cal bench's figure
+                          against the startup bench's freq_ghz at the same corner)
     vdev_tank_max_v = V   the highest tank node over the whole run after the first WAKE rise:
                           the pair's drain to bulk (bulk at 0), the device voltage that the
                           search's codes drive highest (design review RV-2: the model cards'
@@ -33,6 +37,7 @@ from meas import MeasError  # noqa: E402
 F_TARGET = 2.44e9          # Hz
 SETTLE = 20e-9             # s after done before the frequency window (a code step settles in a few ns)
 MIN_WINDOW = 100e-9        # s, the architecture's least frequency window
+GATE_FROM = 100e-9         # s after the last WAKE rise: the envelope and the bias loop have settled
 UNDEF_BAND = 0.15          # a logic node within +-15 % of vdd/2 ...
 UNDEF_LONG = 100e-12       # ... for longer than this is undefined (edges are 10 ps)
 
@@ -143,12 +148,33 @@ def measure_plot(d):
         code |= int(hi) << k
 
     f = meas.zc_frequency(t, vp - vn, t0, t1, min_window=MIN_WINDOW)
+
+    # code 1000 from the last WAKE rise to the first decision: its frequency (RV-7)
+    g0 = t_w + GATE_FROM
+    chg = []
+    for y, leaves_up in zip(bits, [False, True, True, True]):   # code3 falls, the others rise
+        try:
+            chg.append(meas.crossing_time(t, y, lvl, rising=leaves_up, after=t_w + 1e-9))
+        except MeasError:
+            pass
+    if not chg:
+        raise MeasError("the code never leaves 1000 after the last WAKE rise")
+    t_chg = min(chg) - 1e-9          # the window ends 1 ns before the code's edge
+    if t_chg - g0 < MIN_WINDOW:
+        raise MeasError(f"the code changes {(t_chg - t_w) * 1e9:.1f} ns after the last WAKE rise: "
+                        f"no {MIN_WINDOW * 1e9:.0f} ns window at code 1000 from {GATE_FROM * 1e9:.0f} ns")
+    selg = (t >= g0) & (t <= t_chg)
+    for k, y, v in zip([3, 2, 1, 0], bits, [vdd, 0.0, 0.0, 0.0]):
+        if np.any(np.abs(y[selg] - v) > 0.2 * vdd):
+            raise MeasError(f"code{k} is not at code 1000's level in the first gate window")
+    f_gate = meas.zc_frequency(t, vp - vn, g0, t_chg, min_window=MIN_WINDOW)
     awake = t >= t_w_first
     return {
         "vdev_tank_max_v": float(max(np.max(vp[awake]), np.max(vn[awake]))),
         "wake_to_cal_ns": (t_done - t_w) * 1e9,
         "freq_error_mhz": (f - F_TARGET) / 1e6,
         "cal_code": code,
+        "f_gate_mhz": f_gate / 1e6,
     }
 
 
@@ -161,6 +187,7 @@ def main(argv):
     print(f"wake_to_cal_ns = {r['wake_to_cal_ns']:.3f}")
     print(f"freq_error_mhz = {r['freq_error_mhz']:.3f}")
     print(f"cal_code = {r['cal_code']}")
+    print(f"f_gate_mhz = {r['f_gate_mhz']:.2f}")
     print(f"vdev_tank_max_v = {r['vdev_tank_max_v']:.4f}")
     return 0
 
