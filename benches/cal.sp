@@ -24,11 +24,13 @@
 vref refclk 0 pulse(0 {vdd} 0 {tedge} {tedge} {20n-tedge} 40n)
 vwake wake 0 pwl(0 0 {tw1} 0 {tw1+tedge} {vdd} {tslp} {vdd} {tslp+tedge} 0 {tw2} 0 {tw2+tedge} {vdd})
 vtune vtune 0 {vdd/2}
+* band_cal's power-on reset (RV-9): low at power-up, released at 5 ns, before WAKE rises
+vrstn rst_n 0 pwl(0 0 5n 0 {5n+tedge} {vdd})
 
-* band_cal in d_cosim: din = {clk_div, clk_ref, wake}, dout = {done, code[3:0]}, MSB first
-abin [div4 refclk wake] [d_div d_ref d_wake] calin
+* band_cal in d_cosim: din = {clk_div, clk_ref, wake, rst_n}, dout = {done, code[3:0]}, MSB first
+abin [div4 refclk wake rst_n] [d_div d_ref d_wake d_rstn] calin
 .model calin adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-adut [d_div d_ref d_wake] [d_done d_c3 d_c2 d_c1 d_c0] bandcal
+adut [d_div d_ref d_wake d_rstn] [d_done d_c3 d_c2 d_c1 d_c0] bandcal
 .model bandcal d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/band_cal_cosim.vvp"] delay=10p
 about [d_done d_c3 d_c2 d_c1 d_c0] [done code3 code2 code1 code0] calout
 .model calout dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=10p t_fall=10p

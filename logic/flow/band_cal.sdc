@@ -24,13 +24,14 @@ set_load 0.010 [all_outputs]
 set_output_delay -clock clk_ref -max 8.0 [get_ports {code[*] done}]
 set_output_delay -clock clk_ref -min 0.0 [get_ports {code[*] done}]
 
-# wake is asynchronous (DR-3): it only clears the two reset synchronisers (wake_r1,
-# rst_ref_n and wake_d1, rst_div_n) and is released through them, so no clock times it.
-# It arrives at no clock's edge (an unclocked 0 ns input delay); a bound keeps its clear at
-# the four flops within one div period, and no hold (removal) check applies.
-set_input_delay 0.0 [get_ports wake]
-set_max_delay 1.333 -ignore_clock_latency -from [get_ports wake]
-set_false_path -hold -from [get_ports wake]
+# wake (DR-3) and rst_n, the power-on reset (RV-9), are asynchronous: through one AND gate
+# they only clear the two reset synchronisers (wake_r1, rst_ref_n and wake_d1, rst_div_n)
+# and are released through them, so no clock times them. Each arrives at no clock's edge
+# (an unclocked 0 ns input delay); a bound keeps its clear at the four flops within one div
+# period, and no hold (removal) check applies.
+set_input_delay 0.0 [get_ports {wake rst_n}]
+set_max_delay 1.333 -ignore_clock_latency -from [get_ports {wake rst_n}]
+set_false_path -hold -from [get_ports {wake rst_n}]
 
 # Crossing ref -> div: gate_ref into the 2-flop synchroniser gate_d1/gate_d2, the only
 # path from clk_ref to clk_div. Its data path is held to one div period, so the first

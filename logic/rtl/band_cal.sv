@@ -23,11 +23,20 @@
 // first trial) and done = 0. A short sleep during a gate clears the count and the
 // sequencer, so the search restarts from the MSB; done never stays high with a
 // code from an interrupted search.
+//
+// Power-on reset (RV-9): rst_n, the system's power-on reset (asynchronous, active
+// low), clears both domains' reset synchronisers together with wake low
+// (arst_n = wake & rst_n), and each domain releases it through its own 2-flop
+// synchroniser, as a wake. With rst_n low, code = 4'b1000 and done = 0, as asleep.
+// Without it, flops that power up at random with WAKE held high from power-up
+// (a system that keeps the radar awake) could hold done high with any code until
+// WAKE first fell. rst_n low in the middle of a search restarts it, as a sleep.
 `timescale 1ns / 1ps
 
 module band_cal (
     input  logic       clk_ref,  // 25 MHz reference
     input  logic       wake,     // asynchronous, active high; low = reset
+    input  logic       rst_n,    // power-on reset: asynchronous, active low (RV-9)
     input  logic       clk_div,  // prescaler /4 CMOS output, <= 750 MHz
     output logic [3:0] code,     // coarse bank code, 0 = highest frequency
     output logic       done      // calibration finished, code final
@@ -36,13 +45,20 @@ module band_cal (
   localparam logic [6:0] KEEP_MIN = 7'd97;   // keep a bit at a count >= 97 (DR-6)
   localparam logic [6:0] CNT_MAX  = 7'd127;  // 7-bit counter saturates, never wraps
 
+  // Asynchronous reset of both synchronisers: wake low or rst_n low. One AND gate
+  // in front of their clears; a glitch on it while wake and rst_n cross can only
+  // clear them, and a release still takes two edges of each domain's clock.
+  logic arst_n;
+  assign arst_n = wake & rst_n;
+
   // ---------------------------------------------------------------- ref domain
-  // Reset synchroniser: asserted asynchronously by wake low, released on the
-  // 2nd clk_ref edge after wake rises. rst_ref_n is the synchronised wake.
+  // Reset synchroniser: asserted asynchronously by wake low or rst_n low, released
+  // on the 2nd clk_ref edge after both are high. rst_ref_n is the synchronised
+  // wake.
   logic wake_r1, rst_ref_n;
-  always_ff @(posedge clk_ref or negedge wake)
-    if (!wake) {rst_ref_n, wake_r1} <= 2'b00;
-    else       {rst_ref_n, wake_r1} <= {wake_r1, 1'b1};
+  always_ff @(posedge clk_ref or negedge arst_n)
+    if (!arst_n) {rst_ref_n, wake_r1} <= 2'b00;
+    else         {rst_ref_n, wake_r1} <= {wake_r1, 1'b1};
 
   logic       gate_ref;   // counting window, exactly 4 ref periods high
   logic       busy;       // a search is running
@@ -81,7 +97,7 @@ module band_cal (
         code[bit_idx] <= keep;
         if (bit_idx == 2'd0) begin
           busy <= 1'b0;
-          done <= 1'b1;     // stays until wake falls
+          done <= 1'b1;     // stays until wake or rst_n falls
         end else begin
           code[bit_idx - 2'd1] <= 1'b1;
           bit_idx  <= bit_idx - 2'd1;
@@ -94,12 +110,12 @@ module band_cal (
     end
 
   // ---------------------------------------------------------------- div domain
-  // Reset synchroniser on clk_div: asserted by wake low, released on the 2nd
-  // clk_div edge after wake rises (the oscillator is running by then).
+  // Reset synchroniser on clk_div: asserted by wake low or rst_n low, released on
+  // the 2nd clk_div edge after both are high (the oscillator is running by then).
   logic wake_d1, rst_div_n;
-  always_ff @(posedge clk_div or negedge wake)
-    if (!wake) {rst_div_n, wake_d1} <= 2'b00;
-    else       {rst_div_n, wake_d1} <= {wake_d1, 1'b1};
+  always_ff @(posedge clk_div or negedge arst_n)
+    if (!arst_n) {rst_div_n, wake_d1} <= 2'b00;
+    else         {rst_div_n, wake_d1} <= {wake_d1, 1'b1};
 
   // Gate into the div domain through two flops (gate_d1, gate_d2). start marks
   // the first div edge that sees gate_d2 high; it is registered one edge ahead

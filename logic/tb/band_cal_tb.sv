@@ -12,7 +12,8 @@
 // clk_div is f/4. WAKE low stops clk_div T_DECAY after it falls (the tank dies; shorter
 // sleeps leave it running: an inertial delay), frozen at a level that alternates between
 // runs; WAKE high restarts it T_SU later at a random phase (fixed seed). Registers start X;
-// WAKE starts X, then low.
+// WAKE starts X, then low; rst_n (the power-on reset, RV-9) starts X, is low from 1 to 50 ns
+// and high after it (the reset test covers rst_n itself).
 //
 // Parts:
 //  1. sweep: tt's table scaled by s, stepped by (1 + 2.4 MHz / 2.44 GHz) (a tenth of a
@@ -49,11 +50,16 @@ module band_cal_tb;
   localparam real F_MIN_MHZ = 1000.0;   // a table figure outside 1-10 GHz is not in MHz
   localparam real F_MAX_MHZ = 10000.0;
 
-  logic clk_ref = 1'b0, clk_div = 1'b0, wake;   // wake starts X
+  logic clk_ref = 1'b0, clk_div = 1'b0, wake, rst_n;   // wake and rst_n start X
   logic [3:0] code;
   logic done;
 
-  band_cal dut (.clk_ref(clk_ref), .wake(wake), .clk_div(clk_div), .code(code), .done(done));
+  band_cal dut (.clk_ref(clk_ref), .wake(wake), .rst_n(rst_n), .clk_div(clk_div), .code(code), .done(done));
+
+  initial begin                              // power-on reset: low from 1 ns, released at 50 ns
+    #1 rst_n = 1'b0;
+    #49 rst_n = 1'b1;
+  end
 
   always #(T_REF / 2) clk_ref = ~clk_ref;
 

@@ -546,3 +546,83 @@ Makefile's `lint` target runs Verilator's lint).
   design with 5% derate. In the CI run of affbe28: setup slack 0.139 ns (clk_div, slow),
   hold slack 0.097 ns (clk_div, fast), no violation of any kind; 140 cells, 33 flops, 2,638
   um2 of cells; the flow took 55 s on 2 cores.
+
+### band_cal's power-on reset (issue 11)
+
+Design review RV-9: band_cal's only reset was WAKE low. Flops power up at random, so with
+WAKE high from power-up (a system that keeps the radar awake) done could come up high with
+any code and stay until WAKE first fell.
+
+- band_cal has an input `rst_n`, the system's power-on reset (asynchronous, active low). One
+  AND gate, `arst_n = wake & rst_n`, clears both domains' reset synchronisers (ref and div);
+  each domain still releases through its own two flops, so a release of rst_n with WAKE high
+  runs the wake timeline (code first changes on the 8th clk_ref edge, done on the 23rd).
+  With rst_n low, code = 1000 and done = 0, as asleep. Nothing else moved: timing, the
+  search and the split counter are as they were.
+- d_cosim: `din = {clk_div, clk_ref, wake, rst_n}`. The wrapper's 1 ps drop of wake at
+  power-up (failure 18's fix) is gone: the cal bench holds rst_n low from t = 0 and releases
+  it at 5 ns, before WAKE rises at 13.3 ns. Icarus sees that power-up value as a reset edge:
+  on a scratch deck with WAKE held high from t = 0 (so that only rst_n could reset), code
+  read 1000 at 2 ns and done rose at 920 ns, the 23rd clk_ref edge after the release; with
+  rst_n high from t = 0 the outputs stayed at the bridge's 0 V for X and done never rose.
+- The fsm bench holds rst_n low from 1 to 50 ns, then high; the reset test's four WAKE lanes
+  hold it high, so that they still test WAKE's reset alone.
+- The reset test's power-on lanes (four, fixed seeds, the search ending on codes 0110, 1011,
+  0001 and 1110): every one of band_cal's 33 flip-flop bits set to a random 0 or 1 at t = 0
+  (hierarchical assignments, never X) with WAKE high and rst_n X; rst_n falls 1 ps to 3 ns
+  later, is held 1 to 10 ref cycles and released, then pulsed low 96 times in and after the
+  search (1 ps to 8 ref cycles; every sixth pulse also drops WAKE, which rises before or
+  after rst_n). clk_div runs at f(code)/4 of a VCO whose band puts 2.4125 GHz half-way
+  between two codes, so that every trial is certain and the search has one code, computed
+  by the bench. Checks: code 1000, done 0 and both synchronisers (rst_ref_n, rst_div_n)
+  cleared 1 fs after each fall and at every clock and output change until the release;
+  the release timing; done only on the 23rd edge, with the search's code, held while done.
+- Fault `tests/faults/rstn_not_in_ref.patch` (row reset_bench): rst_n left out of the ref
+  domain's synchroniser. The three older logic patches were made again on the new RTL (their
+  context moved); ref_sync_one_flop keeps wake_r1 declared, unused, since the power-on
+  lanes set every register by name and a patch that removed it would stop the test from
+  compiling (a crash is no catch).
+- Left out of the div domain, rst_n changes nothing at band_cal's outputs: with WAKE high
+  clk_div runs, the gate pipeline empties in two div cycles and every gate's start clears
+  the count. Only the synchroniser check catches that slip (33,711 failures, all 108
+  searches right), so the planted fault is the ref domain's. The same check now catches a
+  div synchroniser with a synchronous clear in place of its asynchronous one (974 failures,
+  scratch copy); one with a single flop is still caught by nothing (pending:
+  div_sync_fault).
+
+Design failures met:
+
+1. **The power-up reset went unchecked.** The power-on lane's first cut armed its held
+   check on the fall of (WAKE high and rst_n high), which never falls at power-up: rst_n is
+   X until it goes low, so that condition is false from t = 0. The planted fault was still
+   caught, but only at the first pulse after release (137 ns). Fix: the check runs on every
+   fall of rst_n or WAKE, out of X included; the fault is then caught 1 fs after the
+   power-up fall, with the random code (for example 1111 with done high, seed 20270103).
+2. **A lane's clock phase was not set.** The first cut gated clk_ref's toggles by a start
+   time, which left every lane's edges on the same 20 ns grid. Fix: a delay before the
+   clock's loop (first rising edge 20 ns after the start: 0.7, 13.1, 2.9 and 31.7 ns).
+
+Runs (2026-12-23, in this worktree):
+
+- `make -C logic check`: failures = 0, wake_to_done_cycles = 23 (920 ns), the sweep, the
+  four corners' tables, the runs over the counter's range and 960 WAKE pulses as before.
+- `make -C logic reset-check`: failures = 0; WAKE lanes: power_ups 4, sleeps 388,
+  asleep_checks 15,521, searches 109 (as before); power-on lanes: por_power_ups 4,
+  por_resets 388, por_held_checks 37,140, por_searches 108. `signoff sim
+  signoff/pilot_wake.toml reset fsm -j 1 --out build/signoff/rstn_logic`: rows fsm_bench
+  and reset_bench met, 0 failures each.
+- Faults, each patch applied with `patch -p1` to a scratch copy of logic/ (`make reset`,
+  `make tb`): rstn_not_in_ref 63,253 reset failures (4 of 108 searches right), fsm bench 0;
+  ref_sync_one_flop 695, fsm 0; keep_98 79, fsm 703; count_wraps 0, fsm 16; no patch 0
+  and 0.
+- `make -C logic flow` (15:29 UTC): setup slack 0.158 ns (clk_div, slow), hold slack 0.104
+  ns (clk_ref, fast; clk_div 0.104), violations 0; 139 cells, 33 flops, 2,618 um2 of cells;
+  59 s on 2 cores. rst_n reaches the four synchroniser clears through one and2 in 0.36 ns
+  at the slow corner: slack 0.715 ns to the SDC's 1.333 ns bound, the worst of that group.
+- `signoff sim signoff/pilot_wake.toml cal --corner tt --samples 0 -j 1 --out
+  build/signoff/rstn_cal` (15:31 to 15:37 UTC, 6 min on one core; the drawn core extracted,
+  the other blocks from their schematics): wake_to_cal_ns 890.03, freq_error_mhz -31.317,
+  cal_code 6, vdev_tank_max_v 1.4879, the rows cal_freq_error, wake_to_cal and
+  device_voltage_cal met at tt. code read 1000 from 0.5 ns (rst_n and WAKE low) and done
+  rose at 1120 ns: the same figures as the CI run of affbe28, which had the wrapper's 1 ps
+  wake drop.
