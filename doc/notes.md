@@ -547,6 +547,38 @@ Makefile's `lint` target runs Verilator's lint).
   hold slack 0.097 ns (clk_div, fast), no violation of any kind; 140 cells, 33 flops, 2,638
   um2 of cells; the flow took 55 s on 2 cores.
 
+### The calibration bench and the newcomer's commands (issue 11)
+
+37. **The cal bench's tank ran 25 MHz slow** (design review RV-7): at tt, code 1000, VTUNE
+    mid-scale, 2.3231 GHz in its first gate against 2.3484 GHz in the startup bench. Cause:
+    it alone ran at steps of at most 20 ps with reltol 1e-3 and without trtol 1, to save CI
+    time; the documents carried an 8 to 11 MHz estimate of that error from a run at one
+    setting. Fix: the other benches' step control (steps of at most 10 ps, reltol 1e-4,
+    trtol 1); the time bought back by a shorter run (the 30 ns sleep at 135 ns, inside the
+    first gate, so the restarted search is done at 1080 ns and the run ends at 1.21 us
+    instead of 1.6 us) and by saving only the eight nodes the post script reads. The post
+    script now also prints f_gate_mhz, the code-1000 frequency over the restarted search's
+    first gate. At tt on the circuit of issue 7 (`signoff sim signoff/pilot_wake.toml cal
+    --corner tt --samples 0`, 2026-12-23 15:34 UTC, 10.5 min on one core): f_gate 2347.98
+    MHz against the startup bench's 2348.4, code 6 as before, freq_error -6.19 MHz (it read
+    -31.3 at the old step: the 25 MHz were the simulator's).
+38. **A newcomer's `make sim` failed at its plot** (a clean clone, an empty HOME, the EDA
+    image with only the system's Python: numpy, no scipy, matplotlib or pytest): it ran the
+    cal bench, printed its figures, then stopped with no matplotlib (exit 2), and it wrote
+    over the committed doc/cal_tt.png. Cause: only `.ci/run` made a Python environment.
+    Fix: the Makefile makes its own (`make venv`: build/venv from the system's Python, the
+    packages of requirements.txt), which every target that runs Python depends on, and puts
+    it first on PATH, so signoff's post scripts and command benches use it too; `make sim`
+    writes build/cal_tt.png and says so; the datasheet's plots change only through `make
+    plots`. `.ci/run` keeps its Debian part and calls `make test`.
+
+The benches' own frequency error, from a step-refinement run of the startup deck at tt
+(code 1000, VTUNE mid-scale; the deck signoff wrote for the circuit of issue 7, run by
+ngspice alone for 250 ns at steps of at most 10, 5 and 2 ps, the frequency over the last
+100 ns; 2026-12-23 15:55 UTC): 2348.39, 2349.57 and 2352.94 MHz (amplitude 0.4889, 0.4896,
+0.4904 V). The 10 ps benches read 4.6 MHz (0.19%) under the 2 ps figure, the same for the
+cal bench, which counts the same simulated tank that its frequency row measures.
+
 ### band_cal's power-on reset (issue 11)
 
 Design review RV-9: band_cal's only reset was WAKE low. Flops power up at random, so with
