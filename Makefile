@@ -61,9 +61,17 @@ sim: venv logic reduced
 pytest: venv
 	python3 -m pytest -q
 
-# every configuration runs whole, and the target fails if any of them failed
+# every configuration runs whole, and the target fails if any of them failed. The drawn
+# leaves' configurations (a few minutes each, on one core) run beside the macro's, which
+# takes every core (the few minutes of overlap share them); each leaf writes its own log,
+# printed once all have ended.
+LEAF_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 signoff: venv logic reduced
-	rc=0; for c in $(CONFIGS); do echo "---- signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
+	mkdir -p build/logs; pids=""; for c in $(LEAF_CONFIGS); do \
+	  signoff run -j 1 $$c > build/logs/$$(basename $$c .toml).log 2>&1 & pids="$$pids $$!"; done; \
+	rc=0; echo "---- signoff run $(CONFIG)"; signoff run -j $$(nproc) $(CONFIG) || rc=1; \
+	for p in $$pids; do wait $$p || rc=1; done; \
+	for c in $(LEAF_CONFIGS); do echo "---- signoff run $$c"; cat build/logs/$$(basename $$c .toml).log; done; exit $$rc
 
 test: pytest signoff
 	@echo "---- signoff/pending: rows, cells and faults not met or not built yet ----"
