@@ -97,6 +97,7 @@ plots: venv
 	python3 model/plot_model.py $(RUN)/model -o doc
 	python3 benches/plot_hop.py $(RUN)/hop/tt/hop.raw -o doc/hop_tt.png
 	python3 benches/plot_cal.py $(RUN)/cal/tt/cal.raw -o doc/cal_tt.png
+	python3 benches/plot_tank.py $(RUN) -o doc
 
 clean:
 	rm -rf build

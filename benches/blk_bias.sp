@@ -18,7 +18,12 @@ vwake wake 0 pwl(0 {won*vdd} {tw} {won*vdd} {tw+50p} {vdd})
 vrefs vrefs 0 {vdd}
 biref vrefs iref i = 50u*tanh(max(v(vrefs,iref), 0)/0.1)
 cref iref 0 0.2p
-xb iref wake ibt ibuf ipre ic2c vdd_bias 0 bias
+* the code held as asleep, 1000 (ibt 219 uA)
+vbc3 bc3 0 {vdd}
+vbc2 bc2 0 0
+vbc1 bc1 0 0
+vbc0 bc0 0 0
+xb iref wake ibt ibuf ipre ic2c bc3 bc2 bc1 bc0 vdd_bias 0 bias
 viout_bt ibt lt 0
 viout_buf ibuf lb 0
 viout_pre ipre lp 0

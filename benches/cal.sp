@@ -44,7 +44,13 @@ about [d_done d_c3 d_c2 d_c1 d_c0] [done code3 code2 code1 code0] calout
 * after power-up (the search restarted earlier) and by saving only the nodes the post script reads.
 .option trtol=1
 .control
-save v(xdut.tank_p) v(xdut.tank_n) v(wake) v(done) v(code3) v(code2) v(code1) v(code0)
+save v(xdut.tank_p) v(xdut.tank_n) v(wake) v(done) v(code3) v(code2) v(code1) v(code0) v(vtune)
+* every device terminal on the tank (benches/tank_devices.py), for vdev_tank_max_v
+save v(xdut.xcore.xpair.gp) v(xdut.xcore.xpair.gn) v(xdut.xcore.vcm)
+save v(xdut.xbank.m0p) v(xdut.xbank.m0n) v(xdut.xbank.m1p) v(xdut.xbank.m1n)
+save v(xdut.xbank.m2p) v(xdut.xbank.m2n) v(xdut.xbank.m3p) v(xdut.xbank.m3n)
+save v(xdut.xvar.gp) v(xdut.xvar.gn) v(xdut.xvar.vb)
+save v(xdut.xamp.gp) v(xdut.xamp.gn) v(xdut.xamp.s) v(xdut.xamp.o1) v(xdut.xamp.bp) v(xdut.xamp.bn)
 tran 5p 1.21u 0 10p
 write cal.raw
 .endc

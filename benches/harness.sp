@@ -4,14 +4,16 @@
 * (nodes code3..code0) and, where it differs from the default, these parameters:
 *   twake   the first WAKE rise, where the tank's kick is injected
 *   twake2  a second WAKE rise with a second kick (the cal bench); default past any run
+*   dvdd, tvdd, tvdd2  a supply step of dvdd at tvdd (0.2 ns edge), back at tvdd2 (the tune
+*           bench's pushing); by default no step (dvdd 0, both instants past any run)
 .include cells/pilot_wake.sp
 .include cells/vco_core.sp
 .include cells/prescaler.sp
-.param twake=10n twake2=1
+.param twake=10n twake2=1 dvdd=0 tvdd=1 tvdd2=2
 * C_diff at 2.44 GHz (frequency plan): 2.127 pF; the kick is C_diff x 1 mV = 2.13 fC
 .param cdiff=2.127p qkick={cdiff*1m} tkick=40p
 
-vdd vdd 0 {vdd}
+vdd vdd 0 pwl(0 {vdd} {tvdd} {vdd} {tvdd+0.2n} {vdd+dvdd} {tvdd2} {vdd+dvdd} {tvdd2+0.2n} {vdd})
 
 * The system's 50 uA reference stays on; the macro's power-down gates it (bias.sp). It
 * has a supply of its own (not counted in the macro's current), an output that holds its

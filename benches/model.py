@@ -3,7 +3,8 @@
 At the corner signoff sets (SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP), in $SIGNOFF_DIR:
   1. block simulations through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the corner's models and
      the cells signoff supplies, extracted where drawn): benches/model_pair.sp,
-     model_stage.sp, model_tank.sp, model_wake.sp and model_supply.sp;
+     model_stage.sp, model_tank.sp, model_wake.sp, model_supply.sp and model_amp.sp (the
+     amplitude control and the bias block into the real tail);
   2. the model's parameters fitted to them (meas/model_fit.py), written as a .model card;
   3. model/pilot_wake.va compiled by OpenVAF and run from the same 1 mV kick at WAKE as the
      transistors (DR-2): code 1000, VTUNE mid-scale, WAKE at 10 ns, 410 ns;
@@ -84,6 +85,7 @@ def main():
     run_deck("model_stage", deck_body("benches/model_stage.sp"), d, header, netlist)
     run_deck("model_tank", deck_body("benches/model_tank.sp"), d, header, netlist)
     run_deck("model_wake", deck_body("benches/model_wake.sp"), d, header, netlist)
+    run_deck("model_amp", deck_body("benches/model_amp.sp"), d, header, netlist)
     sup = run_deck("model_supply", deck_body("benches/model_supply.sp"), d, header, netlist, above=True)
 
     # 2. parameters

@@ -1,10 +1,11 @@
-model_tank: the tank with the bank, the varactor, the pair (off) and the buffer, by AC, each code and VTUNE
+model_tank: the tank with the bank, the varactor, the pair (off), the buffer and the detector, by AC, each code and VTUNE
 * A block deck of the model bench (benches/model.py). Everything on the tank nodes but the
 * pair's conduction: the coil (tank), cap_bank, varactor, vco_pair held off
 * with the tail on and the pair off (vcm 0.4 V, vbias 0.3 V: VGS -0.1 V, no conduction, so no
 * gm of its own in the loss: the pair's current is the model's describing function; its off-state
 * capacitance and RB's loss through CB), and cml_buf on its 50 uA with the mixer port's
-* 100 fF on each output. A 1 A differential AC current into tank_p; the impedance
+* 100 fF on each output, and amp_ctl's detector (Cc, Rg and its gates; with no swing its o2
+* rests near vss and it sinks nothing from ibt). A 1 A differential AC current into tank_p; the impedance
 * v(tank_p) - v(tank_n) from 1.9 to 3.1 GHz for each of the 16 codes at VTUNE 0, 0.25, 0.5,
 * 0.75 and 1.0 x VDD (tank_c*_v*.dat: frequency, real and imaginary parts). Resonance and
 * its parallel resistance Rp are read by the model bench where the impedance is real.
@@ -22,9 +23,10 @@ ibuf vdd ibuf 50u
 iac tank_n tank_p dc 0 ac 1
 xtank tank_p tank_n vdd tank
 xbank tank_p tank_n code3 code2 code1 code0 vdd 0 cap_bank
-xvar tank_p tank_n vtune 0 varactor
+xvar tank_p tank_n vtune wake vdd 0 varactor
 xpair tank_p tank_n vbias vcm ibt wake vdd 0 vco_pair
 xbuf tank_p tank_n lo_p lo_n ibuf vdd 0 cml_buf
+xamp tank_p tank_n ibt wake vdd 0 amp_ctl
 clop lo_p 0 100f
 clon lo_n 0 100f
 .csparam vddc={vdd}

@@ -12,7 +12,12 @@ vwake wake 0 pwl(0 0 {tw} 0 {tw+50p} {vdd})
 vrefs vrefs 0 {vdd}
 biref vrefs iref i = 50u*tanh(max(v(vrefs,iref), 0)/0.1)
 cref iref 0 0.2p
-xb iref wake ibt ibuf ipre ic2c vdd 0 bias
+* the code held as asleep, 1000 (ibt 205 uA)
+vbc3 bc3 0 {vdd}
+vbc2 bc2 0 0
+vbc1 bc1 0 0
+vbc0 bc0 0 0
+xb iref wake ibt ibuf ipre ic2c bc3 bc2 bc1 bc0 vdd 0 bias
 * the other lines into their blocks' input diodes, copies of cml_buf's XMD, cml_bias's and
 * cml2cmos's (as loads only: the bias block sees its real compliance)
 xbmd ibuf ibuf 0 0 sg13_lv_nmos w=2u l=0.2u ng=1

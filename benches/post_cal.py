@@ -10,10 +10,11 @@
                           of the search that completes: from GATE_FROM after the last WAKE
                           rise to the first code change (review RV-7: the cal bench's figure
                           against the startup bench's freq_ghz at the same corner)
-    vdev_tank_max_v = V   the highest tank node over the whole run after the first WAKE rise:
-                          the pair's drain to bulk (bulk at 0), the device voltage that the
-                          search's codes drive highest (design review RV-2: the model cards'
-                          1.6 V); the search visits codes above 2.44 GHz on its way
+    vdev_tank_max_v = V   the worst device voltage on the tank over the whole run after the
+                          first WAKE rise (design review RV-2, RV-8: the model cards' 1.6 V):
+                          max |v(a) - v(b)| over every terminal pair of benches/tank_devices.py
+                          (the pair, the varactor, the bank's switches, the amplitude
+                          control's detector); the search visits codes above 2.44 GHz
 
 and fails (non-zero exit, a message, no figure) when the raw file is missing, truncated or
 lacks a node; when done never rises after the last WAKE rise, or falls again; when the code is
@@ -31,8 +32,11 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 import meas  # noqa: E402
+from meas import devv  # noqa: E402
 from meas import MeasError  # noqa: E402
+import tank_devices as td  # noqa: E402
 
 F_TARGET = 2.44e9          # Hz
 SETTLE = 20e-9             # s after done before the frequency window (a code step settles in a few ns)
@@ -168,9 +172,11 @@ def measure_plot(d):
         if np.any(np.abs(y[selg] - v) > 0.2 * vdd):
             raise MeasError(f"code{k} is not at code 1000's level in the first gate window")
     f_gate = meas.zc_frequency(t, vp - vn, g0, t_chg, min_window=MIN_WINDOW)
-    awake = t >= t_w_first
+    volts = devv.pair_voltages(d, td.pair() + td.varactor() + td.bank() + td.amp_ctl(),
+                               t_w_first, t[-1])
     return {
-        "vdev_tank_max_v": float(max(np.max(vp[awake]), np.max(vn[awake]))),
+        "vdev_tank_max_v": devv.worst(volts)[1],
+        "vdev_worst": devv.worst(volts)[0],
         "wake_to_cal_ns": (t_done - t_w) * 1e9,
         "freq_error_mhz": (f - F_TARGET) / 1e6,
         "cal_code": code,
@@ -189,6 +195,7 @@ def main(argv):
     print(f"cal_code = {r['cal_code']}")
     print(f"f_gate_mhz = {r['f_gate_mhz']:.2f}")
     print(f"vdev_tank_max_v = {r['vdev_tank_max_v']:.4f}")
+    print(f"# vdev_tank_max_v is set by {r['vdev_worst']}")
     return 0
 
 

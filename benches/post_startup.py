@@ -15,14 +15,13 @@ conduction_deg  the pair's conduction angle (review RV-1): the share of each per
              Drain currents from the deck's sense copies of the pair devices
 i1_over_ib   fundamental amplitude of i(drain p) - i(drain n) over ib (class-B hard
              switching 4/pi = 1.27, ideal class-C 2), same periods
-vdev_max_v   the worst device voltage on the tank nodes over the last 100 ns (review RV-2,
-             against the sg13_lv model cards' 1.6 V): the largest of
-               vdev_pair_v     pair: drain to bulk (the tank node), drain to gate, drain to source
-               vdev_varactor_v varactor: gate (tank node) to channel (vtune)
-               vdev_bank_v     off bank switches (bits 0 to 2 at code 1000): gate (code bit) to
-                               drain (the switch nodes mp/mn), and drain to bulk
-             (the varactor's gate to bulk is the tank node, as the pair's drain to bulk);
-             the log names the kind that set it
+vdev_max_v   the worst device voltage on the tank nodes over the whole run from WAKE, the
+             wake's overshoot included (review RV-2, RV-8), against the sg13_lv model cards'
+             1.6 V: max |v(a) - v(b)| over every terminal pair of benches/tank_devices.py
+             (the pair; the varactor, pMOS on its bias line vb with gates AC-coupled to the tank:
+             |gate - vb|; every bank switch; the amplitude control's detector)
+               vdev_pair_v, vdev_varactor_v, vdev_bank_v, vdev_detector_v: each group's worst
+             the log names the pair that set it
 
 Definitions: architecture, section Benches. Any measurement that does not trigger raises
 and the script exits non-zero with no figure printed for it.
@@ -33,6 +32,8 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 import meas  # noqa: E402
+from meas import devv  # noqa: E402
+import tank_devices as td  # noqa: E402
 
 T_WAKE = 10e-9   # the deck's WAKE edge (.param twake)
 WINDOW = 100e-9
@@ -44,9 +45,6 @@ t, vp, vn, idd, vdd, vcm, il1, il2 = meas.require(d, [
 gp, gn, ip, in_, vtune = meas.require(d, [
     "v(xdut.xcore.xpair.gp)", "v(xdut.xcore.xpair.gn)",
     "i(@n.xsp.nsg13_lv_nmos[ids])", "i(@n.xsn.nsg13_lv_nmos[ids])", "v(vtune)"])
-BANK_OFF = [(k, side) for k in range(3) for side in "pn"]   # bits 0..2 are off at code 1000
-bank = meas.require(d, [f"v(xdut.xbank.m{k}{side})" for k, side in BANK_OFF])
-codes = meas.require(d, [f"v(code{k})" for k, _ in BANK_OFF])
 t_end = t[-1]
 vd = vp - vn
 t_pk, a_pk = meas.envelope(t, vd)
@@ -66,14 +64,10 @@ cond = max(meas.conduction_angle(t, ip, t0, t_end, period),
            meas.conduction_angle(t, in_, t0, t_end, period))
 i1_ib = meas.i1_over_ib(t, ip, in_, ib_final, t0, t_end, period)
 
-vdev = {
-    "pair": max(meas.window_max(t, v, t0, t_end)
-                for v in (vp, vn, vp - gp, vn - gn, vp - vcm, vn - vcm)),
-    "varactor": max(meas.window_max(t, v - vtune, t0, t_end) for v in (vp, vn)),
-    "bank": max(max(meas.window_max(t, m - c, t0, t_end), meas.window_max(t, m, t0, t_end))
-                for m, c in zip(bank, codes)),
-}
-kind = max(vdev, key=vdev.get)
+volts = devv.pair_voltages(d, td.pair() + td.varactor() + td.bank() + td.amp_ctl(), T_WAKE, t_end)
+label, vmax = devv.worst(volts)
+group = {k: devv.worst({x: y for x, y in volts.items() if td.kind(x) == k})[1]
+         for k in ("pair", "varactor", "bank", "detector")}
 
 print(f"startup_ns = {t_su * 1e9:.3f}")
 print(f"amplitude_v = {amp:.4f}")
@@ -84,8 +78,7 @@ print(f"ib_ma = {ib_final * 1e3:.4f}")
 print(f"freq_ghz = {f / 1e9:.4f}")
 print(f"conduction_deg = {cond:.1f}")
 print(f"i1_over_ib = {i1_ib:.4f}")
-print(f"vdev_max_v = {vdev[kind]:.4f}")
-print(f"vdev_pair_v = {vdev['pair']:.4f}")
-print(f"vdev_varactor_v = {vdev['varactor']:.4f}")
-print(f"vdev_bank_v = {vdev['bank']:.4f}")
-print(f"# vdev_max_v is set by the {kind} (VTUNE {float(vtune[-1]):.3f} V)")
+print(f"vdev_max_v = {vmax:.4f}")
+for k, v in group.items():
+    print(f"vdev_{k}_v = {v:.4f}")
+print(f"# vdev_max_v is set by {label} (VTUNE {float(vtune[-1]):.3f} V)")

@@ -1,7 +1,8 @@
 pilot_wake startup: code 1000, WAKE at 10 ns with the 1 mV differential kick, 410 ns
 * Architecture, Benches: startup row. Prints startup_ns, amplitude_v, power_mw, vcm_v,
 * bias_ns, ib_ma, freq_ghz, the pair's conduction_deg and i1_over_ib (review RV-1) and the
-* worst device voltage on the tank nodes, vdev_max_v (RV-2), through benches/post_startup.py,
+* worst device voltage on the tank nodes over the whole run from WAKE, vdev_max_v (RV-2, RV-8),
+* through benches/post_startup.py,
 * which reads startup.raw. VTUNE is vtune_frac x VDD (mid-scale by default); a row's `at`
 * sets it, e.g. at = {vtune_frac = [0, 1]} (a later .param line overrides this one).
 * Supply, reference (always on; the macro gates it), macro, loads, the tank's kick at
@@ -33,7 +34,10 @@ xsn sdn sgn ssc 0 sg13_lv_nmos w=360u l=0.13u ng=90 mm_ok=0
 .control
 save v(vdd) v(xdut.tank_p) v(xdut.tank_n) v(wake) i(vdd) v(xdut.xcore.vcm) v(xdut.xcore.vbias) i(l.xdut.xtank.l1) i(l.xdut.xtank.l2)
 save v(xdut.xcore.xpair.gp) v(xdut.xcore.xpair.gn) @n.xsp.nsg13_lv_nmos[ids] @n.xsn.nsg13_lv_nmos[ids] v(vtune)
+save v(xdut.xvar.gp) v(xdut.xvar.gn) v(xdut.xvar.vb)
 save v(xdut.xbank.m0p) v(xdut.xbank.m0n) v(xdut.xbank.m1p) v(xdut.xbank.m1n) v(xdut.xbank.m2p) v(xdut.xbank.m2n) v(code0) v(code1) v(code2)
+save v(xdut.xbank.m3p) v(xdut.xbank.m3n) v(code3) v(xdut.xamp.gp) v(xdut.xamp.gn) v(xdut.xamp.s) v(xdut.xamp.o1)
+save v(xdut.xamp.nb1) v(xdut.xamp.bp) v(xdut.xamp.bn)
 tran 5p 410n 0 10p
 write startup.raw
 .endc

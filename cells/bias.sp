@@ -1,10 +1,12 @@
 * bias: cascoded bias mirror with power-down
 *
-* Ports: iref wake ibt ibuf ipre ic2c vdd vss
+* Ports: iref wake ibt ibuf ipre ic2c code3 code2 code1 code0 vdd vss
 *   iref   50 uA from the system's reference, which stays on: a WAKE-driven switch in series
 *          gates it (power-down gates the reference); asleep the source goes into compliance
 *   wake   CMOS, high = awake
-*   ibt    200 uA out, into the tail diode of vco_pair
+*   ibt    155 uA + 8 uA x code out (155 to 275 uA, 219 at code 1000), into the tail
+*          diode of vco_pair
+*   code3..0  the band's code (CMOS): ibt follows the tank's capacitance (RV-8)
 *   ibuf   50 uA out, into the diode of cml_buf
 *   ipre   50 uA out, into the diode of the prescaler (cml_bias)
 *   ic2c   25 uA out, into the diode of cml2cmos
@@ -29,10 +31,12 @@
 *   a block input at ~0.6-0.72 V (the tail mirror's cascode gate at ss) down to VDD = 1.08 V.
 *   Unit pMOS 10 um / 0.2 um (two fingers) at 25 uA: 2.5 uA/um keeps VSG low at ss_cold
 *   (5 um units put xn4 at VDS 0.14 V there and ibt 4.5% low); input 4 units (100 uA),
-*   ibt 8, ibuf 2, ipre 2, ic2c 1; each with a like cascode. Cascodes at L 0.4 took the
+*   ibt 6.2 plus the code's 0.25 to 2 units (below), ibuf 2, ipre 2, ic2c 1; each with a
+*   like cascode. Cascodes at L 0.4 took the
 *   pMOS mirror's error from +-1.4% to +-0.6% but tripled the gate on Y and slowed the lines
 *   to 11.2 ns (ss_hot): not taken.
-*   ibt over the corners (benches/blk_bias.sp, into the cascoded tail input): 196.2
+*   ibt over the corners at 8 units, before the line followed the code (benches/blk_bias.sp,
+*   into the cascoded tail input): 196.2
 *   (ss_cold), 196.6 (ss_hot), 201.6 (tt), 207.1 uA (ff_hot): -2.7% to +2.7% (the first
 *   cut's sizes gave 191.4 to 208.4 into the same input, -4.5% to +4.2%).
 *   Total 421 (ss) to 437 uA (ff_hot) from VDD.
@@ -43,7 +47,7 @@
 *   (vco_pair) carries the core over it.
 *   Asleep: the reference switch open, X and Y clamped to VDD, A and B to vss: every gate
 *   off, no static path, and no current from the reference.
-.subckt bias iref wake ibt ibuf ipre ic2c vdd vss
+.subckt bias iref wake ibt ibuf ipre ic2c code3 code2 code1 code0 vdd vss
 * power-down of the reference: transmission gate, iref pin to A
 xsn iref wake a vss sg13_lv_nmos w=4u l=0.13u ng=1 ; reference switch, nMOS half: A sits at ~0.6-0.75 V, VGS >= 0.33 V at 1.08 V
 xsp iref wakeb a vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; pMOS half, gate at 0 awake: VSG = the pin's ~0.7 V, carries the 50 uA at ss_cold
@@ -59,8 +63,34 @@ xp1 e x vdd vdd sg13_lv_pmos w=40u l=0.2u ng=8 ; pMOS mirror input, 4 units of 1
 xp2 x y e vdd sg13_lv_pmos w=40u l=0.2u ng=8 ; its cascode, gate at Y = X - I Rp
 xrp x y vss rsil w=0.5u l=109u ; Rp 1.5 kohm: 100 uA x 1.5k = 0.15 V (tt), 0.2 V (ss_hot) between mirror and cascode gates
 * outputs: mirror + cascode each, units of 5u/0.2u
-xpo1 f1 x vdd vdd sg13_lv_pmos w=80u l=0.2u ng=16 ; ibt: 8 units, 200 uA
-xpc1 ibt y f1 vdd sg13_lv_pmos w=80u l=0.2u ng=16 ; ibt cascode
+* ibt follows the tank's capacitance (RV-8): C_diff ~ C0 + code x C_LSB with C0 / C_LSB ~ 24.5
+* (frequency plan: 1.69 pF at code 0, 69 fF a step), so that A ~ IB Rp ~ IB / C holds over
+* the band. 6.25 uA a step (proportional to C) left the slow corners at code 15, VTUNE 0
+* (2.01 GHz with the centred varactor's full capacitance) at 0.374 V (ss_hot) and 0.384 V
+* (ss_cold): 8 uA a step, 155 uA at code 0, 219 at 1000, 275 at 15, leans towards the low
+* codes' smaller Rp; the amplitude limiter (amp_ctl) takes what the corners and VTUNE leave over
+xpo1 f1 x vdd vdd sg13_lv_pmos w=62u l=0.2u ng=12 ; ibt base: 6.2 units of 10u/0.2u, 155 uA
+xpc1 ibt y f1 vdd sg13_lv_pmos w=62u l=0.2u ng=12 ; ibt base cascode
+xk0 s0 cb0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; bit 0 switch, on when code0 is high
+xq0 g0 x s0 vdd sg13_lv_pmos w=3.2u l=0.2u ng=1 ; bit 0: 8 uA (6.25 left ss at code 15, VTUNE 0, 2.01 GHz, at 0.374 V with the centred varactor)
+xr0 ibt y g0 vdd sg13_lv_pmos w=3.2u l=0.2u ng=1 ; bit 0 cascode
+xk1 s1 cb1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; bit 1 switch
+xq1 g1 x s1 vdd sg13_lv_pmos w=6.4u l=0.2u ng=1 ; bit 1: 16 uA
+xr1 ibt y g1 vdd sg13_lv_pmos w=6.4u l=0.2u ng=1 ; bit 1 cascode
+xk2 s2 cb2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; bit 2 switch
+xq2 g2 x s2 vdd sg13_lv_pmos w=12.8u l=0.2u ng=2 ; bit 2: 32 uA
+xr2 ibt y g2 vdd sg13_lv_pmos w=12.8u l=0.2u ng=2 ; bit 2 cascode
+xk3 s3 cb3 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; bit 3 switch
+xq3 g3 x s3 vdd sg13_lv_pmos w=25.6u l=0.2u ng=4 ; bit 3: 64 uA
+xr3 ibt y g3 vdd sg13_lv_pmos w=25.6u l=0.2u ng=4 ; bit 3 cascode
+xi0p cb0 code0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; code inverters for the bit switches
+xi0n cb0 code0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xi1p cb1 code1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xi1n cb1 code1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xi2p cb2 code2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xi2n cb2 code2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xi3p cb3 code3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xi3n cb3 code3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xpo2 f2 x vdd vdd sg13_lv_pmos w=20u l=0.2u ng=4 ; ibuf: 2 units, 50 uA
 xpc2 ibuf y f2 vdd sg13_lv_pmos w=20u l=0.2u ng=4 ; ibuf cascode
 xpo3 f3 x vdd vdd sg13_lv_pmos w=20u l=0.2u ng=4 ; ipre: 2 units, 50 uA

@@ -23,12 +23,18 @@
 *   A longer resistor would raise the off Q but adds its own substrate capacitance to the
 *   switch node (rsil ~90 aF/um2), which lowers the on/off ratio.
 *   Fixed MIM (xfa, xfb) sets the band: code 0 stays above 2.61 GHz at the slow corners
-*   (MIM +10%) and code 15 below 2.27 GHz at ff_hot (MIM -10%) (band bench, DR-6): 2.642 /
-*   2.648 GHz at ss_hot / ss_cold, 2.212 GHz at ff_hot. It goes from each tank node to vss,
+*   (MIM +10%) and code 15 below 2.27 GHz at ff_hot (MIM -10%) (band bench, DR-6). Retuned
+*   for the AC-coupled varactor (issue 11), which adds ~0.45 pF diff at mid-scale: 2.03 pF
+*   a side became 1.06 pF (36.8 to 26.6 um square, the AC resonance of code 0 back at
+*   ~2.72 GHz at tt). Band bench (schematic runs, 2026-12-23): code 0 2.759 / 2.718 / 2.723 /
+*   2.816 GHz and code 15 2.150 / 2.088 / 2.088 / 2.224 GHz at tt / ss_cold / ss_hot / ff_hot
+*   (before: 2.642 GHz at ss_hot, 2.212 at ff_hot); less of the tank is MIM now, so the cap
+*   corners move the band less. It goes from each tank node to vss,
 *   not across the tank: the coil's halves are uncoupled, and this capacitance puts the
-*   tank's common-mode resonance (1 nH and ~3.2 pF per side) at ~2.8 GHz (estimate), under
-*   2 f0, so the pair's 2 f0 current pulses no longer flatten the drains' peaks (vco_pair,
-*   review RV-1).
+*   tank's common-mode resonance under 2 f0 (the varactor's CC-Cv stacks to its decoupled
+*   bias line add to it), so the pair's 2 f0 current pulses no longer flatten the drains'
+*   peaks (vco_pair, review RV-1; conduction 154 deg at tt, 162 at ss_hot, 159-170 at ff_hot
+*   with the new varactor, startup bench).
 *   Asleep the logic holds code 1000: the MSB's switch is on, the rest off; no static path.
 *   Junction areas: the kit's defaults from w and ng (as/ad computed).
 
@@ -99,6 +105,6 @@ xc37p tank_p m3p cap_cmim w=10.5u l=10.5u ; unit CM 165 fF: ~72 fF diff step wit
 xc37n tank_n m3n cap_cmim w=10.5u l=10.5u ; matched to xc37p
 xs37 m3p code3 m3n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
 * fixed part of the tank capacitance, to vss: sets the band (frequency plan, DR-6) and the common mode under 2 f0
-xfa tank_p vss cap_cmim w=36.8u l=36.8u ; 2.03 pF to vss: with xfb 1.02 pF diff of fixed MIM, and the tank's common mode resonates under 2 f0
-xfb tank_n vss cap_cmim w=36.8u l=36.8u ; 2.03 pF to vss, matched to xfa
+xfa tank_p vss cap_cmim w=26.6u l=26.6u ; 1.06 pF to vss: with xfb 0.53 pF diff of fixed MIM (the varactor's CC-coupled pair adds ~0.45 pF diff at mid-scale), and the tank's common mode resonates under 2 f0
+xfb tank_n vss cap_cmim w=26.6u l=26.6u ; 1.06 pF to vss, matched to xfa
 .ends cap_bank

@@ -12,8 +12,9 @@
 xtank tank_p tank_n vdd tank ; 2 x 1 nH, Q 10, outside the drawn core
 xcore tank_p tank_n ibt wake vdd vss vco_core ; blocks 1 and 2: the drawn core
 xbank tank_p tank_n code3 code2 code1 code0 vdd vss cap_bank ; block 3: 4-bit coarse bank
-xvar tank_p tank_n vtune vss varactor ; block 3: varactor
-xbias iref wake ibt ibuf ipre ic2c vdd vss bias ; block 4: cascoded mirror with power-down
+xvar tank_p tank_n vtune wake vdd vss varactor ; block 3: varactor, its bias line on WAKE
+xbias iref wake ibt ibuf ipre ic2c code3 code2 code1 code0 vdd vss bias ; block 4: cascoded mirror with power-down, the tail line keyed by the code
+xamp tank_p tank_n ibt wake vdd vss amp_ctl ; the amplitude limiter (RV-8): sinks from ibt above the threshold
 xbuf tank_p tank_n lo_p lo_n ibuf vdd vss cml_buf ; block 5: CML buffer to LO and the prescaler
 xpre lo_p lo_n div4_p div4_n ipre vdd vss prescaler ; block 5: CML /4
 xc2c div4_p div4_n div4 ic2c vdd vss cml2cmos ; block 5: the counter's CMOS clock

@@ -14,9 +14,18 @@ the whole circuit's start-up transient (specification: the model; design review 
                        model_wake
   tank   (model_tank)  resonance f0 and parallel resistance Rp of each code and VTUNE:
                        C = 1/(L (2 pi f0)^2) and G = 1/Rp, fitted by the bank's bits and the
-                       varactor's tanh (c0, dc0..3, cva, vvm, svm; gw, g0, dg0..3, gv)
+                       varactor's tanh and its ends' rise (c0, dc0..3, cva, vvm, svm, cvq; gw, g0, dg0..3,
+                       gv)
   supply (model_supply) the macro's current awake (ia) and asleep (isl) at DC, and the tail
                        node's level asleep (gcm, its leakage)
+  amp    (model_amp)   the amplitude control and the bias block into the real tail: the
+                       code's weights of the ibt line (ibase, wi0..3) and the tail mirror's
+                       ratio (mt); the detector's net current into o2 against the envelope
+                       (ic, it, ath, aw) and o2's level (go2, von); the integrating path's sink
+                       (gms, vms0, vms) and the line's floor (ifl, ek); the proportional path (kf,
+                       dpf, ef); o2's capacitance with ox apart and joined (ci, cxo), the
+                       switch that joins them at WAKE (kx, vtx) and the detector's rise after
+                       WAKE (tdd, tdr)
 
 numpy and scipy only; a block output that is missing or can't be fitted raises MeasError.
 """
@@ -43,6 +52,20 @@ RISE_RMS_PCT = 15.0
 STAGE_RMS_UA = 20.0
 TANK_F_MAX_MHZ = 10.0
 TANK_G_MAX_PCT = 5.0
+# the amplitude control's fits (model_amp; the worst over the corners in the run of the
+# design notes, the model of the amplitude control, in brackets): the line's code weights
+# 2 uA, the tail's ratio over the codes 2%, the detector's current 3 uA, its o2 dependence
+# 4 uA, IB against o2 and against A 6% of IB with no sink, the switch rms 15% of its peak,
+# the detector's rise rms 20%
+AMP_CODE_MAX_UA = 2.0
+AMP_MT_SPREAD_PCT = 2.0
+AMP_DET_MAX_UA = 3.0
+AMP_O2_MAX_UA = 4.0
+AMP_IB_MAX_PCT = 6.0
+AMP_SW_RMS_PCT = 15.0
+AMP_RISE_RMS_PCT = 20.0
+O2_REF = 0.45        # benches/model_amp.sp: o2 held there through the A sweep
+VCM_AMP = 0.45       # and vcm
 
 
 def read_wrdata(path, ncols):
@@ -284,17 +307,21 @@ def fit_tank(d, vdd):
     b = bits(code)
 
     def c_model(x):
-        c0, d0, d1, d2, d3, cva, vvm, svm = x
-        return c0 + d0 * b[0] + d1 * b[1] + d2 * b[2] + d3 * b[3] - cva * np.tanh((vt - vvm) / svm)
+        # the centred varactor: its step, and the ends' rise (accumulation at the top, the
+        # inversion's own slope at the bottom) as a term in (vtune/VDD - 1/2)^2
+        c0, d0, d1, d2, d3, cva, vvm, svm, cvq = x
+        return (c0 + d0 * b[0] + d1 * b[1] + d2 * b[2] + d3 * b[3] - cva * np.tanh((vt - vvm) / svm)
+                + cvq * (vt / vdd - 0.5) ** 2)
 
     def res(x):
         return (c_model(x) - c_meas) * 1e15
 
-    x0 = [1.7e-12, 70e-15, 140e-15, 280e-15, 560e-15, 70e-15, vdd / 2, 0.3]
-    lo = [0.5e-12, 0, 0, 0, 0, 0, -0.5, 0.02]
-    hi = [5e-12, 1e-12, 1e-12, 2e-12, 4e-12, 1e-12, vdd + 0.5, 2.0]
-    r = least_squares(res, x0, bounds=(lo, hi), x_scale=[1e-12, 1e-13, 1e-13, 1e-13, 1e-13, 1e-13, 0.1, 0.1])
-    c0, d0, d1, d2, d3, cva, vvm, svm = r.x
+    x0 = [1.7e-12, 70e-15, 140e-15, 280e-15, 560e-15, 70e-15, vdd / 2, 0.3, 0.0]
+    lo = [0.5e-12, 0, 0, 0, 0, 0, -0.5, 0.02, -5e-12]
+    hi = [5e-12, 1e-12, 1e-12, 2e-12, 4e-12, 1e-12, vdd + 0.5, 2.0, 5e-12]
+    r = least_squares(res, x0, bounds=(lo, hi),
+                      x_scale=[1e-12, 1e-13, 1e-13, 1e-13, 1e-13, 1e-13, 0.1, 0.1, 1e-13])
+    c0, d0, d1, d2, d3, cva, vvm, svm, cvq = r.x
     f_fit = 1 / (2 * np.pi * np.sqrt(L_TANK * c_model(r.x)))
     f_err = float(np.max(np.abs(f_fit - f0)) / 1e6)
     tv = np.tanh((vt - vvm) / svm)
@@ -306,9 +333,214 @@ def fit_tank(d, vdd):
     if f_err > TANK_F_MAX_MHZ or g_err > TANK_G_MAX_PCT:
         raise MeasError(f"tank fit: worst {f_err:.2f} MHz and {g_err:.2f}% over {TANK_F_MAX_MHZ} MHz "
                         f"and {TANK_G_MAX_PCT}%")
-    p = dict(c0=c0, dc0=d0, dc1=d1, dc2=d2, dc3=d3, cva=cva, vvm=vvm, svm=svm,
+    p = dict(c0=c0, dc0=d0, dc1=d1, dc2=d2, dc3=d3, cva=cva, vvm=vvm, svm=svm, cvq=cvq,
              gw=sol[0], fref=fref, g0=sol[1], dg0=sol[2], dg1=sol[3], dg2=sol[4], dg3=sol[5], gv=sol[6])
     return p, f_err, g_err, (code, vt, f0, rp)
+
+
+def tail_shape(vcm, p):
+    """The tail's compliance over vcm, eq. (3): tanh(vcm / vk) (1 + lam (vcm - 0.4))."""
+    return np.tanh(vcm / p["vk"]) * (1 + p["lam"] * (vcm - 0.4))
+
+
+def pos_e(x, e):
+    """Eq. (10): the positive part of x, smooth over e (pos_e(x) - pos_e(-x) = x)."""
+    return 0.5 * (x + np.sqrt(x * x + e * e))
+
+
+def softplus(x):
+    return np.where(x > 40, x, np.log1p(np.exp(np.minimum(x, 40))))
+
+
+def amp_detector(a, o2, p):
+    """Eq. (10) awake: the detector's net current into o2 (the mirrors' excess), before the
+    o2 node's limits: (i_d with o2's term, i_d at O2_REF)."""
+    i0 = p["ic"] + p["it"] * np.tanh((a - p["ath"]) / p["aw"])
+    return i0 - p["go2"] * (o2 - O2_REF), i0
+
+
+def amp_iint(a, o2, p, vdd):
+    """Eq. (10): the current into o2, the up part running out as o2 nears VDD, the down
+    part as o2 nears vss."""
+    idv, _ = amp_detector(a, o2, p)
+    e = 0.1e-6
+    return pos_e(idv, e) * np.tanh((vdd - o2) / p["von"]) - pos_e(-idv, e) * np.tanh(np.maximum(o2, 0) / p["von"])
+
+
+def amp_ib(a, o2, vcm, ibt, p):
+    """Eq. (12), (13): IB from the line ibt less the integrating and proportional sinks."""
+    ims = p["gms"] * p["vms"] * softplus((o2 - p["vms0"]) / p["vms"])
+    _, i0 = amp_detector(a, o2, p)
+    ipf = p["kf"] * pos_e(i0 - p["dpf"], p["ef"])
+    x = ims + ipf
+    cap = ibt - p["ifl"]
+    isk = 0.5 * (x + cap - np.sqrt((x - cap) ** 2 + 4 * p["ek"] ** 2))
+    return p["mt"] * (ibt - isk) * tail_shape(vcm, p)
+
+
+def fit_amp_codes(d, p):
+    """The line's weights (eq. 9) from DC runs at codes 0, 1, 2, 4, 8, 15 with the sink off,
+    and the tail mirror's ratio mt = IB / (the tail input's current x its compliance)."""
+    names = [f"{n}{k}" for k in range(6) for n in ("code", "iline", "itail_in", "ib")]
+    v = np.array(read_printed(os.path.join(d, "amp_code.txt"), names)).reshape(6, 4)
+    code, iline, itin, ib = v.T
+    b = bits(code)
+    A = np.column_stack([np.ones_like(iline), b[0], b[1], b[2], b[3]])
+    sol, *_ = np.linalg.lstsq(A, iline, rcond=None)
+    worst = float(np.max(np.abs(A @ sol - iline)) * 1e6)
+    if worst > AMP_CODE_MAX_UA:
+        raise MeasError(f"ibt line fit: worst {worst:.2f} uA over {AMP_CODE_MAX_UA} uA")
+    ratio = ib / (itin * tail_shape(VCM_AMP, p))
+    mt = float(np.mean(ratio))
+    spread = float(np.max(np.abs(ratio / mt - 1)) * 100)
+    if spread > AMP_MT_SPREAD_PCT:
+        raise MeasError(f"tail ratio over the codes: spread {spread:.2f}% over {AMP_MT_SPREAD_PCT}%")
+    out = dict(ibase=sol[0], wi0=sol[1], wi1=sol[2], wi2=sol[3], wi3=sol[4], mt=mt)
+    return out, worst, spread
+
+
+def fit_amp_detector(d, p, vdd):
+    """The detector's net current into o2 against A, o2 held at O2_REF (eq. 10): ic, it, ath,
+    aw; then its dependence on o2's level with no swing (DC sweep): go2, von. Returns the
+    parameters and the worst residuals (uA)."""
+    names = [f"{n}{k}" for k in range(12) for n in ("a", "ib", "isk", "il", "ii")]
+    v = np.array(read_printed(os.path.join(d, "amp_a.txt"), names)).reshape(12, 5)
+    a, ii = v[:, 0], v[:, 4]
+
+    def res(x):
+        q = dict(ic=x[0] * 1e-6, it=x[1] * 1e-6, ath=x[2], aw=x[3], go2=0.0)
+        return (amp_detector(a, O2_REF, q)[0] - ii) * 1e6
+
+    r = least_squares(res, [0.0, 30.0, 0.45, 0.2], bounds=([-100, 1, 0.1, 0.02], [100, 200, 1.0, 1.0]))
+    det = dict(ic=r.x[0] * 1e-6, it=r.x[1] * 1e-6, ath=r.x[2], aw=r.x[3])
+    w_a = float(np.max(np.abs(r.fun)))
+    if w_a > AMP_DET_MAX_UA:
+        raise MeasError(f"detector fit: worst {w_a:.2f} uA over {AMP_DET_MAX_UA} uA")
+    vo, _, _, iint, _ = read_wrdata(os.path.join(d, "amp_o2.dat"), 4)
+    # o2 within 30 mV of vss left out: there the replica's mirror is off and the pair's few uA
+    # (4.2 at ff_hot) hold o2 ~20 mV up, which eq. (10) puts at vss; the sink is off at both
+    sel = (vo >= 0.03) & (vo <= vdd - 0.05)
+
+    def res2(x):
+        q = dict(det, go2=x[0] * 1e-6, von=x[1])
+        return (amp_iint(0.0, vo[sel], q, vdd) - iint[sel]) * 1e6
+
+    r2 = least_squares(res2, [10.0, 0.1], bounds=([-100, 0.01], [200, 0.5]))
+    w_o = float(np.max(np.abs(r2.fun)))
+    if w_o > AMP_O2_MAX_UA:
+        raise MeasError(f"detector over o2: worst {w_o:.2f} uA over {AMP_O2_MAX_UA} uA")
+    det.update(go2=r2.x[0] * 1e-6, von=r2.x[1])
+    return det, w_a, w_o
+
+
+def fit_amp_sinks(d, p, vdd):
+    """IB against o2 with no swing (the integrating path's sink and the line's floor: gms,
+    vms0, vms, ifl, ek), then IB against A with o2 held at O2_REF (the proportional path: kf,
+    dpf, ef), each through eq. (12), (13) with the line at its code-1000 weight. Returns the
+    parameters and the worst residuals (% of IB with no sink)."""
+    ibt = p["ibase"] + p["wi3"]
+    vo, ib, _, _, _ = read_wrdata(os.path.join(d, "amp_o2.dat"), 4)
+    ib_ref = float(ib[0])
+    if ib_ref <= 0:
+        raise MeasError("model_amp: no tail current with the sink off")
+    q = dict(p, kf=0.0, dpf=0.0, ef=1e-6)
+
+    def res(x):
+        q.update(gms=x[0] * 1e-6, vms0=x[1], vms=x[2], ifl=x[3] * 1e-6, ek=x[4] * 1e-6)
+        return (amp_ib(0.0, vo, VCM_AMP, ibt, q) - ib) / ib_ref * 100
+
+    r = least_squares(res, [300.0, 0.4, 0.05, 20.0, 5.0],
+                      bounds=([1, 0.0, 0.005, 0.0, 0.1], [5000, 1.2, 0.5, 150, 100]))
+    w_o = float(np.max(np.abs(r.fun)))
+    if w_o > AMP_IB_MAX_PCT:
+        raise MeasError(f"sink fit (IB against o2): worst {w_o:.2f}% over {AMP_IB_MAX_PCT}%")
+    sk = dict(gms=r.x[0] * 1e-6, vms0=r.x[1], vms=r.x[2], ifl=r.x[3] * 1e-6, ek=r.x[4] * 1e-6)
+    names = [f"{n}{k}" for k in range(12) for n in ("a", "ib", "isk", "il", "ii")]
+    v = np.array(read_printed(os.path.join(d, "amp_a.txt"), names)).reshape(12, 5)
+    a, iba = v[:, 0], -v[:, 1]
+    # points where the sinks take all but a quarter of IB left out: the fast sink (no
+    # degeneration) pulls the line lower than the integrating one, whose floor eq. (13) has
+    # (ff_hot, A 0.8 V: IB 0.26 mA against 0.57 by eq. (13), 12% of IB with no sink)
+    keep = iba >= 0.25 * ib_ref
+    if keep.sum() < 8:
+        raise MeasError(f"proportional path fit: only {keep.sum()} points with IB over a quarter")
+    a, iba = a[keep], iba[keep]
+    q = dict(p, **sk)
+
+    def res2(x):
+        q.update(kf=x[0], dpf=x[1] * 1e-6, ef=x[2] * 1e-6)
+        return (amp_ib(a, O2_REF, VCM_AMP, ibt, q) - iba) / ib_ref * 100
+
+    r2 = least_squares(res2, [4.0, 0.0, 5.0], bounds=([0.0, -50, 0.1], [20.0, 50, 50]))
+    w_a = float(np.max(np.abs(r2.fun)))
+    if w_a > AMP_IB_MAX_PCT:
+        raise MeasError(f"proportional path fit (IB against A): worst {w_a:.2f}% over {AMP_IB_MAX_PCT}%")
+    sk.update(kf=r2.x[0], dpf=r2.x[1] * 1e-6, ef=r2.x[2] * 1e-6)
+    return sk, w_o, w_a
+
+
+def ekv_switch(vg, va, vb, kx, vtx, nut):
+    """Eq. (11): the switch between o2 (va) and ox (vb), forward less reverse, gate at vg."""
+    f = lambda x: 2 * nut * softplus(x / (2 * nut))
+    return 0.5 * kx * (f(vg - vb - vtx) ** 2 - f(vg - va - vtx) ** 2)
+
+
+def fit_amp_wake(d, p, vdd, ut, tw=5e-9):
+    """o2's capacitance with ox apart (ci: asleep, the switch open) and joined (awake, ci +
+    cxo) at 1 MHz; from the wake run with no swing: the switch (kx, vtx) from ox's current
+    cxo dox/dt against o2 and ox, o2's level where it first meets ox (the share's end), and
+    the detector's rise after WAKE (tdd, tdr): its current ci do2/dt + cxo dox/dt over the
+    static eq. (10) at A = 0 and the same o2."""
+    ca, cs = read_printed(os.path.join(d, "amp_c.txt"), ["c_awake", "c_asleep"])
+    if not (cs > 0 and ca > cs):
+        raise MeasError(f"o2's capacitance: {cs:.3g} F asleep, {ca:.3g} F awake")
+    ci, cxo = cs, ca - cs
+    t, o2, ox, ib, _ = read_wrdata(os.path.join(d, "amp_wake.dat"), 4)
+    tg = np.arange(tw + 0.1e-9, tw + 25e-9, 25e-12)
+    O2, OX = np.interp(tg, t, o2), np.interp(tg, t, ox)
+    isw = cxo * np.gradient(OX, tg)
+    nut = p["nsub"] * ut
+    peak = float(np.max(np.abs(isw)))
+
+    def res(x):
+        return (ekv_switch(vdd, O2, OX, x[0] * 1e-6, x[1], nut) - isw) / peak * 100
+
+    r = least_squares(res, [200.0, 0.4], bounds=([1, 0.0], [1e4, 1.0]))
+    rms = float(np.sqrt(np.mean(r.fun ** 2)))
+    if rms > AMP_SW_RMS_PCT:
+        raise MeasError(f"o2-ox switch fit: rms {rms:.1f}% over {AMP_SW_RMS_PCT}%")
+    meet = np.flatnonzero(O2 - OX < 0.02)
+    if meet.size == 0:
+        raise MeasError("wake run: o2 never met ox")
+    v_share = float(O2[meet[0]])
+    iint = ci * np.gradient(O2, tg) + cxo * np.gradient(OX, tg)
+    istat = amp_iint(0.0, O2, p, vdd)
+    # from 0.6 ns after WAKE: the edge's own charge (the clamps and the switch) comes first
+    sel = (tg > tw + 0.6e-9) & (tg < tw + 12e-9) & (np.abs(istat) > 2e-6)
+    y = iint[sel] / istat[sel]
+    tdd, tdr, rms_r = fit_delay_step(tg[sel] - tw, y, "detector")
+    out = dict(ci=ci, cxo=cxo, kx=r.x[0] * 1e-6, vtx=r.x[1], tdd=tdd, tdr=tdr)
+    return out, rms, v_share, rms_r
+
+
+def delay_step(t, tdd, tdr):
+    """Eq. (14): the detector's wake state, a smooth step tdd after WAKE, tdr wide, from 0."""
+    s0 = 0.5 * (1 + np.tanh(-tdd / tdr))
+    return (0.5 * (1 + np.tanh((np.maximum(t, 0.0) - tdd) / tdr)) - s0) / (1 - s0)
+
+
+def fit_delay_step(t, y, what):
+    """tdd, tdr of eq. (14) fitted to y(t), already normalised to 1: (tdd, tdr, rms %)."""
+    yn = np.clip(y, -0.5, 1.5)
+
+    def res(x):
+        return delay_step(t, x[0] * 1e-9, x[1] * 1e-9) - yn
+
+    r = least_squares(res, [3.0, 0.5], bounds=([0.05, 0.05], [20.0, 10.0]))
+    rms = float(np.sqrt(np.mean(r.fun ** 2)) * 100)
+    if rms > AMP_RISE_RMS_PCT:
+        raise MeasError(f"{what} rise fit: rms {rms:.1f}% over {AMP_RISE_RMS_PCT}%")
+    return r.x[0] * 1e-9, r.x[1] * 1e-9, rms
 
 
 def fit_all(d, vdd, temp, supply_log):
@@ -330,8 +562,20 @@ def fit_all(d, vdd, temp, supply_log):
     tw = 5e-9
     (p["tb1"], p["tb2"], p["kov"], p["to1"], p["to2"], ib_final,
      fig["fit_bias_rise_rms_pct"]) = fit_rise_overshoot(t, itail, tw + 0.05e-9, "tail")
-    # ib0: the tail's level with the bias block's real ibt, at the wake deck's vcm 0.45 V
-    p["ib0"] = ib_final / (np.tanh(0.45 / p["vk"]) * (1 + p["lam"] * 0.05))
+    # the line and the amplitude control (model_amp): IB = mt x the line less the sinks (eq. 9
+    # to 13); the wake run's own level, without the amplitude control, checks mt x the line
+    ap, fig["fit_ibt_code_max_ua"], fig["fit_mt_spread_pct"] = fit_amp_codes(d, p)
+    p.update(ap)
+    dp, fig["fit_det_max_ua"], fig["fit_det_o2_max_ua"] = fit_amp_detector(d, p, vdd)
+    p.update(dp)
+    p["oref"] = O2_REF
+    sp_, fig["fit_sink_o2_max_pct"], fig["fit_prop_a_max_pct"] = fit_amp_sinks(d, p, vdd)
+    p.update(sp_)
+    wp, fig["fit_switch_rms_pct"], fig["o2_share_v"], fig["fit_det_rise_rms_pct"] = fit_amp_wake(d, p, vdd, ut)
+    p.update(wp)
+    ib1000 = p["mt"] * (p["ibase"] + p["wi3"])      # IB at code 1000, no sink, the flat part
+    fig["ib_wake_vs_line_pct"] = (ib_final / (ib1000 * tail_shape(0.45, p)) - 1) * 100
+    p["ib0"] = ib1000   # for fit_kg's operating point only (not a parameter of the model)
     p["rpu"] = (vdd - 0.8) / max(-float(ix[0]), 1e-9)
     p["tx1"], p["tx2"], _, fig["fit_ix_rise_rms_pct"] = fit_rise(t, ix, tw + 0.05e-9, "IX")
     p["ts"] = 0.2e-9   # not fitted: the stage's top switch after WAKE, an estimate of its inverter's delay
@@ -351,11 +595,16 @@ def fit_all(d, vdd, temp, supply_log):
     # the tail node's leakage asleep, so that the model rests at the measured level
     i_sleep_pair = 2 * float(id_dev(vdd - vcm_sleep, vcm_sleep, vdd - vcm_sleep, p, ut))
     p["gcm"] = max(i_sleep_pair / max(vcm_sleep, 1e-3), 1e-12)
-    fig.update(ib_ma=p["ib0"] * 1e3 * np.tanh(0.45 / p["vk"]), kg=p["kg"], cx_pf=p["cx"] * 1e12,
+    del p["ib0"]
+    fig.update(ib_ma=ib1000 * 1e3 * tail_shape(0.45, p), kg=p["kg"], cx_pf=p["cx"] * 1e12,
                cg_pf=p["cg"] * 1e12, ct_pf=p["ct"] * 1e12, ix_ma=p["ix0"] * 1e3,
                idd_awake_ma=ia, idd_sleep_ua=isl)
     fig["tb_ns"] = (p["tb1"] + p["tb2"]) * 1e9
     fig["tx_ns"] = (p["tx1"] + p["tx2"]) * 1e9
+    fig.update(ibt_base_ua=p["ibase"] * 1e6, ibt_lsb_ua=p["wi0"] * 1e6, ibt_msb_ua=p["wi3"] * 1e6,
+               mt=p["mt"], a_th_v=p["ath"], a_w_v=p["aw"], i_det_ua=p["it"] * 1e6,
+               ci_pf=p["ci"] * 1e12, cxo_pf=p["cxo"] * 1e12, kf=p["kf"],
+               tdd_ns=p["tdd"] * 1e9, tdr_ns=p["tdr"] * 1e9, gms_us=p["gms"] * 1e6, vms0_v=p["vms0"])
     return p, fig
 
 

@@ -150,3 +150,107 @@ def test_fit_rise_bad_shape_fails():
     y = (1 + 0.8 * np.sin(2 * np.pi * s / 6e-9) * np.exp(-s / 40e-9)) * (t >= t0)
     with pytest.raises(MeasError):
         mf.fit_rise(t, y, t0, "synthetic")
+
+
+# ---------------------------------------------------------------- the amplitude control
+
+AMP_P = dict(vk=0.08, lam=0.05, ibase=156e-6, wi0=5.8e-6, wi1=11.4e-6, wi2=22.9e-6, wi3=45.7e-6,
+             mt=12.65, ic=6e-6, it=38e-6, ath=0.51, aw=0.30, go2=11e-6, von=0.1,
+             gms=430e-6, vms0=0.37, vms=0.1, ifl=20e-6, ek=10e-6, kf=5.0, dpf=0.5e-6, ef=2e-6)
+A_PTS = [0, 0.1, 0.2, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.7, 0.8]
+
+
+def write_amp(d, p, vdd, line_err=0.0, det_noise=0.0):
+    """Synthetic model_amp output from known parameters (eq. 9 to 13)."""
+    with open(d / "amp_code.txt", "w") as fh:
+        for k, c in enumerate([0, 1, 2, 4, 8, 15]):
+            b = [(c >> j) & 1 for j in range(4)]
+            il = p["ibase"] + sum(b[j] * p[f"wi{j}"] for j in range(4)) + (line_err if c == 15 else 0.0)
+            ib = p["mt"] * il * mf.tail_shape(mf.VCM_AMP, p)
+            fh.write(f"code{k} = {c}\niline{k} = {il:.9g}\nitail_in{k} = {il:.9g}\nib{k} = {ib:.9g}\n")
+    ibt = p["ibase"] + p["wi3"]
+    rng = np.random.default_rng(11)
+    with open(d / "amp_a.txt", "w") as fh:
+        for k, a in enumerate(A_PTS):
+            ii = float(mf.amp_detector(a, mf.O2_REF, p)[0]) + det_noise * rng.standard_normal()
+            ib = float(mf.amp_ib(a, mf.O2_REF, mf.VCM_AMP, ibt, p))
+            fh.write(f"a{k} = {a}\nib{k} = {-ib:.9g}\nisk{k} = 0\nil{k} = {ibt:.9g}\nii{k} = {ii:.9g}\n")
+    vo = np.arange(0, vdd + 1e-9, 0.01)
+    ib = mf.amp_ib(0.0, vo, mf.VCM_AMP, ibt, p)
+    ii = mf.amp_iint(0.0, vo, p, vdd)
+    write_cols(d / "amp_o2.dat", [vo, ib, vo * 0, ii, vo * 0 + ibt], ["v-sweep", "ib", "isink", "iint", "iline"])
+
+
+def test_amp_fits_recover_parameters(tmp_path):
+    vdd = 1.2
+    write_amp(tmp_path, AMP_P, vdd)
+    p = dict(vk=AMP_P["vk"], lam=AMP_P["lam"])
+    ap, worst, spread = mf.fit_amp_codes(str(tmp_path), p)
+    assert worst < 0.01 and spread < 0.01
+    assert ap["wi3"] == pytest.approx(45.7e-6, rel=1e-3)
+    assert ap["mt"] == pytest.approx(12.65, rel=1e-3)
+    p.update(ap)
+    dp, w_a, w_o = mf.fit_amp_detector(str(tmp_path), p, vdd)
+    assert w_a < 0.05 and w_o < 0.5
+    assert dp["ath"] == pytest.approx(0.51, abs=0.005)
+    assert dp["it"] == pytest.approx(38e-6, rel=0.02)
+    p.update(dp)
+    sk, w_s, w_p = mf.fit_amp_sinks(str(tmp_path), p, vdd)
+    assert w_s < 0.5 and w_p < 0.5
+    assert sk["vms0"] == pytest.approx(0.37, abs=0.02)
+    assert sk["kf"] == pytest.approx(5.0, rel=0.1)
+
+
+def test_amp_line_not_binary_fails(tmp_path):
+    # code 15 10 uA off the sum of its bits' weights: the line is not base + weights
+    write_amp(tmp_path, AMP_P, 1.2, line_err=10e-6)
+    with pytest.raises(MeasError):
+        mf.fit_amp_codes(str(tmp_path), dict(vk=AMP_P["vk"], lam=AMP_P["lam"]))
+
+
+def test_amp_detector_noisy_fails(tmp_path):
+    # a detector current with 10 uA of scatter is no tanh of the envelope: the bound fails it
+    write_amp(tmp_path, AMP_P, 1.2, det_noise=10e-6)
+    with pytest.raises(MeasError):
+        mf.fit_amp_detector(str(tmp_path), dict(AMP_P), 1.2)
+
+
+def test_ekv_switch_antisymmetric_and_off():
+    i = mf.ekv_switch(1.2, 0.9, 0.3, 2e-3, 0.5, 0.036)
+    assert i > 0
+    assert mf.ekv_switch(1.2, 0.3, 0.9, 2e-3, 0.5, 0.036) == pytest.approx(-i)
+    assert abs(mf.ekv_switch(0.0, 0.9, 0.3, 2e-3, 0.5, 0.036)) < 1e-9   # gate low: open
+
+
+def test_amp_wake_capacitance_inverted_fails(tmp_path):
+    with open(tmp_path / "amp_c.txt", "w") as fh:
+        fh.write("c_awake = 4e-13\nc_asleep = 5e-13\n")
+    with pytest.raises(MeasError):
+        mf.fit_amp_wake(str(tmp_path), dict(AMP_P, nsub=1.4), 1.2, 0.0259)
+
+
+def test_fit_delay_step_recovers_and_fails():
+    t = np.linspace(0.6e-9, 12e-9, 457)
+    y = mf.delay_step(t, 4.0e-9, 0.5e-9)
+    tdd, tdr, rms = mf.fit_delay_step(t, y, "synthetic")
+    assert tdd == pytest.approx(4.0e-9, rel=0.01)
+    assert tdr == pytest.approx(0.5e-9, rel=0.02)
+    assert rms < 0.5
+    # a current that never rises is no step: the bound fails it
+    with pytest.raises(MeasError):
+        mf.fit_delay_step(t, 0.5 + 0.5 * np.sin(t / 1e-9), "synthetic")
+
+
+def test_tank_fit_centred_varactor_with_ends_rise(tmp_path):
+    # a sharp step at mid-scale and C rising again at the ends (the centred varactor)
+    vdd = 1.32
+
+    def c_of(code, vt):
+        b = [(int(code) >> k) & 1 for k in range(4)]
+        return 1.60e-12 + 70e-15 * b[0] + 141e-15 * b[1] + 283e-15 * b[2] + 566e-15 * b[3] \
+            - 170e-15 * np.tanh((vt - 0.88) / 0.03) + 80e-15 * (vt / vdd - 0.5) ** 2
+
+    rlc_files(tmp_path, c_of, lambda code, vt: 260.0, vdd)
+    p, f_err, g_err, _ = mf.fit_tank(str(tmp_path), vdd)
+    assert f_err < 1.0
+    assert p["cvq"] == pytest.approx(80e-15, rel=0.1)

@@ -658,3 +658,202 @@ Runs (2026-12-23, in this worktree):
   device_voltage_cal met at tt. code read 1000 from 0.5 ns (rst_n and WAKE low) and done
   rose at 1120 ns: the same figures as the CI run of affbe28, which had the wrapper's 1 ps
   wake drop.
+
+### The varactor for the chirp (issue 11)
+
+Design review RV-6: with the gates on the tank (DC at VDD) and the channel on VTUNE, the
+C-V step sat at VTUNE ~ VDD - VT, so after calibration the PLL could pull down ~10 MHz.
+
+**Topology** (cells/varactor.sp, ports `tank_p tank_n vtune wake vdd vss`): per side the
+tank drives a pMOS gate through CC (3.2 pF MIM); rg (2.0 kohm rsil) biases the gate from
+VTUNE (no DC current, so the gates sit at VTUNE asleep and awake); source, drain and n-well
+of both pMOS (800 um / 0.3 um each, 4 um fingers) sit on a bias line vb = VDD/2 + VSG(mid)
+from a pMOS follower (400 um / 0.3 um, its n-well on vb) on a wake-gated VDD/2 divider
+(2 x 12 kohm), fed by 1.2 kohm from VDD, 2 pF on vb. VSG = vb - VTUNE crosses the C-V
+step's middle at VTUNE = VDD/2; the gain is positive. pilot_wake.sp and model_tank.sp
+pass wake and vdd to it. The bank's fixed MIM (xfa, xfb) went from 2.03 to 1.06 pF a side.
+
+**Sizing chain.**
+1. Which device. pMOS with bulk on source/drain has no body effect: the middle of its C-V
+   step (small-signal AC at 2.4 GHz) is at VSG 0.391 V (tt), 0.459 (ss_cold), 0.404
+   (ss_hot), 0.310 (ff_hot), 0.366 (ff_cold), so vb is at most 1.00 V at ss_cold's 1.08 V.
+   The nMOS with its channel on VTUNE needs its gates at VDD/2 + VGS with body effect,
+   1.04 V at ss_cold: no headroom for a generator. L 0.3 um: 2.7x from depleted to
+   inverted (L 0.5: 3.4x) and a hand-estimated channel Q ~25 at 2.4 GHz (L 0.5: ~9); the
+   kit's quasi-static model has no channel loss, so that Q is not simulated.
+2. Swing. The plan's window (mid-scale 2.39-2.475 GHz) needs C_diff +131 fF down and
+   -164 fF up from mid-scale. An estimate from the small-signal C-V averaged over the
+   gate's swing (the seed's effective capacitance, sin^2-weighted) gave ~160 fF down and
+   ~200 fF up for 800 um with CC 3.2 pF at every corner.
+3. CC and rg. The tank sees rg through CC as rg (1 + Cv/CC)^2; at a fixed loss the gates'
+   time constant rg (CC + Cv) falls as CC^2/(CC + Cv), so CC is ~1.6 Cv(mid) rather than
+   much larger: 2.0 kohm is ~10 kohm diff against the tank's ~300 ohm (~3% of the
+   amplitude), 10 ns (tt) to 14 ns (ss_hot) from VTUNE to the gates (a pole at 11-16 MHz
+   in the PLL's path).
+4. The follower's current density sets vb - VDD/2 against the C-V middle: -18 mV
+   (ss_cold), -30 (ss_hot), +1 (tt), +15 (ff_hot), +29 mV (ff_cold) at 400 um (the tune
+   bench's vb_v; a DC run of the generator alone agreed within 3 mV). Its current comes through xrs from the VDD/2 - VSG headroom,
+   ~80 uA at ss to ~320 uA at ff; the divider 50 uA.
+
+**Design failures met.**
+1. *vb drooped 0.17 V when the gates fell* (first cut: 100 um follower on 4.2 kohm). The
+   follower only sinks; a fast fall of the gates pulls vb down through Cv and only xrs
+   pulls it back (4.2 kohm x ~6 pF = 25 ns). It also left vb 17 mV from its level 60 ns
+   after WAKE (the follower's weak-inversion tail). Fix: 1.2 kohm and a 400 um follower
+   (3x the current), and the tune bench reads the frequency against the varactor's own VSG
+   (vb measured with the gates), so the bench does not depend on vb being stiff during a
+   sweep; in the PLL VTUNE moves at ~1 V per 100 us, four decades slower.
+2. *The tune bench's sweep missed 0.9 VDD at ss_hot.* With the gates following VTUNE at
+   ~14 ns (rsil slow and hot), a 15 ns hold at VTUNE = VDD left them at 0.887 VDD. Fix:
+   the sweep rises from a hold at VTUNE = 0 (the gates start below 0.1 VDD) to a hold at
+   VDD, and the script judges the rising passage; a sweep that does not span 0.1 to
+   0.9 VDD fails the run.
+3. *The post script's amplitude window did not line up with the truncated sweep* (an index
+   error at three runs); fixed by carrying the readings' instants with them.
+
+**The tune bench** (benches/tune.sp, benches/post_tune.py; rows reach_down and reach_up in
+signoff/pilot_wake.toml at `code = 0..15`, every corner). 165 ns: WAKE at 10 ns at
+mid-scale; hold 1 (40-50 ns); VDD steps down 30 mV at 50 ns (a defaulted step in
+benches/harness.sp: dvdd, tvdd, tvdd2; no other bench sets them); hold 2 (70-80 ns); VTUNE
+to 0 at 80 ns, then 0 to VDD over 112-142 ns. The frequency (zero-crossing fit over four
+periods) is read against VTUNE's static equivalent x = vb(hold 1) - (vb - g); the rising
+and the falling sweep gave the same curve within 1 MHz at tt (code 6: 2368.1 / 2462.9 /
+2583.3 against 2368.2 / 2462.1 / 2583.4 MHz), and the sweep's f(0.5) reads 0.9 to 2.4 MHz
+above hold 1's (sweep_err_mhz, the amplitude not following the sweep at once). Pushing:
+(f2 - f1 - kv_mid (g2 - g1)) / dVDD, the gates' residual kick taken out with the sweep's
+own gain. On a scratch configuration (build/, 2026-12-23) signoff failed a row whose
+figure a run did not print, with the bench's may_fail or without it; so each run prints
+in_window (0/1) and the shortfall, max(0, f_lo - 2400) and max(0, 2483.5 - f_hi) MHz, at
+an in-window code and 0 at any other code, which the plan asks nothing of; the rows hold
+it at max 0. CPU time per run: 76 to 100 s of one core (165 ns simulated; the brief's aim
+was ~100 ns).
+
+**Runs.** `signoff sim signoff/pilot_wake.toml tune --corner C --samples 0 --at code=K
+--out build/signoff/var3_C_K` (ff_cold: `--corner ff_hot --at temp=-20 --at code=K`),
+2026-12-23 15:45-16:25 UTC, on the working tree of this branch (the drawn core from
+build/reduced, the rest schematic). The codes in the window, two at each corner (the
+neighbours read outside it: tt 5 ~2.50 and 8 ~2.37 GHz, ss_cold 7 2.374, ss_hot 7 2.376,
+ff_hot 7 ~2.49 and 10 ~2.37, ff_cold 7 2.490 GHz):
+
+| corner | code | f at 0.1 / 0.5 / 0.9 VDD (GHz) | margin down / up (MHz) | gain max / min (MHz/V) | pushing (MHz/V) | amplitude hold / sweep (V) |
+|---|---|---|---|---|---|---|
+| tt | 6 | 2.3680 / 2.4631 / 2.5833 | 31.9 / 99.8 | 608 / -19.6 | -414 | 0.511 / 0.475-0.549 |
+| tt | 7 | 2.3378 / 2.4293 / 2.5447 | 62.2 / 61.2 | 592 / -19.3 | -406 | 0.496 / 0.462-0.532 |
+| ss_cold | 5 | 2.3434 / 2.4589 / 2.5718 | 56.6 / 88.3 | 694 / -3.9 | -468 | 0.484 / 0.446-0.518 |
+| ss_cold | 6 | 2.3000 / 2.4093 / 2.5156 | 100.0 / 32.1 | 663 / -2.5 | -455 | 0.466 / 0.430-0.497 |
+| ss_hot | 5 | 2.3479 / 2.4618 / 2.5653 | 52.1 / 81.8 | 601 / -19.7 | -413 | 0.498 / 0.457-0.534 |
+| ss_hot | 6 | 2.3037 / 2.4119 / 2.5092 | 96.3 / 25.7 | 577 / -19.6 | -407 | 0.476 / 0.437-0.510 |
+| ff_hot | 8 | 2.3668 / 2.4435 / 2.5592 | 33.2 / 75.7 | 540 / -25.6 | -344 | 0.526 / 0.494-0.566 |
+| ff_hot | 9 | 2.3403 / 2.4141 / 2.5259 | 59.7 / 42.4 | 528 / -27.0 | -333 | 0.513 / 0.482-0.551 |
+| ff_cold | 8 | 2.3653 / 2.4364 / 2.5670 | 34.7 / 83.5 | 622 / -10.4 | -374 | 0.506 / 0.475-0.539 |
+| ff_cold | 9 | 2.3389 / 2.4075 / 2.5337 | 61.1 / 50.2 | 610 / -10.9 | -368 | 0.495 / 0.465-0.527 |
+
+Every in-window code reaches the band with >= 25.7 MHz up and >= 31.9 MHz down. The
+amplitudes are today's (no amplitude control: 0.43-0.57 V over these runs); the curve
+should be rerun on the merged circuit. The gain per 0.1 VDD at tt, code 6, from 0.1 VDD:
+24 56 171 539 611 349 63 -20 MHz/V: a step, not a line. The small negative gain at
+0.8-0.9 VDD is the pMOS's accumulation starting at VSG below ~-0.3 V.
+
+Other rows with this cell (same date, `signoff sim ... --at temp=T --at vtune_frac=V`, one
+run each): startup at tt 10.4 ns, 0.480 V, 8.64 mW (8.36 before: the bias line's
+~0.27 mW), code 1000 at 2.375 GHz (2.348 before); ss_hot 16.9 ns, 0.439 V; ff_hot VTUNE 0 /
+VDD: 10.4 / 10.4 ns, device voltage 1.552 / 1.585 V (the pair's; the varactor's |VGS|
+1.109 / 0.526 V, the bank's 1.522 / 1.550 V), conduction 154 (tt) to 170 deg (ff_hot,
+VTUNE 0). Band: code 0 2.759 / 2.718 / 2.723 / 2.816 GHz, code 15 2.150 / 2.088 / 2.088 /
+2.224 GHz (tt / ss_cold / ss_hot / ff_hot). Sleep at ff_hot 3.51 uA (3.30 before). The
+model bench at tt (`signoff sim ... model --corner tt --samples 0`, numpy and scipy in a
+build/ci venv as .ci/run makes it): model start-up -8.8% against the transistors, the
+tank's tanh fit within 6.6 MHz of the AC resonances (its bound 10 MHz).
+
+**Open.**
+- The gain's spread: the curve is a step (540-690 MHz/V at its middle, ~0 at the ends),
+  so no max/min ratio is printed, and the pushing (-330 to -470 MHz/V) is about half the
+  peak gain, since vb follows VDD/2 with VTUNE held. The direction: split the varactor
+  into slices biased at vb levels a few hundred mV apart (a tapped divider and a follower
+  each), which spreads the step over 0.1-0.9 VDD and lowers the peak gain and the pushing.
+- The wake: vb settles in ~10 ns (tt, ff_hot) to ~15 ns (ss_hot); its fall kicks the gates
+  by up to 0.11 V through Cv, which rg restores with 10-14 ns, so the frequency is within
+  ~1 MHz only 40-50 ns after WAKE (the start-up itself is not slowed: 10.4 ns at tt).
+  The cal bench was not rerun; the first gate opens 40-120 ns after WAKE.
+- The bias line's noise (divider, follower, rg) goes to the frequency at the gain; the
+  phase-noise issue should count it.
+- The model's table (model/freq_table.txt, generated by `make table`) still holds the old
+  varactor; the cal, hop, loop, divider and mismatch rows and the model bench at the other
+  corners were not rerun with this cell.
+
+### The model of the amplitude control (issue 11)
+
+model/pilot_wake.va now carries the ibt line keyed by the code and the amplitude control
+(cells/amp_ctl.sp), in its own equations (the file's header):
+
+- (9) the line, ibt = ibase + b0 wi0 + b1 wi1 + b2 wi2 + b3 wi3;
+- (10) the detector's net current into the integrator o2, the mirrors' excess of the
+  rectifying pair over the replica: i_d = wd (ic + it tanh((A - ath)/aw) - go2 (o2 - oref)),
+  i_int = pos(i_d) tanh((VDD - o2)/von) - pos(-i_d) tanh(o2/von), pos(x) = (x + sqrt(x^2 +
+  e^2))/2;
+- (11) o2 on ci and ox on cxo: asleep o2 at VDD and ox at vss; at WAKE the switch (gate on
+  WAKE, forward less reverse, isw = kx/2 (F(WAKE - ox - vtx)^2 - F(WAKE - o2 - vtx)^2))
+  shares o2's charge with ox;
+- (12) the sinks from the line: ims = gms vms ln(1 + exp((o2 - vms0)/vms)) (the integrating
+  path) and ipf = kf pos_ef(i_d(oref) - wd dpf) (the proportional path);
+- (13) what they leave, with the line's floor ifl: x = ibt - ims - ipf, ibt_net = (x +
+  sqrt(x^2 + 4 ifl^2))/2, IB = mt ibt_net tanh(vcm/vk) (1 + lam (vcm - 0.4)); IB's change
+  from the DC supply run's (code 1000, no sink) is added to the supply current;
+- (14) the detector's wake state, a smooth step on the time awake: wd = (s(tw) - s(0))/(1 -
+  s(0)), s(t) = (1 + tanh((t - tdd)/tdr))/2, tw a state that counts from WAKE and resets
+  asleep.
+
+The parameter ib0 is gone (IB = mt x the line). Every new parameter comes from one new block
+deck, benches/model_amp.sp (the bias block into the real vco_pair tail, the pair held off,
+vcm at 0.45 V, vbias at 0 V, amp_ctl on the line, the tank nodes driven at VDD +- (A/2)
+sin(2 pi 2.44 GHz t) from WAKE): A at 0 to 0.8 V with o2 held at 0.45 V, 40 ns each, the
+means over the last 10 ns (ic, it, ath, aw from i_int; kf, dpf, ef from IB); a DC sweep of o2
+with no swing (go2, von from i_int; gms, vms0, vms, ifl from IB); DC per code 0, 1, 2, 4, 8,
+15 with the sink off (ibase, wi0..3; mt); o2 at 1 MHz asleep and awake (ci, and cxo the
+difference); a wake with no swing and o2 free (kx, vtx from cxo dox/dt; tdd, tdr from the
+integrator's current over eq. (10)'s at A = 0). oref (the deck's hold level) and gsl (the
+clamps asleep, 0.1 mS: it only sets the levels asleep) are not fitted. model_tank now has the
+detector on the tank (Cc, Rg, its gates). Each fit fails the run past its bound
+(meas/model_fit.py); tests/test_model_fit.py recovers known parameters from synthetic block
+outputs and fails a line that is not base plus weights, a scattered detector current, an
+inverted o2 capacitance and a step that never rises.
+
+Design failures met:
+
+39. **The old model missed by -56% at tt.** With the amplitude control and the keyed line in
+    the circuit, the transistors' start-up at tt went from 9.7 to 22.6 ns (o2 starts near
+    0.6 VDD after WAKE and its sink holds IB low until o2 integrates down; amplitude 0.444
+    V): the old model, with IB at its full level from WAKE, read 9.9 ns (`signoff sim
+    signoff/pilot_wake.toml model --corner tt --samples 0 -j 1 --out
+    build/signoff/model_base_tt`, 2026-12-23 16:57 UTC, on the snapshot 3bd0f27). Fix: eq.
+    (9) to (14) above.
+40. **The detector's wake state as two lags failed its fit at ss_hot** (rms 26% over the
+    bound 20%; 16% at tt): the detector's current stays at zero for ~5 ns after WAKE at
+    ss_hot (3 ns at tt), then rises in well under a nanosecond, a dead time that two
+    first-order lags can only smear. (Its first 0.6 ns, the clamps' and the switch's own
+    charge at the edge, is also left out of the fit.) Fix: eq. (14), a smooth step on a state
+    that counts the time awake (continuous time: no absdelay or timer): rms 5.5% (tt) and
+    10.6% (ss_hot). With the two lags tt had read +0.36% (the same transistor run), with the
+    step +3.24%.
+41. **The detector's o2 fit failed at ff_hot** (worst 4.24 uA over the bound 4 uA): at o2 = 0
+    the replica's mirror (Nm) has no drain voltage and the rectifying pair's few uA through
+    Pb hold o2 ~20 mV up, where eq. (10) puts it at vss; everywhere else the fit is within
+    1.3 uA. Fix: the fit leaves out o2 within 30 mV of vss (the sink Ms is off at both
+    levels; the model's o2 rests at vss instead of ~20 mV).
+42. **IB against o2 failed its fit at ff_hot** (worst 7.65% over the bound 6%): the first
+    cut's line floor, ibt_net = (x + sqrt(x^2 + 4 ifl^2))/2 with x = ibt less the sinks, has
+    one parameter for both the knee and the floor; at ff_hot the sinks leave the tail ~40 uA
+    of the 210 uA line (IB 0.53 mA with o2 at VDD), and a floor that wide lifted IB with no
+    sink by 8%. Fix: the sinks take at most ibt - ifl through a smooth minimum over ek
+    (eq. 13): worst 0.5 to 0.7% at the four corners. The proportional fit then read 11.6% at
+    ff_hot from its A = 0.8 V point alone (IB 0.26 mA against 0.57 mA: the undegenerated fast
+    sink pulls the line lower than the integrating one, whose floor eq. (13) carries); points
+    where the sinks leave under a quarter of IB are left out of that fit (A 0.8 V at tt and
+    ff_hot, far above the amplitudes the control holds).
+43. **The tank fit failed at ff_hot with the centred varactor** (worst 11.84 MHz over the
+    bound 10 MHz; 7.2 at tt, 9.6 at ss_hot, where the first cut of the varactor had read at
+    most 2.7). Cause: the centred varactor's C-V at the five VTUNE points is flat from 0 to
+    0.25 VDD, steps mostly between 0.5 and 0.75 VDD and rises again at VDD (accumulation;
+    code 0 at ff_hot: 1780.5, 1769.8, 1658.7, 1438.3, 1458.9 fF): one tanh leaves an even
+    residual, high at both ends. Fix: C has a term cvq (vtune/VDD - 1/2)^2 (eq. 6): worst
+    3.8 (ff_hot), 1.9 (ss_hot), 1.6 MHz (tt) on the same block runs.
