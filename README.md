@@ -16,8 +16,9 @@ the drawn core.
          |            |                             +---------------------------+
   tank_p o------------o tank_n                      | band_cal (SystemVerilog,  |
          |  |  |  |   |                             | d_cosim): 4-bit binary    |
-         |  |  |  +---+-- cap_bank: 15 LSB, fixed MIM | search, 7-bit counter     |
-         |  |  +------+-- varactor <-- VTUNE        +--+---------------------^--+
+         |  |  |  +---+-- cap_bank: 15 LSB, fixed MIM | search, 7-bit counter,    |
+         |  |  +------+-- varactor <-- VTUNE        | power-on reset rst_n      |
+         |  |  +------+-- amp_ctl: limiter on ibt   +--+---------------------^--+
          |  +---------+-- cml_buf --> LO_P/N           | code[3:0], done     | div4
     +----+-------------+        +--> prescaler /4 --> cml2cmos -------------+--> DIV4_P/N
     | vco_pair         |                               |
@@ -26,16 +27,29 @@ the drawn core.
     |  tail, CTAIL,    |
     |  wake precharge  |       (vco_pair + startup: the drawn core, vco_core)
     +------------------+
-    IREF 50 uA --> bias: power-down switch, cascoded mirror --> ibt 200, ibuf 50, ipre 50, ic2c 25 uA
+    IREF 50 uA --> bias: power-down switch, cascoded mirror --> ibt 155 + 8 x code, ibuf 50, ipre 50, ic2c 25 uA
 ```
 
 Blocks, one a file in `cells/`: `tank`, `vco_pair`, `startup`, `cap_bank`, `varactor`,
-`bias`, `cml_buf`, `cml_latch`, `cml_bias`, `cml2cmos` (leaf blocks), and the levels
-above `prescaler`, `vco_core` (the drawn core: pair and start-up stage) and `pilot_wake`
-(the macro). Ports are those of the architecture's block table, with one leaf added:
-`cml_bias` (`ibias vss`), the prescaler's shared tail diode, so that the four latches take
-one 50 uA line as a voltage (design notes). Logic: `logic/rtl/band_cal.sv`, with
-`band_cal_cosim.sv` for ngspice's d_cosim.
+`bias`, `amp_ctl`, `cml_buf`, `cml_latch`, `cml_bias`, `cml2cmos` (leaf blocks), and the
+levels above `prescaler`, `vco_core` (the drawn core: pair and start-up stage) and
+`pilot_wake` (the macro). Ports are those of the architecture's block table, with two
+leaves added and two grown:
+- `cml_bias` (`ibias vss`), the prescaler's shared tail diode, so that the four latches take
+  one 50 uA line as a voltage (design notes);
+- `amp_ctl` (`tank_p tank_n ibt wake vdd vss`), the amplitude limiter (design review RV-8): a
+  rectifying differential pair on the tank, AC-coupled, against a threshold that is a ratio
+  of matched rsil resistors times VDD, with an integrating and a proportional path that sink
+  current from the tail line ibt when the amplitude passes it;
+- `varactor` (`tank_p tank_n vtune wake vdd vss`): AC-coupled pMOS varactors whose channel
+  sits on a bias line VDD/2 + VSG, so the C-V step is centred on mid-scale (RV-6);
+- `bias` (`iref wake ibt ibuf ipre ic2c code3 code2 code1 code0 vdd vss`): the tail line
+  keyed by the code, 155 uA + 8 uA per LSB, so the tail current follows the tank's
+  capacitance (RV-8).
+
+Logic: `logic/rtl/band_cal.sv` (inputs clk_ref, wake, clk_div and the power-on reset rst_n,
+RV-9), with `band_cal_cosim.sv` for ngspice's d_cosim (one input vector
+`{clk_div, clk_ref, wake, rst_n}`, one output vector `{done, code}`).
 
 ## Results
 
@@ -111,15 +125,18 @@ met are in the datasheet and the design notes under `doc/`.
 
 Two commands do all the set-up on a fresh machine with the EDA image (ngspice, Icarus
 Verilog, KLayout, Magic, Netgen, OpenVAF, OpenROAD-flow-scripts with OpenROAD and Yosys,
-signoff):
+signoff) and the system's Python: each makes the project's own Python environment first
+(`build/venv`, the packages of `requirements.txt`, through `make venv`), which every target
+that runs Python uses, signoff's post scripts and command benches included.
 
 - `make sim`: the main job. Builds the logic for d_cosim, draws and extracts the core, runs
   the cal bench at tt (the whole circuit waking, with a 30 ns sleep inside the first gate,
-  and calibrating its band), prints `wake_to_cal_ns`, `freq_error_mhz` and `cal_code`, and
-  writes `doc/cal_tt.png` (envelope, code and done against time).
-- `make test`: what CI runs (`.ci/run` installs the Python packages first): `pytest`, then
-  `signoff run` of every configuration in `signoff/` (the macro's, and one for each drawn
-  leaf), then prints `signoff/pending`.
+  and calibrating its band), prints `wake_to_cal_ns`, `freq_error_mhz`, `cal_code` and
+  `f_gate_mhz`, and writes its plot to `build/cal_tt.png` (envelope, code and done against
+  time), saying where. The datasheet's plots change only through `make plots`.
+- `make test`: what CI runs (`.ci/run` installs the Debian packages it lacks, then calls
+  it): `pytest`, then `signoff run` of every configuration in `signoff/` (the macro's, and
+  beside it one for each drawn leaf), then prints `signoff/pending`.
 
 `make layout` writes the core's GDS (`build/layout/vco_core.gds`: cells vco_pair, startup and
 vco_core) and `make reduced` its leaves' extracted netlists with their parallel fingers
@@ -141,8 +158,11 @@ blocks, the drawn leaves' layouts and the benches, includes the locked limits
 (`signoff/pilot_wake.limits.toml`, an equal copy of the specification's) and adds the
 project's own rows. Its benches include the model bench (a command: the Verilog-A model
 against the transistors at each corner), the fsm bench and the reset test (Icarus), and the
-logic's flow, and it plants four faults (`tests/faults/`: the bank's MSB short of units, and
-three slips in band_cal). `signoff/vco_pair.toml` and `signoff/startup.toml` (kind analog)
+logic's flow, the tune bench (the varactor's reach for the chirp, one code a run) and the
+window bench (a short wake at a fixed code and VTUNE: the device voltages over the whole
+run, the amplitude and the wake's overshoot), and it plants five faults (`tests/faults/`:
+the bank's MSB short of units, and four slips in band_cal, one of them rst_n left out of
+the ref domain). `signoff/vco_pair.toml` and `signoff/startup.toml` (kind analog)
 run DRC, LVS and extraction of each drawn leaf, its rows on the leaf alone, and a planted
 fault each.
 

@@ -624,13 +624,13 @@ any code and stay until WAKE first fell.
 
 Design failures met:
 
-1. **The power-up reset went unchecked.** The power-on lane's first cut armed its held
+39. **The power-up reset went unchecked.** The power-on lane's first cut armed its held
    check on the fall of (WAKE high and rst_n high), which never falls at power-up: rst_n is
    X until it goes low, so that condition is false from t = 0. The planted fault was still
    caught, but only at the first pulse after release (137 ns). Fix: the check runs on every
    fall of rst_n or WAKE, out of X included; the fault is then caught 1 fs after the
    power-up fall, with the random code (for example 1111 with done high, seed 20270103).
-2. **A lane's clock phase was not set.** The first cut gated clk_ref's toggles by a start
+40. **A lane's clock phase was not set.** The first cut gated clk_ref's toggles by a start
    time, which left every lane's edges on the same 20 ns grid. Fix: a delay before the
    clock's loop (first rising edge 20 ns after the start: 0.7, 13.1, 2.9 and 31.7 ns).
 
@@ -658,6 +658,159 @@ Runs (2026-12-23, in this worktree):
   device_voltage_cal met at tt. code read 1000 from 0.5 ns (rst_n and WAKE low) and done
   rose at 1120 ns: the same figures as the CI run of affbe28, which had the wrapper's 1 ps
   wake drop.
+
+### The amplitude window in use (issue 11)
+
+Design review RV-8: every device on the tank nodes under the sg13_lv cards' 1.6 V in every
+state (wake, search, hop, steady), at every code and VTUNE end, at every corner, with the
+amplitude >= 0.40 V at 1.08 V. A tank node peaks at VDD + A/2, so at 1.32 V the
+differential amplitude, overshoot and ripple included, stays under 0.56 V.
+
+**The open loop, measured first** (window bench, drawn core, the first cut's cells,
+`signoff sim` of a private configuration, 2026-12-23): ff_hot, code 0, VTUNE = VDD: 0.750 V,
+the envelope 15.5% over it at wake, a tank node at 1.741 V; ss_hot, code 15, VTUNE 0:
+0.335 V (start-up 23.0 ns). A ratio of 2.24 against the window's 0.56 / 0.40 = 1.40, as the
+review counted.
+
+**The design.** Two parts, both outside the drawn core (vco_pair and startup unchanged):
+
+- *A tail line keyed to the code* (cells/bias.sp, a code port on the bias block, which the
+  architecture allows): ibt = 6.25 uA x (24.8 + code), 155 uA at code 0, 205 uA at 1000,
+  249 uA at 15. C_diff ~ C0 + code C_LSB with C0 / C_LSB ~ 24.5 (frequency plan), and
+  A ~ IB Rp ~ IB / C at a fixed coil, so the band's factor ~1.6 leaves the loop's range.
+  A base of 6.2 units (62u/0.2u with its cascode) and four switched bits (2.5u to 20u, a
+  pMOS switch at each source driven by the code's complement).
+- *An amplitude limiter* (cells/amp_ctl.sp, a new leaf: `tank_p tank_n ibt wake vdd vss`)
+  that sinks from the tail line when the swing passes a threshold: IB = 12.75 (ibt - sink).
+  - Detector: a rectifying differential pair. M1, M2 (24u/0.13u) take each tank node
+    through Cc 300 fF and sit at nb1; M3 (16u/0.13u) at nb2 = nb1 + dV; tail Rt 9 kohm.
+    dV = 0.145 VDD from a 10 kohm rsil divider (R1 4 kohm, R2 1.44 kohm, R3 4.5 kohm,
+    switched at the top by WAKE): a ratio of matched resistors times VDD, so rsil's corner
+    and tempco cancel and the threshold scales with the supply in the window's sense.
+  - In weak inversion the mean current of a device whose gate carries a on a DC level is
+    I0(a / n UT) times its DC current, so the pair balances at
+      a = dV + n UT ln( sqrt(2 pi a / n UT) W3 / (W1 + W2) ),
+    a PTAT term that W3 / (W1 + W2) ~ 1/3 cancels; the gate sees k_c = Cc / (Cc + Cg) ~ 0.9
+    of A/2, so A_th ~ 2 dV / k_c.
+  - Output: M1 + M2's current (Pa/Pb) and M3's (folded through Pc/Pd/Nc/Nm) meet at o2 on
+    Ci 0.4 pF + Cx 0.2 pF: o2 integrates their difference and drives Ms (16u/0.3u, Rss
+    2 kohm) from ibt, so the loop settles where the currents are equal, whatever sink the
+    corner and code need. A second copy meets at the diode Mq (o3): only the excess of
+    M1 + M2 over M3 flows there and Msf sinks 6 times it, a proportional path that acts in
+    ~1 ns while the envelope overshoots.
+  - Wake: asleep o2 sits at VDD on Ci and Cx at vss; at WAKE Cx takes its share and o2
+    starts at ~0.65 VDD, so the sink holds part of IB off (much at the fast corner, where
+    Ms's threshold is low; little at the slow ones) and releases it as o2 integrates down
+    while the swing is small: the envelope meets its final value from below. Rg 5 kohm is
+    bypassed by a transmission gate for ~4 ns after WAKE (Rd 20 kohm, Cd 0.25 pF, two
+    inverters), so the detector's gates reach nb1 with the divider (~2 ns).
+  - Asleep no static path: the divider's switch open, o2 at VDD with Ms's drain (ibt) held
+    at vss by vco_pair's clamp, every branch's gates or sources off.
+
+**Sizing chain.** Window at 1.32 V: A < 0.56 V with the overshoot; at 1.08 V: A >= 0.40 V.
+The threshold's ratio over the supply ends is 1.32 / 1.08 = 1.22; the limiter's level ran
+1.25 to 1.26 from ss_hot to ff_hot (the MIM corner moves k_c, the detector's own spread),
+which leaves ~11% for the wake's overshoot and the loop's error at the fast corner: the
+overshoot budget is 10% at the fast corner (row wake_overshoot, printed, a stretch row:
+the device-voltage row is what binds). dV 0.145 VDD puts the level at 0.40-0.42 V at 1.08 V
+and 0.49-0.54 V at 1.32 V.
+
+**Design failures** (window bench unless stated; private configurations under build/,
+2026-12-23):
+
+41. **The detector had no tail current.** The first cut took the tail from a 25 uA line of
+    the bias block into a diode, but the diode's drain sat on an inner net, not on the port:
+    no current, no sink (ff_hot, code 0: 0.93 V). Fix: the port wired; later the mirror was
+    replaced (failure 45).
+42. **The sink took 100 uA with no swing at ff_hot.** M3 pulled o2 only down to the pair's
+    common source (~0.35 V), above the diode Mq's threshold at the fast corner (a block deck
+    of amp_ctl with ideal tank sinusoids). Fix: M3's current folded (Pc/Pd/Nc/Nm) so that o2
+    can fall to vss.
+43. **A soft detector.** With o2 a diode (proportional only) the sink rose from 15 to 109 uA
+    over 0.12 V of A at ff_hot: M1/M2 (8u then 32u at 50 uA) ran in moderate inversion at
+    their peaks, and 115 uA of sink would have cost ~0.1 V of window. Fix: an integrator on
+    o2 (the loop settles at the balance of the currents) and wider devices.
+44. **The threshold carried the rectifier's PTAT term.** With W3 = W1 + W2 the block deck's
+    threshold read 0.575 V at ff_hot, 0.539 at ff_cold, 0.505 at tt, 0.472 at ss_hot and
+    0.437 V at ss_cold: 1.32 from ss_cold to ff_hot against the supply's 1.22. Fix: W3
+    narrower (the formula above): 0.559 / 0.456 V, 1.226; W3 / (W1 + W2) = 0.19 then
+    over-corrected (ss_hot under ss_cold by 3.7% in the whole circuit); 1/3 is taken.
+45. **The detector was late at wake.** The tail mirrored from the bias block (~6 ns) and
+    the gates biased through 10 kohm from a 40 kohm divider (~12 ns to reach nb1) missed
+    the fast corner's start-up, which grows from 0.04 to 0.9 V in 3 ns: the peak reached
+    0.92 V (1.77 V on a tank node) before the sink acted. Fix: the tail a resistor (ready
+    with the divider), a 10 kohm divider, Rg bypassed for the first ~4 ns.
+46. **The integrator squegged at ~80 MHz** (Ci 0.2 pF, Ms without degeneration, a 50 uA
+    tail; ff_hot code 0: the envelope 0.41 to 0.70 V for good). Fix: Rss 2 kohm under Ms
+    and Ci + Cx 0.67 pF: first-order settling.
+47. **No limiter catches the fast corner's wake.** Even ready and strong, the loop acts
+    through the tail line's ~4 pF, while at ff_hot the envelope grows ~1.3-fold per ns: the
+    peak stayed at 0.89 to 0.91 V at code 0 (1.76 V). Fix: the soft start (o2 starts high,
+    IB partly held) and the tail line keyed to the code, so that the open-loop amplitude
+    at the fast corner is near the window: peak 0.537 V, final 0.49 V (ff_hot, code 0, VTUNE
+    VDD). With o2 starting at VDD the start-up at ss_hot, code 15 took 42 ns; with Cx
+    sharing its charge (o2 at ~0.6 VDD) 33 ns.
+48. **The limiter's level spread 1.26 over the supply's 1.22**, with the MIM corner
+    (k_c = Cc / (Cc + Cg), Cc in MIM, Cg in MOS): ss_hot 0.391 V against ff_hot 0.494 V
+    at M1/M2 48u. Fix: M1/M2 24u (Cg ~35 fF against Cc 300 fF): 1.254; then dV raised to
+    meet 0.40 V at ss_hot and a faster wake (Cx 0.2 pF, Msf 6x) to stay under 1.6 V at ff_hot.
+
+**Runs** (2026-12-23, this issue's cells with the drawn core extracted, `build/reduced`):
+
+- Rows of the window bench, `signoff sim signoff/pilot_wake.toml window -j 2 --out
+  build/signoff/amp_window` (28 wakes of 160 ns):
+  - window_device_voltage (ff_hot at 85 and -20 C, codes 0, 4, 8, 15, VTUNE 0 and VDD):
+    1.5473 to 1.5844 V, worst at code 0, VTUNE = VDD, 85 C (the pair's drain to bulk); the
+    same wake before this issue read 1.741 V. Worst per code, VTUNE = VDD, 85 C: 1.5844 /
+    1.5806 / 1.5788 / 1.5791 V (codes 0 / 4 / 8 / 15); at -20 C: 1.5700 / 1.5723 /
+    1.5753 / 1.5822 V.
+  - window_amplitude (ss_cold, ss_hot, codes 0, 8, 15, VTUNE 0 and VDD): 0.4011 to
+    0.4186 V, least at ss_hot, code 15, VTUNE 0 (open loop there before: 0.335 V).
+  - wake_overshoot at ff_hot: 0.03 to 7.06% (budget 10%); the slow corners' wakes print
+    up to 11.4% (ss_cold, code 0, VTUNE = VDD), under the window there (a tank node at
+    1.30 V).
+  - Final amplitude at ff_hot: 0.458 to 0.537 V; start-up in these wakes 14.6 to 17.2 ns
+    at ff_hot, 27.3 to 37.8 ns at the slow corners (ss_hot, code 15, VTUNE 0 the longest).
+- Startup bench, `signoff sim signoff/pilot_wake.toml startup --corner C --samples 0 -j 1
+  --at temp=T --at vtune_frac=V` (code 1000, 410 ns):
+  | corner | start-up ns | amplitude V | power mW | conduction deg | i1/IB | vdev V (whole run) |
+  |---|---|---|---|---|---|---|
+  | tt (27 C, mid) | 23.75 | 0.4607 | 8.53 | 161.3 | 1.607 | 1.4222 |
+  | ss_cold (mid) | 30.65 | 0.4126 | 6.93 | 161.5 | 1.612 | 1.2773 |
+  | ss_hot (mid) | 33.42 | 0.4042 | 6.64 | 173.4 | 1.551 | 1.2763 |
+  | ff_hot (85 C, VTUNE VDD) | 15.25 | 0.5166 | 10.12 | 158.6 | 1.618 | 1.5789 |
+  | ff_hot (85 C, mid) | 16.49 | 0.5087 | 10.24 | 161.4 | 1.606 | 1.5655 |
+  | ff_hot (-20 C, VTUNE 0) | 16.51 | 0.5096 | 10.74 | 152.2 | 1.649 | 1.5641 |
+
+  Power at tt 8.53 mW (before 8.36; the divider ~0.14 mW). Before this issue the startup
+  bench read 9.7 to 16.5 ns, 0.435 to 0.571 V, and judged its device voltage over the last
+  100 ns only.
+  The ss_hot run swept the device-voltage row's four `at` points as well (1.2762 to
+  1.2849 V; amplitude 0.4014 to 0.4122 V, start-up 29.9 to 33.8 ns).
+- Hop bench, `signoff sim signoff/pilot_wake.toml hop --corner C --samples 0`: ss_hot
+  settle 20.71 ns, ripple 1.22% (before: 21.4 ns, 1.20%); ff_hot 7.44 ns, 0.40%.
+- Sleep bench at ff_hot: 3.88 uA (before 3.30 uA; the limiter's and the code switches'
+  leakage), the reference's leak into the gate 0.038 uA.
+- Cal bench at ff_hot (`make -C logic` first; `signoff sim signoff/pilot_wake.toml cal
+  --corner ff_hot --samples 0`): device_voltage_cal 1.5771 V (before 1.6266 V), wake to
+  calibrated 890.0 ns, code 0111, frequency error +7.9 MHz.
+- Loop bench at tt (`signoff sim signoff/pilot_wake.toml loop --corner tt --samples 0`;
+  the post script rerun with scipy, which the machine's python lacked): 63% in 9.75 ns, no
+  overshoot, UGB 16.3 MHz, no second pole found (phase margin estimate 90 deg), as before
+  (9.8 ns with the extracted core).
+- Bias block at code 1000 (`signoff sim signoff/pilot_wake.toml blk_bias --corner C`):
+  ibt 195.7 (ss_cold), 196.2 (ss_hot), 202.3 (tt), 208.9 uA (ff_hot) against the row's
+  205 uA +-5% (194.75 to 215.25): met, 0.9 uA to spare at ss_cold (the switched bits'
+  sources sit a switch's drop under VDD); the ten-seed row was not rerun.
+
+**Left open.** The margins are thin at both ends of the window: 1.2 mV of amplitude at
+ss_hot (code 15, VTUNE 0) and 16 mV of device voltage at ff_hot (code 0, VTUNE = VDD); the
+limiter's own mismatch (M1/M2 against M3 at L 0.13 um, the mirrors) is not yet run
+(amplitude_mismatch, ten seeds at ss_cold), and it sets the amplitude at the slow corners
+now. The soft start costs start-up: 23.8 ns at tt and 33-38 ns at the slow corners against
+9.7-16.5 ns before (the 40 ns row holds; the 20 ns stretch row is now missed). The
+Verilog-A model carries neither the limiter nor the code-keyed tail line, and the model
+bench was not rerun. Only the schematic of amp_ctl exists (no layout).
 
 ### The varactor for the chirp (issue 11)
 
@@ -696,19 +849,19 @@ pass wake and vdd to it. The bank's fixed MIM (xfa, xfb) went from 2.03 to 1.06 
    ~80 uA at ss to ~320 uA at ff; the divider 50 uA.
 
 **Design failures met.**
-1. *vb drooped 0.17 V when the gates fell* (first cut: 100 um follower on 4.2 kohm). The
+49. *vb drooped 0.17 V when the gates fell* (first cut: 100 um follower on 4.2 kohm). The
    follower only sinks; a fast fall of the gates pulls vb down through Cv and only xrs
    pulls it back (4.2 kohm x ~6 pF = 25 ns). It also left vb 17 mV from its level 60 ns
    after WAKE (the follower's weak-inversion tail). Fix: 1.2 kohm and a 400 um follower
    (3x the current), and the tune bench reads the frequency against the varactor's own VSG
    (vb measured with the gates), so the bench does not depend on vb being stiff during a
    sweep; in the PLL VTUNE moves at ~1 V per 100 us, four decades slower.
-2. *The tune bench's sweep missed 0.9 VDD at ss_hot.* With the gates following VTUNE at
+50. *The tune bench's sweep missed 0.9 VDD at ss_hot.* With the gates following VTUNE at
    ~14 ns (rsil slow and hot), a 15 ns hold at VTUNE = VDD left them at 0.887 VDD. Fix:
    the sweep rises from a hold at VTUNE = 0 (the gates start below 0.1 VDD) to a hold at
    VDD, and the script judges the rising passage; a sweep that does not span 0.1 to
    0.9 VDD fails the run.
-3. *The post script's amplitude window did not line up with the truncated sweep* (an index
+51. *The post script's amplitude window did not line up with the truncated sweep* (an index
    error at three runs); fixed by carrying the readings' instants with them.
 
 **The tune bench** (benches/tune.sp, benches/post_tune.py; rows reach_down and reach_up in
@@ -820,14 +973,14 @@ inverted o2 capacitance and a step that never rises.
 
 Design failures met:
 
-39. **The old model missed by -56% at tt.** With the amplitude control and the keyed line in
+52. **The old model missed by -56% at tt.** With the amplitude control and the keyed line in
     the circuit, the transistors' start-up at tt went from 9.7 to 22.6 ns (o2 starts near
     0.6 VDD after WAKE and its sink holds IB low until o2 integrates down; amplitude 0.444
     V): the old model, with IB at its full level from WAKE, read 9.9 ns (`signoff sim
     signoff/pilot_wake.toml model --corner tt --samples 0 -j 1 --out
     build/signoff/model_base_tt`, 2026-12-23 16:57 UTC, on the snapshot 3bd0f27). Fix: eq.
     (9) to (14) above.
-40. **The detector's wake state as two lags failed its fit at ss_hot** (rms 26% over the
+53. **The detector's wake state as two lags failed its fit at ss_hot** (rms 26% over the
     bound 20%; 16% at tt): the detector's current stays at zero for ~5 ns after WAKE at
     ss_hot (3 ns at tt), then rises in well under a nanosecond, a dead time that two
     first-order lags can only smear. (Its first 0.6 ns, the clamps' and the switch's own
@@ -835,12 +988,12 @@ Design failures met:
     that counts the time awake (continuous time: no absdelay or timer): rms 5.5% (tt) and
     10.6% (ss_hot). With the two lags tt had read +0.36% (the same transistor run), with the
     step +3.24%.
-41. **The detector's o2 fit failed at ff_hot** (worst 4.24 uA over the bound 4 uA): at o2 = 0
+54. **The detector's o2 fit failed at ff_hot** (worst 4.24 uA over the bound 4 uA): at o2 = 0
     the replica's mirror (Nm) has no drain voltage and the rectifying pair's few uA through
     Pb hold o2 ~20 mV up, where eq. (10) puts it at vss; everywhere else the fit is within
     1.3 uA. Fix: the fit leaves out o2 within 30 mV of vss (the sink Ms is off at both
     levels; the model's o2 rests at vss instead of ~20 mV).
-42. **IB against o2 failed its fit at ff_hot** (worst 7.65% over the bound 6%): the first
+55. **IB against o2 failed its fit at ff_hot** (worst 7.65% over the bound 6%): the first
     cut's line floor, ibt_net = (x + sqrt(x^2 + 4 ifl^2))/2 with x = ibt less the sinks, has
     one parameter for both the knee and the floor; at ff_hot the sinks leave the tail ~40 uA
     of the 210 uA line (IB 0.53 mA with o2 at VDD), and a floor that wide lifted IB with no
@@ -850,10 +1003,63 @@ Design failures met:
     sink pulls the line lower than the integrating one, whose floor eq. (13) carries); points
     where the sinks leave under a quarter of IB are left out of that fit (A 0.8 V at tt and
     ff_hot, far above the amplitudes the control holds).
-43. **The tank fit failed at ff_hot with the centred varactor** (worst 11.84 MHz over the
+56. **The tank fit failed at ff_hot with the centred varactor** (worst 11.84 MHz over the
     bound 10 MHz; 7.2 at tt, 9.6 at ss_hot, where the first cut of the varactor had read at
     most 2.7). Cause: the centred varactor's C-V at the five VTUNE points is flat from 0 to
     0.25 VDD, steps mostly between 0.5 and 0.75 VDD and rises again at VDD (accumulation;
     code 0 at ff_hot: 1780.5, 1769.8, 1658.7, 1438.3, 1458.9 fF): one tanh leaves an even
     residual, high at both ends. Fix: C has a term cvq (vtune/VDD - 1/2)^2 (eq. 6): worst
     3.8 (ff_hot), 1.9 (ss_hot), 1.6 MHz (tt) on the same block runs.
+
+Runs of the model bench, one corner each on one core (`signoff sim signoff/pilot_wake.toml
+model --corner C --samples 0 -j 1 --out build/signoff/model_C`, 2026-12-23; the drawn core
+from build/reduced, the other blocks from their schematics). tt and ff_hot ran on commit
+2f95c27 (17:53 to 18:02 UTC, the equations as above); ss_hot (17:02 to 17:08) and ss_cold
+(17:09 to 17:16) ran on 6d881d9, before fixes 41 to 43 (the first cut's line floor, the o2 fit
+down to vss, the varactor as one tanh): not rerun on the final equations.
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| start-up, transistors, ns | 22.622 | 27.989 | 30.738 | 16.306 |
+| start-up, model, ns | 23.582 | 26.882 | 30.303 | 17.970 |
+| startup_error, % (limit +-20) | +4.24 | -3.95 | -1.41 | +10.21 |
+| amplitude, transistors / model, V | 0.4439 / 0.4467 | 0.4023 / 0.4051 | 0.3879 / 0.3945 | 0.4863 / 0.4946 |
+| 1,000 wakes, 20 us per 1 ms: mean supply current, uA | 144.47 | 127.85 | 121.64 | 164.25 |
+| wakes within 1 dB at 40 ns | 1000 | 1000 | 1000 | 1000 |
+| f at code 1000, VTUNE mid-scale (model), GHz | 2.3346 | 2.2846 | 2.2930 | 2.4042 |
+| ibt: base / LSB / MSB, uA | 156.4 / 5.79 / 45.75 | 152.4 / 5.35 / 42.93 | 152.8 / 5.24 / 42.97 | 160.6 / 6.17 / 48.16 |
+| mt (IB / tail input) | 12.646 | 12.603 | 12.646 | 12.740 |
+| detector: ath / aw, V; it, uA | 0.515 / 0.301; 38.0 | 0.482 / 0.253; 24.7 | 0.479 / 0.312; 23.6 | 0.553 / 0.341; 50.0 |
+| o2: ci / cxo, pF; level where it meets ox, V | 0.461 / 0.252; 0.655 | 0.494 / 0.284; 0.517 | 0.498 / 0.280; 0.557 | 0.431 / 0.216; 0.785 |
+| detector's dead time after WAKE tdd / width tdr, ns | 3.16 / 0.63 | 5.66 / 0.44 | 5.09 / 0.63 | 1.57 / 0.88 |
+| sink gms, uS / vms0, V; kf | 327 / 0.320; 3.67 | 342 / 0.402; 4.11 | 261 / 0.316; 4.09 | 322 / 0.236; 4.10 |
+| tank fit worst, MHz (bound 10) | 1.64 | 6.12 | 9.62 | 3.84 |
+| fit residuals: detector uA, over o2 uA, IB over o2 %, over A %, switch rms %, rise rms % | 0.63, 1.66, 0.60, 1.23, 0.42, 5.5 | 1.08, 1.79, 0.73, 1.34, 0.59, 10.2 | 0.39, 1.87, 3.92, 1.28, 0.57, 10.6 | 0.89, 1.25, 0.61, 1.91, 0.37, 6.1 |
+
+The transistors' start-up is now 16 to 31 ns (9.7 to 16.5 before the amplitude control):
+after WAKE o2 sits near 0.52 to 0.78 V, its sink takes most of the line, and IB comes up
+only as o2 integrates down past the sink's threshold (the detector first waits 1.6 to 5.7 ns
+for its own bias). The transistors' amplitude at ss_hot, 0.388 V, is under the 0.40 V row at
+code 1000 with VTUNE mid-scale (the amplitude control's design, not the model's). The
+model's frequency is that of the tank with the detector on it (15 MHz lower at tt than
+without). `make table` was not run: model/freq_table.txt is still the table of the circuit
+before issue 11.
+
+### The merged tank (issue 11)
+
+The varactor and the amplitude control were each sized against the other's first-cut
+circuit; merged, one row broke.
+
+57. **The slow corners at code 15, VTUNE 0 fell under 0.40 V** (window bench on the merged
+    circuit, `signoff sim signoff/pilot_wake.toml window --corner ss_hot --samples 0 -j 1
+    --at code=15 --at vtune_frac=0 --at temp=85`, 2026-12-23 17:50 UTC): 0.374 V at
+    ss_hot and 0.384 V at ss_cold. Cause: the centred varactor at VTUNE 0 adds its full
+    capacitance (the tank at 2.01 GHz, where Rp is smallest) and its gate resistors take
+    ~3% of Rp, while the tail line stepped 6.25 uA a code, in proportion to the capacitance
+    alone. Fix: 8 uA a code (155 uA at code 0, 219 at 1000, 275 at 15: cells/bias.sp),
+    which leans to the low codes' smaller Rp, and the limiter's threshold from 0.145 to
+    0.149 VDD (R2 1.48 kohm), since at 1.08 V the limiter, not the tail, sets the slow
+    corners' amplitude. The same runs after the fix (18:03 UTC): ss_hot 0.408 V, ss_cold
+    0.420 V at code 15, VTUNE 0; ss_cold code 0, VTUNE VDD 0.422 V; ff_hot code 0, VTUNE
+    VDD 1.578 V (85 C) and 1.561 V (-20 C) over the whole run, overshoot 4.3%; ff_hot code
+    15, VTUNE 0 1.564 V; the startup bench at ss_hot (code 1000) 0.417 V, start-up 31.3 ns.
