@@ -3,7 +3,7 @@
 *
 * Ports: tank_p tank_n ibt wake vdd vss
 *   tank_p/n  the pair's drains, on the lumped tank outside the core
-*   ibt       200 uA from the bias block into the tail diode
+*   ibt       the bias block's tail line into the tail diode, 155 uA + 8 uA x code (0 asleep)
 *   wake      CMOS, high = awake
 * A level above: instances only. vbias and vcm are the core's inner nets (the bias loop).
 .subckt vco_core tank_p tank_n ibt wake vdd vss

@@ -4,7 +4,7 @@
 *   tank_p/n  drains, on the tank (centre tap at VDD)
 *   vbias     gate bias from the start-up stage, fed to each gate through RB
 *   vcm       common source (tail node), sensed by the start-up stage
-*   ibt       200 uA from the bias block into the tail mirror (0 asleep)
+*   ibt       the bias block's tail line into the tail mirror, 155 uA + 8 uA x code (219 uA at 1000; 0 asleep)
 *   wake      CMOS, high = awake
 *
 * Sizing chain (architecture, block 1; start-up paper, section II; review RV-1, RV-2).
@@ -69,7 +69,7 @@ xrb2 vbias gn vss rsil w=0.5u l=72u ; RB 1.0 kohm, matched to xrb1
 * tail mirror: low-voltage cascode; A = ibt (cascode gates), B = tb (mirror gates)
 xrc ibt tb vss rsil w=0.5u l=46u ; Rc 0.65 kohm: ibt Rc = 0.13 V sets the mirror devices' VDS to 0.15-0.18 V (DC, four corners)
 xmdc tb ibt dd vss sg13_lv_nmos w=16u l=0.3u ng=4 ; diode cascode: the diode's VDS = B + ibt Rc - VGS, as the tail's; L 0.3: 90 mV less VGS than L 0.13 (ss_cold)
-xmd dd tb sd vss sg13_lv_nmos w=16u l=0.2u ng=4 ; mirror input: 200 uA at 12.5 uA/um, 4 um fingers as the tail
+xmd dd tb sd vss sg13_lv_nmos w=16u l=0.2u ng=4 ; mirror input: sized at 200 uA (12.5 uA/um); the code-keyed line gives it 155 to 275 uA; 4 um fingers as the tail
 xmt td tb st vss sg13_lv_nmos w=204u l=0.2u ng=51 ; tail: 12.75 x xmd, IB 2.5 mA (tt): amplitude >= 0.40 V at ss_hot, tank peak <= 1.6 V at ff_hot; VDSAT ~0.10 V
 xmtc vcm ibt td vss sg13_lv_nmos w=204u l=0.3u ng=51 ; tail cascode, 12.75 x xmdc: holds the tail's VDS at the diode's for VCM >= 0.30 V
 xftt st wk vss vss sg13_lv_nmos w=115u l=0.13u ng=26 ; tail footer, 12.75 x xftd: ~6 ohm, 15 mV at IB; asleep it stacks with the tail and cuts its leakage

@@ -803,7 +803,7 @@ and 0.49-0.54 V at 1.32 V.
   205 uA +-5% (194.75 to 215.25): met, 0.9 uA to spare at ss_cold (the switched bits'
   sources sit a switch's drop under VDD); the ten-seed row was not rerun.
 
-**Left open.** The margins are thin at both ends of the window: 1.2 mV of amplitude at
+**Left open.** The margins are thin at both ends of the window: 1.1 mV of amplitude at
 ss_hot (code 15, VTUNE 0) and 16 mV of device voltage at ff_hot (code 0, VTUNE = VDD); the
 limiter's own mismatch (M1/M2 against M3 at L 0.13 um, the mirrors) is not yet run
 (amplitude_mismatch, ten seeds at ss_cold), and it sets the amplitude at the slow corners
