@@ -54,70 +54,76 @@ RV-9), with `band_cal_cosim.sv` for ngspice's d_cosim (one input vector
 ## Results
 
 Every row of the specification, with its limit and the worst figure over the corners it is
-judged at, from the clean-clone CI run of commit affbe28 (`.ci/run` with an empty HOME,
-2026-12-23 09:12 UTC: `make test` 1959 s on 8 cores for the three configurations). The
-drawn core (vco_pair and startup, `layout/vco_core.py`) is extracted and simulated in the
+judged at, from the clean-clone CI run of commit fc51448 (`.ci/run` with an empty HOME,
+2026-12-23 18:10 UTC, @@CITIME@@ of `make test` on 8 cores), unless another run is named.
+The drawn core (vco_pair and startup, `layout/vco_core.py`) is extracted and simulated in the
 whole circuit; the blocks that the specification does not have drawn (tank, bank, varactor,
-bias, CML chain) are simulated from their schematics, which signoff's table writes as "met
-on the schematic". `signoff/pilot_wake.toml` ended SIGNOFF OPEN: 25 of its 26 rows met, the
-one missed (the project's own device_voltage_cal) stands in `signoff/pending`, and its four
-planted faults were caught. Not signed off. The drawn leaves' own configurations,
-`signoff/vco_pair.toml` and `signoff/startup.toml`, ended SIGNOFF PASS (DRC clean, LVS
-matched, their rows and their planted faults).
+amplitude limiter, bias, CML chain) are simulated from their schematics, which signoff's
+table writes as "met on the schematic". That run's cal bench lacked one saved node (design
+notes, failure 58, mended): its post script failed at every corner, so its calibration
+figures below were read again from its raw files by the same post script with the two
+detector-bypass pairs that need the node left out. Verdicts: @@VERDICTS@@ Not signed off.
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
-| start-up to within 1 dB | <= 40 ns | 16.5 ns | ss_hot | met, extracted core |
-| amplitude, diff zero-peak | >= 0.40 V | 0.435 V | ss_hot | met, extracted core |
-| hop: within 5% | <= 30 ns | 21.4 ns | ss_hot | met, extracted core |
-| hop: ripple from hop + 30 ns | < 2% | 1.20% | ss_hot | met, extracted core |
-| frequency after calibration (reltol 1e-3, see below) | +-60 MHz | -31.3 MHz | tt | met, extracted core |
-| the same, 10 mismatch seeds | +-60 MHz | -34.0 MHz | tt, seed 10 | met, extracted core |
-| wake to calibrated | <= 1200 ns | 890 ns | all | met, extracted core |
-| power while oscillating | <= 11 mW | 8.36 mW | tt | met, extracted core |
-| sleep current, reference on | <= 5 uA | 3.30 uA | ff_hot | met, extracted core |
-| band top, code 0 | >= 2.61 GHz | 2.652 GHz | ss_hot | met, extracted core |
-| band bottom, code 15 | <= 2.27 GHz | 2.219 GHz | ff_hot | met, extracted core |
+| start-up to within 1 dB | <= 40 ns | 31.3 ns | ss_hot | met, extracted core |
+| amplitude, diff zero-peak | >= 0.40 V | 0.417 V | ss_hot | met, extracted core |
+| hop: within 5% | <= 30 ns | 19.5 ns | ss_hot | met, extracted core |
+| hop: ripple from hop + 30 ns | < 2% | 1.88% | ss_hot | met, extracted core |
+| frequency after calibration (the other benches' step control) | +-60 MHz | -8.7 MHz | ff_hot | met, extracted core (re-read, above) |
+| the same, 10 mismatch seeds | +-60 MHz | -23.7 MHz (seed 5) | tt | met, extracted core (re-read, above) |
+| wake to calibrated | <= 1200 ns | 915 ns | all | met, extracted core (re-read, above) |
+| power while oscillating | <= 11 mW | 8.94 mW | tt | met, extracted core |
+| sleep current, reference on | <= 5 uA | 4.10 uA | ff_hot | met, extracted core |
+| band top, code 0 | >= 2.61 GHz | 2.693 GHz | ss_cold | met, extracted core |
+| band bottom, code 15 | <= 2.27 GHz | 2.223 GHz | ff_hot | met, extracted core |
 | band-select bench failures | 0 | 0 | - | met |
-| Verilog-A model start-up against the transistors | +-20% | +8.5% | ff_hot (-3.8 to +8.5%) | met, extracted core |
-| counter setup slack at 750 MHz, 5% derate | >= 0 ns | 0.139 ns | slow Liberty | met, routed |
-| counter hold slack, 5% derate | >= 0 ns | 0.097 ns | fast Liberty | met, routed |
+| Verilog-A model start-up against the transistors | +-20% | @@MODEL@@ | @@MODELW@@ | @@MODELS@@ |
+| counter setup slack at 750 MHz, 5% derate | >= 0 ns | 0.158 ns | slow Liberty | met, routed |
+| counter hold slack, 5% derate | >= 0 ns | 0.104 ns | fast Liberty | met, routed |
 | counter layout: DRC, routing and timing violations | 0 | 0 | both | met, routed |
-| stretch: start-up | <= 20 ns | 16.5 ns | ss_hot | met, extracted core |
-| stretch: VBIAS noise at 1 MHz (.noise, an estimate) | <= 0.409 nV/rtHz | 21.4 nV/rtHz | ff_hot | missed after three recorded attempts (best 13.9) |
+| stretch: start-up | <= 20 ns | 31.3 ns | ss_hot | missed since the limiter's soft start (`signoff/pending`) |
+| stretch: VBIAS noise at 1 MHz (.noise, an estimate) | <= 0.409 nV/rtHz | 21.3 nV/rtHz | ff_hot | missed after three recorded attempts (best 13.9) |
 
-The cal bench alone runs at reltol 1e-3 (14 runs of 1.6 us; the project's other benches run
-at 1e-4): at tt the same code read 11 MHz higher at 1e-4 (design review, issue 6), so its
-frequency rows carry about that simulator error, within the +-60 MHz limit either way.
+The benches' own frequency error, from a step-refinement run of the startup deck at tt
+(design notes, failure 37): 2348.39 / 2349.57 / 2352.94 MHz at steps of 10 / 5 / 2 ps, so
+every oscillating bench, the cal bench now included, reads the tank ~4.6 MHz (0.19%) low.
+The cal bench's code-1000 frequency in its first gate is the startup bench's within 0.4 MHz
+at every corner (design notes).
 
 The project's own rows (the design review's findings; limits are the design's budgets):
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
-| conduction angle of a pair device (RV-1) | < 180 deg | 168.5 deg | ss_hot | met, extracted core |
-| fundamental of the pair current over IB (RV-1) | > 1.27 | 1.574 | ss_hot | met, extracted core |
-| device voltage on the tank nodes, last 100 ns (RV-2) | < 1.6 V | 1.598 V | ff_hot, VTUNE at VDD | met, extracted core |
-| the same over the whole calibration (RV-2) | < 1.6 V | 1.627 V | ff_hot | missed: start-up overshoot and the search's high codes (`signoff/pending`) |
-| amplitude, 10 mismatch seeds (RV-2) | >= 0.40 V | 0.425 V | ss_cold, seed 7 | met (mean less 3 sigma 0.399 V) |
-| ibt over corners / 10 seeds (RV-2) | 190 to 210 uA | 207.1 / 208.0 uA | ff_hot / tt | met |
-| IB/ibt over VCM 0.30 to 0.45 V, drawn pair alone (RV-2) | 12 to 13 | 12.26 to 12.75 | ss_hot / ff_hot | met, extracted leaf |
-| bias loop phase margin, two-pole fit (RV-3, an estimate) | >= 60 deg | 90 deg | all | met, extracted core: first order, no overshoot |
-| divider leaves its balanced point, 10 seeds (RV-5) | <= 20 ns | 2.9 ns | tt, seed 5 | met |
-| band-select reset test failures (DR-3) | 0 | 0 | - | met |
-| the core's loss on the tank, drawn pair alone | >= 2 kohm | 2.58 kohm | ss_cold | met, extracted leaf |
-| the stage's transition, drawn stage alone (DR-1) | 0.28 to 0.60 V | 0.325 / 0.552 V | ss_cold / ff_hot | met, extracted leaf |
+| conduction angle of a pair device (RV-1) | < 180 deg | 166.1 deg | ss_hot | met, extracted core |
+| fundamental of the pair current over IB (RV-1) | > 1.27 | 1.579 | ss_hot | met, extracted core |
+| reach down: f at 0.1 VDD at the search's codes (RV-6) | <= 2.400 GHz | @@REACHD@@ | @@REACHDW@@ | @@REACHDS@@ |
+| reach up: f at 0.9 VDD at the search's codes (RV-6) | >= 2.4835 GHz | @@REACHU@@ | @@REACHUW@@ | @@REACHUS@@ |
+| device voltage, whole run, ff_hot 85/-20 C, codes 0/4/8/15, VTUNE 0/VDD (RV-8) | < 1.6 V | 1.585 V | ff_hot -20 C, code 15, VTUNE VDD | met, extracted core |
+| amplitude, ss_cold/ss_hot, codes 0/8/15, VTUNE 0/VDD (RV-8) | >= 0.40 V | 0.3865 V | ss_cold, code 0, VTUNE 0 | missed at that one point of twelve (`signoff/pending`) |
+| wake overshoot at ff_hot (RV-8, printed) | budget 10% | 4.93% | ff_hot 85 C, code 15, VTUNE VDD | printed |
+| device voltage over the whole calibration (RV-8) | < 1.6 V | @@VDEVCAL@@ | ff_hot, a bank switch's drain at a code change | missed (`signoff/pending`) |
+| amplitude, 10 mismatch seeds (RV-2) | >= 0.40 V | @@AMPMM@@ | ss_cold | @@AMPMMS@@ |
+| ibt at code 1000, corners / 10 seeds (RV-2) | 208.05 to 229.95 uA | 205.9 (ss_cold) / 208.7 uA (seed 8) | - | corners missed (`signoff/pending`); seeds met |
+| bias loop phase margin, two-pole fit (RV-3, an estimate) | >= 60 deg | @@PM@@ | all | @@PMS@@ |
+| divider leaves its balanced point, 10 seeds (RV-5) | <= 20 ns | 2.86 ns | tt, seed 5 | met |
+| band-select reset test failures (DR-3, RV-9) | 0 | 0 | - | met |
+| IB/ibt over VCM, the core's loss, the stage's transition (drawn leaves alone) | - | as in issue 7 (the leaves unchanged) | - | met: signoff/vco_pair.toml and signoff/startup.toml SIGNOFF PASS (DRC, LVS, extraction, 6 rows, 2 faults) |
 
-The model's 1,000 wakes at 20 us awake per 1 ms (2%, start-up included) draw 138.2 uA on
-average at tt (120.1 to 154.4 uA over the corners); its code-by-varactor table is
-`model/freq_table.txt`. Per-corner figures, the model's parameters, the DC table of the
-bias loop, the bias loop's step response, the amplitude window and the design failures
-met are in the datasheet and the design notes under `doc/`.
+The tuning curves at the search's codes and the amplitude window over the codes are in the
+datasheet (doc/tuning_tt.png, doc/window.png). Supply pushing at mid-scale: -330 to -470
+MHz/V (tune bench); the tuning gain is a step (530 to 690 MHz/V at mid-scale, near zero at
+0.1 and 0.9 VDD: `signoff/pending`, tuning_gain_spread).
 
 ![start-up at the four corners](doc/startup_corners.png)
 
 ![the model and the transistors from WAKE](doc/model_startup.png)
 
 ![calibration at tt](doc/cal_tt.png)
+
+![tuning curves at tt](doc/tuning_tt.png)
+
+![amplitude and device voltage over the codes](doc/window.png)
 
 ![the drawn core](doc/vco_core.png)
 

@@ -1063,3 +1063,31 @@ circuit; merged, one row broke.
     0.420 V at code 15, VTUNE 0; ss_cold code 0, VTUNE VDD 0.422 V; ff_hot code 0, VTUNE
     VDD 1.578 V (85 C) and 1.561 V (-20 C) over the whole run, overshoot 4.3%; ff_hot code
     15, VTUNE 0 1.564 V; the startup bench at ss_hot (code 1000) 0.417 V, start-up 31.3 ns.
+58. **The cal bench's post script failed at every corner** in the clean-clone CI run of
+    fc51448 (2026-12-23 18:10 UTC): "the raw file lacks v(xdut.xamp.nb1)". Cause: the
+    cal bench's device voltage was widened to every tank device (benches/tank_devices.py)
+    without a run, and its save list missed the detector bypass's drain, which the window
+    and startup benches save. Fix: the node saved; a check that every node of the device
+    list is saved, run by hand, found none missing; one cal run at ff_hot on the mended deck
+    is named in `signoff/pending`. That run's cal figures below were read again from its raw
+    files by the same post script with the two pairs that need nb1 left out (a scratch
+    script, not kept).
+
+The cal bench's code-1000 frequency in its first gate against the startup bench's (review
+RV-7; the CI run of fc51448, f_gate_mhz against freq_ghz, code 1000, VTUNE mid-scale):
+
+| corner | cal bench, first gate | startup bench | difference |
+|---|---|---|---|
+| tt | 2363.51 MHz | 2363.8 MHz | -0.3 MHz |
+| ss_cold | 2307.44 | 2307.6 | -0.2 |
+| ss_hot | 2309.00 | 2309.3 | -0.3 |
+| ff_hot | 2431.27 | 2431.7 | -0.4 |
+
+The same step control, so the same frequency within 2 MHz at every corner; both read the
+tank ~4.6 MHz (0.19%) under a 2 ps step (the step-refinement run above). Calibration in that
+run: code 6 at tt (+7.84 MHz), 5 at ss_cold (+1.87) and ss_hot (+4.98), 8 at ff_hot (-8.73);
+wake to calibrated 915.0 ns at every corner (the sleep now at 135 to 165 ns).
+59. **The bank's planted fault no longer applied** (tests/faults/bank_msb_short.patch): the
+    varactor's redesign moved the bank's fixed MIM lines that the patch's context held, so
+    the clean-clone CI run of fc51448 could not plant it. Fix: the patch made again against
+    the present bank, the same change (bit 3 with 4 units where the design has 8).

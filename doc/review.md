@@ -1,9 +1,10 @@
 # pilot-wake: design review table
 
 The faults found in the plan (the project's design review of the plan, one round, DR-1 to
-DR-8), the cases of its second review (issue 4), and the findings of the review of the
-first whole circuit (RV-1 to RV-5), each with the test or run that closes it and its state.
-Figures: the clean-clone CI run of commit affbe28 (2026-12-23 09:12 UTC: `signoff run` of
+DR-8), the cases of its second review (issue 4), the findings of the review of the
+first whole circuit (RV-1 to RV-5) and of the review of the drawn core, the model and the
+logic (RV-6 to RV-9, issue 11), each with the test or run that closes it and its state.
+Figures of DR-1 to RV-5: the clean-clone CI run of commit affbe28 (2026-12-23 09:12 UTC: `signoff run` of
 signoff/pilot_wake.toml with the drawn core extracted, vco_pair and startup, the blocks that
 are not drawn from their schematics; and the two drawn leaves' own runs, signoff/vco_pair.toml
 and signoff/startup.toml: SIGNOFF PASS), unless another run is named. Its transistor
@@ -41,10 +42,24 @@ States: **closed** (the test or run exists and passes; 'with the extracted core'
 | RV-4 | Power-down does not gate the reference: the benches do | a transmission gate driven by WAKE in series with IREF in `bias.sp`; every bench's reference stays on, with a ~0.2 V compliance and 0.2 pF of line, from a supply of its own (`benches/harness.sp`, one include for the supply, reference, macro, loads, kick and the divider's offset); the sleep bench prints the reference's own leakage into the gate; sleep_current row at ff_hot | closed: 3.30 uA asleep at ff_hot against 5 with the reference on (2.31 uA with the first cut's core and an ideal reference switched by the bench); the reference delivers 38 nA into the open gate asleep (its own supply, not counted) |
 | RV-5 | A simulation crutch and stale figures in product cells | the prescaler latch's loads are equal again; the benches state a 6 mV divider offset beside the tank's kick (`benches/harness.sp`); `benches/divider.sp` (no stated offset) runs ten mismatch seeds, row divider_starts; the comments in vco_pair.sp, startup.sp and bias.sp say what the netlist and the runs show | closed: the divider leaves its balanced point on its own mismatch within 2.9 ns at every seed; the hop, startup and cal rows are met with the symmetric latch (cal at tt read the same figures with and without the stated offset, design notes, failure 29) |
 
+## Review of the drawn core, the model and the logic (RV-6 to RV-9, issue 11)
+
+Figures: the clean-clone CI run of commit fc51448 (2026-12-23 18:10 UTC, `.ci/run` with an
+empty HOME), unless another run is named. The earlier rows keep the figures of their own
+run; the circuit has moved since (issue 11: the varactor, the limiter, the code-keyed tail
+line), and their rows are judged again in the run named here (README, datasheet).
+
+| id | finding | test or run that closes it | state |
+|---|---|---|---|
+| RV-6 | After calibration the PLL could pull the frequency down only ~10 MHz: the varactor's C-V step sat at VTUNE ~ VDD - VT | `cells/varactor.sp`: pMOS varactors, gates AC-coupled from the tank (3.2 pF) and biased from VTUNE (2 kohm), channel and n-well on a bias line VDD/2 + VSG from a pMOS follower on a divider, so the step sits at mid-scale at every corner; the tune bench (`benches/tune.sp`, one code a run, all 16 codes at every corner) prints f at 0.1, 0.5 and 0.9 VDD, the gain's max and min over 0.1-0.9 VDD and the supply pushing at mid-scale; rows reach_down and reach_up judge the codes whose own mid-scale frequency lies in 2.39-2.475 GHz | @@RV6S@@ |
+| RV-7 | The cal bench's tank ran 25 MHz slow (20 ps steps, reltol 1e-3) | the cal bench at the other benches' step control (10 ps, reltol 1e-4, trtol 1), bought back by a run that ends at 1.21 us and fewer saved nodes; it prints f_gate_mhz, code 1000's frequency in its first gate, against the startup bench's freq_ghz; a step-refinement run of the startup deck (design notes, failure 37) | closed: at every corner the cal bench's first gate reads the startup bench's frequency within 0.4 MHz (tt 2363.5 against 2363.8 MHz; design notes); the step-refinement run puts both 4.6 MHz (0.19%) under a 2 ps step; calibration at the new step control: codes 6 / 5 / 5 / 8 at tt / ss_cold / ss_hot / ff_hot, -8.7 to +7.8 MHz (the CI run of fc51448, re-read: design notes, failure 58) |
+| RV-8 | In use the tank nodes passed 1.6 V: the amplitude was not held over codes, VTUNE and the wake | the tail line keyed to the code (`cells/bias.sp`: 155 uA + 8 uA a code) and an amplitude limiter (`cells/amp_ctl.sp`: a rectifying pair against a threshold of 0.149 VDD from matched rsil, integrating and proportional sinks on the tail line, a soft start at WAKE); the window bench (`benches/window.sp`, 160 ns wakes): rows window_device_voltage (ff_hot at 85 and -20 C, VTUNE 0 and VDD, codes 0, 4, 8, 15, every tank device over the whole run), window_amplitude (ss_cold and ss_hot, codes 0, 8, 15, VTUNE either end), wake_overshoot (printed, budget 10%), amplitude_mismatch (ten seeds at ss_cold); device_voltage_cal over every tank device | open: the window rows hold at ff_hot (every tank device under 1.6 V over the whole run: 1.585 V at worst, code 15, VTUNE VDD, -20 C; overshoot 4.9% at worst) and at eleven of twelve slow-corner points (0.404 to 0.438 V), but ss_cold at code 0, VTUNE 0 reads 0.3865 V (window_amplitude, `signoff/pending`); the tank node itself stays under 1.6 V in every state run (1.574 V at ff_hot on the startup bench, the whole run), but over the whole calibration an off bank switch's drain reaches @@VDEVCAL@@ at ff_hot at the search's code changes (device_voltage_cal, `signoff/pending`, with the fix direction) |
+| RV-9 | band_cal had no power-on reset | `rst_n` (asynchronous, active low) into both domains' reset synchronisers, through the d_cosim wrapper's input vector, the benches and the flow; the reset test's power-on lanes start every register at random 0/1 (fixed seeds) with WAKE high and pulse rst_n 388 times; fault rstn_not_in_ref | closed: the reset test's power-on lanes, 0 failures over 4 power-ups, 388 resets, 37,140 checks held in reset and 108 searches (CI run of fc51448); rstn_not_in_ref gives 63,253 failures on a scratch copy (@@RSTNF@@ in sign-off); the flow closes with rst_n as an asynchronous input (setup 0.158 ns, hold 0.104 ns) |
+
 Faults planted (each a patch in `tests/faults/` whose first lines say it is a deliberate
 test bug; `signoff run` of the configuration that lists it plants it in a copy): on the drawn
 core (issue 6, the leaves' configurations), and in the model's blocks and the logic (issue
-7, signoff/pilot_wake.toml: 4 of 4 caught in the run above):
+7, signoff/pilot_wake.toml), and band_cal's power-on reset (issue 11):
 
 | fault | what it plants | caught by | state |
 |---|---|---|---|
@@ -52,6 +67,7 @@ core (issue 6, the leaves' configurations), and in the model's blocks and the lo
 | rb_drawn_short | a layout slip that LVS does not catch (resistor bodies are not compared): RB drawn at half its length | vco_pair.toml, row core_loss on the extracted pair (1.33 to 1.82 kohm against at least 2) | caught |
 | bank_msb_short (issue 7) | a slip in a block whose AC run feeds the model's tank: the bank's MSB with 4 units where the design has 8 | pilot_wake.toml, row band_bottom (code 15 at ff_hot 2.363 GHz against at most 2.27, a private run of the patched copy); the model bench on the same copy fitted code 8 at 2530 MHz against 2337, code 7 under code 8 (design notes, the model) | caught |
 | ref_sync_one_flop (issue 7) | band_cal's ref-domain reset synchroniser with one flop | pilot_wake.toml, row reset_bench (the release one ref edge early) | caught |
+| rstn_not_in_ref (issue 11) | band_cal's power-on reset rst_n left out of the ref domain's synchroniser (RV-9) | pilot_wake.toml, row reset_bench (the power-on lanes: done high with a random code; 63,253 failures on a scratch copy) | @@RSTNF2@@ |
 | keep_98 (issue 7) | band_cal keeps a bit at a count of 98, one count high | pilot_wake.toml, row fsm_bench (the guarantee of DR-6) | caught |
 | count_wraps (issue 7) | band_cal's 7-bit count wraps past 127 instead of saturating | pilot_wake.toml, row fsm_bench (the runs over the counter's range end on code 0) | caught |
 | div-domain synchroniser with one flop | not planted: tried on a scratch copy, it changes nothing at band_cal's outputs in a zero-delay simulation (every gate reloads the count long after the reset is released); neither logic bench fails | - | a missing check, listed in `signoff/pending` (div_sync_fault) |
