@@ -57,9 +57,7 @@ def tuning(spec, out):
     if not runs:
         raise SystemExit(f"plot_tank: no tune runs at tt under {spec}")
     fig, ax = plt.subplots(figsize=(7, 4.5))
-    for r in runs:
-        f = figures(r)
-        code = int(need(f, "code", r))
+    for code, r, f in sorted((int(need(figures(r), "code", r)), r, figures(r)) for r in runs):
         ys = [need(f, f"f_v{x:02d}_mhz", r) for x in FRACS]
         inw = need(f, "in_window", r) > 0.5
         ax.plot([x / 100 for x in FRACS], ys, "-o" if inw else "-", ms=3,

@@ -78,7 +78,7 @@ detector-bypass pairs that need the node left out. Verdicts: @@VERDICTS@@ Not si
 | band top, code 0 | >= 2.61 GHz | 2.693 GHz | ss_cold | met, extracted core |
 | band bottom, code 15 | <= 2.27 GHz | 2.223 GHz | ff_hot | met, extracted core |
 | band-select bench failures | 0 | 0 | - | met |
-| Verilog-A model start-up against the transistors | +-20% | @@MODEL@@ | @@MODELW@@ | @@MODELS@@ |
+| Verilog-A model start-up against the transistors | +-20% | +5.96% | ff_hot | met, extracted core |
 | counter setup slack at 750 MHz, 5% derate | >= 0 ns | 0.158 ns | slow Liberty | met, routed |
 | counter hold slack, 5% derate | >= 0 ns | 0.104 ns | fast Liberty | met, routed |
 | counter layout: DRC, routing and timing violations | 0 | 0 | both | met, routed |
@@ -102,10 +102,10 @@ The project's own rows (the design review's findings; limits are the design's bu
 | device voltage, whole run, ff_hot 85/-20 C, codes 0/4/8/15, VTUNE 0/VDD (RV-8) | < 1.6 V | 1.585 V | ff_hot -20 C, code 15, VTUNE VDD | met, extracted core |
 | amplitude, ss_cold/ss_hot, codes 0/8/15, VTUNE 0/VDD (RV-8) | >= 0.40 V | 0.3865 V | ss_cold, code 0, VTUNE 0 | missed at that one point of twelve (`signoff/pending`) |
 | wake overshoot at ff_hot (RV-8, printed) | budget 10% | 4.93% | ff_hot 85 C, code 15, VTUNE VDD | printed |
-| device voltage over the whole calibration (RV-8) | < 1.6 V | @@VDEVCAL@@ | ff_hot, a bank switch's drain at a code change | missed (`signoff/pending`) |
-| amplitude, 10 mismatch seeds (RV-2) | >= 0.40 V | @@AMPMM@@ | ss_cold | @@AMPMMS@@ |
+| device voltage over the whole calibration (RV-8) | < 1.6 V | 1.658 V | ff_hot, a bank switch's drain at a code change | missed (`signoff/pending`) |
+| amplitude, 10 mismatch seeds (RV-2) | >= 0.40 V | 0.408 V (seed 1; mean 0.426 V, sigma 11.4 mV) | ss_cold | met, extracted core |
 | ibt at code 1000, corners / 10 seeds (RV-2) | 208.05 to 229.95 uA | 205.9 (ss_cold) / 208.7 uA (seed 8) | - | corners missed (`signoff/pending`); seeds met |
-| bias loop phase margin, two-pole fit (RV-3, an estimate) | >= 60 deg | @@PM@@ | all | @@PMS@@ |
+| bias loop phase margin, two-pole fit (RV-3, an estimate) | >= 60 deg | 90 deg (first order, no second pole found) | all | met, extracted core: 63% in 8.6 (ff_hot) to 15.0 ns (ss_hot), UGB 10.7 to 18.4 MHz |
 | divider leaves its balanced point, 10 seeds (RV-5) | <= 20 ns | 2.86 ns | tt, seed 5 | met |
 | band-select reset test failures (DR-3, RV-9) | 0 | 0 | - | met |
 | IB/ibt over VCM, the core's loss, the stage's transition (drawn leaves alone) | - | as in issue 7 (the leaves unchanged) | - | met: signoff/vco_pair.toml and signoff/startup.toml SIGNOFF PASS (DRC, LVS, extraction, 6 rows, 2 faults) |

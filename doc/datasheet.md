@@ -49,7 +49,7 @@ band_cal (logic/rtl/band_cal.sv, placed beside the macro):
 | waking | bias lines, the tail's precharge, the start-up stage at full gain, the limiter's soft start (its integrator starts at ~0.6 VDD and holds part of the tail current, released as the envelope grows) | tail current at 90% 10.6 (ff_hot) to 19.9 ns (ss_hot) after WAKE; envelope within 1 dB 16.8 (ff_hot) to 31.3 ns (ss_hot) at code 1000; the varactor's frequency within ~1 MHz 40 to 50 ns after WAKE (its bias line's kick on the gates) |
 | calibrating | band_cal's binary search, four 160 ns gates of div4 | done 915 ns after the last WAKE rise at every corner (cal bench); at most 23 ref cycles, 920 ns, over the fsm bench's WAKE phases |
 | running | class-C oscillation at the calibrated code, amplitude held by the limiter at ~0.38 VDD | 8.94 mW at tt; 6.84 (ss_hot) to 10.88 mW (ff_hot) |
-| duty-cycled | 20 us awake per 1 ms (2%), start-up included: the model's 1,000 wakes | 147.0 uA mean at tt; 124.0 (ss_hot) to @@AVGFF@@ uA (ff_hot) |
+| duty-cycled | 20 us awake per 1 ms (2%), start-up included: the model's 1,000 wakes | 147.0 uA mean at tt; 124.0 (ss_hot) to 167.2 uA (ff_hot) |
 
 ## Every row of the specification
 
@@ -69,7 +69,7 @@ where it is worst.
 | sleep current, bench reference excluded | <= 5 uA | 4.10 uA | 0.90 uA (18%) | ff_hot |
 | band top, code 0, VTUNE mid | >= 2.61 GHz | 2.693 GHz | 83 MHz | ss_cold |
 | band bottom, code 15, VTUNE mid | <= 2.27 GHz | 2.223 GHz | 47 MHz | ff_hot |
-| model start-up against the transistors | +-20% | @@MODEL@@ | @@MODELM@@ | @@MODELW@@ |
+| model start-up against the transistors | +-20% | +5.96% | 14.0 points | ff_hot |
 | band-select bench failures | 0 | 0 | - | - |
 | counter setup slack at 750 MHz, 5% derate | >= 0 ns | 0.158 ns | 12% of the period | slow Liberty (1.08 V, 125 C) |
 | counter hold slack, 5% derate | >= 0 ns | 0.104 ns | - | fast Liberty (1.32 V, -40 C) |
@@ -94,14 +94,14 @@ The project's own rows (the design review's findings; limits are the design's bu
 | device voltage, whole run, codes 0/4/8/15, VTUNE 0/VDD (RV-8) | < 1.6 V | 1.585 V | ff_hot -20 C, code 15, VTUNE VDD |
 | amplitude at the slow corners, codes 0/8/15, VTUNE 0/VDD (RV-8) | >= 0.40 V | 0.3865 V | ss_cold, code 0, VTUNE 0 |
 | wake overshoot at ff_hot (RV-8, printed) | budget 10% | 4.93% | ff_hot 85 C, code 15, VTUNE VDD |
-| device voltage over the whole calibration (RV-8) | < 1.6 V | @@VDEVCAL@@, missed | ff_hot, an off bank switch's drain at a code change |
-| amplitude, 10 mismatch seeds (RV-2) | >= 0.40 V | @@AMPMM@@ | ss_cold |
+| device voltage over the whole calibration (RV-8) | < 1.6 V | 1.658 V, missed | ff_hot, an off bank switch's drain at a code change |
+| amplitude, 10 mismatch seeds (RV-2) | >= 0.40 V | 0.408 V (seed 1; mean 0.426 V, sigma 11.4 mV) | ss_cold |
 | bias block's ibt at code 1000, corners (RV-2) | 208.05 to 229.95 uA | 205.9 uA, missed (ss_hot 206.5; tt 213.5, ff_hot 220.9) | ss_cold |
-| bias loop phase margin, two-pole fit (RV-3, an estimate) | >= 60 deg | @@PM@@ | every corner |
+| bias loop phase margin, two-pole fit (RV-3, an estimate) | >= 60 deg | 90 deg (first order, no second pole found) | every corner |
 | divider leaves its balanced point, 10 seeds (RV-5) | <= 20 ns | 2.86 ns | tt, seed 5 |
 | band-select reset test failures (DR-3, RV-9) | 0 | 0 | - |
 
-Over the whole calibration at ff_hot an off bank switch's drain reaches @@VDEVCAL@@ to bulk at the
+Over the whole calibration at ff_hot an off bank switch's drain reaches 1.658 V to bulk at the
 search's code changes (the tank node itself stays under 1.6 V): open in `signoff/pending`,
 with its cause and fix direction.
 
@@ -110,8 +110,8 @@ with its cause and fix direction.
 | figure | tt 1.20 V 27 C | ss_cold 1.08 V -20 C | ss_hot 1.08 V 85 C | ff_hot 1.32 V 85 C | limit |
 |---|---|---|---|---|---|
 | start-up to 1 dB, code 1000, ns | 23.12 | 28.87 | 31.30 | 16.78 | <= 40 (stretch 20) |
-| start-up, the Verilog-A model, ns | 23.94 | 28.22 | 30.79 | @@MFF@@ | - |
-| model against transistors, % | +3.57 | -2.23 | -1.64 | @@MEFF@@ | +-20 |
+| start-up, the Verilog-A model, ns | 23.94 | 28.22 | 30.79 | 17.78 | - |
+| model against transistors, % | +3.57 | -2.23 | -1.64 | +5.96 | +-20 |
 | amplitude, V diff zero-peak | 0.473 | 0.420 | 0.417 | 0.524 | >= 0.40 |
 | frequency at code 1000, GHz | 2.364 | 2.308 | 2.309 | 2.432 | - |
 | supply power oscillating, mW | 8.94 | 7.16 | 6.84 | 10.88 | <= 11 at tt |
@@ -129,10 +129,10 @@ with its cause and fix direction.
 | frequency error after calibration, MHz | +7.8 | +1.9 | +5.0 | -8.7 | +-60 |
 | code 1000 in the cal bench's first gate, MHz | 2363.5 | 2307.4 | 2309.0 | 2431.3 | - |
 | wake to calibrated, ns | 915 | 915 | 915 | 915 | <= 1200 |
-| worst tank device over the calibration, V | 1.515 | 1.382 | 1.387 | @@VDEVCAL@@ | < 1.6 (missed) |
+| worst tank device over the calibration, V | 1.515 | 1.382 | 1.387 | 1.658 V | < 1.6 (missed) |
 | VBIAS noise at 1 MHz, nV/rtHz (estimate) | 19.5 | 16.9 | 20.6 | 21.3 | <= 0.409 (stretch) |
 | sleep current, uA (sleep bench, transient) | - | - | - | 4.10 | <= 5 at ff_hot |
-| mean supply current, 1,000 wakes at 2% duty, uA | 147.0 | 129.4 | 124.0 | @@AVGFF@@ | - |
+| mean supply current, 1,000 wakes at 2% duty, uA | 147.0 | 129.4 | 124.0 | 167.2 | - |
 
 @@TUNETABLE@@
 
@@ -141,7 +141,7 @@ with its cause and fix direction.
 | figure | corner | least | greatest | limit |
 |---|---|---|---|---|
 | frequency error after calibration, MHz | tt | -23.7 (seed 5) | +10.5 (seed 10) | +-60 |
-| amplitude, V | ss_cold | @@AMPMMLO@@ | @@AMPMMHI@@ | >= 0.40 every seed |
+| amplitude, V | ss_cold | 0.408 (seed 1) | 0.445 (seed 8) | >= 0.40 every seed |
 | bias block's ibt, uA | tt | 208.7 (seed 8) | 220.7 (seed 10) | 208.05 to 229.95 |
 | divider start with no stated offset, ns | tt | 0 | 2.86 | <= 20 |
 
@@ -150,7 +150,24 @@ with its cause and fix direction.
 The Verilog-A model's table, `model/freq_table.txt` (generated by `model/table.py` from the
 model bench at each corner of the run above; the four corners are in the file). MHz at tt:
 
-@@FTABLE@@
+| code | VTUNE 0 | 0.25 VDD | 0.5 VDD | 0.75 VDD | VDD |
+|---|---|---|---|---|---|
+| 0 | 2602.1 | 2610.4 | 2714.6 | 2911.5 | 2901.8 |
+| 1 | 2561.4 | 2569.4 | 2668.5 | 2854.8 | 2845.7 |
+| 2 | 2509.2 | 2516.6 | 2609.6 | 2783.0 | 2774.6 |
+| 3 | 2472.7 | 2479.8 | 2568.6 | 2733.4 | 2725.4 |
+| 4 | 2418.2 | 2424.9 | 2507.7 | 2660.4 | 2653.0 |
+| 5 | 2385.5 | 2391.9 | 2471.2 | 2617.0 | 2609.9 |
+| 6 | 2343.1 | 2349.2 | 2424.2 | 2561.4 | 2554.7 |
+| 7 | 2313.3 | 2319.1 | 2391.2 | 2522.5 | 2516.2 |
+| 8 | 2265.3 | 2270.8 | 2338.4 | 2460.7 | 2454.8 |
+| 9 | 2238.3 | 2243.6 | 2308.7 | 2426.2 | 2420.6 |
+| 10 | 2203.2 | 2208.3 | 2270.2 | 2381.7 | 2376.4 |
+| 11 | 2178.4 | 2183.2 | 2243.1 | 2350.4 | 2345.2 |
+| 12 | 2140.9 | 2145.5 | 2202.2 | 2303.5 | 2298.7 |
+| 13 | 2118.0 | 2122.5 | 2177.4 | 2275.1 | 2270.5 |
+| 14 | 2088.2 | 2092.5 | 2145.0 | 2238.3 | 2233.9 |
+| 15 | 2067.0 | 2071.2 | 2122.1 | 2212.2 | 2207.9 |
 
 The table is the tank's small-signal resonance (coil, bank, varactor, the pair held off, the
 limiter's detector, buffer) fitted at each corner, with the centred varactor's C-V as a tanh
