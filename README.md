@@ -97,8 +97,8 @@ The project's own rows (the design review's findings; limits are the design's bu
 |---|---|---|---|---|
 | conduction angle of a pair device (RV-1) | < 180 deg | 166.1 deg | ss_hot | met, extracted core |
 | fundamental of the pair current over IB (RV-1) | > 1.27 | 1.579 | ss_hot | met, extracted core |
-| reach down: f at 0.1 VDD at the search's codes (RV-6) | <= 2.400 GHz | @@REACHD@@ | @@REACHDW@@ | @@REACHDS@@ |
-| reach up: f at 0.9 VDD at the search's codes (RV-6) | >= 2.4835 GHz | @@REACHU@@ | @@REACHUW@@ | @@REACHUS@@ |
+| reach down: f at 0.1 VDD at the search's codes (RV-6) | <= 2.400 GHz | 2.3568 GHz (43.2 MHz to spare) | ff_hot, code 8 | met |
+| reach up: f at 0.9 VDD at the search's codes (RV-6) | >= 2.4835 GHz | 2.4929 GHz (9.4 MHz to spare) | ss_hot, code 6 | met |
 | device voltage, whole run, ff_hot 85/-20 C, codes 0/4/8/15, VTUNE 0/VDD (RV-8) | < 1.6 V | 1.585 V | ff_hot -20 C, code 15, VTUNE VDD | met, extracted core |
 | amplitude, ss_cold/ss_hot, codes 0/8/15, VTUNE 0/VDD (RV-8) | >= 0.40 V | 0.3865 V | ss_cold, code 0, VTUNE 0 | missed at that one point of twelve (`signoff/pending`) |
 | wake overshoot at ff_hot (RV-8, printed) | budget 10% | 4.93% | ff_hot 85 C, code 15, VTUNE VDD | printed |
@@ -111,8 +111,8 @@ The project's own rows (the design review's findings; limits are the design's bu
 | IB/ibt over VCM, the core's loss, the stage's transition (drawn leaves alone) | - | as in issue 7 (the leaves unchanged) | - | met: signoff/vco_pair.toml and signoff/startup.toml SIGNOFF PASS (DRC, LVS, extraction, 6 rows, 2 faults) |
 
 The tuning curves at the search's codes and the amplitude window over the codes are in the
-datasheet (doc/tuning_tt.png, doc/window.png). Supply pushing at mid-scale: -330 to -470
-MHz/V (tune bench); the tuning gain is a step (530 to 690 MHz/V at mid-scale, near zero at
+datasheet (doc/tuning_tt.png, doc/window.png). Supply pushing at mid-scale: -223 to -620
+MHz/V (tune bench, all codes and corners); the tuning gain is a step (500 to 710 MHz/V at mid-scale, near zero at
 0.1 and 0.9 VDD: `signoff/pending`, tuning_gain_spread).
 
 ![start-up at the four corners](doc/startup_corners.png)

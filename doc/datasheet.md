@@ -89,8 +89,8 @@ The project's own rows (the design review's findings; limits are the design's bu
 |---|---|---|---|
 | conduction angle of a pair device (RV-1) | < 180 deg | 166.1 deg | ss_hot |
 | fundamental of the pair current over IB (RV-1) | > 1.27 | 1.579 | ss_hot |
-| reach down at the search's codes (RV-6) | f(0.1 VDD) <= 2.400 GHz | @@REACHD@@ | @@REACHDW@@ |
-| reach up at the search's codes (RV-6) | f(0.9 VDD) >= 2.4835 GHz | @@REACHU@@ | @@REACHUW@@ |
+| reach down at the search's codes (RV-6) | f(0.1 VDD) <= 2.400 GHz | 2.3568 GHz (43.2 MHz to spare) | ff_hot, code 8 |
+| reach up at the search's codes (RV-6) | f(0.9 VDD) >= 2.4835 GHz | 2.4929 GHz (9.4 MHz to spare) | ss_hot, code 6 |
 | device voltage, whole run, codes 0/4/8/15, VTUNE 0/VDD (RV-8) | < 1.6 V | 1.585 V | ff_hot -20 C, code 15, VTUNE VDD |
 | amplitude at the slow corners, codes 0/8/15, VTUNE 0/VDD (RV-8) | >= 0.40 V | 0.3865 V | ss_cold, code 0, VTUNE 0 |
 | wake overshoot at ff_hot (RV-8, printed) | budget 10% | 4.93% | ff_hot 85 C, code 15, VTUNE VDD |
@@ -134,7 +134,21 @@ with its cause and fix direction.
 | sleep current, uA (sleep bench, transient) | - | - | - | 4.10 | <= 5 at ff_hot |
 | mean supply current, 1,000 wakes at 2% duty, uA | 147.0 | 129.4 | 124.0 | 167.2 | - |
 
-@@TUNETABLE@@
+The search's codes at each corner (the tune bench: each run decides from its own mid-scale
+frequency whether its code lies in 2.39-2.475 GHz), oscillating:
+
+| corner | code | f at 0.1 / 0.5 / 0.9 VDD, GHz | margin down / up, MHz | gain max / min, MHz/V | pushing at mid-scale, MHz/V | amplitude, V |
+|---|---|---|---|---|---|---|
+| tt | 6 | 2.3561 / 2.4494 / 2.5670 | 43.9 / 83.5 | 616 / -21 | -411 | 0.474 |
+| tt | 7 | 2.3274 / 2.4173 / 2.5297 | 72.6 / 46.2 | 588 / -20 | -391 | 0.477 |
+| ss_cold | 5 | 2.3295 / 2.4445 / 2.5535 | 70.5 / 70.0 | 710 / -1 | -457 | 0.429 |
+| ss_cold | 6 | 2.2883 / 2.3968 / 2.4991 | 111.7 / 15.6 | 668 / -0 | -422 | 0.429 |
+| ss_hot | 5 | 2.3340 / 2.4468 / 2.5474 | 66.0 / 63.9 | 613 / -25 | -412 | 0.427 |
+| ss_hot | 6 | 2.2917 / 2.3989 / 2.4929 | 108.3 / 9.4 | 582 / -23 | -378 | 0.424 |
+| ff_hot | 8 | 2.3568 / 2.4325 / 2.5447 | 43.2 / 61.2 | 526 / -30 | -308 | 0.526 |
+| ff_hot | 9 | 2.3316 / 2.4049 / 2.5128 | 68.4 / 29.3 | 504 / -29 | -297 | 0.530 |
+
+Over all 64 runs the supply pushing at mid-scale is -620 (code 0) to -223 MHz/V; the tuning gain is a step, 500 to 710 MHz/V at mid-scale and near zero (slightly negative) at 0.1 and 0.9 VDD (`signoff/pending`, tuning_gain_spread).
 
 ## Mismatch (fixed seeds 1 to 10)
 

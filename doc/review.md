@@ -51,10 +51,10 @@ line), and their rows are judged again in the run named here (README, datasheet)
 
 | id | finding | test or run that closes it | state |
 |---|---|---|---|
-| RV-6 | After calibration the PLL could pull the frequency down only ~10 MHz: the varactor's C-V step sat at VTUNE ~ VDD - VT | `cells/varactor.sp`: pMOS varactors, gates AC-coupled from the tank (3.2 pF) and biased from VTUNE (2 kohm), channel and n-well on a bias line VDD/2 + VSG from a pMOS follower on a divider, so the step sits at mid-scale at every corner; the tune bench (`benches/tune.sp`, one code a run, all 16 codes at every corner) prints f at 0.1, 0.5 and 0.9 VDD, the gain's max and min over 0.1-0.9 VDD and the supply pushing at mid-scale; rows reach_down and reach_up judge the codes whose own mid-scale frequency lies in 2.39-2.475 GHz | @@RV6S@@ |
+| RV-6 | After calibration the PLL could pull the frequency down only ~10 MHz: the varactor's C-V step sat at VTUNE ~ VDD - VT | `cells/varactor.sp`: pMOS varactors, gates AC-coupled from the tank (3.2 pF) and biased from VTUNE (2 kohm), channel and n-well on a bias line VDD/2 + VSG from a pMOS follower on a divider, so the step sits at mid-scale at every corner; the tune bench (`benches/tune.sp`, one code a run, all 16 codes at every corner) prints f at 0.1, 0.5 and 0.9 VDD, the gain's max and min over 0.1-0.9 VDD and the supply pushing at mid-scale; rows reach_down and reach_up judge the codes whose own mid-scale frequency lies in 2.39-2.475 GHz | closed: at every corner the search's codes (two each: 6 and 7 at tt, 5 and 6 at ss_cold and ss_hot, 8 and 9 at ff_hot) reach 2.400 GHz at 0.1 VDD with 43.2 to 111.7 MHz to spare and 2.4835 GHz at 0.9 VDD with 9.4 (ss_hot, code 6) to 83.5 MHz; gain 500 to 710 MHz/V at mid-scale, near zero at the ends (a step: `signoff/pending`, tuning_gain_spread); pushing -223 to -620 MHz/V |
 | RV-7 | The cal bench's tank ran 25 MHz slow (20 ps steps, reltol 1e-3) | the cal bench at the other benches' step control (10 ps, reltol 1e-4, trtol 1), bought back by a run that ends at 1.21 us and fewer saved nodes; it prints f_gate_mhz, code 1000's frequency in its first gate, against the startup bench's freq_ghz; a step-refinement run of the startup deck (design notes, failure 37) | closed: at every corner the cal bench's first gate reads the startup bench's frequency within 0.4 MHz (tt 2363.5 against 2363.8 MHz; design notes); the step-refinement run puts both 4.6 MHz (0.19%) under a 2 ps step; calibration at the new step control: codes 6 / 5 / 5 / 8 at tt / ss_cold / ss_hot / ff_hot, -8.7 to +7.8 MHz (the CI run of fc51448, re-read: design notes, failure 58) |
 | RV-8 | In use the tank nodes passed 1.6 V: the amplitude was not held over codes, VTUNE and the wake | the tail line keyed to the code (`cells/bias.sp`: 155 uA + 8 uA a code) and an amplitude limiter (`cells/amp_ctl.sp`: a rectifying pair against a threshold of 0.149 VDD from matched rsil, integrating and proportional sinks on the tail line, a soft start at WAKE); the window bench (`benches/window.sp`, 160 ns wakes): rows window_device_voltage (ff_hot at 85 and -20 C, VTUNE 0 and VDD, codes 0, 4, 8, 15, every tank device over the whole run), window_amplitude (ss_cold and ss_hot, codes 0, 8, 15, VTUNE either end), wake_overshoot (printed, budget 10%), amplitude_mismatch (ten seeds at ss_cold); device_voltage_cal over every tank device | open: the window rows hold at ff_hot (every tank device under 1.6 V over the whole run: 1.585 V at worst, code 15, VTUNE VDD, -20 C; overshoot 4.9% at worst) and at eleven of twelve slow-corner points (0.404 to 0.438 V), but ss_cold at code 0, VTUNE 0 reads 0.3865 V (window_amplitude, `signoff/pending`); the tank node itself stays under 1.6 V in every state run (1.574 V at ff_hot on the startup bench, the whole run), but over the whole calibration an off bank switch's drain reaches 1.658 V at ff_hot at the search's code changes (device_voltage_cal, `signoff/pending`, with the fix direction) |
-| RV-9 | band_cal had no power-on reset | `rst_n` (asynchronous, active low) into both domains' reset synchronisers, through the d_cosim wrapper's input vector, the benches and the flow; the reset test's power-on lanes start every register at random 0/1 (fixed seeds) with WAKE high and pulse rst_n 388 times; fault rstn_not_in_ref | closed: the reset test's power-on lanes, 0 failures over 4 power-ups, 388 resets, 37,140 checks held in reset and 108 searches (CI run of fc51448); rstn_not_in_ref gives 63,253 failures on a scratch copy (@@RSTNF@@ in sign-off); the flow closes with rst_n as an asynchronous input (setup 0.158 ns, hold 0.104 ns) |
+| RV-9 | band_cal had no power-on reset | `rst_n` (asynchronous, active low) into both domains' reset synchronisers, through the d_cosim wrapper's input vector, the benches and the flow; the reset test's power-on lanes start every register at random 0/1 (fixed seeds) with WAKE high and pulse rst_n 388 times; fault rstn_not_in_ref | closed: the reset test's power-on lanes, 0 failures over 4 power-ups, 388 resets, 37,140 checks held in reset and 108 searches (CI run of fc51448); rstn_not_in_ref gives 63,253 failures on a scratch copy (caught in sign-off in sign-off); the flow closes with rst_n as an asynchronous input (setup 0.158 ns, hold 0.104 ns) |
 
 Faults planted (each a patch in `tests/faults/` whose first lines say it is a deliberate
 test bug; `signoff run` of the configuration that lists it plants it in a copy): on the drawn
@@ -67,7 +67,7 @@ core (issue 6, the leaves' configurations), and in the model's blocks and the lo
 | rb_drawn_short | a layout slip that LVS does not catch (resistor bodies are not compared): RB drawn at half its length | vco_pair.toml, row core_loss on the extracted pair (1.33 to 1.82 kohm against at least 2) | caught |
 | bank_msb_short (issue 7) | a slip in a block whose AC run feeds the model's tank: the bank's MSB with 4 units where the design has 8 | pilot_wake.toml, row band_bottom (code 15 at ff_hot 2.363 GHz against at most 2.27, a private run of the patched copy); the model bench on the same copy fitted code 8 at 2530 MHz against 2337, code 7 under code 8 (design notes, the model) | caught |
 | ref_sync_one_flop (issue 7) | band_cal's ref-domain reset synchroniser with one flop | pilot_wake.toml, row reset_bench (the release one ref edge early) | caught |
-| rstn_not_in_ref (issue 11) | band_cal's power-on reset rst_n left out of the ref domain's synchroniser (RV-9) | pilot_wake.toml, row reset_bench (the power-on lanes: done high with a random code; 63,253 failures on a scratch copy) | @@RSTNF2@@ |
+| rstn_not_in_ref (issue 11) | band_cal's power-on reset rst_n left out of the ref domain's synchroniser (RV-9) | pilot_wake.toml, row reset_bench (the power-on lanes: done high with a random code; 63,253 failures on a scratch copy) | caught |
 | keep_98 (issue 7) | band_cal keeps a bit at a count of 98, one count high | pilot_wake.toml, row fsm_bench (the guarantee of DR-6) | caught |
 | count_wraps (issue 7) | band_cal's 7-bit count wraps past 127 instead of saturating | pilot_wake.toml, row fsm_bench (the runs over the counter's range end on code 0) | caught |
 | div-domain synchroniser with one flop | not planted: tried on a scratch copy, it changes nothing at band_cal's outputs in a zero-delay simulation (every gate reloads the count long after the reset is released); neither logic bench fails | - | a missing check, listed in `signoff/pending` (div_sync_fault) |
