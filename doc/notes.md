@@ -1087,7 +1087,9 @@ The same step control, so the same frequency within 2 MHz at every corner; both 
 tank ~4.6 MHz (0.19%) under a 2 ps step (the step-refinement run above). Calibration in that
 run: code 6 at tt (+7.84 MHz), 5 at ss_cold (+1.87) and ss_hot (+4.98), 8 at ff_hot (-8.73);
 wake to calibrated 915.0 ns at every corner (the sleep now at 135 to 165 ns).
-59. **The bank's planted fault no longer applied** (tests/faults/bank_msb_short.patch): the
-    varactor's redesign moved the bank's fixed MIM lines that the patch's context held, so
-    the clean-clone CI run of fc51448 could not plant it. Fix: the patch made again against
-    the present bank, the same change (bit 3 with 4 units where the design has 8).
+59. **The bank's planted fault applied only with fuzz** (tests/faults/bank_msb_short.patch):
+    the varactor's redesign moved the bank's fixed MIM lines in the patch's context, so
+    `git apply --check` refused it and `patch` placed it at an offset of 6 lines with fuzz 2
+    (the clean-clone CI run of fc51448, whose fault run planted it so). Fix: the patch made
+    again against the present bank, the same change (bit 3 with 4 units where the design
+    has 8); it applies exactly.
