@@ -55,14 +55,14 @@ RV-9), with `band_cal_cosim.sv` for ngspice's d_cosim (one input vector
 
 Every row of the specification, with its limit and the worst figure over the corners it is
 judged at, from the clean-clone CI run of commit fc51448 (`.ci/run` with an empty HOME,
-2026-12-23 18:10 UTC, over 86 minutes (18:10 to past 19:37 UTC; not ended when written) of `make test` on 8 cores), unless another run is named.
+2026-12-23 18:10 UTC, about 89 minutes (18:10 to 19:39 UTC; `make test` exited non-zero on that SIGNOFF FAIL) of `make test` on 8 cores), unless another run is named.
 The drawn core (vco_pair and startup, `layout/vco_core.py`) is extracted and simulated in the
 whole circuit; the blocks that the specification does not have drawn (tank, bank, varactor,
 amplitude limiter, bias, CML chain) are simulated from their schematics, which signoff's
 table writes as "met on the schematic". That run's cal bench lacked one saved node (design
 notes, failure 58, mended): its post script failed at every corner, so its calibration
 figures below were read again from its raw files by the same post script with the two
-detector-bypass pairs that need the node left out. Verdicts: for pilot_wake the run had not ended when these documents were written (19:37 UTC, its bank fault's band runs still going); its spec check had ended FAIL, 23 of 29 items passed: the three calibration rows gave no value (the missing saved node, mended) and bias_ibt, window_amplitude and device_voltage_cal missed (all three in `signoff/pending`); four of its five planted faults (the logic's) were caught. signoff/vco_pair.toml and signoff/startup.toml: SIGNOFF PASS. Not signed off.
+detector-bypass pairs that need the node left out. Verdicts: SIGNOFF FAIL for pilot_wake, spec 23 of 29 items passed: the three calibration rows gave no value (the missing saved node, mended) and bias_ibt, window_amplitude and device_voltage_cal missed (all three in `signoff/pending`); its five planted faults were all caught (the bank's: code 15 at ff_hot 2.363 GHz). signoff/vco_pair.toml and signoff/startup.toml: SIGNOFF PASS. Not signed off.
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|

@@ -16,7 +16,7 @@ tank, bank, varactor, amplitude limiter, bias block and CML chain) are simulated
 schematics, which signoff's table writes as "met on the schematic". That run's cal bench
 lacked one saved node (design notes, failure 58, mended in the deck): its calibration
 figures here were read again from its raw files by the same post script with the two
-detector-bypass pairs that need the node left out. Verdicts: for pilot_wake the run had not ended when these documents were written (19:37 UTC, its bank fault's band runs still going); its spec check had ended FAIL, 23 of 29 items passed: the three calibration rows gave no value (the missing saved node, mended) and bias_ibt, window_amplitude and device_voltage_cal missed (all three in `signoff/pending`); four of its five planted faults (the logic's) were caught. signoff/vco_pair.toml and signoff/startup.toml: SIGNOFF PASS. Not signed off.
+detector-bypass pairs that need the node left out. Verdicts: SIGNOFF FAIL for pilot_wake, spec 23 of 29 items passed: the three calibration rows gave no value (the missing saved node, mended) and bias_ibt, window_amplitude and device_voltage_cal missed (all three in `signoff/pending`); its five planted faults were all caught (the bank's: code 15 at ff_hot 2.363 GHz). signoff/vco_pair.toml and signoff/startup.toml: SIGNOFF PASS. Not signed off.
 
 ## Pins
 
