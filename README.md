@@ -55,7 +55,7 @@ RV-9), with `band_cal_cosim.sv` for ngspice's d_cosim (one input vector
 
 Every row of the specification, with its limit and the worst figure over the corners it is
 judged at, from the clean-clone CI run of commit fc51448 (`.ci/run` with an empty HOME,
-2026-12-23 18:10 UTC, about 89 minutes (18:10 to 19:39 UTC; `make test` exited non-zero on that SIGNOFF FAIL) of `make test` on 8 cores), unless another run is named.
+2026-12-23 18:10 UTC, about 87 minutes (18:10 to 19:37 UTC; `make test` exited non-zero on that SIGNOFF FAIL) of `make test` on 8 cores), unless another run is named.
 The drawn core (vco_pair and startup, `layout/vco_core.py`) is extracted and simulated in the
 whole circuit; the blocks that the specification does not have drawn (tank, bank, varactor,
 amplitude limiter, bias, CML chain) are simulated from their schematics, which signoff's
