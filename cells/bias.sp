@@ -84,13 +84,13 @@ xk3 s3 cb3 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; bit 3 switch
 xq3 g3 x s3 vdd sg13_lv_pmos w=25.6u l=0.2u ng=4 ; bit 3: 64 uA
 xr3 ibt y g3 vdd sg13_lv_pmos w=25.6u l=0.2u ng=4 ; bit 3 cascode
 xi0p cb0 code0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; code inverters for the bit switches
-xi0n cb0 code0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xi1p cb1 code1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xi1n cb1 code1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xi2p cb2 code2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xi2n cb2 code2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xi3p cb3 code3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xi3n cb3 code3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xi0n cb0 code0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; inverter nMOS, half the pMOS for a balanced edge; the code is static during a gate
+xi1p cb1 code1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; inverts code1 for bit 1's pMOS switch; minimum size: it drives one switch gate (2 to 16 um)
+xi1n cb1 code1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; inverter nMOS, half the pMOS for a balanced edge; the code is static during a gate
+xi2p cb2 code2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; inverts code2 for bit 2's pMOS switch; minimum size: it drives one switch gate (2 to 16 um)
+xi2n cb2 code2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; inverter nMOS, half the pMOS for a balanced edge; the code is static during a gate
+xi3p cb3 code3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; inverts code3 for bit 3's pMOS switch; minimum size: it drives one switch gate (2 to 16 um)
+xi3n cb3 code3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; inverter nMOS, half the pMOS for a balanced edge; the code is static during a gate
 xpo2 f2 x vdd vdd sg13_lv_pmos w=20u l=0.2u ng=4 ; ibuf: 2 units, 50 uA
 xpc2 ibuf y f2 vdd sg13_lv_pmos w=20u l=0.2u ng=4 ; ibuf cascode
 xpo3 f3 x vdd vdd sg13_lv_pmos w=20u l=0.2u ng=4 ; ipre: 2 units, 50 uA
