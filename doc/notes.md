@@ -216,6 +216,42 @@ the tail gate voltage. The README's block list says the same.
 The CML and bias figures are from the block decks `benches/blk_cml.sp` and
 `benches/blk_bias.sp` at the four corners (ideal bias currents for the CML chain).
 
+### The integration method (issue 14)
+
+The oscillating benches' step control (steps of at most 10 ps, reltol 1e-4, trtol 1) is
+kept; the integration formula under it changes from gear (order 2) to the trapezoidal rule
+(`[spice] options` in signoff/pilot_wake.toml). At that step control the step is set by the
+truncation-error estimate, not by the 10 ps ceiling (startup bench at tt: 78,951 points over
+410 ns, median step 4.8 ps with gear), and the trapezoidal rule's error constant (1/12
+against gear-2's 2/9) lets it take longer steps for the same bound (56,192 points, median
+6.8 ps) while it adds no numerical damping to the tank. Runs of this circuit (the drawn core
+extracted, the rest from its schematics), each against the same deck at steps of at most 2 ps
+with gear, the step-refined figure (design notes, failure 37, for the method):
+
+| deck, corner | method, step | frequency | amplitude | worst device voltage | CPU |
+|---|---|---|---|---|---|
+| startup, tt, code 1000 | gear, 2 ps | 2368.3 MHz | 0.4733 V | 1.4329 V | 8.9 min |
+| | gear, 10 ps | 2363.8 (-4.5) | 0.4728 | 1.4326 | 4.7 min |
+| | trap, 10 ps | 2366.4 (-1.9) | 0.4731 | 1.4330 | 3.4 min |
+| window, ss_cold -20 C, code 15, VTUNE 0 | gear, 2 ps | 2019.9 MHz | 0.4207 V | 1.2699 V | 3.2 min |
+| | gear, 10 ps | 2014.1 (-5.8) | 0.4198 | 1.2700 | 1.3 min |
+| | trap, 10 ps | 2017.9 (-2.0) | 0.4211 | 1.2703 | 0.9 min |
+
+Runs: `signoff sim signoff/pilot_wake.toml startup --corner tt --samples 0 -j 1` (gear,
+2026-12-24 00:41 UTC) and its run.sp run by ngspice alone with `method=trap` and with
+`tran 2p 410n 0 2p` (00:47 UTC); `signoff sim ... window --corner ss_cold --samples 0 -j 1
+--at code=15 --at vtune_frac=0` with each method (01:00 to 01:03 UTC) and its run.sp at 2 ps
+(01:04 UTC). CPU times on a shared machine (other runs beside them). The trapezoidal rule
+reads the frequency 2 MHz under the step-refined figure where gear reads it 4.5 to 5.8 MHz
+under, the amplitude and every device voltage within 0.5 mV of it, in 70 to 72% of gear's
+CPU time. Against gear at the same step it reads 2.6 and 3.8 MHz higher: the difference is
+gear's own error, which the step-refinement run had put at 4.6 MHz (0.19%) before. Smoke runs
+with the trapezoidal rule at the corners where SG13G2's MOS had stopped with 'timestep too
+small' under other settings, or where the benches switch hardest (2026-12-24 01:05 to 01:20
+UTC, one each, no failure): cal at ff_hot (10.2 min for 1.21 us), hop at ff_hot, startup at
+ss_hot, tune at ss_hot (code 5), band at ss_cold, loop at ff_hot, blk_bias at ss_cold and the
+divider at tt.
+
 ## DC table of the bias loop (DR-1)
 
 `make dc` (bench `benches/dc.sp`), 2026-12-23, commit after 9388eb2 with the same cells,
