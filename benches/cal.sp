@@ -2,14 +2,20 @@
 *
 * Architecture, "Benches" (cal) and "Wake and calibration timeline"; DR-2, DR-3, DR-6, DR-8.
 * REFCLK 25 MHz (rising edges at 0, 40, 80 ... ns). WAKE rises at 13.3 ns, asynchronous to
-* REFCLK; band_cal releases its ref reset at 80 ns and opens the first gate at 120 ns (open
-* until 280 ns). WAKE then drops for 30 ns inside that gate (135 to 165 ns, clear of the ref
-* edges at 120 and 160 ns): the asynchronous reset of both domains restarts the search
-* (DR-3). From the last WAKE rise (165 ns) the gate opens at 280 ns, the bits are read at
-* 480, 680, 880 and 1080 ns, and done rises with the final code at 1080 ns; the frequency is
-* measured from done + 20 ns to the end (110 ns), and the code-1000 frequency from 100 ns
-* after the last WAKE rise to the first code change (265 to 480 ns: the restarted search's
-* first gate; review RV-7, against the startup bench's at code 1000).
+* REFCLK; band_cal's ref synchroniser releases its reset at the 80 ns edge and the first gate
+* opens at the 120 ns edge (open until 280 ns). WAKE then drops for 30 ns inside that gate,
+* as early as the logic allows: 125.3 to 155.3 ns, 5.3 ns after the 120 ns edge (the gate is
+* open in both domains by then: the div domain takes it through two flops, <= 3.5 ns at
+* 2.3 GHz, and its counter starts on the next div edge) and 4.7 ns before the 160 ns edge. The asynchronous reset of both domains restarts
+* the search (DR-3). A last WAKE rise anywhere in 120-160 ns is synchronised at the 160 and
+* 200 ns edges, so the restarted search's gate opens at 240 ns, the soonest a 30 ns sleep
+* inside the first gate allows (a rise after 160 ns would open it at 280). The bits are read
+* at 440, 640, 840 and 1040 ns, and done rises with the final code at 1040 ns; the frequency
+* is measured from done + 20 ns to the end, the architecture's least window of 100 ns (the
+* run ends at 1161 ns: done's edge comes ~35 ps after the ref edge through the bridges, and
+* 1 ns more keeps the window whole), and the code-1000 frequency from 100 ns after the last
+* WAKE rise to the first code change (255.3 to 439 ns: the restarted search's first gate;
+* review RV-7, against the startup bench's at code 1000).
 * At each WAKE rise a differential charge of C_diff x 1 mV (2.127 fC at 2.44 GHz) is injected
 * between the tank nodes by a 40 ps triangular current pulse (DR-2: no .ic on the tank).
 * post_cal.py reads cal.raw: wake_to_cal_ns, freq_error_mhz, cal_code.
@@ -17,7 +23,7 @@
 
 .include benches/harness.sp
 
-.param tw1=13.3n tslp=135n twlen=30n tedge=20p
+.param tw1=13.3n tslp=125.3n twlen=30n tedge=20p
 .param tw2={tslp+twlen}
 * the harness's kicks (C_diff x 1 mV, 40 ps) at both WAKE rises
 .param twake={tw1} twake2={tw2}
@@ -40,8 +46,9 @@ about [d_done d_c3 d_c2 d_c1 d_c0] [done code3 code2 code1 code0] calout
 
 * The step control of every oscillating bench (architecture, Benches; review RV-7): steps of at
 * most 10 ps, the project's reltol 1e-4, trtol 1. At 20 ps and reltol 1e-3 this bench ran the
-* tank 25 MHz slow (design notes, failure 37). Its time is bought back by a run that ends 1.21 us
-* after power-up (the search restarted earlier) and by saving only the nodes the post script reads.
+* tank 25 MHz slow (design notes, failure 37). Its time is bought back by a run that ends 1.161 us
+* after power-up (the sleep as early in the first gate as the logic allows, the frequency window
+* the architecture's least) and by saving only the nodes the post script reads.
 .option trtol=1
 .control
 save v(xdut.tank_p) v(xdut.tank_n) v(wake) v(done) v(code3) v(code2) v(code1) v(code0) v(vtune)
@@ -51,7 +58,7 @@ save v(xdut.xbank.m0p) v(xdut.xbank.m0n) v(xdut.xbank.m1p) v(xdut.xbank.m1n)
 save v(xdut.xbank.m2p) v(xdut.xbank.m2n) v(xdut.xbank.m3p) v(xdut.xbank.m3n)
 save v(xdut.xvar.gp) v(xdut.xvar.gn) v(xdut.xvar.vb)
 save v(xdut.xamp.gp) v(xdut.xamp.gn) v(xdut.xamp.s) v(xdut.xamp.o1) v(xdut.xamp.bp) v(xdut.xamp.bn) v(xdut.xamp.nb1)
-tran 5p 1.21u 0 10p
+tran 5p 1.161u 0 10p
 write cal.raw
 .endc
 
