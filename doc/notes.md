@@ -865,7 +865,8 @@ pass wake and vdd to it. The bank's fixed MIM (xfa, xfb) went from 2.03 to 1.06 
    error at three runs); fixed by carrying the readings' instants with them.
 
 **The tune bench** (benches/tune.sp, benches/post_tune.py; rows reach_down and reach_up in
-signoff/pilot_wake.toml at `code = 0..15`, every corner). 165 ns: WAKE at 10 ns at
+signoff/pilot_wake.toml at `code = 0..15`, every corner; since issue 14 per corner at the
+codes that can lie in the window, "The sign-off's cost" below). 165 ns: WAKE at 10 ns at
 mid-scale; hold 1 (40-50 ns); VDD steps down 30 mV at 50 ns (a defaulted step in
 benches/harness.sp: dvdd, tvdd, tvdd2; no other bench sets them); hold 2 (70-80 ns); VTUNE
 to 0 at 80 ns, then 0 to VDD over 112-142 ns. The frequency (zero-crossing fit over four
@@ -1093,3 +1094,165 @@ wake to calibrated 915.0 ns at every corner (the sleep now at 135 to 165 ns).
     (the clean-clone CI run of fc51448, whose fault run planted it so). Fix: the patch made
     again against the present bank, the same change (bit 3 with 4 units where the design
     has 8); it applies exactly.
+
+### The sign-off's cost (issue 14)
+
+Design review RV-14: `make test` within 45 minutes on 8 cores (~300 core-minutes, the
+longest single run under 15 minutes), bought by cutting runs whose outcome a cheaper run
+decides, never by a coarser step. In the clean-clone CI run of fc51448 the cal bench took
+235 core-minutes (14 runs), the tune bench 92 (64 runs), the window bench 72, the hop bench
+31, and the bank's planted fault 16 (the band bench's 300 ns transient at four corners).
+Three cuts, each on a bench whose step control (at most 10 ps, reltol 1e-4, trtol 1) is
+unchanged:
+
+| cut | before | after | saved |
+|---|---|---|---|
+| tune: only the codes that can lie in the window | 64 runs, 92 core-min | 19 runs, ~27 core-min (1.44 min a run as in CI; 1.61 measured here) | ~65 core-min |
+| the bank's fault on the bank's own AC bench | band bench, 4 runs of 300 ns, 16 core-min | bank_ac, 4 runs of 0.3 s | ~16 core-min |
+| cal: the sleep as early as the logic allows, the least frequency window | 14 runs of 1.21 us, 235 core-min | 14 runs of 1.161 us, ~221 core-min (14.30 against 13.43 min at tt, same load) | ~9-14 core-min |
+
+The new row bank_dnl adds 4 runs of 0.3 s. About 90 core-minutes in all; the other
+benches (window, hop) are not touched here.
+
+**Tune: why nothing is lost.** The chirp plan asks its reach only of a code the search can
+end on, a code whose mid-scale frequency lies in 2.390-2.475 GHz; post_tune.py prints a
+shortfall of 0 at any other code, so 45 of the 64 runs judged nothing. f_mid falls with the
+code, so the codes in the window are one run of neighbours. At each corner the rows now run
+those codes and the code on either side (rows in signoff/pilot_wake.toml, per corner with
+their reasons): reach_down_X and reach_up_X (shortfall 0, as before) at every code that is
+or may come into the window; window_ends_X (in_window at most 0) at the code on either side,
+so a range that drifts by a code fails instead of leaving a code unjudged; window_anchor_X
+(in_window at least 1) at the code deepest inside the window, so a drift of more than a code
+(which the ends alone would not see: the bank's planted fault moves codes 8-15 up by four)
+fails too. Together, with f_mid monotonic in the code, the codes in the window at each
+corner are exactly among the judged ones, or a row fails. Where an end code lay within
+10 MHz above the window (a shift a bank change can make: more off-state capacitance lowers
+every code; the make-before-break driver is such a change), it is judged too and the end
+moves out a code: code 4 at ss_cold (7.1 MHz) and ss_hot (10.0), code 7 at ff_hot (9.5).
+Below the window the end codes lie 22 to 27 MHz out. A code that leaves the window at its
+low edge (ss_cold 6 at +6.8 MHz, ss_hot 6 at +8.9) is still judged and prints 0 once out.
+The mismatch seeds: the README and the datasheet give the ten seeds' errors at tt, -23.7
+(seed 5) to +10.5 MHz (seed 10), not their codes; at tt code 7 reads -22.7 and code 6 +9.4
+MHz against 2440 (f_mid below), code 5 +55.5 and code 8 -74.9, so every seed ended on code 6
+or 7, the tt range. ff_hot at -20 C is not run by these rows, as it was not by the 64 runs.
+
+Runs (`signoff sim signoff/pilot_wake.toml tune --corner C --samples 0 -j 1 --at code=K
+--out build/signoff/cost_tune_C_K`, 2026-12-24 00:49-01:07 UTC, on b270921's circuit,
+drawn core from build/reduced; two at a time beside other work; f in GHz at VTUNE 0.1 /
+0.5 / 0.9 VDD; margin: f_mid to the window's nearer edge, negative outside; every run
+printed down_short_mhz and up_short_mhz 0):
+
+| corner | code | UTC | f_lo / f_mid / f_hi | in_window | margin, MHz | CPU, min |
+|---|---|---|---|---|---|---|
+| tt | 5 | 00:55 | 2.3972 / 2.4955 / 2.6206 | 0 | -20.5 | 1.80 |
+| tt | 6 | 00:49 | 2.3561 / 2.4494 / 2.5670 | 1 | +25.6 | 1.68 |
+| tt | 7 | 00:49 | 2.3274 / 2.4173 / 2.5297 | 1 | +27.3 | 1.68 |
+| tt | 8 | 00:55 | 2.2803 / 2.3651 / 2.4699 | 0 | -24.9 | 1.73 |
+| ss_cold | 3 | 01:02 | 2.4151 / 2.5441 / 2.6676 | 0 | -69.1 | 1.51 |
+| ss_cold | 4 | 00:57 | 2.3624 / 2.4821 / 2.5966 | 0 | -7.1 | 1.62 |
+| ss_cold | 5 | 00:50 | 2.3295 / 2.4445 / 2.5535 | 1 | +30.5 | 1.45 |
+| ss_cold | 6 | 00:50 | 2.2883 / 2.3968 / 2.4991 | 1 | +6.8 | 1.44 |
+| ss_cold | 7 | 00:57 | 2.2582 / 2.3627 / 2.4606 | 0 | -27.3 | 1.63 |
+| ss_hot | 3 | 01:02 | 2.4212 / 2.5470 / 2.6619 | 0 | -72.0 | 1.55 |
+| ss_hot | 4 | 00:59 | 2.3671 / 2.4850 / 2.5908 | 0 | -10.0 | 1.47 |
+| ss_hot | 5 | 00:52 | 2.3340 / 2.4468 / 2.5474 | 1 | +28.2 | 1.55 |
+| ss_hot | 6 | 00:52 | 2.2917 / 2.3989 / 2.4929 | 1 | +8.9 | 1.60 |
+| ss_hot | 7 | 00:59 | 2.2615 / 2.3648 / 2.4542 | 0 | -25.2 | 1.40 |
+| ff_hot | 6 | 01:05 | 2.4319 / 2.5150 / 2.6402 | 0 | -40.0 | 1.74 |
+| ff_hot | 7 | 01:00 | 2.4042 / 2.4845 / 2.6046 | 0 | -9.5 | 1.74 |
+| ff_hot | 8 | 00:54 | 2.3568 / 2.4325 / 2.5447 | 1 | +42.5 | 1.73 |
+| ff_hot | 9 | 00:54 | 2.3316 / 2.4049 / 2.5128 | 1 | +14.9 | 1.65 |
+| ff_hot | 10 | 01:00 | 2.2974 / 2.3676 / 2.4702 | 0 | -22.4 | 1.64 |
+
+The in-window codes are those of the CI run of fc51448 (same figures to 0.1 MHz), with
+9.4 MHz up (ss_hot 6) and 43.2 MHz down (ff_hot 8) to spare at the least. The codes judged
+for a shift would reach the band once in the window (ss_cold 4 and ss_hot 4 reach 2.362 and
+2.367 GHz at 0.1 VDD already; ff_hot 7 reads 2.4042 GHz, 4.2 MHz short, but needs a shift
+of 9.5 MHz down to enter, which takes its f_lo under 2.400 GHz). A scratch configuration
+with the four tt rows alone (build/, `signoff run ... -j 3`, 01:22-01:26 UTC) ran four runs
+for the four rows (the rows share runs at equal points) and passed; a run whose code lies
+out of the window fails an anchor row (`signoff sim ... --at code=7` at ff_hot, 01:00 UTC:
+"window_anchor_ff ... 0 (at least 1)").
+
+**The bank's fault on the bank's own bench.** The binary search relies on capacitance that
+rises with the code in near-equal steps (architecture, frequency plan and calibration);
+a bank that loses its monotonic steps fails there first, and a transient of the whole
+circuit at four corners is not needed to see it. benches/bank_ac.sp runs cap_bank alone
+(its tank nodes at VDD through 1 mH, as the coil's centre tap holds them; its code pins
+and inverters driven), an operating point (the code reached the bank: pins and each bit's
+switch nodes checked) and AC at 2.4 GHz per code; benches/post_bank_ac.py takes
+C = Im(1/Z)/w (meas.bank.cdiff) and prints each step in LSB, bank_dnl_lsb and
+bank_min_step_lsb (meas.bank.bank_steps; tests/test_bank.py). Row bank_dnl: at most
+0.5 LSB at every corner, which also holds every step within 0.5-1.5 LSB (monotonic). The
+fault (bit 3 with 4 units) now aims at it.
+
+Runs (`signoff sim signoff/pilot_wake.toml bank_ac --corner C --samples 0 -j 1 --out
+build/signoff/cost_bank_C`, 00:50 UTC, 0.3 s each):
+
+| corner | C code 0 / 15, pF diff | LSB, fF diff | bits 0-3 in LSB (ideal 1 / 2 / 4 / 8) | bank_dnl_lsb | least step, LSB |
+|---|---|---|---|---|---|
+| tt | 0.7143 / 1.7852 | 71.39 | 0.821 / 1.935 / 4.049 / 8.194 | 0.388 | 0.821 |
+| ss_cold | 0.7740 / 1.9615 | 79.17 | 0.834 / 1.941 / 4.046 / 8.180 | 0.360 | 0.834 |
+| ss_hot | 0.7746 / 1.9619 | 79.16 | 0.834 / 1.940 / 4.046 / 8.180 | 0.360 | 0.834 |
+| ff_hot (85 / -20 C) | 0.6546 / 1.6085 | 63.60 | 0.807 / 1.929 / 4.053 / 8.211 | 0.422 | 0.807 |
+
+The planted run (the patch applied to a scratch copy of the work tree, `signoff sim ...
+bank_ac --corner tt`, 00:50 UTC): step 0111 -> 1000 -3.77 LSB, bank_dnl_lsb 4.77, "row
+bank_dnl, missed". `signoff run --only faults` first runs the whole clean sign-off (its
+check compares against rows that pass without the fault), so it was stopped; CI's run plants
+it as before.
+
+The bank's DNL is 0.36-0.42 LSB with 0.08 LSB to spare at ff_hot: the LSB's unit steps
+0.81-0.83 of the mean, bit 1's 0.96-0.97, bits 2 and 3's 1.01-1.03 per unit. The per-unit share
+of each bit's bias resistor falls in the same order (100 um of rsil on bit 0's one unit,
+3.1 um a unit on bit 3), so the off state of the low bits likely carries the resistors'
+substrate capacitance (a reading of the netlist, not a run). Anything that adds the same
+capacitance to each bit's switch nodes (a driver per bit) lightens the LSB further and
+moves the DNL towards 0.5.
+
+**Cal: the sleep and the end.** band_cal's ref synchroniser releases its reset on the
+second REFCLK edge after WAKE rises and opens the gate on the third. With WAKE at 13.3 ns
+the first gate opens at 120 ns, so the 30 ns sleep inside it ends at 150 ns at the soonest;
+a last WAKE rise anywhere in 120-160 ns opens the restarted search's gate at 240 ns (one
+after 160 ns at 280). The sleep is now 125.3-155.3 ns: 5.3 ns after the 120 ns edge (the
+div domain has taken the gate through its two flops, <= 3.5 ns) and 4.7 ns before the
+160 ns edge. Gates 240, 440, 640, 840 ns, done at 1040 ns, wake to calibrated 884.7 ns
+(915.0 before). The frequency window is done + 20 ns to the end, the architecture's least
+100 ns: the run ends at 1161 ns (done's edge comes ~35 ps after the REFCLK edge through
+the bridges; 1 ns keeps the window whole; post_cal.py fails a window under 100 ns).
+f_gate_mhz is read from 255.3 ns to the first code change (439 ns), 184 ns (215 before).
+post_cal.py holds no instants and is unchanged. What is simulated per gate is the same
+circuit at the same step: each gate's frequency agrees with the old timing's within
+0.02 MHz.
+
+Runs (`signoff sim signoff/pilot_wake.toml cal --corner C --samples 0 -j 1`, CPU the gap
+between run.sp and run.log):
+
+| run | UTC | cal_code | freq_error_mhz | f_gate_mhz | wake_to_cal_ns | vdev_tank_max_v | CPU, min |
+|---|---|---|---|---|---|---|---|
+| tt, new timing | 00:49-01:03 | 7 | -24.392 | 2363.50 | 884.73 | 1.4923 | 13.43 |
+| tt, old timing (b270921's cal.sp on a scratch copy) | 01:06-01:20 | 6 | +7.839 | 2363.50 | 915.03 | 1.5151 | 14.30 |
+| ff_hot, new timing | 01:06-01:19 | 8 | -8.736 | 2431.30 | 884.73 | 1.6757 | 13.07 |
+| CI run of fc51448, tt / ff_hot (README) | 2026-12-23 | 6 / 8 | +7.84 / -8.73 | 2363.51 / 2431.27 | 915.0 | 1.515 / 1.658 | ~16.8 (loaded) |
+
+f_gate agrees within 0.01 MHz at tt and 0.03 at ff_hot, and ff_hot's code and error within
+0.01 MHz. At tt the code differs, and the old timing on the present circuit gives the CI's
+figures again, so the cut, not the circuit, moved it: the frequency in each gate of the new
+run (8: 2363.53, 4: 2529.60, 6: 2447.91, 7: 2415.64 MHz) is the old run's to 0.02 MHz, and
+the trial of code 0111 counts 2415.64 MHz x 40 ns = 96.63 on average, 96 or 97 by the
+gate's phase against the divided clock (architecture: +-1 count for the gate's phase). The
+old timing's phase read 96 (bit 0 dropped, code 6, +7.84 MHz), the new one's 97 (code 7,
+-24.39 MHz, the frequency of that trial gate to 0.03 MHz). Both lie in the search's -40 to
++25 MHz; at tt the last decision is a tie, as the seeds' codes 6 and 7 show. The cal row at
+ff_hot on the new timing reads a higher tank-device peak, 1.6757 V against 1.6584 V (the
+pending device_voltage_cal row: the kick at a code change depends on where in the cycle the
+edge falls).
+
+**Open.**
+- The cal runs took 13.1-14.3 min of one core here, and ~16.8 on average in the CI run with
+  every core busy: the longest single run stays near the 15 minute bound; the cut buys ~4-6%.
+- The pending entry device_voltage_cal quotes 1.6584 V; the new timing reads 1.6757 V at
+  ff_hot (the row stays missed and pending either way).
+- Documents that quote the cal bench's timeline (architecture's bench table: 1.6 us) or
+  "all codes" of the tune bench (README's pushing over all 64 runs) describe the CI run of
+  fc51448; the datasheet's tuning plot at tt now draws codes 5-8.
