@@ -1,6 +1,7 @@
 """The datasheet's tank plots from a `signoff run` (`make plots`):
 
-  doc/tuning_tt.png   f against VTUNE (0.1 to 0.9 VDD) for each code at tt, from the tune
+  doc/tuning_tt.png   f against VTUNE (0.1 to 0.9 VDD) for each code run at tt (the codes that
+                      can lie in the search's window and one either side), from the tune
                       bench's runs (benches/post_tune.py prints the curve as f_vNN_mhz), with
                       the ISM band the chirp must reach and the codes the search can end on
   doc/window.png      the amplitude and the highest device voltage on the tank over the codes
