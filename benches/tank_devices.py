@@ -32,15 +32,27 @@ def varactor():
 
 
 def bank(bits=range(4)):
-    """The bank's unit switches of each bit: gate (code bit) to drain, drain to bulk, drain
-    to source (mp to mn). An off switch's drain rides the tank's swing through its MIM."""
+    """The bank's devices on the switch nodes of each bit (cells/cap_bank.sp): the unit
+    switches, gate g{k} (the bit's delayed gate line) to drain, drain to bulk, drain to
+    source (mp to mn); the switch nodes' pull-downs, gate pd{k} to drain (their source and
+    bulk are vss, so drain to source is the drain to bulk above). An off switch's drain
+    rides the tank's swing through its MIM."""
     out = []
     for k in bits:
-        mp, mn, g = f"v(xdut.xbank.m{k}p)", f"v(xdut.xbank.m{k}n)", f"v(code{k})"
+        mp, mn = f"v(xdut.xbank.m{k}p)", f"v(xdut.xbank.m{k}n)"
+        g, pd = f"v(xdut.xbank.g{k})", f"v(xdut.xbank.pd{k})"
         out += [(f"bank bit {k}: gate-drain p", mp, g), (f"bank bit {k}: gate-drain n", mn, g),
                 (f"bank bit {k}: drain-bulk p", mp, "0"), (f"bank bit {k}: drain-bulk n", mn, "0"),
-                (f"bank bit {k}: drain-source", mp, mn)]
+                (f"bank bit {k}: drain-source", mp, mn),
+                (f"bank bit {k}: pull-down gate-drain p", mp, pd),
+                (f"bank bit {k}: pull-down gate-drain n", mn, pd)]
     return out
+
+
+def saved(pairs):
+    """The raw-file vectors a list of pairs needs (every name but ground), sorted: what a
+    bench's save list must hold."""
+    return sorted({x for _, a, b in pairs for x in (a, b) if x != "0"})
 
 
 def amp_ctl():

@@ -29,13 +29,13 @@ from .freq import zc_frequency
 from .pair import conduction_angle, fundamental, i1_over_ib, window_max
 from .power import cycle_mean, moving_cycle_mean, rise_time_to
 from .raw import RawPlot, read_raw, read_raw_all, require
-from .timing import (crossing_time, final_amplitude, ripple_pct, settle_time,
-                     startup_time)
+from .timing import (crossing_time, final_amplitude, hop_excursion_pct, ripple_pct,
+                     settle_time, startup_time)
 
 __all__ = [
     "MeasError", "RawPlot", "read_raw", "read_raw_all", "require",
     "envelope", "zero_crossings", "final_amplitude", "startup_time",
-    "settle_time", "ripple_pct", "crossing_time", "zc_frequency",
+    "settle_time", "ripple_pct", "hop_excursion_pct", "crossing_time", "zc_frequency",
     "cycle_mean", "moving_cycle_mean", "rise_time_to", "worst",
     "conduction_angle", "fundamental", "i1_over_ib", "window_max",
 ]

@@ -12,6 +12,9 @@ seconds, amplitudes in volts. Definitions (the architecture, section "Benches"):
 - ripple: (max - min) / mean of the envelope over a window the bench names
   (DR-5: from hop + 30 ns, the settle limit, to the next hop or the end; never
   from the settle instant, where the envelope is by definition still 5 % off).
+- hop excursion: the envelope's highest and lowest from the hop to its settle
+  instant, against the new code's final amplitude, in percent (design review
+  RV-12: a code change must neither lift nor collapse the swing).
 
 The instant of leaving a band is interpolated linearly between the last
 envelope point outside it and the next one inside.
@@ -142,6 +145,31 @@ def ripple_pct(t_pk, a_pk, t_from, t_to, min_samples=10):
     if mean <= 0:
         raise MeasError("ripple: mean envelope is not positive")
     return float((a.max() - a.min()) / mean * 100.0)
+
+
+def hop_excursion_pct(t_pk, a_pk, t_hop, t_settle, final):
+    """(peak, dip) of the envelope over (t_hop, t_hop + t_settle], in percent of final.
+
+    peak = 100 (max / final - 1), dip = 100 (1 - min / final): positive when the
+    envelope rises over, or falls under, the new code's final amplitude. t_settle is
+    the hop's settle time (settle_time()); the first envelope point after the hop is
+    always taken, so a hop that never leaves the band still reads its first half-cycle.
+    Raises when no envelope point follows the hop or final is not positive.
+    """
+    t_pk, a_pk = _env(t_pk, a_pk)
+    t_hop, t_settle = scalar(t_hop, "t_hop"), scalar(t_settle, "t_settle")
+    final = scalar(final, "final")
+    if t_settle < 0:
+        raise MeasError("hop excursion: negative settle time")
+    if final <= 0:
+        raise MeasError("hop excursion: the final amplitude is not positive")
+    after = np.flatnonzero(t_pk > t_hop)
+    if after.size == 0:
+        raise MeasError(f"hop excursion: no envelope point after the hop at {t_hop:.4g} s")
+    sel = (t_pk > t_hop) & (t_pk <= t_hop + t_settle)
+    sel[after[0]] = True
+    a = a_pk[sel]
+    return float((a.max() / final - 1) * 100.0), float((1 - a.min() / final) * 100.0)
 
 
 def crossing_time(t, y, level, rising=True, after=0.0):

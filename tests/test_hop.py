@@ -76,3 +76,52 @@ def test_ripple_window_too_short(t):
         meas.ripple_pct(t_pk, a_pk, T_HOP + 30e-9, T_HOP + 31e-9)   # ~5 points
     with pytest.raises(meas.MeasError):
         meas.ripple_pct(t_pk, a_pk, T_NEXT + 10e-9, T_NEXT + 100e-9)  # past the record
+
+
+# RV-12: the envelope's highest and lowest from the hop to its settle instant
+
+
+def test_excursion_overshoot_then_dip(t):
+    # +12 % at once, decaying with 5 ns, and a dip of -30 % peaking at 8 ns
+    def after(x):
+        return 1 + 0.12 * np.exp(-x / 5e-9) - 0.30 * (x / 8e-9) * np.exp(1 - x / 8e-9)
+    t_pk, a_pk = env(t, after)
+    final = meas.final_amplitude(t_pk, a_pk, T_NEXT, 100e-9)
+    s = meas.settle_time(t_pk, a_pk, T_HOP, T_NEXT)
+    peak, dip = meas.hop_excursion_pct(t_pk, a_pk, T_HOP, s, final)
+    # against the envelope the carrier was built with, at the half-cycles' peaks
+    x = t_pk[(t_pk > T_HOP) & (t_pk <= T_HOP + s)] - T_HOP
+    y = after(x) * A / final
+    assert peak == pytest.approx(100 * (y.max() - 1), abs=0.3)
+    assert dip == pytest.approx(100 * (1 - y.min()), abs=0.3)
+    assert peak > 10 and dip > 25
+
+
+def test_excursion_quiet_hop_reads_its_first_point(t):
+    t_pk, a_pk = env(t, lambda x: np.ones_like(x))
+    peak, dip = meas.hop_excursion_pct(t_pk, a_pk, T_HOP, 0.0, A)
+    assert abs(peak) < 0.1 and abs(dip) < 0.1
+
+
+def test_excursion_only_inside_the_settle(t):
+    # a 20 % dip 2 ns after the hop, then a 4 % bump at 20 ns (inside the 5 % band):
+    # the settle ends before the bump, so the peak does not see it
+    def after(x):
+        return (1 - 0.2 * np.exp(-((x - 2e-9) / 1e-9) ** 2)
+                + 0.04 * np.exp(-((x - 20e-9) / 2e-9) ** 2))
+    t_pk, a_pk = env(t, after)
+    s = meas.settle_time(t_pk, a_pk, T_HOP, T_NEXT)
+    assert s < 10e-9
+    peak, dip = meas.hop_excursion_pct(t_pk, a_pk, T_HOP, s, A)
+    assert peak < 1.0
+    assert dip == pytest.approx(20.0, abs=0.5)
+
+
+def test_excursion_fails_loudly(t):
+    t_pk, a_pk = env(t, lambda x: np.ones_like(x))
+    with pytest.raises(meas.MeasError, match="no envelope point"):
+        meas.hop_excursion_pct(t_pk, a_pk, t[-1], 0.0, A)
+    with pytest.raises(meas.MeasError, match="not positive"):
+        meas.hop_excursion_pct(t_pk, a_pk, T_HOP, 0.0, 0.0)
+    with pytest.raises(meas.MeasError, match="negative"):
+        meas.hop_excursion_pct(t_pk, a_pk, T_HOP, -1e-9, A)
