@@ -49,6 +49,8 @@ save v(xdut.tank_p) v(xdut.tank_n) v(wake) v(done) v(code3) v(code2) v(code1) v(
 save v(xdut.xcore.xpair.gp) v(xdut.xcore.xpair.gn) v(xdut.xcore.vcm)
 save v(xdut.xbank.m0p) v(xdut.xbank.m0n) v(xdut.xbank.m1p) v(xdut.xbank.m1n)
 save v(xdut.xbank.m2p) v(xdut.xbank.m2n) v(xdut.xbank.m3p) v(xdut.xbank.m3n)
+save v(xdut.xbank.g0) v(xdut.xbank.g1) v(xdut.xbank.g2) v(xdut.xbank.g3)
+save v(xdut.xbank.pd0) v(xdut.xbank.pd1) v(xdut.xbank.pd2) v(xdut.xbank.pd3)
 save v(xdut.xvar.gp) v(xdut.xvar.gn) v(xdut.xvar.vb)
 save v(xdut.xamp.gp) v(xdut.xamp.gn) v(xdut.xamp.s) v(xdut.xamp.o1) v(xdut.xamp.bp) v(xdut.xamp.bn) v(xdut.xamp.nb1)
 tran 5p 1.21u 0 10p

@@ -38,6 +38,8 @@ save v(xdut.xvar.gp) v(xdut.xvar.gn) v(xdut.xvar.vb)
 save v(xdut.xbank.m0p) v(xdut.xbank.m0n) v(xdut.xbank.m1p) v(xdut.xbank.m1n) v(xdut.xbank.m2p) v(xdut.xbank.m2n) v(code0) v(code1) v(code2)
 save v(xdut.xbank.m3p) v(xdut.xbank.m3n) v(code3) v(xdut.xamp.gp) v(xdut.xamp.gn) v(xdut.xamp.s) v(xdut.xamp.o1)
 save v(xdut.xamp.nb1) v(xdut.xamp.bp) v(xdut.xamp.bn)
+save v(xdut.xbank.g0) v(xdut.xbank.g1) v(xdut.xbank.g2) v(xdut.xbank.g3)
+save v(xdut.xbank.pd0) v(xdut.xbank.pd1) v(xdut.xbank.pd2) v(xdut.xbank.pd3)
 tran 5p 410n 0 10p
 write startup.raw
 .endc

@@ -25,6 +25,8 @@ save v(xdut.tank_p) v(xdut.tank_n) v(vtune) v(code3) v(code2) v(code1) v(code0)
 save v(xdut.xcore.xpair.gp) v(xdut.xcore.xpair.gn) v(xdut.xcore.vcm) v(xdut.xcore.vbias)
 save v(xdut.xbank.m0p) v(xdut.xbank.m0n) v(xdut.xbank.m1p) v(xdut.xbank.m1n)
 save v(xdut.xbank.m2p) v(xdut.xbank.m2n) v(xdut.xbank.m3p) v(xdut.xbank.m3n)
+save v(xdut.xbank.g0) v(xdut.xbank.g1) v(xdut.xbank.g2) v(xdut.xbank.g3)
+save v(xdut.xbank.pd0) v(xdut.xbank.pd1) v(xdut.xbank.pd2) v(xdut.xbank.pd3)
 save v(xdut.xvar.gp) v(xdut.xvar.gn) v(xdut.xvar.vb)
 save v(xdut.ibt) i(l.xdut.xtank.l1) i(l.xdut.xtank.l2)
 save v(xdut.xamp.gp) v(xdut.xamp.gn) v(xdut.xamp.s) v(xdut.xamp.o1) v(xdut.xamp.o2) v(xdut.xamp.o3) v(xdut.xamp.nb1) v(xdut.xamp.bp) v(xdut.xamp.bn) v(xdut.xamp.ox)

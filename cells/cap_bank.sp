@@ -7,8 +7,32 @@
 * Each LSB unit is a MIM pair in series through one NMOS switch: tank_p - CM - mp - SW - mn -
 * CM - tank_n. Bit k has 2^k identical units (separate instances, no m, so each draws its own
 * mismatch); the units of one bit share their switch nodes mp/mn, which a pair of rsil
-* resistors biases to the inverted code bit: at VDD when off (junctions reverse-biased), at 0
-* when on (full VGS). No static current in any state.
+* resistors biases to cb, the complement of the bit: at VDD when off (junctions
+* reverse-biased), at 0 when on (full VGS). No static current in any state.
+*
+* Code changes without a gap (design review RV-12; design notes, "Code changes without a gap
+* (issue 14)"): make-before-break. Each bit has its own driver from its code pin:
+*   pd   the code through two inverters, the second with a weak pMOS and a MIM on its output
+*        (a ~0.3 ns rising edge): the gate of a small grounded pull-down on each switch node
+*        (source at vss, so it conducts with its own gate, unlike the floating switch whose
+*        source is the node). In saturation it is a current source: it takes the nodes from
+*        VDD to ~0.3 V in ~1.2 ns (ff_hot) without loading the tank, and its current rises
+*        over a few common-mode periods (the tank's common mode resonates at ~2.7 GHz), so
+*        the tank nodes do not ring.
+*   g    the switch gate: the code through a skewed inverter into a MIM (dl) and three
+*        inverters. dl falls through a weak nMOS (the bit turning on) and rises through a
+*        weaker pMOS (the bit turning off), so g rises ~1.5 ns after the code (ff_hot), when
+*        the pull-downs have taken the nodes to ~0.3 V (its overlap then kicks a node held
+*        low, and the switch closes at once), and falls ~2.4 ns after it, so a bit turning
+*        off opens only after the bits turning on conduct (ff_hot: 1.4-1.5 against 2.4 ns;
+*        ss_cold: 2.5-2.7 against 4.6 ns; a block deck of the bank on a stand-in tank). The
+*        pull-downs' ramp, g's rise and g's fall are each set by one device's current into a
+*        MIM, so the three track over the corners.
+*   cb   the complement of g (its own inverter), so a switch node starts back up
+*        to VDD only once its switch has opened.
+*   The tail line keyed by the code (bias) moves at once: on a step to less capacitance it
+*   leads the bank's opening by ~2.4 ns (ff_hot), so the old code's larger tail current is
+*   not left on the smaller capacitance (design notes, failure 61).
 *
 * Sizing chain (frequency plan: LSB 69 fF diff, bank ~1.04 pF; Q >= 30 at 2.7 GHz):
 *   Unit characterised by AC at 2.7 GHz (tt): the off state is CM in series with the
@@ -18,8 +42,8 @@
 *   Switch: on-state Q = 1/(w Ron CM/2) >= 30 at 2.7 GHz needs Ron <= 2/(w CM 30) = 24 ohm;
 *   10 um at L 0.13 um has ~91 ohm at ss_hot (VDD 1.08, 85 C), so 44 um gives ~21 ohm.
 *   Bias resistors: 14 kohm per unit (a bit of 2^k units takes 14k/2^k): the off-state Q of a
-*   unit is ~45 (w R C >> 1), and the switch node settles with R C ~ 14k x 0.35 pF = 5 ns,
-*   for every bit alike, so a code step settles in a few ns (architecture: calibration).
+*   unit is ~45 (w R C >> 1); the switch node goes back up to VDD with R C ~3-5 ns after its
+*   switch opens, for every bit alike; the pull-downs take it down (above).
 *   A longer resistor would raise the off Q but adds its own substrate capacitance to the
 *   switch node (rsil ~90 aF/um2), which lowers the on/off ratio.
 *   Fixed MIM (xfa, xfb) sets the band: code 0 stays above 2.61 GHz at the slow corners
@@ -37,73 +61,158 @@
 *   with the new varactor, startup bench).
 *   Asleep the logic holds code 1000: the MSB's switch is on, the rest off; no static path.
 *   Junction areas: the kit's defaults from w and ng (as/ad computed).
-
 .subckt cap_bank tank_p tank_n code3 code2 code1 code0 vdd vss
-* bit 0: 1 unit(s), a step of 1 x 71 fF diff
-xi0p cb0 code0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; inverts code0 for the switch-node bias
-xi0n cb0 code0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; inverter nMOS
-xr0p m0p cb0 vss rsil w=0.5u l=100u b=9 ; 14 kohm = 14k/1: switch node to the inverted bit, RC ~5 ns
+* bit 0: 1 unit(s), a step of 1 x 71 fF diff; driver from code0
+xa0p xa0 code0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; inverts the code for the pull-down line; minimum size, it drives one inverter
+xa0n xa0 code0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; inverter nMOS
+xq0p pd0 xa0 vdd vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 ; pull-down line up: weak, with xq0c a ~0.3 ns edge, so the pull-downs' current rises over a few common-mode periods
+xq0n pd0 xa0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; pull-down line down at once: a bit turning off still has its switch on
+xq0c pd0 vss cap_cmim w=3u l=3u ; 13 fF: the edge, and it holds pd against the 20 ps code edge's Miller kick (-0.23 V without it, 1.63 V gate to drain)
+xd0p dl0 code0 vdd vdd sg13_lv_pmos w=0.3u l=0.6u ng=1 ; d_off: dl rises through 54 fF, g falls 2.4 ns (ff_hot) to 4.6 ns (ss_cold) after the code
+xd0n dl0 code0 vss vss sg13_lv_nmos w=0.3u l=1.4u ng=1 ; d_on: dl falls through 54 fF, g rises 1.4-1.5 ns (ff_hot) to 2.5-2.7 ns (ss_cold) after the code, after the nodes' ramp
+xd0c dl0 vss cap_cmim w=6u l=6u ; 54 fF: sets both delays with xd0p and xd0n
+xe0p e0 dl0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; squares dl's slow edges
+xe0n e0 dl0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; inverter nMOS
+xf0p f0 e0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; buffer into the gate driver
+xf0n f0 e0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; inverter nMOS
+xg0p g0 f0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; switch gate up: 2 um for 1 x 44 um of gate (~60 fF), a ~0.1 ns edge: the switch closes at once on nodes at ~0.3 V
+xg0n g0 f0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; switch gate down, half the pMOS
+xi0p cb0 g0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; cb = the complement of g: the bias resistors' far end
+xi0n cb0 g0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; inverter nMOS
+xr0p m0p cb0 vss rsil w=0.5u l=100u b=9 ; 14 kohm = 14k/1: switch node to cb, RC ~3-5 ns back up to VDD
 xr0n m0n cb0 vss rsil w=0.5u l=100u b=9 ; matched to xr0p
 xc00p tank_p m0p cap_cmim w=10.5u l=10.5u ; unit CM 165 fF: ~72 fF diff step with the switch's off capacitance
 xc00n tank_n m0n cap_cmim w=10.5u l=10.5u ; matched to xc00p
-xs00 m0p code0 m0n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
-* bit 1: 2 unit(s), a step of 2 x 71 fF diff
-xi1p cb1 code1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; inverts code1 for the switch-node bias
-xi1n cb1 code1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; inverter nMOS
-xr1p m1p cb1 vss rsil w=0.5u l=100u b=4 ; 7 kohm = 14k/2: switch node to the inverted bit, RC ~5 ns
+xs00 m0p g0 m0n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
+xp00p m0p pd0 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; unit pull-down: ~0.35 mA (ff_hot) takes the unit's ~0.4 pC from VDD to ~0.3 V in ~1.2 ns; ~1 fF of junction against the switch's 44 um
+xp00n m0n pd0 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; matched to xp00p
+* bit 1: 2 unit(s), a step of 2 x 71 fF diff; driver from code1
+xa1p xa1 code1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; as bit 0
+xa1n xa1 code1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as bit 0
+xq1p pd1 xa1 vdd vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 ; as bit 0: the edge slows with the bit's pull-down gates, as its current grows
+xq1n pd1 xa1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as bit 0
+xq1c pd1 vss cap_cmim w=3u l=3u ; as bit 0
+xd1p dl1 code1 vdd vdd sg13_lv_pmos w=0.3u l=0.6u ng=1 ; as bit 0: every bit has the same delays
+xd1n dl1 code1 vss vss sg13_lv_nmos w=0.3u l=1.4u ng=1 ; as bit 0
+xd1c dl1 vss cap_cmim w=6u l=6u ; as bit 0
+xe1p e1 dl1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; as bit 0
+xe1n e1 dl1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as bit 0
+xf1p f1 e1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; as bit 0
+xf1n f1 e1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as bit 0
+xg1p g1 f1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; switch gate up: 4 um for 2 x 44 um of gate (~120 fF), a ~0.1 ns edge: the switch closes at once on nodes at ~0.3 V
+xg1n g1 f1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; switch gate down, half the pMOS
+xi1p cb1 g1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; cb = the complement of g: the bias resistors' far end
+xi1n cb1 g1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; inverter nMOS
+xr1p m1p cb1 vss rsil w=0.5u l=100u b=4 ; 7 kohm = 14k/2: switch node to cb, RC ~3-5 ns back up to VDD
 xr1n m1n cb1 vss rsil w=0.5u l=100u b=4 ; matched to xr1p
 xc10p tank_p m1p cap_cmim w=10.5u l=10.5u ; unit CM 165 fF: ~72 fF diff step with the switch's off capacitance
 xc10n tank_n m1n cap_cmim w=10.5u l=10.5u ; matched to xc10p
-xs10 m1p code1 m1n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
+xs10 m1p g1 m1n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
+xp10p m1p pd1 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; unit pull-down, as xp00p
+xp10n m1n pd1 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; matched to xp10p
 xc11p tank_p m1p cap_cmim w=10.5u l=10.5u ; unit CM 165 fF: ~72 fF diff step with the switch's off capacitance
 xc11n tank_n m1n cap_cmim w=10.5u l=10.5u ; matched to xc11p
-xs11 m1p code1 m1n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
-* bit 2: 4 unit(s), a step of 4 x 71 fF diff
-xi2p cb2 code2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; inverts code2 for the switch-node bias
-xi2n cb2 code2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; inverter nMOS
-xr2p m2p cb2 vss rsil w=0.5u l=50u b=4 ; 3.5 kohm = 14k/4: switch node to the inverted bit, RC ~5 ns
+xs11 m1p g1 m1n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
+xp11p m1p pd1 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; unit pull-down, as xp00p
+xp11n m1n pd1 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; matched to xp11p
+* bit 2: 4 unit(s), a step of 4 x 71 fF diff; driver from code2
+xa2p xa2 code2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; as bit 0
+xa2n xa2 code2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as bit 0
+xq2p pd2 xa2 vdd vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 ; as bit 0: the edge slows with the bit's pull-down gates, as its current grows
+xq2n pd2 xa2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as bit 0
+xq2c pd2 vss cap_cmim w=3u l=3u ; as bit 0
+xd2p dl2 code2 vdd vdd sg13_lv_pmos w=0.3u l=0.6u ng=1 ; as bit 0: every bit has the same delays
+xd2n dl2 code2 vss vss sg13_lv_nmos w=0.3u l=1.4u ng=1 ; as bit 0
+xd2c dl2 vss cap_cmim w=6u l=6u ; as bit 0
+xe2p e2 dl2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; as bit 0
+xe2n e2 dl2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as bit 0
+xf2p f2 e2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; as bit 0
+xf2n f2 e2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as bit 0
+xg2p g2 f2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; switch gate up: 8 um for 4 x 44 um of gate (~240 fF), a ~0.1 ns edge: the switch closes at once on nodes at ~0.3 V
+xg2n g2 f2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; switch gate down, half the pMOS
+xi2p cb2 g2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; cb = the complement of g: the bias resistors' far end
+xi2n cb2 g2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; inverter nMOS
+xr2p m2p cb2 vss rsil w=0.5u l=50u b=4 ; 3.5 kohm = 14k/4: switch node to cb, RC ~3-5 ns back up to VDD
 xr2n m2n cb2 vss rsil w=0.5u l=50u b=4 ; matched to xr2p
 xc20p tank_p m2p cap_cmim w=10.5u l=10.5u ; unit CM 165 fF: ~72 fF diff step with the switch's off capacitance
 xc20n tank_n m2n cap_cmim w=10.5u l=10.5u ; matched to xc20p
-xs20 m2p code2 m2n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
+xs20 m2p g2 m2n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
+xp20p m2p pd2 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; unit pull-down, as xp00p
+xp20n m2n pd2 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; matched to xp20p
 xc21p tank_p m2p cap_cmim w=10.5u l=10.5u ; unit CM 165 fF: ~72 fF diff step with the switch's off capacitance
 xc21n tank_n m2n cap_cmim w=10.5u l=10.5u ; matched to xc21p
-xs21 m2p code2 m2n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
+xs21 m2p g2 m2n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
+xp21p m2p pd2 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; unit pull-down, as xp00p
+xp21n m2n pd2 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; matched to xp21p
 xc22p tank_p m2p cap_cmim w=10.5u l=10.5u ; unit CM 165 fF: ~72 fF diff step with the switch's off capacitance
 xc22n tank_n m2n cap_cmim w=10.5u l=10.5u ; matched to xc22p
-xs22 m2p code2 m2n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
+xs22 m2p g2 m2n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
+xp22p m2p pd2 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; unit pull-down, as xp00p
+xp22n m2n pd2 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; matched to xp22p
 xc23p tank_p m2p cap_cmim w=10.5u l=10.5u ; unit CM 165 fF: ~72 fF diff step with the switch's off capacitance
 xc23n tank_n m2n cap_cmim w=10.5u l=10.5u ; matched to xc23p
-xs23 m2p code2 m2n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
-* bit 3: 8 unit(s), a step of 8 x 71 fF diff
-xi3p cb3 code3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; inverts code3 for the switch-node bias
-xi3n cb3 code3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; inverter nMOS
-xr3p m3p cb3 vss rsil w=0.5u l=25u b=4 ; 1.75 kohm = 14k/8: switch node to the inverted bit, RC ~5 ns
+xs23 m2p g2 m2n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
+xp23p m2p pd2 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; unit pull-down, as xp00p
+xp23n m2n pd2 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; matched to xp23p
+* bit 3: 8 unit(s), a step of 8 x 71 fF diff; driver from code3
+xa3p xa3 code3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; as bit 0
+xa3n xa3 code3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as bit 0
+xq3p pd3 xa3 vdd vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 ; as bit 0: the edge slows with the bit's pull-down gates, as its current grows
+xq3n pd3 xa3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as bit 0
+xq3c pd3 vss cap_cmim w=3u l=3u ; as bit 0
+xd3p dl3 code3 vdd vdd sg13_lv_pmos w=0.3u l=0.6u ng=1 ; as bit 0: every bit has the same delays
+xd3n dl3 code3 vss vss sg13_lv_nmos w=0.3u l=1.4u ng=1 ; as bit 0
+xd3c dl3 vss cap_cmim w=6u l=6u ; as bit 0
+xe3p e3 dl3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; as bit 0
+xe3n e3 dl3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as bit 0
+xf3p f3 e3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; as bit 0
+xf3n f3 e3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as bit 0
+xg3p g3 f3 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; switch gate up: 16 um for 8 x 44 um of gate (~480 fF), a ~0.1 ns edge: the switch closes at once on nodes at ~0.3 V
+xg3n g3 f3 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; switch gate down, half the pMOS
+xi3p cb3 g3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; cb = the complement of g: the bias resistors' far end (bit 3: 4 um, 0.75 mA into 1.75 kohm a side)
+xi3n cb3 g3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; inverter nMOS
+xr3p m3p cb3 vss rsil w=0.5u l=25u b=4 ; 1.75 kohm = 14k/8: switch node to cb, RC ~3-5 ns back up to VDD
 xr3n m3n cb3 vss rsil w=0.5u l=25u b=4 ; matched to xr3p
 xc30p tank_p m3p cap_cmim w=10.5u l=10.5u ; unit CM 165 fF: ~72 fF diff step with the switch's off capacitance
 xc30n tank_n m3n cap_cmim w=10.5u l=10.5u ; matched to xc30p
-xs30 m3p code3 m3n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
+xs30 m3p g3 m3n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
+xp30p m3p pd3 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; unit pull-down, as xp00p
+xp30n m3n pd3 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; matched to xp30p
 xc31p tank_p m3p cap_cmim w=10.5u l=10.5u ; unit CM 165 fF: ~72 fF diff step with the switch's off capacitance
 xc31n tank_n m3n cap_cmim w=10.5u l=10.5u ; matched to xc31p
-xs31 m3p code3 m3n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
+xs31 m3p g3 m3n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
+xp31p m3p pd3 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; unit pull-down, as xp00p
+xp31n m3n pd3 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; matched to xp31p
 xc32p tank_p m3p cap_cmim w=10.5u l=10.5u ; unit CM 165 fF: ~72 fF diff step with the switch's off capacitance
 xc32n tank_n m3n cap_cmim w=10.5u l=10.5u ; matched to xc32p
-xs32 m3p code3 m3n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
+xs32 m3p g3 m3n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
+xp32p m3p pd3 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; unit pull-down, as xp00p
+xp32n m3n pd3 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; matched to xp32p
 xc33p tank_p m3p cap_cmim w=10.5u l=10.5u ; unit CM 165 fF: ~72 fF diff step with the switch's off capacitance
 xc33n tank_n m3n cap_cmim w=10.5u l=10.5u ; matched to xc33p
-xs33 m3p code3 m3n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
+xs33 m3p g3 m3n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
+xp33p m3p pd3 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; unit pull-down, as xp00p
+xp33n m3n pd3 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; matched to xp33p
 xc34p tank_p m3p cap_cmim w=10.5u l=10.5u ; unit CM 165 fF: ~72 fF diff step with the switch's off capacitance
 xc34n tank_n m3n cap_cmim w=10.5u l=10.5u ; matched to xc34p
-xs34 m3p code3 m3n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
+xs34 m3p g3 m3n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
+xp34p m3p pd3 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; unit pull-down, as xp00p
+xp34n m3n pd3 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; matched to xp34p
 xc35p tank_p m3p cap_cmim w=10.5u l=10.5u ; unit CM 165 fF: ~72 fF diff step with the switch's off capacitance
 xc35n tank_n m3n cap_cmim w=10.5u l=10.5u ; matched to xc35p
-xs35 m3p code3 m3n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
+xs35 m3p g3 m3n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
+xp35p m3p pd3 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; unit pull-down, as xp00p
+xp35n m3n pd3 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; matched to xp35p
 xc36p tank_p m3p cap_cmim w=10.5u l=10.5u ; unit CM 165 fF: ~72 fF diff step with the switch's off capacitance
 xc36n tank_n m3n cap_cmim w=10.5u l=10.5u ; matched to xc36p
-xs36 m3p code3 m3n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
+xs36 m3p g3 m3n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
+xp36p m3p pd3 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; unit pull-down, as xp00p
+xp36n m3n pd3 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; matched to xp36p
 xc37p tank_p m3p cap_cmim w=10.5u l=10.5u ; unit CM 165 fF: ~72 fF diff step with the switch's off capacitance
 xc37n tank_n m3n cap_cmim w=10.5u l=10.5u ; matched to xc37p
-xs37 m3p code3 m3n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
+xs37 m3p g3 m3n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
+xp37p m3p pd3 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; unit pull-down, as xp00p
+xp37n m3n pd3 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; matched to xp37p
 * fixed part of the tank capacitance, to vss: sets the band (frequency plan, DR-6) and the common mode under 2 f0
 xfa tank_p vss cap_cmim w=26.6u l=26.6u ; 1.06 pF to vss: with xfb 0.53 pF diff of fixed MIM (the varactor's CC-coupled pair adds ~0.45 pF diff at mid-scale), and the tank's common mode resonates under 2 f0
 xfb tank_n vss cap_cmim w=26.6u l=26.6u ; 1.06 pF to vss, matched to xfa

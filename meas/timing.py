@@ -150,8 +150,8 @@ def ripple_pct(t_pk, a_pk, t_from, t_to, min_samples=10):
 def hop_excursion_pct(t_pk, a_pk, t_hop, t_settle, final):
     """(peak, dip) of the envelope over (t_hop, t_hop + t_settle], in percent of final.
 
-    peak = 100 (max / final - 1), dip = 100 (1 - min / final): positive when the
-    envelope rises over, or falls under, the new code's final amplitude. t_settle is
+    peak = 100 (max / final - 1), dip = 100 (1 - min / final), each 0 when the envelope
+    never rises over (falls under) the new code's final amplitude there. t_settle is
     the hop's settle time (settle_time()); the first envelope point after the hop is
     always taken, so a hop that never leaves the band still reads its first half-cycle.
     Raises when no envelope point follows the hop or final is not positive.
@@ -169,7 +169,8 @@ def hop_excursion_pct(t_pk, a_pk, t_hop, t_settle, final):
     sel = (t_pk > t_hop) & (t_pk <= t_hop + t_settle)
     sel[after[0]] = True
     a = a_pk[sel]
-    return float((a.max() / final - 1) * 100.0), float((1 - a.min() / final) * 100.0)
+    return (max(0.0, float((a.max() / final - 1) * 100.0)),
+            max(0.0, float((1 - a.min() / final) * 100.0)))
 
 
 def crossing_time(t, y, level, rising=True, after=0.0):

@@ -117,6 +117,15 @@ def test_excursion_only_inside_the_settle(t):
     assert dip == pytest.approx(20.0, abs=0.5)
 
 
+def test_excursion_reads_zero_on_the_side_it_never_reaches(t):
+    # a pure dip: the envelope never rises over the final, so the peak reads 0, not < 0
+    t_pk, a_pk = env(t, lambda x: 1 - 0.2 * np.exp(-((x - 2e-9) / 1e-9) ** 2))
+    s = meas.settle_time(t_pk, a_pk, T_HOP, T_NEXT)
+    peak, dip = meas.hop_excursion_pct(t_pk, a_pk, T_HOP, s, 1.05 * A)
+    assert peak == 0.0
+    assert dip > 20.0
+
+
 def test_excursion_fails_loudly(t):
     t_pk, a_pk = env(t, lambda x: np.ones_like(x))
     with pytest.raises(meas.MeasError, match="no envelope point"):
