@@ -7,7 +7,7 @@
 #   make reduced the drawn leaves extracted (signoff extract) and their fingers merged
 #               (layout/reduce.py): the netlists the macro's benches simulate
 #   make dc     the DC table of the bias loop (DR-1) at the four corners
-#   make blocks the CML chain's and the bias block's own decks at the four corners
+#   make blocks the CML chain's, the bias block's and the bank's own decks at the four corners
 #   make table  the model bench at the four corners, then model/freq_table.txt (the model's
 #               code-by-varactor table, a generated file: model/table.py)
 #   make plots  the datasheet's plots from the last `signoff run` (build/signoff/pilot_wake)
@@ -81,7 +81,7 @@ dc: venv reduced
 	for c in $(CORNERS); do signoff sim $(CONFIG) dc --corner $$c || exit 1; done
 
 blocks: venv reduced
-	for c in $(CORNERS); do for b in blk_cml blk_bias; do \
+	for c in $(CORNERS); do for b in blk_cml blk_bias blk_bank; do \
 	  signoff sim $(CONFIG) $$b --corner $$c || exit 1; done; done
 
 # the model bench at each corner at once (one ngspice thread each), then the table

@@ -1,7 +1,7 @@
 """Plot of a hop bench run (benches/hop.sp) for the datasheet: doc/hop_tt.png.
 
 The differential tank envelope (per half-cycle peak of v(tank_p) - v(tank_n)) with the two
-one-code hops (0111 -> 1000 at 200 ns and back at 400 ns), each hop's settle time and
+one-code hops (0111 -> 1000 at 100 ns and back at 230 ns), each hop's settle time and
 ripple from the same measurement functions as benches/post_hop.py.
 
 Usage: python3 benches/plot_hop.py RAW [-o PNG]
@@ -19,7 +19,7 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-HOPS = [(200e-9, 400e-9), (400e-9, 600e-9)]   # as benches/post_hop.py
+HOPS = [(100e-9, 230e-9), (230e-9, 360e-9)]   # as benches/post_hop.py
 SETTLE = 30e-9
 
 

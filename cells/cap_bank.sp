@@ -16,23 +16,25 @@
 *        (a ~0.3 ns rising edge): the gate of a small grounded pull-down on each switch node
 *        (source at vss, so it conducts with its own gate, unlike the floating switch whose
 *        source is the node). In saturation it is a current source: it takes the nodes from
-*        VDD to ~0.3 V in ~1.2 ns (ff_hot) without loading the tank, and its current rises
-*        over a few common-mode periods (the tank's common mode resonates at ~2.7 GHz), so
-*        the tank nodes do not ring.
+*        VDD under VDD/2 in 0.8-1.0 ns (ff_hot; ss_cold 1.8-2.1 ns) without loading the tank.
+*        Its current rises over ~0.3 ns, a period of the tank's common mode (~2.7 GHz), and
+*        the ramp lasts several (the stand-in tank's common mode within 23-34 mV at ff_hot,
+*        8-9 mV at ss_cold; benches/blk_bank.sp).
 *   g    the switch gate: the code through a skewed inverter into a MIM (dl) and three
 *        inverters. dl falls through a weak nMOS (the bit turning on) and rises through a
 *        weaker pMOS (the bit turning off), so g rises ~1.5 ns after the code (ff_hot), when
-*        the pull-downs have taken the nodes to ~0.3 V (its overlap then kicks a node held
-*        low, and the switch closes at once), and falls ~2.4 ns after it, so a bit turning
-*        off opens only after the bits turning on conduct (ff_hot: 1.4-1.5 against 2.4 ns;
-*        ss_cold: 2.5-2.7 against 4.6 ns; a block deck of the bank on a stand-in tank). The
-*        pull-downs' ramp, g's rise and g's fall are each set by one device's current into a
-*        MIM, so the three track over the corners.
+*        the pull-downs have taken the nodes to ~0.3-0.4 V (its overlap then kicks a node held
+*        low, and the switch closes at once), and falls ~2.3 ns after it, so a bit turning
+*        off opens only after the bits turning on conduct: g up 1.44-1.51 / 1.71-1.79 /
+*        2.48-2.62 ns, down 2.26-2.39 / 2.92-3.08 / 4.30-4.53 ns, a margin of 0.76 / 1.12 /
+*        1.69 ns at ff_hot / tt / ss_cold (benches/blk_bank.sp, the bank on a stand-in tank,
+*        0111 <-> 1000). The pull-downs' ramp, g's rise and g's fall are each set by one
+*        device's current into a MIM, so the three track over the corners.
 *   cb   the complement of g (its own inverter), so a switch node starts back up
 *        to VDD only once its switch has opened.
-*   The tail line keyed by the code (bias) moves at once: on a step to less capacitance it
-*   leads the bank's opening by ~2.4 ns (ff_hot), so the old code's larger tail current is
-*   not left on the smaller capacitance (design notes, failure 61).
+*   The tail line keyed by the code (bias) moves at once and settles in ~2.5 ns: on a step to
+*   less capacitance it leads the bank's opening by ~2.3 ns (ff_hot), so the old code's
+*   larger tail current is not left on the smaller capacitance (design notes, failure 61).
 *
 * Sizing chain (frequency plan: LSB 69 fF diff, bank ~1.04 pF; Q >= 30 at 2.7 GHz):
 *   Unit characterised by AC at 2.7 GHz (tt): the off state is CM in series with the
@@ -53,7 +55,8 @@
 *   ~2.72 GHz at tt). Band bench (schematic runs, 2026-12-23): code 0 2.759 / 2.718 / 2.723 /
 *   2.816 GHz and code 15 2.150 / 2.088 / 2.088 / 2.224 GHz at tt / ss_cold / ss_hot / ff_hot
 *   (before: 2.642 GHz at ss_hot, 2.212 at ff_hot); less of the tank is MIM now, so the cap
-*   corners move the band less. It goes from each tank node to vss,
+*   corners move the band less. With the switch nodes' pull-downs (issue 14): code 0 2.691 GHz
+*   at ss_cold (2.693 before), code 15 2.2163 GHz at ff_hot (2.223 before). It goes from each tank node to vss,
 *   not across the tank: the coil's halves are uncoupled, and this capacitance puts the
 *   tank's common-mode resonance under 2 f0 (the varactor's CC-Cv stacks to its decoupled
 *   bias line add to it), so the pair's 2 f0 current pulses no longer flatten the drains'
@@ -68,8 +71,8 @@ xa0n xa0 code0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; inverter nMOS
 xq0p pd0 xa0 vdd vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 ; pull-down line up: weak, with xq0c a ~0.3 ns edge, so the pull-downs' current rises over a few common-mode periods
 xq0n pd0 xa0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; pull-down line down at once: a bit turning off still has its switch on
 xq0c pd0 vss cap_cmim w=3u l=3u ; 13 fF: the edge, and it holds pd against the 20 ps code edge's Miller kick (-0.23 V without it, 1.63 V gate to drain)
-xd0p dl0 code0 vdd vdd sg13_lv_pmos w=0.3u l=0.6u ng=1 ; d_off: dl rises through 54 fF, g falls 2.4 ns (ff_hot) to 4.6 ns (ss_cold) after the code
-xd0n dl0 code0 vss vss sg13_lv_nmos w=0.3u l=1.4u ng=1 ; d_on: dl falls through 54 fF, g rises 1.4-1.5 ns (ff_hot) to 2.5-2.7 ns (ss_cold) after the code, after the nodes' ramp
+xd0p dl0 code0 vdd vdd sg13_lv_pmos w=0.3u l=0.6u ng=1 ; d_off: dl rises through 54 fF, g falls 2.3-2.4 ns (ff_hot) to 4.3-4.5 ns (ss_cold) after the code
+xd0n dl0 code0 vss vss sg13_lv_nmos w=0.3u l=1.4u ng=1 ; d_on: dl falls through 54 fF, g rises 1.4-1.5 ns (ff_hot) to 2.5-2.6 ns (ss_cold) after the code, on nodes at ~0.3-0.4 V
 xd0c dl0 vss cap_cmim w=6u l=6u ; 54 fF: sets both delays with xd0p and xd0n
 xe0p e0 dl0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; squares dl's slow edges
 xe0n e0 dl0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; inverter nMOS
@@ -84,7 +87,7 @@ xr0n m0n cb0 vss rsil w=0.5u l=100u b=9 ; matched to xr0p
 xc00p tank_p m0p cap_cmim w=10.5u l=10.5u ; unit CM 165 fF: ~72 fF diff step with the switch's off capacitance
 xc00n tank_n m0n cap_cmim w=10.5u l=10.5u ; matched to xc00p
 xs00 m0p g0 m0n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
-xp00p m0p pd0 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; unit pull-down: ~0.35 mA (ff_hot) takes the unit's ~0.4 pC from VDD to ~0.3 V in ~1.2 ns; ~1 fF of junction against the switch's 44 um
+xp00p m0p pd0 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; unit pull-down: ~0.35 mA (ff_hot) takes the unit's ~0.4 pC from VDD under 0.1 VDD in 1.7-1.8 ns (ss_cold 3.2-3.3 ns); ~1 fF of junction against the switch's 44 um
 xp00n m0n pd0 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; matched to xp00p
 * bit 1: 2 unit(s), a step of 2 x 71 fF diff; driver from code1
 xa1p xa1 code1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; as bit 0

@@ -269,7 +269,8 @@ The model's table: f(code, VTUNE) at tt, and f(code) at mid-scale at the four co
 
 ![a hop at tt](hop_tt.png)
 
-The hop bench at tt: code 0111 to 1000 at 200 ns and back at 400 ns, with each hop's
+The hop bench at tt: code 0111 to 1000 and back (the plot is of the 600 ns deck, hops at 200
+and 400 ns; since issue 14 the deck hops at 100 and 230 ns and ends at 360 ns), with each hop's
 settle time and ripple (`benches/plot_hop.py`).
 
 ![calibration at tt](cal_tt.png)

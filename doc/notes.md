@@ -5,7 +5,7 @@ class-C and drawing its core (issue 6), and while building the Verilog-A model a
 logic's flow (issue 7), each with its cause and fix; the DC table of the
 bias loop (DR-1), the wake-path budget (DR-4), the bias loop's step response (RV-3), the
 amplitude window (RV-2), the attempts at the VBIAS noise stretch row (DR-7), and the
-layout; the model and the band-select logic. Figures name the run that made them: `signoff sim CONFIG BENCH --corner C`
+layout; the model and the band-select logic; code changes without a gap (issue 14). Figures name the run that made them: `signoff sim CONFIG BENCH --corner C`
 runs are private configurations under `build/` that list the same cells and decks as
 `signoff/pilot_wake.toml`.
 
@@ -1093,3 +1093,160 @@ wake to calibrated 915.0 ns at every corner (the sleep now at 135 to 165 ns).
     (the clean-clone CI run of fc51448, whose fault run planted it so). Fix: the patch made
     again against the present bank, the same change (bit 3 with 4 units where the design
     has 8); it applies exactly.
+
+### Code changes without a gap (issue 14)
+
+Design review RV-12: a code change passed near code 0000. A bit turning off opened with its
+gate, while a bit turning on conducted only once its switch nodes had fallen through the
+bias resistors (R C ~5 ns); at ff_hot the switch drains reached 1.653-1.680 V, a tank node
+1.6116 V, and the envelope went +13% then -60% while the switches passed through
+Ron ~ 1/wC. The rising gate also kicked its still-high node up by ~0.17 V.
+
+**The design** (cells/cap_bank.sp; ports, units, MIM and switches as before): make-before-
+break, each bit with its own driver from its code pin.
+
+- *Pull-downs:* a 0.7 um nMOS from each switch node to vss per unit (separate instances).
+  Their source is at vss, so they conduct with their own gate, unlike the floating switch
+  whose source is the node. Their gate line pd is the code through two inverters, the
+  second with a weak pMOS (0.5u/0.3u) and 13 fF of MIM, a ~0.3 ns edge. In saturation a
+  pull-down is a current source (~0.35 mA at ff_hot): it takes the unit's ~0.4 pC from VDD
+  under VDD/2 in 0.8-1.0 ns (ff_hot) to 1.8-2.1 ns (ss_cold) without loading the tank, and its
+  current rises over a few periods of the tank's common mode (~2.7 GHz), which a step of
+  current would ring (the bank's block deck, benches/blk_bank.sp: a stand-in tank of 1 nH
+  and 2.5 pF a side; its figures below).
+- *The switch gate g:* the code through a skewed inverter into 54 fF of MIM (dl) and three
+  inverters. dl falls through a weak nMOS (0.3u/1.4u: the bit turning on) and rises through
+  a weaker pMOS (0.3u/0.6u: the bit turning off): g rises 1.4-1.5 ns after the code at
+  ff_hot (2.5-2.6 ns at ss_cold), when the pull-downs have taken the nodes to ~0.3-0.4 V, so
+  its overlap kicks a node held low and the switch closes at once; it falls 2.3-2.4 ns after
+  the code (4.3-4.5 ns at ss_cold), so a bit turning off opens ~1 ns (ss_cold: ~2 ns) after the
+  bits turning on conduct. The pull-downs' ramp, g's rise and g's fall are each one
+  device's current into a MIM, so they track over the corners. The last inverter (2 um pMOS
+  per unit) gives g a ~0.1 ns edge.
+- *The bias resistors* go to cb, the complement of g (before: of the code), so a node starts
+  back up to VDD only once its switch has opened.
+- *The tail line keyed by the code* (bias) is unchanged: it moves at once and settles in
+  ~2.5 ns (ibt's node at ff_hot), so on a step to less capacitance it leads the bank's
+  opening by ~2.4 ns, and on a step to more it follows the bank's closing.
+- Cost: the pull-downs' junctions add ~1 fF a node a unit: code 0 at
+  ss_cold 2.691 GHz (2.693 before; row >= 2.61), code 15 at ff_hot 2.2163 GHz (2.223 before,
+  the pull-downs in parallel with the on switch; row <= 2.27) (`signoff sim
+  signoff/pilot_wake.toml band --corner C --samples 0 -j 1`, 01:22-01:28 UTC). Off, a
+  pull-down is off (gate at vss), so the off-state Q is the resistors' as before; no static
+  current in any state (CMOS inverters, every path through an off device).
+
+**Design failures** (the hop_dev bench at ff_hot, 85 C, VTUNE = VDD unless stated:
+`signoff sim signoff/pilot_wake.toml hop_dev --corner ff_hot --samples 0 -j 1 --at hop=H
+--at vtune_frac=1 --at temp=T`, times UTC of 2026-12-24; the variants compared were run from
+scratch copies of the tree under build/scratch with that command, the deck then taking the
+codes as code_a and code_b):
+
+60. **The pull-downs' gate line was kicked under ground.** The first cut (00:47) read
+    1.6300 V gate to drain on bit 0's pull-down at 0111 <-> 1000 and 1.6465 V on bit 2's at
+    1000 <-> 0100, 40 ps after the code edge. Cause: the 20 ps edge reached pd through two
+    inverters whose Miller capacitance pushed a ~3 fF line to -0.23 V while the off node
+    rode at 1.49 V. Fix: 13 fF of MIM on each pd line (00:57: 1.5844 V, set by the pair's
+    drain again).
+61. **1111 -> 0000 lifted a tank node over 1.6 V with the tail line leading.** After the
+    first cut (00:47), the tank node read 1.6026 V (the pair's drain to bulk) 6.7 ns after
+    the change, the envelope 15% over code 0's final. Found: the tail line already moves at
+    once (~2.5 ns), and the bits opened 3.7 ns after the code; the envelope fell 34% first
+    (and the limiter's o2 from 0.21 to 0.17 V), then rose past the limiter's level: at
+    constant energy the capacitance's drop (2.72 to 1.69 pF diff) lifts the swing by 1.27,
+    and at code 0 the fast corner's excess gain regrows the envelope ~1.3-fold a ns, faster
+    than the limiter's proportional path holds it. Attempts, each this hop at 85 C:
+    - the bits opening 2.4 ns after the code, the envelope 21% down by then (the dip the
+      1.27 needs; the design taken): 1.6011 V, peak 14.4% (01:10);
+    - the tail line's fall slowed (bias: the code inverters' pMOS 0.3 um at L 0.3, 0.6,
+      1 um into 24 fF): 1.6073, 1.6280 and 1.6801 V (01:15): the later the tail, the higher;
+    - the bias resistors driven from the code at once (the nodes lifted off 0 V before the
+      opening): 1.6055 V (01:19); the bias resistors' drive doubled: 1.6010 V (01:22).
+    At -20 C the same hop reads 1.5803 V (01:19). Out of reach in the bank and the tail
+    line: the lead sets the dip before the opening, and the overshoot is the regrowth after
+    it, whatever the dip (21 to 34%), which the limiter sets (amp_ctl; design review RV-10's
+    direction, a path that acts on the tail within a cycle or two, or a soft start at a code
+    change as at WAKE). Row hop_device_voltage misses at this one point (`signoff/pending`).
+62. **The envelope still dipped 27-36% at the MSB's closure.** With g rising before the
+    nodes were down the switch conducted through the last volt of the nodes' fall (00:47,
+    g at 1.1 ns over nodes at ~0.9 V: dip 28.9%; 00:57, the same with a fast g: 35.8%;
+    01:02, the pull-downs' line slowed by its MIM, nodes at ~1.06 V under g: 30.8%). With
+    the nodes at ~0.3 V under a fast g (01:10, the design) it is 26.7% (0111 -> 1000) and
+    29.4% (1000 -> 0111). Cause, the floor of a make-before-break bank: the union of the two
+    codes holds more capacitance for ~1 ns (0111 | 1000 = 1111: 2.72 against 2.17 pF, the
+    swing x 0.89 at constant energy), and an off unit holds 86% of the tank's swing across
+    its switch (the switch nodes' differential against the tank's, before the hop), so the
+    closing units' plates meet 0.86 V apart: at the swing's peak that loses ~17% of the
+    energy (9% of the swing), nothing at a zero crossing. Left as the budget below.
+
+**The envelope budget** (rows hop_envelope_peak and hop_envelope_dip, stretch, printed on the
+device-voltage row's runs):
+
+- *Peak, +5%.* At 1.32 V the window bench's worst tank node is 1.5844 V (code 0, VTUNE = VDD,
+  85 C): 15.6 mV to the cards' 1.6 V, 31 mV of differential swing, 6% of its 0.51 V. A
+  hop's envelope over the new code's final by more than that reaches 1.6 V at that point;
+  the device-voltage row is what binds.
+- *Dip, 35%.* The make-before-break floor at the MSB's closing (failure 62: 24 to 32% over
+  the one-code hops at 85 and -20 C), with a few points for the closing's phase; a deeper
+  dip regrows past the limiter's level (failure 61). 0000 -> 1111 closes 1.6 times the capacitance at
+  once (the swing x 0.79 at constant energy, and 15 units' charge shared) and reads over it.
+
+**Runs of the rows** (the design; `signoff sim signoff/pilot_wake.toml hop_dev --corner
+ff_hot --samples 0 -j 2 --out build/signoff/hop_dev_rows`, 01:28-01:48 UTC, the eight `at`
+points; VTUNE = VDD; settle as information, against the mean of the last 20 ns before the
+next hop):
+
+| hop A -> B (then back) | temp | A -> B: worst device | peak / dip | settle | B -> A: worst device | peak / dip | settle | whole run from WAKE |
+|---|---|---|---|---|---|---|---|---|
+| 0111 -> 1000 | 85 C | 1.5774 V (pair p: drain-bulk) | +0.0 / -26.7% | 3.9 ns | 1.5833 V (pair p: drain-bulk) | +5.4 / -29.4% | 6.3 ns | 1.5833 V |
+| 0111 -> 1000 | -20 C | 1.5740 V (pair p: drain-bulk) | +0.0 / -24.0% | 3.1 ns | 1.5766 V (pair p: drain-bulk) | +0.6 / -24.0% | 2.9 ns | 1.5766 V |
+| 0011 -> 0100 | 85 C | 1.5756 V (pair p: drain-bulk) | +0.0 / -23.6% | 3.5 ns | 1.5795 V (pair p: drain-bulk) | +0.4 / -14.8% | 3.5 ns | 1.5795 V |
+| 0011 -> 0100 | -20 C | 1.5652 V (pair p: drain-bulk) | +0.0 / -19.1% | 2.5 ns | 1.5668 V (pair n: drain-bulk) | +1.2 / -14.0% | 2.8 ns | 1.5668 V |
+| 1000 -> 0100 | 85 C | 1.5853 V (pair n: drain-bulk) | +6.7 / -27.0% | 6.6 ns | 1.5738 V (pair n: drain-bulk) | +0.0 / -28.1% | 4.0 ns | 1.5853 V |
+| 1000 -> 0100 | -20 C | 1.5732 V (pair n: drain-bulk) | +5.0 / -16.5% | 2.6 ns | 1.5710 V (pair n: drain-bulk) | +0.0 / -31.8% | 3.5 ns | 1.5732 V |
+| 1111 -> 0000 | 85 C | 1.6012 V (pair n: drain-bulk) | +14.4 / -24.9% | 6.5 ns | 1.5727 V (pair n: drain-bulk) | +0.0 / -52.2% | 5.2 ns | 1.6012 V |
+| 1111 -> 0000 | -20 C | 1.5773 V (pair p: drain-bulk) | +17.4 / -15.4% | 7.5 ns | 1.5753 V (pair n: drain-bulk) | +0.0 / -49.9% | 4.2 ns | 1.5804 V |
+
+Every hop but 1111 -> 0000 at 85 C holds 1.6 V (worst 1.5853 V, 1000 -> 0100), each set by
+the pair's drain to bulk, the tank node itself; the bank's own devices (the switches' drains
+and gates, the pull-downs) read 1.531 to 1.575 V over the eight runs (worst bit 2's
+pull-down, gate to drain, 0111 <-> 1000 at -20 C; the review's runs read 1.653 to 1.680 V on
+the switch drains), the varactor 0.45 to 0.54 V, the limiter's detector 1.32 V. The settle is 2.5 to 7.5 ns at the fast
+corner. The peak exceeds its budget where the hop goes to a lower code at 85 C (0111,
+0100: +5.4 and +6.7%) and at 1111 -> 0000 (failure 61); the dip exceeds its budget only
+where every bit closes at once (0000 -> 1111: 50-52%).
+
+**Other runs of the design** (the same drawn core extracted; `signoff sim
+signoff/pilot_wake.toml BENCH --corner C --samples 0 -j 1`, times UTC of 2026-12-24):
+
+- band (01:22-01:28): ss_cold code 0 2.691 GHz (row >= 2.61; 2.693 before), code 15
+  2.0827 GHz; ff_hot code 0 2.7811 GHz, code 15 2.2163 GHz (row <= 2.27; 2.223 before).
+- hop, the shortened deck (01:42-01:49): ss_hot settle 9.82 ns (row <= 30; 20.7 ns before,
+  on the 600 ns deck), ripple 0.81% (row < 2; 1.22% before), device voltage 1.2941 V, peak
+  +5.2%, dip 30.5%; ff_hot settle 4.22 ns (7.44 before), ripple 0.18% (0.40 before), 1.5782 V
+  (VTUNE mid), peak +0.2%, dip 31.3%. Both hops settle within 10 ns, so 130 ns a hop (the 30 ns
+  limit and the 100 ns final window) holds the rows; the deck costs 360 ns against 600
+  (290 and 321 s of one core at ss_hot and ff_hot). The hop rows' eight runs of 160 ns took
+  158 to 179 s each (23 core-minutes in all); the hop bench saves ~13 (240 ns less at each of
+  its four corners).
+- cal at ff_hot (01:26-01:45): device_voltage_cal 1.5753 V, the pair's drain to bulk (the
+  bank's worst 1.5630 V, bit 2's pull-down, gate to drain; 1.6584 V on bit 2's switch drain
+  before), wake to calibrated 915.0 ns, code 1000, error -12.2 MHz (f_gate 2427.8 MHz;
+  -8.7 MHz and 2431.3 MHz before: the pull-downs' junctions).
+- sleep at ff_hot (01:49): 4.37 uA (row <= 5; 4.10 uA before): the bank's 28 inverters and
+  30 off pull-downs leak ~0.27 uA asleep.
+- blk_bank (01:47; the design's timing above): pull-down line 0.37 / 0.46 / 0.61 ns, nodes
+  under VDD/2 at 1.00 / 1.38 / 2.13 ns and under 0.1 VDD at 1.77 / 2.21 / 3.30 ns, g up at
+  1.51 / 1.79 / 2.62 ns, the bits turning off at 2.26 / 2.92 / 4.30 ns (0111 -> 1000 at
+  ff_hot / tt / ss_cold); make-before-break margin 0.76 to 0.96 ns at ff_hot, 1.69 to 2.05 ns
+  at ss_cold; the stand-in tank's common mode within 23-34 mV (ff_hot), 18-22 (tt), 8-9 mV
+  (ss_cold).
+- The planted fault tests/faults/bank_msb_short.patch made again against the new bank (bit 3
+  with 4 units, their pull-downs with them): `git apply --check` on a scratch copy passes and
+  `patch --dry-run` applies it with no offset or fuzz.
+
+**Left open.** 1111 -> 0000 at ff_hot, 85 C, VTUNE = VDD: 1.6012 V (failure 61; the limiter's
+regrowth). The peak budget is missed at the hops to lower codes at 85 C (+5.4 to +6.7%) and at
+1111 -> 0000 (+14 to +17%); the dip budget at 0000 -> 1111 (50-52%). The slow corners' hops
+were run on the hop bench only (ss_hot: dip 30.5%, settle 9.8 ns). The envelope's dip at a
+bit's closing is the closing's phase against the swing; a closing timed to the swing's zero
+crossing would take the charge sharing away, and is not built.
