@@ -1240,9 +1240,15 @@ signoff/pilot_wake.toml BENCH --corner C --samples 0 -j 1`, times UTC of 2026-12
   ff_hot / tt / ss_cold); make-before-break margin 0.76 to 0.96 ns at ff_hot, 1.69 to 2.05 ns
   at ss_cold; the stand-in tank's common mode within 23-34 mV (ff_hot), 18-22 (tt), 8-9 mV
   (ss_cold).
+- window (01:51-02:00), the two points with the least margin before: ff_hot, 85 C, code 0,
+  VTUNE = VDD 1.5753 V over the whole wake (1.5844 V before), 0.5111 V, overshoot 3.87%;
+  ss_hot, code 15, VTUNE 0: 0.4019 V at 85 C (row >= 0.40; 0.408 V after failure 57) and
+  0.4145 V at -20 C: code 15 now runs at 2.007 GHz, a little more capacitance with every
+  pull-down on, so a little less Rp; 1.9 mV to spare.
 - The planted fault tests/faults/bank_msb_short.patch made again against the new bank (bit 3
   with 4 units, their pull-downs with them): `git apply --check` on a scratch copy passes and
-  `patch --dry-run` applies it with no offset or fuzz.
+  `patch --dry-run` applies it with no offset or fuzz; planted in a scratch copy, the band
+  bench at ff_hot reads code 15 at 2.3594 GHz, band_bottom missed (01:51-01:56).
 
 **Left open.** 1111 -> 0000 at ff_hot, 85 C, VTUNE = VDD: 1.6012 V (failure 61; the limiter's
 regrowth). The peak budget is missed at the hops to lower codes at 85 C (+5.4 to +6.7%) and at
