@@ -87,8 +87,8 @@ xr0n m0n cb0 vss rsil w=0.5u l=100u b=9 ; matched to xr0p
 xc00p tank_p m0p cap_cmim w=10.5u l=10.5u ; unit CM 165 fF: ~72 fF diff step with the switch's off capacitance
 xc00n tank_n m0n cap_cmim w=10.5u l=10.5u ; matched to xc00p
 xs00 m0p g0 m0n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
-xp00p m0p pd0 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; unit pull-down: ~0.35 mA (ff_hot) takes the unit's ~0.4 pC from VDD under 0.1 VDD in 1.7-1.8 ns (ss_cold 3.2-3.3 ns); ~1 fF of junction against the switch's 44 um
-xp00n m0n pd0 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; matched to xp00p
+xp0p m0p pd0 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; bit 0's pull-down, one device for its 1 unit(s) on their shared node m0p (0.7 um a unit: ~0.35 mA (ff_hot) takes a unit's ~0.4 pC from VDD under 0.1 VDD in 1.7-1.8 ns, ss_cold 3.2-3.3 ns; ~1 fF of junction a unit); one instance, not one a unit: off in the off state and in parallel with the on switch, its mismatch plays no part
+xp0n m0n pd0 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; matched to xp0p
 * bit 1: 2 unit(s), a step of 2 x 71 fF diff; driver from code1
 xa1p xa1 code1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; as bit 0
 xa1n xa1 code1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as bit 0
@@ -111,13 +111,11 @@ xr1n m1n cb1 vss rsil w=0.5u l=100u b=4 ; matched to xr1p
 xc10p tank_p m1p cap_cmim w=10.5u l=10.5u ; unit CM 165 fF: ~72 fF diff step with the switch's off capacitance
 xc10n tank_n m1n cap_cmim w=10.5u l=10.5u ; matched to xc10p
 xs10 m1p g1 m1n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
-xp10p m1p pd1 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; unit pull-down, as xp00p
-xp10n m1n pd1 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; matched to xp10p
+xp1p m1p pd1 vss vss sg13_lv_nmos w=1.4u l=0.13u ng=2 ; bit 1's pull-down, one device for its 2 unit(s) on their shared node m1p (0.7 um a unit: ~0.35 mA (ff_hot) takes a unit's ~0.4 pC from VDD under 0.1 VDD in 1.7-1.8 ns, ss_cold 3.2-3.3 ns; ~1 fF of junction a unit); one instance, not one a unit: off in the off state and in parallel with the on switch, its mismatch plays no part
+xp1n m1n pd1 vss vss sg13_lv_nmos w=1.4u l=0.13u ng=2 ; matched to xp1p
 xc11p tank_p m1p cap_cmim w=10.5u l=10.5u ; unit CM 165 fF: ~72 fF diff step with the switch's off capacitance
 xc11n tank_n m1n cap_cmim w=10.5u l=10.5u ; matched to xc11p
 xs11 m1p g1 m1n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
-xp11p m1p pd1 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; unit pull-down, as xp00p
-xp11n m1n pd1 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; matched to xp11p
 * bit 2: 4 unit(s), a step of 4 x 71 fF diff; driver from code2
 xa2p xa2 code2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; as bit 0
 xa2n xa2 code2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as bit 0
@@ -140,23 +138,17 @@ xr2n m2n cb2 vss rsil w=0.5u l=50u b=4 ; matched to xr2p
 xc20p tank_p m2p cap_cmim w=10.5u l=10.5u ; unit CM 165 fF: ~72 fF diff step with the switch's off capacitance
 xc20n tank_n m2n cap_cmim w=10.5u l=10.5u ; matched to xc20p
 xs20 m2p g2 m2n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
-xp20p m2p pd2 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; unit pull-down, as xp00p
-xp20n m2n pd2 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; matched to xp20p
+xp2p m2p pd2 vss vss sg13_lv_nmos w=2.8u l=0.13u ng=4 ; bit 2's pull-down, one device for its 4 unit(s) on their shared node m2p (0.7 um a unit: ~0.35 mA (ff_hot) takes a unit's ~0.4 pC from VDD under 0.1 VDD in 1.7-1.8 ns, ss_cold 3.2-3.3 ns; ~1 fF of junction a unit); one instance, not one a unit: off in the off state and in parallel with the on switch, its mismatch plays no part
+xp2n m2n pd2 vss vss sg13_lv_nmos w=2.8u l=0.13u ng=4 ; matched to xp2p
 xc21p tank_p m2p cap_cmim w=10.5u l=10.5u ; unit CM 165 fF: ~72 fF diff step with the switch's off capacitance
 xc21n tank_n m2n cap_cmim w=10.5u l=10.5u ; matched to xc21p
 xs21 m2p g2 m2n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
-xp21p m2p pd2 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; unit pull-down, as xp00p
-xp21n m2n pd2 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; matched to xp21p
 xc22p tank_p m2p cap_cmim w=10.5u l=10.5u ; unit CM 165 fF: ~72 fF diff step with the switch's off capacitance
 xc22n tank_n m2n cap_cmim w=10.5u l=10.5u ; matched to xc22p
 xs22 m2p g2 m2n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
-xp22p m2p pd2 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; unit pull-down, as xp00p
-xp22n m2n pd2 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; matched to xp22p
 xc23p tank_p m2p cap_cmim w=10.5u l=10.5u ; unit CM 165 fF: ~72 fF diff step with the switch's off capacitance
 xc23n tank_n m2n cap_cmim w=10.5u l=10.5u ; matched to xc23p
 xs23 m2p g2 m2n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
-xp23p m2p pd2 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; unit pull-down, as xp00p
-xp23n m2n pd2 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; matched to xp23p
 * bit 3: 8 unit(s), a step of 8 x 71 fF diff; driver from code3
 xa3p xa3 code3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; as bit 0
 xa3n xa3 code3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as bit 0
@@ -179,43 +171,29 @@ xr3n m3n cb3 vss rsil w=0.5u l=25u b=4 ; matched to xr3p
 xc30p tank_p m3p cap_cmim w=10.5u l=10.5u ; unit CM 165 fF: ~72 fF diff step with the switch's off capacitance
 xc30n tank_n m3n cap_cmim w=10.5u l=10.5u ; matched to xc30p
 xs30 m3p g3 m3n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
-xp30p m3p pd3 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; unit pull-down, as xp00p
-xp30n m3n pd3 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; matched to xp30p
+xp3p m3p pd3 vss vss sg13_lv_nmos w=5.6u l=0.13u ng=8 ; bit 3's pull-down, one device for its 8 unit(s) on their shared node m3p (0.7 um a unit: ~0.35 mA (ff_hot) takes a unit's ~0.4 pC from VDD under 0.1 VDD in 1.7-1.8 ns, ss_cold 3.2-3.3 ns; ~1 fF of junction a unit); one instance, not one a unit: off in the off state and in parallel with the on switch, its mismatch plays no part
+xp3n m3n pd3 vss vss sg13_lv_nmos w=5.6u l=0.13u ng=8 ; matched to xp3p
 xc31p tank_p m3p cap_cmim w=10.5u l=10.5u ; unit CM 165 fF: ~72 fF diff step with the switch's off capacitance
 xc31n tank_n m3n cap_cmim w=10.5u l=10.5u ; matched to xc31p
 xs31 m3p g3 m3n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
-xp31p m3p pd3 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; unit pull-down, as xp00p
-xp31n m3n pd3 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; matched to xp31p
 xc32p tank_p m3p cap_cmim w=10.5u l=10.5u ; unit CM 165 fF: ~72 fF diff step with the switch's off capacitance
 xc32n tank_n m3n cap_cmim w=10.5u l=10.5u ; matched to xc32p
 xs32 m3p g3 m3n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
-xp32p m3p pd3 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; unit pull-down, as xp00p
-xp32n m3n pd3 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; matched to xp32p
 xc33p tank_p m3p cap_cmim w=10.5u l=10.5u ; unit CM 165 fF: ~72 fF diff step with the switch's off capacitance
 xc33n tank_n m3n cap_cmim w=10.5u l=10.5u ; matched to xc33p
 xs33 m3p g3 m3n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
-xp33p m3p pd3 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; unit pull-down, as xp00p
-xp33n m3n pd3 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; matched to xp33p
 xc34p tank_p m3p cap_cmim w=10.5u l=10.5u ; unit CM 165 fF: ~72 fF diff step with the switch's off capacitance
 xc34n tank_n m3n cap_cmim w=10.5u l=10.5u ; matched to xc34p
 xs34 m3p g3 m3n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
-xp34p m3p pd3 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; unit pull-down, as xp00p
-xp34n m3n pd3 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; matched to xp34p
 xc35p tank_p m3p cap_cmim w=10.5u l=10.5u ; unit CM 165 fF: ~72 fF diff step with the switch's off capacitance
 xc35n tank_n m3n cap_cmim w=10.5u l=10.5u ; matched to xc35p
 xs35 m3p g3 m3n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
-xp35p m3p pd3 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; unit pull-down, as xp00p
-xp35n m3n pd3 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; matched to xp35p
 xc36p tank_p m3p cap_cmim w=10.5u l=10.5u ; unit CM 165 fF: ~72 fF diff step with the switch's off capacitance
 xc36n tank_n m3n cap_cmim w=10.5u l=10.5u ; matched to xc36p
 xs36 m3p g3 m3n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
-xp36p m3p pd3 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; unit pull-down, as xp00p
-xp36n m3n pd3 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; matched to xp36p
 xc37p tank_p m3p cap_cmim w=10.5u l=10.5u ; unit CM 165 fF: ~72 fF diff step with the switch's off capacitance
 xc37n tank_n m3n cap_cmim w=10.5u l=10.5u ; matched to xc37p
 xs37 m3p g3 m3n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; unit switch: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
-xp37p m3p pd3 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; unit pull-down, as xp00p
-xp37n m3n pd3 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; matched to xp37p
 * fixed part of the tank capacitance, to vss: sets the band (frequency plan, DR-6) and the common mode under 2 f0
 xfa tank_p vss cap_cmim w=26.6u l=26.6u ; 1.06 pF to vss: with xfb 0.53 pF diff of fixed MIM (the varactor's CC-coupled pair adds ~0.45 pF diff at mid-scale), and the tank's common mode resonates under 2 f0
 xfb tank_n vss cap_cmim w=26.6u l=26.6u ; 1.06 pF to vss, matched to xfa

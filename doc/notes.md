@@ -1304,7 +1304,8 @@ Ron ~ 1/wC. The rising gate also kicked its still-high node up by ~0.17 V.
 **The design** (cells/cap_bank.sp; ports, units, MIM and switches as before): make-before-
 break, each bit with its own driver from its code pin.
 
-- *Pull-downs:* a 0.7 um nMOS from each switch node to vss per unit (separate instances).
+- *Pull-downs:* 0.7 um of nMOS a unit from each switch node to vss, one device a bit and a
+  side on the bit's shared nodes (failure 63).
   Their source is at vss, so they conduct with their own gate, unlike the floating switch
   whose source is the node. Their gate line pd is the code through two inverters, the
   second with a weak pMOS (0.5u/0.3u) and 13 fF of MIM, a ~0.3 ns edge. In saturation a
@@ -1377,6 +1378,19 @@ codes as code_a and code_b):
     closing units' plates meet 0.86 V apart: at the swing's peak that loses ~17% of the
     energy (9% of the swing), nothing at a zero crossing. Left as the budget below.
 
+63. **The bank's first make-before-break cut cost a quarter more CPU time in every
+    whole-circuit run.** The startup deck at tt (trapezoidal rule) took 4.73 min against 3.39
+    min on the old bank, at the same 56,200 time points (2026-12-24 02:05 UTC, `signoff sim
+    signoff/pilot_wake.toml startup --corner tt --samples 0 -j 1`, an otherwise idle
+    machine): ~64 devices more, 30 of them unit pull-downs on the bits' shared switch nodes.
+    Fix: one pull-down a bit and a side (0.7 um a unit, ng = 2^k: the same fingers, so the
+    same junctions; a pull-down is off in the off state and in parallel with the on switch,
+    so its mismatch plays no part): 4.27 min (02:10 UTC), the figures unchanged (frequency
+    2363.7 against 2363.4 MHz, amplitude 0.4748 V, every device voltage within 0.2 mV). The
+    remaining driver inverters (seven a bit) cost ~26% over the old bank; KLU as the linear
+    solver (tried on the same deck, 02:15 UTC) gave nothing (4.33 min): the device
+    evaluations set the time, not the matrix.
+
 **The envelope budget** (rows hop_envelope_peak and hop_envelope_dip, stretch, printed on the
 device-voltage row's runs):
 
@@ -1432,7 +1446,7 @@ signoff/pilot_wake.toml BENCH --corner C --samples 0 -j 1`, times UTC of 2026-12
   before), wake to calibrated 915.0 ns, code 1000, error -12.2 MHz (f_gate 2427.8 MHz;
   -8.7 MHz and 2431.3 MHz before: the pull-downs' junctions).
 - sleep at ff_hot (01:49): 4.37 uA (row <= 5; 4.10 uA before): the bank's 28 inverters and
-  30 off pull-downs leak ~0.27 uA asleep.
+  8 off pull-downs leak ~0.27 uA asleep.
 - blk_bank (01:47; the design's timing above): pull-down line 0.37 / 0.46 / 0.61 ns, nodes
   under VDD/2 at 1.00 / 1.38 / 2.13 ns and under 0.1 VDD at 1.77 / 2.21 / 3.30 ns, g up at
   1.51 / 1.79 / 2.62 ns, the bits turning off at 2.26 / 2.92 / 4.30 ns (0111 -> 1000 at
