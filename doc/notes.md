@@ -1293,6 +1293,41 @@ edge falls).
   "all codes" of the tune bench (README's pushing over all 64 runs) describe the CI run of
   fc51448; the datasheet's tuning plot at tt now draws codes 5-8.
 
+**The clean-clone CI run of 97984c0** (`.ci/run` with an empty HOME on 8 cores, 2026-12-24
+02:40 to 03:36 UTC; every configuration run whole): `make test` took 3283 s (54.7 minutes)
+against the 45 asked, `signoff run` of pilot_wake 3222 s of it, SIGNOFF OPEN (spec 39 of 42,
+faults 5 of 5), the two drawn leaves SIGNOFF PASS. CPU time per bench (a run's time is the
+gap between its run.sp, or command.log.cmd, and its log):
+
+| bench | runs | core-minutes | longest run |
+|---|---|---|---|
+| cal | 14 | 194.6 | 14.9 min (tt, seed 5) |
+| window | 38 | 75.8 | 2.7 min |
+| tune | 19 | 33.5 | 2.1 min |
+| model (command) | 4 | 29.1 | 7.8 min |
+| hop_dev | 8 | 20.5 | 2.8 min |
+| startup | 4 | 19.1 | 5.3 min |
+| hop | 4 | 16.6 | 4.6 min |
+| loop | 4 | 14.5 | 4.2 min |
+| band | 4 | 13.5 | 4.0 min |
+| flow (command, 2 threads) | 1 | ~2.4 | 1.2 min |
+| divider, blk_bias, noise, bank_ac, sleep, fsm, reset | 46 | 3.8 | 0.3 min |
+| all | | ~424 | |
+
+The five faults took 11 s (the bank's now on bank_ac, the logic's on the Icarus benches).
+Against the run of fc51448 (~540 core-minutes, 82 to 87 minutes): the tune bench 92 -> 34,
+the bank fault 16 -> 0, the hop bench 31 -> 17 (360 ns), and the trapezoidal rule ~30% off
+every oscillating run (design notes, "The integration method (issue 14)"); against that the
+bank's make-before-break drivers cost ~26% more per step in every whole-circuit run (failure
+63), and the new rows add hop_dev (20.5) and sleep_current_vtune (0.1). The cal bench alone
+is 195 core-minutes, two thirds of the ~300 that 45 minutes on 8 cores hold: 14 runs (four
+corners and the ten mismatch seeds the specification fixes) of 1.161 us at the step control
+the architecture sets, each ~13 to 15 minutes of one core. What is left to cut (not done):
+the bank drivers' device count (seven inverters a bit; a chain of five would save ~16
+devices of ~210); the window bench's 16 device-voltage runs at ff_hot, if a recorded run
+shows which codes bind; the model bench's own 410 ns transistor run. `make test` is listed
+as missed (`signoff/pending`: ci_time).
+
 ### Code changes without a gap (issue 14)
 
 Design review RV-12: a code change passed near code 0000. A bit turning off opened with its
@@ -1427,6 +1462,16 @@ the switch drains), the varactor 0.45 to 0.54 V, the limiter's detector 1.32 V. 
 corner. The peak exceeds its budget where the hop goes to a lower code at 85 C (0111,
 0100: +5.4 and +6.7%) and at 1111 -> 0000 (failure 61); the dip exceeds its budget only
 where every bit closes at once (0000 -> 1111: 50-52%).
+
+The same rows in the clean-clone CI run of 97984c0 (the trapezoidal rule, one pull-down a
+bit; 2026-12-24 02:40 to 03:36 UTC), worst device voltage over the whole run / envelope peak /
+dip (both hops): 0111 <-> 1000 1.5835 V / +5.45% / 34.9% (85 C) and 1.5772 / +0.50 / 27.9
+(-20 C); 0011 <-> 0100 1.5799 / +0.38 / 23.0 and 1.5690 / +1.17 / 20.9; 1000 <-> 0100
+1.5845 / +6.33 / 32.8 and 1.5739 / +4.90 / 33.6; 1111 <-> 0000 1.6020 / +14.56 / 54.7 and
+1.5958 / +17.08 / 50.8. The cal bench's device voltage over the whole calibration at
+ff_hot: 1.5755 V (row device_voltage_cal, met; 1.6584 V before), the pair's drain; the hop
+bench at the four corners 1.2933 to 1.5785 V, its dip 28.1 to 32.5%, peak up to +5.4%
+(ss_hot, 1000 -> 0111).
 
 **Other runs of the design** (the same drawn core extracted; `signoff sim
 signoff/pilot_wake.toml BENCH --corner C --samples 0 -j 1`, times UTC of 2026-12-24):
