@@ -3,7 +3,8 @@
 The faults found in the plan (the project's design review of the plan, one round, DR-1 to
 DR-8), the cases of its second review (issue 4), the findings of the review of the
 first whole circuit (RV-1 to RV-5) and of the review of the drawn core, the model and the
-logic (RV-6 to RV-9, issue 11), each with the test or run that closes it and its state.
+logic (RV-6 to RV-9, issue 11) and of the tank in use (RV-10 to RV-14, issue 14), each with
+the test or run that closes it and its state.
 Figures of DR-1 to RV-5: the clean-clone CI run of commit affbe28 (2026-12-23 09:12 UTC: `signoff run` of
 signoff/pilot_wake.toml with the drawn core extracted, vco_pair and startup, the blocks that
 are not drawn from their schematics; and the two drawn leaves' own runs, signoff/vco_pair.toml
@@ -53,8 +54,25 @@ line), and their rows are judged again in the run named here (README, datasheet)
 |---|---|---|---|
 | RV-6 | After calibration the PLL could pull the frequency down only ~10 MHz: the varactor's C-V step sat at VTUNE ~ VDD - VT | `cells/varactor.sp`: pMOS varactors, gates AC-coupled from the tank (3.2 pF) and biased from VTUNE (2 kohm), channel and n-well on a bias line VDD/2 + VSG from a pMOS follower on a divider, so the step sits at mid-scale at every corner; the tune bench (`benches/tune.sp`, one code a run, all 16 codes at every corner) prints f at 0.1, 0.5 and 0.9 VDD, the gain's max and min over 0.1-0.9 VDD and the supply pushing at mid-scale; rows reach_down and reach_up judge the codes whose own mid-scale frequency lies in 2.39-2.475 GHz | closed: at every corner the search's codes (two each: 6 and 7 at tt, 5 and 6 at ss_cold and ss_hot, 8 and 9 at ff_hot) reach 2.400 GHz at 0.1 VDD with 43.2 to 111.7 MHz to spare and 2.4835 GHz at 0.9 VDD with 9.4 (ss_hot, code 6) to 83.5 MHz; gain 500 to 710 MHz/V at mid-scale, near zero at the ends (a step: `signoff/pending`, tuning_gain_spread); pushing -223 to -620 MHz/V |
 | RV-7 | The cal bench's tank ran 25 MHz slow (20 ps steps, reltol 1e-3) | the cal bench at the other benches' step control (10 ps, reltol 1e-4, trtol 1), bought back by a run that ends at 1.21 us and fewer saved nodes; it prints f_gate_mhz, code 1000's frequency in its first gate, against the startup bench's freq_ghz; a step-refinement run of the startup deck (design notes, failure 37) | closed: at every corner the cal bench's first gate reads the startup bench's frequency within 0.4 MHz (tt 2363.5 against 2363.8 MHz; design notes); the step-refinement run puts both 4.6 MHz (0.19%) under a 2 ps step; calibration at the new step control: codes 6 / 5 / 5 / 8 at tt / ss_cold / ss_hot / ff_hot, -8.7 to +7.8 MHz (the CI run of fc51448, re-read: design notes, failure 58) |
-| RV-8 | In use the tank nodes passed 1.6 V: the amplitude was not held over codes, VTUNE and the wake | the tail line keyed to the code (`cells/bias.sp`: 155 uA + 8 uA a code) and an amplitude limiter (`cells/amp_ctl.sp`: a rectifying pair against a threshold of 0.149 VDD from matched rsil, integrating and proportional sinks on the tail line, a soft start at WAKE); the window bench (`benches/window.sp`, 160 ns wakes): rows window_device_voltage (ff_hot at 85 and -20 C, VTUNE 0 and VDD, codes 0, 4, 8, 15, every tank device over the whole run), window_amplitude (ss_cold and ss_hot, codes 0, 8, 15, VTUNE either end), wake_overshoot (printed, budget 10%), amplitude_mismatch (ten seeds at ss_cold); device_voltage_cal over every tank device | open: the window rows hold at ff_hot (every tank device under 1.6 V over the whole run: 1.585 V at worst, code 15, VTUNE VDD, -20 C; overshoot 4.9% at worst) and at eleven of twelve slow-corner points (0.404 to 0.438 V), but ss_cold at code 0, VTUNE 0 reads 0.3865 V (window_amplitude, `signoff/pending`); the tank node itself stays under 1.6 V in every state run (1.574 V at ff_hot on the startup bench, the whole run), but over the whole calibration an off bank switch's drain reaches 1.658 V at ff_hot at the search's code changes (device_voltage_cal, `signoff/pending`, with the fix direction) |
+| RV-8 | In use the tank nodes passed 1.6 V: the amplitude was not held over codes, VTUNE and the wake | the tail line keyed to the code (`cells/bias.sp`: 155 uA + 8 uA a code) and an amplitude limiter (`cells/amp_ctl.sp`: a rectifying pair against a threshold of 0.149 VDD from matched rsil, integrating and proportional sinks on the tail line, a soft start at WAKE); the window bench (`benches/window.sp`, 160 ns wakes): rows window_device_voltage (ff_hot at 85 and -20 C, VTUNE 0 and VDD, codes 0, 4, 8, 15, every tank device over the whole run), window_amplitude (ss_cold and ss_hot, codes 0, 8, 15, VTUNE either end), wake_overshoot (printed, budget 10%), amplitude_mismatch (ten seeds at ss_cold); device_voltage_cal over every tank device | open: the window rows hold at ff_hot (every tank device under 1.6 V over the whole run: 1.585 V at worst, code 15, VTUNE VDD, -20 C; overshoot 4.9% at worst) and at eleven of twelve slow-corner points (0.404 to 0.438 V), but ss_cold at code 0, VTUNE 0 reads 0.3865 V (window_amplitude, `signoff/pending`); the tank node itself stays under 1.6 V in every state run (1.574 V at ff_hot on the startup bench, the whole run), but over the whole calibration an off bank switch's drain reaches 1.658 V at ff_hot at the search's code changes (device_voltage_cal; met since issue 14's make-before-break bank, 1.5755 V in the clean-clone CI run of 97984c0: RV-12) |
 | RV-9 | band_cal had no power-on reset | `rst_n` (asynchronous, active low) into both domains' reset synchronisers, through the d_cosim wrapper's input vector, the benches and the flow; the reset test's power-on lanes start every register at random 0/1 (fixed seeds) with WAKE high and pulse rst_n 388 times; fault rstn_not_in_ref | closed: the reset test's power-on lanes, 0 failures over 4 power-ups, 388 resets, 37,140 checks held in reset and 108 searches (CI run of fc51448); rstn_not_in_ref gives 63,253 failures on a scratch copy (caught in sign-off in sign-off); the flow closes with rst_n as an asynchronous input (setup 0.158 ns, hold 0.104 ns) |
+
+## Review of the tank in use (RV-10 to RV-14, issue 14)
+
+The review of the work of issue 11 before it passed CI. Figures: the clean-clone CI run of
+commit 97984c0 (2026-12-24 02:40 to 03:36 UTC, `.ci/run` with an empty HOME, 8 cores; the
+drawn core extracted, the other blocks from their schematics), unless another run is named.
+RV-10, RV-11 and RV-13 are left to the two issues filed after this one (the amplitude
+control; the tuning line and the phase noise) and stand open in `signoff/pending` with their
+failing cases.
+
+| id | finding | test or run that closes it | state |
+|---|---|---|---|
+| RV-10 | The limiter's soft start takes the gain away at WAKE: the kick decays ~2000-fold before the pair has net gain, and the start-up grows from a residue the netlist does not state | the startup and window benches print the envelope's least value after WAKE against the kick's and fail a run under half of it; the 20 ns stretch row met again at every corner (the issue of the amplitude control) | open, not built (`signoff/pending`: RV-10, startup_stretch): start-up 23.0 ns at tt and 31.3 ns at ss_hot (stretch 20 ns); the envelope 0.50 uV at 18.9 ns at tt in the review's run |
+| RV-11 | A threshold in proportion to VDD cannot hold the window: ~+-4% left for ~+-5% of corners and codes and ~+-8% of 3-sigma mismatch | the window's amplitude rows at 1.08 V at every process (ss and ff, -20 and 85 C), codes 0, 8, 15, VTUNE 0 and VDD, read at steady state; the ten seeds' mean less 3 sigma against 0.40 V (the issue of the amplitude control) | open, not built (`signoff/pending`: RV-11, window_amplitude, bias_ibt, amplitude_3sigma): ss_cold code 0 VTUNE 0 0.3873 V; ten seeds at ss_cold each >= 0.4042 V, mean less 3 sigma 0.390 V; fast silicon at 1.08 V, -20 C, code 0, VTUNE 0 0.3936 V in the review's run (no row runs it yet) |
+| RV-12 | A code change passes through code 0000: at the fast corner the bank's switch drains and the tank pass 1.6 V, and the envelope collapses | make-before-break in `cells/cap_bank.sp`: grounded pull-downs on each bit's switch nodes, the switch gate delayed to rise after the nodes are down and to fall later than it rises, the bias resistors on the gate's complement (design notes, "Code changes without a gap (issue 14)"); the hop bench judges every tank device and prints the envelope's peak and dip; the short hop deck `benches/hop_dev.sp` at ff_hot, 85 and -20 C, VTUNE VDD, on 0111 <-> 1000, 0011 <-> 0100, 1000 <-> 0100 and 0000 <-> 1111 (rows hop_device_voltage, hop_envelope_peak, hop_envelope_dip); device_voltage_cal over the whole calibration; the bank's own AC row bank_dnl | closed but one point: device_voltage_cal met (1.5755 V at ff_hot, 1.6584 V before; the bank's own devices 1.53 to 1.58 V against 1.653 to 1.680 V), seven of the eight hop points under 1.6 V (1.569 to 1.596 V), bank_dnl 0.42 LSB at worst; open at 1111 -> 0000, 85 C: 1.602 V, the envelope regrowing at code 0 faster than the limiter holds it, out of reach in the bank and the tail line after five recorded attempts (`signoff/pending`: hop_device_voltage; the limiter's speed is RV-10's); the envelope's dip 54.7% and peak +17.1% at that step (stretch, `signoff/pending`) |
+| RV-13 | The varactor's bias line and the supply frequency-modulate the VCO; the tuning gain changes 25-fold and turns negative | the tune bench's gain max/min over 0.1-0.9 VDD and its least value over 0-VDD (> 0), the pushing; a .noise of the varactor's bias line with its phase-noise share at 100 kHz and 1 MHz; the VTUNE pin's current asleep (the issue of the tuning line and the phase noise) | open, not built (`signoff/pending`: RV-13, tuning_gain_spread): gain 485 to 796 MHz/V at its peak and -6 to -35 MHz/V near 0.9 VDD, pushing -302 to -530 MHz/V (the tune rows' codes); the VTUNE pin asleep at VTUNE 0 sources 0.27 uA (the sleep bench now prints it); vb 8.4 nV/rtHz at 1 MHz in the review's run |
+| RV-14 | The benches still judged easy states, and the sign-off did not fit its time | the sleep bench at VTUNE 0 and VDD (row sleep_current_vtune, ff_hot); hops for device voltage (RV-12's rows); the sign-off's cost: the tune bench at each corner's in-window codes with end and anchor rows, the bank's planted fault on a short AC row, the cal bench's restarted search placed as early as the logic allows, the hop bench at 360 ns, the trapezoidal rule under the same step control; each bench's runs and CPU time in the design notes ("The sign-off's cost (issue 14)", "The integration method (issue 14)") | partly closed: sleep 4.62 uA at VTUNE 0 and 4.35 uA at VDD (limit 5); device voltage through hops (RV-12); `make test` 54.7 minutes on 8 cores (424 core-minutes) against 45, missed (`signoff/pending`: ci_time; the cal bench's 14 runs take 195); the amplitude at a process-fast, supply-low point is RV-11's |
 
 Faults planted (each a patch in `tests/faults/` whose first lines say it is a deliberate
 test bug; `signoff run` of the configuration that lists it plants it in a copy): on the drawn
@@ -65,7 +83,7 @@ core (issue 6, the leaves' configurations), and in the model's blocks and the lo
 |---|---|---|---|
 | rx_at_rref | a designer's slip in the bias loop, in the schematic and the layout alike: RX given the replica's Rref (rho ~1) | startup.toml, row stage_vcm_t on the extracted stage (no transition found at any corner but one) | caught |
 | rb_drawn_short | a layout slip that LVS does not catch (resistor bodies are not compared): RB drawn at half its length | vco_pair.toml, row core_loss on the extracted pair (1.33 to 1.82 kohm against at least 2) | caught |
-| bank_msb_short (issue 7) | a slip in a block whose AC run feeds the model's tank: the bank's MSB with 4 units where the design has 8 | pilot_wake.toml, row band_bottom (code 15 at ff_hot 2.363 GHz against at most 2.27, a private run of the patched copy); the model bench on the same copy fitted code 8 at 2530 MHz against 2337, code 7 under code 8 (design notes, the model) | caught |
+| bank_msb_short (issue 7) | a slip in a block whose AC run feeds the model's tank: the bank's MSB with 4 units where the design has 8 | pilot_wake.toml, row bank_dnl since issue 14 (the bank's AC bench: the step 0111 -> 1000 at -3.77 LSB, DNL 4.77 LSB against at most 0.5, a planted run at tt; before, row band_bottom's 300 ns transient at four corners: code 15 at ff_hot 2.363 GHz against at most 2.27); the model bench on the same copy fitted code 8 at 2530 MHz against 2337, code 7 under code 8 (design notes, the model) | caught (the clean-clone CI run of 97984c0) |
 | ref_sync_one_flop (issue 7) | band_cal's ref-domain reset synchroniser with one flop | pilot_wake.toml, row reset_bench (the release one ref edge early) | caught |
 | rstn_not_in_ref (issue 11) | band_cal's power-on reset rst_n left out of the ref domain's synchroniser (RV-9) | pilot_wake.toml, row reset_bench (the power-on lanes: done high with a random code; 63,253 failures on a scratch copy) | caught |
 | keep_98 (issue 7) | band_cal keeps a bit at a count of 98, one count high | pilot_wake.toml, row fsm_bench (the guarantee of DR-6) | caught |
