@@ -47,6 +47,11 @@ leaves added and two grown:
   keyed by the code, 155 uA + 8 uA per LSB, so the tail current follows the tank's
   capacitance (RV-8).
 
+The bank (`cap_bank`, ports as the architecture's) changes code make-before-break (RV-12):
+each bit has grounded pull-downs on its switch nodes and a driver that closes its switches
+~1.5 ns after the code (ff_hot) once the nodes are down, and opens them ~2.4 ns after it,
+after the bits turning on conduct.
+
 Logic: `logic/rtl/band_cal.sv` (inputs clk_ref, wake, clk_div and the power-on reset rst_n,
 RV-9), with `band_cal_cosim.sv` for ngspice's d_cosim (one input vector
 `{clk_div, clk_ref, wake, rst_n}`, one output vector `{done, code}`).
@@ -54,66 +59,77 @@ RV-9), with `band_cal_cosim.sv` for ngspice's d_cosim (one input vector
 ## Results
 
 Every row of the specification, with its limit and the worst figure over the corners it is
-judged at, from the clean-clone CI run of commit fc51448 (`.ci/run` with an empty HOME,
-2026-12-23 18:10 UTC, about 87 minutes (18:10 to 19:37 UTC; `make test` exited non-zero on that SIGNOFF FAIL) of `make test` on 8 cores), unless another run is named.
-The drawn core (vco_pair and startup, `layout/vco_core.py`) is extracted and simulated in the
-whole circuit; the blocks that the specification does not have drawn (tank, bank, varactor,
+judged at, from the clean-clone CI run of commit 97984c0 (`.ci/run` with an empty HOME,
+2026-12-24 02:40 to 03:36 UTC, 8 cores: `make test` took 3283 s, 54.7 minutes, against the
+45 asked; `signoff/pending`: ci_time), unless another run is named. The drawn core
+(vco_pair and startup, `layout/vco_core.py`) is extracted and simulated in the whole
+circuit; the blocks that the specification does not have drawn (tank, bank, varactor,
 amplitude limiter, bias, CML chain) are simulated from their schematics, which signoff's
-table writes as "met on the schematic". That run's cal bench lacked one saved node (design
-notes, failure 58, mended): its post script failed at every corner, so its calibration
-figures below were read again from its raw files by the same post script with the two
-detector-bypass pairs that need the node left out. Verdicts: SIGNOFF FAIL for pilot_wake, spec 23 of 29 items passed: the three calibration rows gave no value (the missing saved node, mended) and bias_ibt, window_amplitude and device_voltage_cal missed (all three in `signoff/pending`); its five planted faults were all caught (the bank's: code 15 at ff_hot 2.363 GHz). signoff/vco_pair.toml and signoff/startup.toml: SIGNOFF PASS. Not signed off.
+table writes as "met on the schematic". Verdicts: SIGNOFF OPEN for pilot_wake (spec 39 of
+42 items, every miss in `signoff/pending`: bias_ibt, window_amplitude, hop_device_voltage;
+faults 5 of 5 caught); signoff/vco_pair.toml and signoff/startup.toml SIGNOFF PASS. Not
+signed off.
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
 | start-up to within 1 dB | <= 40 ns | 31.3 ns | ss_hot | met, extracted core |
-| amplitude, diff zero-peak | >= 0.40 V | 0.417 V | ss_hot | met, extracted core |
-| hop: within 5% | <= 30 ns | 19.5 ns | ss_hot | met, extracted core |
-| hop: ripple from hop + 30 ns | < 2% | 1.88% | ss_hot | met, extracted core |
-| frequency after calibration (the other benches' step control) | +-60 MHz | -8.7 MHz | ff_hot | met, extracted core (re-read, above) |
-| the same, 10 mismatch seeds | +-60 MHz | -23.7 MHz (seed 5) | tt | met, extracted core (re-read, above) |
-| wake to calibrated | <= 1200 ns | 915 ns | all | met, extracted core (re-read, above) |
-| power while oscillating | <= 11 mW | 8.94 mW | tt | met, extracted core |
-| sleep current, reference on | <= 5 uA | 4.10 uA | ff_hot | met, extracted core |
-| band top, code 0 | >= 2.61 GHz | 2.693 GHz | ss_cold | met, extracted core |
-| band bottom, code 15 | <= 2.27 GHz | 2.223 GHz | ff_hot | met, extracted core |
+| amplitude, diff zero-peak | >= 0.40 V | 0.419 V | ss_hot | met, extracted core |
+| hop: within 5% | <= 30 ns | 10.3 ns | ss_hot | met, extracted core |
+| hop: ripple from hop + 30 ns | < 2% | 0.86% | ss_hot | met, extracted core |
+| frequency after calibration (the other benches' step control) | +-60 MHz | -23.5 MHz | tt (code 7) | met, extracted core |
+| the same, 10 mismatch seeds | +-60 MHz | -26.3 MHz (seed 7) | tt | met, extracted core |
+| wake to calibrated | <= 1200 ns | 885 ns | all | met, extracted core |
+| power while oscillating | <= 11 mW | 8.98 mW | tt | met, extracted core |
+| sleep current, reference on | <= 5 uA | 4.37 uA | ff_hot | met, extracted core |
+| band top, code 0 | >= 2.61 GHz | 2.696 GHz | ss_cold | met, extracted core |
+| band bottom, code 15 | <= 2.27 GHz | 2.219 GHz | ff_hot | met, extracted core |
 | band-select bench failures | 0 | 0 | - | met |
-| Verilog-A model start-up against the transistors | +-20% | +5.96% | ff_hot | met, extracted core |
+| Verilog-A model start-up against the transistors | +-20% | +6.53% | ff_hot | met, extracted core |
 | counter setup slack at 750 MHz, 5% derate | >= 0 ns | 0.158 ns | slow Liberty | met, routed |
 | counter hold slack, 5% derate | >= 0 ns | 0.104 ns | fast Liberty | met, routed |
 | counter layout: DRC, routing and timing violations | 0 | 0 | both | met, routed |
-| stretch: start-up | <= 20 ns | 31.3 ns | ss_hot | missed since the limiter's soft start (`signoff/pending`) |
+| stretch: start-up | <= 20 ns | 31.3 ns | ss_hot | missed since the limiter's soft start (RV-10, `signoff/pending`) |
 | stretch: VBIAS noise at 1 MHz (.noise, an estimate) | <= 0.409 nV/rtHz | 21.3 nV/rtHz | ff_hot | missed after three recorded attempts (best 13.9) |
 
-The benches' own frequency error, from a step-refinement run of the startup deck at tt
-(design notes, failure 37): 2348.39 / 2349.57 / 2352.94 MHz at steps of 10 / 5 / 2 ps, so
-every oscillating bench, the cal bench now included, reads the tank ~4.6 MHz (0.19%) low.
-The cal bench's code-1000 frequency in its first gate is the startup bench's within 0.4 MHz
-at every corner (design notes).
+The integration method: the oscillating benches keep their step control (steps of at most
+10 ps, reltol 1e-4, trtol 1) under the trapezoidal rule since issue 14; at tt it reads code
+1000 at 2366.4 MHz against 2368.3 MHz at 2 ps steps (gear at 10 ps: 2363.8), the
+device voltages within 0.5 mV (design notes, "The integration method (issue 14)").
 
 The project's own rows (the design review's findings; limits are the design's budgets):
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
-| conduction angle of a pair device (RV-1) | < 180 deg | 166.1 deg | ss_hot | met, extracted core |
-| fundamental of the pair current over IB (RV-1) | > 1.27 | 1.579 | ss_hot | met, extracted core |
-| reach down: f at 0.1 VDD at the search's codes (RV-6) | <= 2.400 GHz | 2.3568 GHz (43.2 MHz to spare) | ff_hot, code 8 | met |
-| reach up: f at 0.9 VDD at the search's codes (RV-6) | >= 2.4835 GHz | 2.4929 GHz (9.4 MHz to spare) | ss_hot, code 6 | met |
-| device voltage, whole run, ff_hot 85/-20 C, codes 0/4/8/15, VTUNE 0/VDD (RV-8) | < 1.6 V | 1.585 V | ff_hot -20 C, code 15, VTUNE VDD | met, extracted core |
-| amplitude, ss_cold/ss_hot, codes 0/8/15, VTUNE 0/VDD (RV-8) | >= 0.40 V | 0.3865 V | ss_cold, code 0, VTUNE 0 | missed at that one point of twelve (`signoff/pending`) |
-| wake overshoot at ff_hot (RV-8, printed) | budget 10% | 4.93% | ff_hot 85 C, code 15, VTUNE VDD | printed |
-| device voltage over the whole calibration (RV-8) | < 1.6 V | 1.658 V | ff_hot, a bank switch's drain at a code change | missed (`signoff/pending`) |
-| amplitude, 10 mismatch seeds (RV-2) | >= 0.40 V | 0.408 V (seed 1; mean 0.426 V, sigma 11.4 mV) | ss_cold | met, extracted core |
+| conduction angle of a pair device (RV-1) | < 180 deg | 170.7 deg | ss_hot | met, extracted core |
+| fundamental of the pair current over IB (RV-1) | > 1.27 | 1.566 | ss_hot | met, extracted core |
+| reach down: f at 0.1 VDD at the codes that can lie in the search's window (RV-6) | <= 2.400 GHz | 44.1 MHz to spare | tt, code 6 | met |
+| reach up: f at 0.9 VDD at those codes (RV-6) | >= 2.4835 GHz | 11.0 MHz to spare | ss_hot, code 6 | met |
+| the window's codes held: end codes out, anchor code in (RV-14) | in_window 0 / 1 | held | every corner | met |
+| device voltage, whole wake, ff_hot 85/-20 C, codes 0/4/8/15, VTUNE 0/VDD (RV-8) | < 1.6 V | 1.580 V | ff_hot -20 C, code 15, VTUNE VDD | met, extracted core |
+| amplitude, ss_cold/ss_hot, codes 0/8/15, VTUNE 0/VDD (RV-8) | >= 0.40 V | 0.3873 V | ss_cold, code 0, VTUNE 0 | missed at that one point of twelve (RV-11, `signoff/pending`) |
+| wake overshoot at ff_hot (RV-8, printed) | budget 10% | 4.08% | ff_hot -20 C, code 0, VTUNE VDD | printed |
+| device voltage over the whole calibration (RV-8, RV-12) | < 1.6 V | 1.5755 V | ff_hot | met, extracted core |
+| device voltage through code changes, ff_hot 85/-20 C, VTUNE VDD (RV-12) | < 1.6 V | 1.602 V | 1111 -> 0000, 85 C | missed at that one point of eight (1.569 to 1.596 V elsewhere; `signoff/pending`) |
+| envelope through those code changes: peak / dip (RV-12, printed) | budgets +5% / 35% | +17.1% / 54.7% | 1111 <-> 0000 | printed (the one-code hops: +0.4 to +6.3%, 20.9 to 34.9%) |
+| the bank's steps, DNL (RV-12) | <= 0.5 LSB | 0.42 LSB | ff_hot | met |
+| sleep current with VTUNE at 0 and VDD (RV-14) | <= 5 uA | 4.62 uA | ff_hot, VTUNE 0 | met |
+| amplitude, 10 mismatch seeds (RV-2) | >= 0.40 V | 0.404 V (seed 1; mean 0.419 V, sigma 9.6 mV) | ss_cold | met, extracted core |
 | ibt at code 1000, corners / 10 seeds (RV-2) | 208.05 to 229.95 uA | 205.9 (ss_cold) / 208.7 uA (seed 8) | - | corners missed (`signoff/pending`); seeds met |
-| bias loop phase margin, two-pole fit (RV-3, an estimate) | >= 60 deg | 90 deg (first order, no second pole found) | all | met, extracted core: 63% in 8.6 (ff_hot) to 15.0 ns (ss_hot), UGB 10.7 to 18.4 MHz |
+| bias loop phase margin, two-pole fit (RV-3, an estimate) | >= 60 deg | 90 deg (first order, no second pole found) | all | met, extracted core: 63% in 8.6 (ff_hot) to 15.0 ns (ss_hot), UGB 10.8 to 18.3 MHz |
 | divider leaves its balanced point, 10 seeds (RV-5) | <= 20 ns | 2.86 ns | tt, seed 5 | met |
 | band-select reset test failures (DR-3, RV-9) | 0 | 0 | - | met |
 | IB/ibt over VCM, the core's loss, the stage's transition (drawn leaves alone) | - | as in issue 7 (the leaves unchanged) | - | met: signoff/vco_pair.toml and signoff/startup.toml SIGNOFF PASS (DRC, LVS, extraction, 6 rows, 2 faults) |
 
-The tuning curves at the search's codes and the amplitude window over the codes are in the
-datasheet (doc/tuning_tt.png, doc/window.png). Supply pushing at mid-scale: -223 to -620
-MHz/V (tune bench, all codes and corners); the tuning gain is a step (500 to 710 MHz/V at mid-scale, near zero at
-0.1 and 0.9 VDD: `signoff/pending`, tuning_gain_spread).
+Calibration ends on code 7 at tt (-23.5 MHz), 5 at ss_cold (+5.0) and ss_hot (+7.9) and 8 at
+ff_hot (-9.0); the ten seeds on 7 (eight) or 6 (two), -26.3 to +11.0 MHz. The search counts
+each gate's frequency in whole div4 periods, so it ends 40 MHz under to 25 MHz over the
+2.44 GHz target by design; at tt code 0111's count sits at 96.6 against the keep threshold of
+97, and the restarted search's new timing reads it 97 (the run of fc51448 read 96 and ended
+on code 6, +7.8 MHz: design notes, "The sign-off's cost (issue 14)"). The tuning curves at
+the codes the tune rows run and the amplitude window over the codes are in the datasheet
+(doc/tuning_tt.png, doc/window.png). Supply pushing at mid-scale: -302 to -530 MHz/V at
+those codes; the tuning gain is a step (485 to 796 MHz/V at its peak, near zero at 0.1 and
+0.9 VDD: `signoff/pending`, RV-13).
 
 ![start-up at the four corners](doc/startup_corners.png)
 
@@ -148,8 +164,8 @@ that runs Python uses, signoff's post scripts and command benches included.
 vco_core) and `make reduced` its leaves' extracted netlists with their parallel fingers
 merged (`layout/reduce.py`), the netlists the macro's benches simulate. `make dc` prints the
 bias loop's DC table at the four corners (DR-1); `make blocks` runs the CML chain's and the
-bias block's own decks at the four corners (the bias block's is also run by CI, for its
-rows; the others are listed in `signoff/pending`). `make table` runs the model bench
+bias block's and the bank's timing decks at the four corners (the bias block's is also run by
+CI, for its rows; the others are listed in `signoff/pending`). `make table` runs the model bench
 (`benches/model.py`) at the four corners and writes `model/freq_table.txt` anew; `make
 plots` draws the datasheet's plots from the last `signoff run`. In `logic/`: `make -C
 logic tb` (the fsm bench), `make -C logic reset` (the reset test), `make -C logic flow`
@@ -164,11 +180,14 @@ blocks, the drawn leaves' layouts and the benches, includes the locked limits
 (`signoff/pilot_wake.limits.toml`, an equal copy of the specification's) and adds the
 project's own rows. Its benches include the model bench (a command: the Verilog-A model
 against the transistors at each corner), the fsm bench and the reset test (Icarus), and the
-logic's flow, the tune bench (the varactor's reach for the chirp, one code a run) and the
-window bench (a short wake at a fixed code and VTUNE: the device voltages over the whole
-run, the amplitude and the wake's overshoot), and it plants five faults (`tests/faults/`:
-the bank's MSB short of units, and four slips in band_cal, one of them rst_n left out of
-the ref domain). `signoff/vco_pair.toml` and `signoff/startup.toml` (kind analog)
+logic's flow, the tune bench (the varactor's reach for the chirp, one code a run, at each
+corner the codes that can lie in the search's window and one either side), the window bench
+(a short wake at a fixed code and VTUNE: the device voltages over the whole run, the
+amplitude and the wake's overshoot), the hop and hop_dev benches (code changes: device
+voltages and the envelope's peak and dip) and the bank's AC bench (its steps), and it plants
+five faults (`tests/faults/`: the bank's MSB short of units, caught by the bank's AC row,
+and four slips in band_cal, one of them rst_n left out of the ref domain). `make test` takes
+~55 minutes on 8 cores (the design notes give each bench's CPU time). `signoff/vco_pair.toml` and `signoff/startup.toml` (kind analog)
 run DRC, LVS and extraction of each drawn leaf, its rows on the leaf alone, and a planted
 fault each.
 
