@@ -7,16 +7,16 @@ tail line, its coarse band found by a counter-based binary search before each ch
 centred varactor that reaches the whole 2.400-2.4835 GHz band from the search's code.
 Supply 1.08 to 1.32 V, -20 to 85 C.
 
-Every figure comes from the clean-clone CI run of commit fc51448 (`.ci/run`, empty HOME,
-2026-12-23 18:10 UTC: `signoff run signoff/pilot_wake.toml` and, beside it, the two drawn
-leaves' configurations), unless another run is named. The drawn core (vco_pair and startup)
-is extracted by Magic (capacitance only, parallel fingers merged by `layout/reduce.py`) and
-simulated in the whole circuit; the blocks that the specification does not have drawn (the
-tank, bank, varactor, amplitude limiter, bias block and CML chain) are simulated from their
-schematics, which signoff's table writes as "met on the schematic". That run's cal bench
-lacked one saved node (design notes, failure 58, mended in the deck): its calibration
-figures here were read again from its raw files by the same post script with the two
-detector-bypass pairs that need the node left out. Verdicts: SIGNOFF FAIL for pilot_wake, spec 23 of 29 items passed: the three calibration rows gave no value (the missing saved node, mended) and bias_ibt, window_amplitude and device_voltage_cal missed (all three in `signoff/pending`); its five planted faults were all caught (the bank's: code 15 at ff_hot 2.363 GHz). signoff/vco_pair.toml and signoff/startup.toml: SIGNOFF PASS. Not signed off.
+Every figure comes from the clean-clone CI run of commit 97984c0 (`.ci/run`, empty HOME,
+2026-12-24 02:40 to 03:36 UTC, 8 cores: `signoff run signoff/pilot_wake.toml` and, beside it,
+the two drawn leaves' configurations), unless another run is named. The drawn core (vco_pair
+and startup) is extracted by Magic (capacitance only, parallel fingers merged by
+`layout/reduce.py`) and simulated in the whole circuit; the blocks that the specification
+does not have drawn (the tank, bank, varactor, amplitude limiter, bias block and CML chain)
+are simulated from their schematics, which signoff's table writes as "met on the schematic".
+Verdicts: SIGNOFF OPEN for pilot_wake, spec 39 of 42 items (bias_ibt, window_amplitude and
+hop_device_voltage missed, all three in `signoff/pending`), its five planted faults caught;
+signoff/vco_pair.toml and signoff/startup.toml: SIGNOFF PASS. Not signed off.
 
 ## Pins
 
@@ -45,11 +45,11 @@ band_cal (logic/rtl/band_cal.sv, placed beside the macro):
 
 | mode | what runs | current / time (worst over the corners unless named) |
 |---|---|---|
-| asleep | leakage only; the reference gated off, code 1000 held | 4.10 uA at ff_hot (limit 5) |
-| waking | bias lines, the tail's precharge, the start-up stage at full gain, the limiter's soft start (its integrator starts at ~0.6 VDD and holds part of the tail current, released as the envelope grows) | tail current at 90% 10.6 (ff_hot) to 19.9 ns (ss_hot) after WAKE; envelope within 1 dB 16.8 (ff_hot) to 31.3 ns (ss_hot) at code 1000; the varactor's frequency within ~1 MHz 40 to 50 ns after WAKE (its bias line's kick on the gates) |
-| calibrating | band_cal's binary search, four 160 ns gates of div4 | done 915 ns after the last WAKE rise at every corner (cal bench); at most 23 ref cycles, 920 ns, over the fsm bench's WAKE phases |
-| running | class-C oscillation at the calibrated code, amplitude held by the limiter at ~0.38 VDD | 8.94 mW at tt; 6.84 (ss_hot) to 10.88 mW (ff_hot) |
-| duty-cycled | 20 us awake per 1 ms (2%), start-up included: the model's 1,000 wakes | 147.0 uA mean at tt; 124.0 (ss_hot) to 167.2 uA (ff_hot) |
+| asleep | leakage only; the reference gated off, code 1000 held | 4.37 uA at ff_hot, VTUNE mid (4.62 at VTUNE 0, 4.35 at VDD; limit 5) |
+| waking | bias lines, the tail's precharge, the start-up stage at full gain, the limiter's soft start (its integrator starts at ~0.6 VDD and holds part of the tail current, released as the envelope grows) | tail current at 90% 10.8 (ff_hot) to 20.7 ns (ss_hot) after WAKE; envelope within 1 dB 16.7 (ff_hot) to 31.3 ns (ss_hot) at code 1000; the varactor's frequency within ~1 MHz 40 to 50 ns after WAKE (its bias line's kick on the gates) |
+| calibrating | band_cal's binary search, four 160 ns gates of div4; each code change make-before-break in the bank (its bits close ~1.5 ns and open ~2.4 ns after the code at ff_hot) | done 885 ns after the last WAKE rise at every corner (cal bench); at most 23 ref cycles, 920 ns, over the fsm bench's WAKE phases |
+| running | class-C oscillation at the calibrated code, amplitude held by the limiter at ~0.38 VDD | 8.98 mW at tt; 6.87 (ss_hot) to 10.91 mW (ff_hot) |
+| duty-cycled | 20 us awake per 1 ms (2%), start-up included: the model's 1,000 wakes | 147.0 uA mean at tt; 124.0 (ss_hot) to 167.4 uA (ff_hot) |
 
 ## Every row of the specification
 
@@ -58,104 +58,112 @@ where it is worst.
 
 | row | limit | worst | margin | where |
 |---|---|---|---|---|
-| start-up to within 1 dB | <= 40 ns | 31.30 ns | 8.7 ns (22%) | ss_hot |
-| steady amplitude, diff zero-peak | >= 0.40 V | 0.417 V | 17 mV (4.3%) | ss_hot |
-| hop: within 5% | <= 30 ns | 19.52 ns | 10.5 ns (35%) | ss_hot |
-| hop: ripple after settling | < 2% | 1.88% | 0.12 points | ss_hot |
-| frequency after calibration, VTUNE mid | +-60 MHz | -8.7 MHz | 51.3 MHz | ff_hot |
-| the same, 10 mismatch seeds | +-60 MHz | -23.7 MHz | 36.3 MHz | tt, seed 5 |
-| wake to calibrated | <= 1200 ns | 915 ns | 285 ns (24%) | every corner |
-| supply power oscillating | <= 11 mW | 8.94 mW | 2.06 mW (19%) | tt |
-| sleep current, bench reference excluded | <= 5 uA | 4.10 uA | 0.90 uA (18%) | ff_hot |
-| band top, code 0, VTUNE mid | >= 2.61 GHz | 2.693 GHz | 83 MHz | ss_cold |
-| band bottom, code 15, VTUNE mid | <= 2.27 GHz | 2.223 GHz | 47 MHz | ff_hot |
-| model start-up against the transistors | +-20% | +5.96% | 14.0 points | ff_hot |
+| start-up to within 1 dB | <= 40 ns | 31.25 ns | 8.7 ns (22%) | ss_hot |
+| steady amplitude, diff zero-peak | >= 0.40 V | 0.419 V | 19 mV (4.7%) | ss_hot |
+| hop: within 5% | <= 30 ns | 10.32 ns | 19.7 ns (66%) | ss_hot |
+| hop: ripple after settling | < 2% | 0.86% | 1.14 points | ss_hot |
+| frequency after calibration, VTUNE mid | +-60 MHz | -23.5 MHz | 36.5 MHz | tt |
+| the same, 10 mismatch seeds | +-60 MHz | -26.3 MHz | 33.7 MHz | tt, seed 7 |
+| wake to calibrated | <= 1200 ns | 885 ns | 315 ns (26%) | every corner |
+| supply power oscillating | <= 11 mW | 8.98 mW | 2.02 mW (18%) | tt |
+| sleep current, bench reference excluded | <= 5 uA | 4.37 uA | 0.63 uA (13%) | ff_hot |
+| band top, code 0, VTUNE mid | >= 2.61 GHz | 2.696 GHz | 86 MHz | ss_cold |
+| band bottom, code 15, VTUNE mid | <= 2.27 GHz | 2.219 GHz | 51 MHz | ff_hot |
+| model start-up against the transistors | +-20% | +6.53% | 13.5 points | ff_hot |
 | band-select bench failures | 0 | 0 | - | - |
 | counter setup slack at 750 MHz, 5% derate | >= 0 ns | 0.158 ns | 12% of the period | slow Liberty (1.08 V, 125 C) |
 | counter hold slack, 5% derate | >= 0 ns | 0.104 ns | - | fast Liberty (1.32 V, -40 C) |
 | counter layout: DRC, routing, timing violations | 0 | 0 | - | both |
-| stretch: start-up | <= 20 ns | 31.30 ns | missed, 11.3 ns over | ss_hot |
+| stretch: start-up | <= 20 ns | 31.25 ns | missed, 11.3 ns over | ss_hot |
 | stretch: VBIAS noise at 1 MHz (.noise, an estimate) | <= 0.409 nV/rtHz | 21.3 nV/rtHz | missed, 34.3 dB over | ff_hot |
 
-Every oscillating bench, the cal bench now included, runs at steps of at most 10 ps, reltol
-1e-4 and trtol 1. A step-refinement run of the startup deck at tt reads 2348.39, 2349.57 and
-2352.94 MHz at 10, 5 and 2 ps (design notes, failure 37): the benches read the tank about
-4.6 MHz (0.19%) low, and the cal bench's first gate reads the startup bench's frequency
-within 0.4 MHz at every corner.
+Every oscillating bench, the cal bench included, runs at steps of at most 10 ps, reltol 1e-4
+and trtol 1, under the trapezoidal rule since issue 14: at tt it reads code 1000 at 2366.4
+MHz against 2368.3 MHz at 2 ps steps (gear at 10 ps read 2363.8), the device voltages within
+0.5 mV (design notes, "The integration method (issue 14)"); the cal bench's first gate reads
+the startup bench's frequency within 0.3 MHz at every corner.
 
 The project's own rows (the design review's findings; limits are the design's budgets):
 
 | row | limit | worst | where |
 |---|---|---|---|
-| conduction angle of a pair device (RV-1) | < 180 deg | 166.1 deg | ss_hot |
-| fundamental of the pair current over IB (RV-1) | > 1.27 | 1.579 | ss_hot |
-| reach down at the search's codes (RV-6) | f(0.1 VDD) <= 2.400 GHz | 2.3568 GHz (43.2 MHz to spare) | ff_hot, code 8 |
-| reach up at the search's codes (RV-6) | f(0.9 VDD) >= 2.4835 GHz | 2.4929 GHz (9.4 MHz to spare) | ss_hot, code 6 |
-| device voltage, whole run, codes 0/4/8/15, VTUNE 0/VDD (RV-8) | < 1.6 V | 1.585 V | ff_hot -20 C, code 15, VTUNE VDD |
-| amplitude at the slow corners, codes 0/8/15, VTUNE 0/VDD (RV-8) | >= 0.40 V | 0.3865 V | ss_cold, code 0, VTUNE 0 |
-| wake overshoot at ff_hot (RV-8, printed) | budget 10% | 4.93% | ff_hot 85 C, code 15, VTUNE VDD |
-| device voltage over the whole calibration (RV-8) | < 1.6 V | 1.658 V, missed | ff_hot, an off bank switch's drain at a code change |
-| amplitude, 10 mismatch seeds (RV-2) | >= 0.40 V | 0.408 V (seed 1; mean 0.426 V, sigma 11.4 mV) | ss_cold |
-| bias block's ibt at code 1000, corners (RV-2) | 208.05 to 229.95 uA | 205.9 uA, missed (ss_hot 206.5; tt 213.5, ff_hot 220.9) | ss_cold |
+| conduction angle of a pair device (RV-1) | < 180 deg | 170.7 deg | ss_hot |
+| fundamental of the pair current over IB (RV-1) | > 1.27 | 1.566 | ss_hot |
+| reach down at the codes that can lie in the search's window (RV-6) | f(0.1 VDD) <= 2.400 GHz | 44.1 MHz to spare | tt, code 6 |
+| reach up at those codes (RV-6) | f(0.9 VDD) >= 2.4835 GHz | 11.0 MHz to spare | ss_hot, code 6 |
+| device voltage, whole run, codes 0/4/8/15, VTUNE 0/VDD (RV-8) | < 1.6 V | 1.580 V | ff_hot -20 C, code 15, VTUNE VDD |
+| amplitude at the slow corners, codes 0/8/15, VTUNE 0/VDD (RV-8) | >= 0.40 V | 0.3873 V, missed | ss_cold, code 0, VTUNE 0 |
+| wake overshoot at ff_hot (RV-8, printed) | budget 10% | 4.08% | ff_hot -20 C, code 0, VTUNE VDD |
+| device voltage over the whole calibration (RV-8, RV-12) | < 1.6 V | 1.5755 V | ff_hot, the pair's drain |
+| device voltage through code changes, ff_hot 85/-20 C, VTUNE VDD (RV-12) | < 1.6 V | 1.602 V, missed | 1111 -> 0000, 85 C (the other seven 1.569 to 1.596 V) |
+| envelope through those code changes, peak / dip (RV-12, printed) | budgets +5% / 35% | +17.1% / 54.7% | 1111 <-> 0000 (one-code hops +0.4 to +6.3%, 20.9 to 34.9%) |
+| the bank's DNL (RV-12) | <= 0.5 LSB | 0.42 LSB | ff_hot |
+| sleep current, VTUNE 0 and VDD (RV-14) | <= 5 uA | 4.62 uA | ff_hot, VTUNE 0 |
+| amplitude, 10 mismatch seeds (RV-2) | >= 0.40 V | 0.404 V (seed 1; mean 0.419 V, sigma 9.6 mV) | ss_cold |
+| bias block's ibt at code 1000, corners (RV-2) | 208.05 to 229.95 uA | 205.9 uA, missed (tt 213.5, ff_hot 220.9) | ss_cold |
 | bias loop phase margin, two-pole fit (RV-3, an estimate) | >= 60 deg | 90 deg (first order, no second pole found) | every corner |
 | divider leaves its balanced point, 10 seeds (RV-5) | <= 20 ns | 2.86 ns | tt, seed 5 |
 | band-select reset test failures (DR-3, RV-9) | 0 | 0 | - |
-
-Over the whole calibration at ff_hot an off bank switch's drain reaches 1.658 V to bulk at the
-search's code changes (the tank node itself stays under 1.6 V): open in `signoff/pending`,
-with its cause and fix direction.
 
 ## Per corner
 
 | figure | tt 1.20 V 27 C | ss_cold 1.08 V -20 C | ss_hot 1.08 V 85 C | ff_hot 1.32 V 85 C | limit |
 |---|---|---|---|---|---|
-| start-up to 1 dB, code 1000, ns | 23.12 | 28.87 | 31.30 | 16.78 | <= 40 (stretch 20) |
+| start-up to 1 dB, code 1000, ns | 23.01 | 28.74 | 31.25 | 16.69 | <= 40 (stretch 20) |
 | start-up, the Verilog-A model, ns | 23.94 | 28.22 | 30.79 | 17.78 | - |
-| model against transistors, % | +3.57 | -2.23 | -1.64 | +5.96 | +-20 |
-| amplitude, V diff zero-peak | 0.473 | 0.420 | 0.417 | 0.524 | >= 0.40 |
-| frequency at code 1000, GHz | 2.364 | 2.308 | 2.309 | 2.432 | - |
-| supply power oscillating, mW | 8.94 | 7.16 | 6.84 | 10.88 | <= 11 at tt |
-| tail current IB (oscillating), mA | 2.58 | 2.43 | 2.39 | 2.71 | budget 3.0 |
-| VCM oscillating, V | 0.418 | 0.305 | 0.343 | 0.537 | - |
-| tail current at 90%, from WAKE, ns | 13.7 | 18.9 | 19.9 | 10.6 | budget 5 (missed: the soft start) |
-| conduction angle of a pair device, deg | 156.1 | 153.4 | 166.1 | 158.6 | < 180 (class-C) |
-| fundamental of the pair current over IB | 1.626 | 1.637 | 1.579 | 1.615 | > 1.27 (class-B 4/pi) |
-| device voltage on the tank, whole run, code 1000, V | 1.433 | 1.291 | 1.292 | 1.574 | < 1.6 |
-| hop settle, worst hop, ns | 10.6 | 17.8 | 19.5 | 7.4 | <= 30 |
-| hop ripple from hop + 30 ns, % | 1.19 | 1.44 | 1.88 | 0.46 | < 2 |
-| code 0, GHz | 2.732 | 2.693 | 2.699 | 2.784 | >= 2.61 |
-| code 15, GHz | 2.150 | 2.089 | 2.088 | 2.223 | <= 2.27 |
-| calibrated code | 6 | 5 | 5 | 8 | - |
-| frequency error after calibration, MHz | +7.8 | +1.9 | +5.0 | -8.7 | +-60 |
-| code 1000 in the cal bench's first gate, MHz | 2363.5 | 2307.4 | 2309.0 | 2431.3 | - |
-| wake to calibrated, ns | 915 | 915 | 915 | 915 | <= 1200 |
-| worst tank device over the calibration, V | 1.515 | 1.382 | 1.387 | 1.658 V | < 1.6 (missed) |
+| model against transistors, % | +4.04 | -1.80 | -1.49 | +6.53 | +-20 |
+| amplitude, V diff zero-peak | 0.475 | 0.423 | 0.419 | 0.524 | >= 0.40 |
+| frequency at code 1000, GHz | 2.364 | 2.310 | 2.311 | 2.431 | - |
+| supply power oscillating, mW | 8.98 | 7.19 | 6.87 | 10.91 | <= 11 at tt |
+| tail current IB (oscillating), mA | 2.62 | 2.46 | 2.42 | 2.74 | budget 3.0 |
+| VCM oscillating, V | 0.417 | 0.305 | 0.343 | 0.536 | - |
+| tail current at 90%, from WAKE, ns | 14.1 | 19.3 | 20.7 | 10.8 | budget 5 (missed: the soft start) |
+| conduction angle of a pair device, deg | 161.6 | 158.8 | 170.7 | 164.0 | < 180 (class-C) |
+| fundamental of the pair current over IB | 1.609 | 1.624 | 1.566 | 1.596 | > 1.27 (class-B 4/pi) |
+| device voltage on the tank, whole run, code 1000, V | 1.428 | 1.285 | 1.286 | 1.569 | < 1.6 |
+| hop settle, worst hop, ns | 4.6 | 5.5 | 10.3 | 4.1 | <= 30 |
+| hop ripple from hop + 30 ns, % | 0.47 | 0.77 | 0.86 | 0.17 | < 2 |
+| hop: device voltage, whole run, V | 1.436 | 1.293 | 1.295 | 1.579 | < 1.6 (RV-12) |
+| hop: envelope dip, worst hop, % | 28.1 | 29.9 | 32.5 | 31.7 | budget 35 |
+| code 0, GHz | 2.734 | 2.696 | 2.702 | 2.786 | >= 2.61 |
+| code 15, GHz | 2.146 | 2.086 | 2.086 | 2.219 | <= 2.27 |
+| the bank's DNL, LSB | 0.389 | 0.361 | 0.361 | 0.423 | <= 0.5 |
+| calibrated code | 7 | 5 | 5 | 8 | - |
+| frequency error after calibration, MHz | -23.5 | +5.0 | +7.9 | -9.0 | +-60 |
+| code 1000 in the cal bench's first gate, MHz | 2363.5 | 2309.5 | 2311.0 | 2431.0 | - |
+| wake to calibrated, ns | 885 | 885 | 885 | 885 | <= 1200 |
+| worst tank device over the calibration, V | 1.439 | 1.299 | 1.304 | 1.576 | < 1.6 |
+| bias block's ibt at code 1000, uA | 213.5 | 205.9 | 206.5 | 220.9 | 208.05 to 229.95 (missed at ss) |
 | VBIAS noise at 1 MHz, nV/rtHz (estimate) | 19.5 | 16.9 | 20.6 | 21.3 | <= 0.409 (stretch) |
-| sleep current, uA (sleep bench, transient) | - | - | - | 4.10 | <= 5 at ff_hot |
-| mean supply current, 1,000 wakes at 2% duty, uA | 147.0 | 129.4 | 124.0 | 167.2 | - |
+| sleep current, uA (sleep bench, transient) | - | - | - | 4.37 | <= 5 at ff_hot |
+| mean supply current, 1,000 wakes at 2% duty, uA | 147.0 | 129.4 | 124.0 | 167.4 | - |
 
-The search's codes at each corner (the tune bench: each run decides from its own mid-scale
-frequency whether its code lies in 2.39-2.475 GHz), oscillating:
+The codes that lie in the search's window at each corner (the tune bench: each run decides
+from its own mid-scale frequency whether its code lies in 2.39-2.475 GHz; the rows run these
+codes and one either side, and code 4 at the slow corners and 7 at ff_hot, which lie within
+10 MHz above it), oscillating:
 
 | corner | code | f at 0.1 / 0.5 / 0.9 VDD, GHz | margin down / up, MHz | gain max / min, MHz/V | pushing at mid-scale, MHz/V | amplitude, V |
 |---|---|---|---|---|---|---|
-| tt | 6 | 2.3561 / 2.4494 / 2.5670 | 43.9 / 83.5 | 616 / -21 | -411 | 0.474 |
-| tt | 7 | 2.3274 / 2.4173 / 2.5297 | 72.6 / 46.2 | 588 / -20 | -391 | 0.477 |
-| ss_cold | 5 | 2.3295 / 2.4445 / 2.5535 | 70.5 / 70.0 | 710 / -1 | -457 | 0.429 |
-| ss_cold | 6 | 2.2883 / 2.3968 / 2.4991 | 111.7 / 15.6 | 668 / -0 | -422 | 0.429 |
-| ss_hot | 5 | 2.3340 / 2.4468 / 2.5474 | 66.0 / 63.9 | 613 / -25 | -412 | 0.427 |
-| ss_hot | 6 | 2.2917 / 2.3989 / 2.4929 | 108.3 / 9.4 | 582 / -23 | -378 | 0.424 |
-| ff_hot | 8 | 2.3568 / 2.4325 / 2.5447 | 43.2 / 61.2 | 526 / -30 | -308 | 0.526 |
-| ff_hot | 9 | 2.3316 / 2.4049 / 2.5128 | 68.4 / 29.3 | 504 / -29 | -297 | 0.530 |
+| tt | 6 | 2.3559 / 2.4502 / 2.5677 | 44.1 / 84.2 | 623 / -20 | -425 | 0.474 |
+| tt | 7 | 2.3267 / 2.4179 / 2.5301 | 73.3 / 46.6 | 594 / -19 | -405 | 0.477 |
+| ss_cold | 5 | 2.3319 / 2.4470 / 2.5549 | 68.1 / 71.4 | 712 / -7 | -481 | 0.428 |
+| ss_cold | 6 | 2.2897 / 2.3989 / 2.5002 | 110.3 / 16.7 | 675 / -6 | -452 | 0.428 |
+| ss_hot | 5 | 2.3360 / 2.4494 / 2.5493 | 64.0 / 65.8 | 616 / -23 | -430 | 0.426 |
+| ss_hot | 6 | 2.2934 / 2.4011 / 2.4945 | 106.6 / 11.0 | 585 / -21 | -402 | 0.424 |
+| ff_hot | 8 | 2.3556 / 2.4320 / 2.5438 | 44.4 / 60.3 | 532 / -32 | -331 | 0.525 |
+| ff_hot | 9 | 2.3299 / 2.4040 / 2.5115 | 70.1 / 28.0 | 510 / -30 | -318 | 0.530 |
 
-Over all 64 runs the supply pushing at mid-scale is -620 (code 0) to -223 MHz/V; the tuning gain is a step, 500 to 710 MHz/V at mid-scale and near zero (slightly negative) at 0.1 and 0.9 VDD (`signoff/pending`, tuning_gain_spread).
+Over the 19 runs (codes 3 to 10) the supply pushing at mid-scale is -530 (ss_cold, code 3) to
+-302 MHz/V (ff_hot, code 10); the tuning gain is a step, 485 to 796 MHz/V at its peak and near
+zero (slightly negative) at 0.1 and 0.9 VDD (`signoff/pending`, RV-13).
 
 ## Mismatch (fixed seeds 1 to 10)
 
 | figure | corner | least | greatest | limit |
 |---|---|---|---|---|
-| frequency error after calibration, MHz | tt | -23.7 (seed 5) | +10.5 (seed 10) | +-60 |
-| amplitude, V | ss_cold | 0.408 (seed 1) | 0.445 (seed 8) | >= 0.40 every seed |
+| frequency error after calibration, MHz | tt | -26.3 (seed 7) | +11.0 (seed 10) | +-60 |
+| amplitude, V | ss_cold | 0.404 (seed 1) | 0.431 (seed 5) | >= 0.40 every seed |
 | bias block's ibt, uA | tt | 208.7 (seed 8) | 220.7 (seed 10) | 208.05 to 229.95 |
 | divider start with no stated offset, ns | tt | 0 | 2.86 | <= 20 |
 
@@ -166,21 +174,21 @@ model bench at each corner of the run above; the four corners are in the file). 
 
 | code | VTUNE 0 | 0.25 VDD | 0.5 VDD | 0.75 VDD | VDD |
 |---|---|---|---|---|---|
-| 0 | 2602.1 | 2610.4 | 2714.6 | 2911.5 | 2901.8 |
-| 1 | 2561.4 | 2569.4 | 2668.5 | 2854.8 | 2845.7 |
-| 2 | 2509.2 | 2516.6 | 2609.6 | 2783.0 | 2774.6 |
-| 3 | 2472.7 | 2479.8 | 2568.6 | 2733.4 | 2725.4 |
-| 4 | 2418.2 | 2424.9 | 2507.7 | 2660.4 | 2653.0 |
-| 5 | 2385.5 | 2391.9 | 2471.2 | 2617.0 | 2609.9 |
-| 6 | 2343.1 | 2349.2 | 2424.2 | 2561.4 | 2554.7 |
-| 7 | 2313.3 | 2319.1 | 2391.2 | 2522.5 | 2516.2 |
-| 8 | 2265.3 | 2270.8 | 2338.4 | 2460.7 | 2454.8 |
-| 9 | 2238.3 | 2243.6 | 2308.7 | 2426.2 | 2420.6 |
-| 10 | 2203.2 | 2208.3 | 2270.2 | 2381.7 | 2376.4 |
-| 11 | 2178.4 | 2183.2 | 2243.1 | 2350.4 | 2345.2 |
-| 12 | 2140.9 | 2145.5 | 2202.2 | 2303.5 | 2298.7 |
-| 13 | 2118.0 | 2122.5 | 2177.4 | 2275.1 | 2270.5 |
-| 14 | 2088.2 | 2092.5 | 2145.0 | 2238.3 | 2233.9 |
+| 0 | 2600.6 | 2608.9 | 2712.9 | 2909.4 | 2899.7 |
+| 1 | 2560.1 | 2568.0 | 2667.0 | 2853.0 | 2843.8 |
+| 2 | 2508.0 | 2515.5 | 2608.3 | 2781.4 | 2773.0 |
+| 3 | 2471.6 | 2478.7 | 2567.4 | 2732.0 | 2724.0 |
+| 4 | 2417.4 | 2424.0 | 2506.7 | 2659.3 | 2651.8 |
+| 5 | 2384.7 | 2391.1 | 2470.4 | 2616.0 | 2608.9 |
+| 6 | 2342.5 | 2348.5 | 2423.5 | 2560.5 | 2553.9 |
+| 7 | 2312.7 | 2318.5 | 2390.6 | 2521.8 | 2515.5 |
+| 8 | 2264.9 | 2270.3 | 2337.9 | 2460.1 | 2454.2 |
+| 9 | 2237.9 | 2243.2 | 2308.3 | 2425.7 | 2420.1 |
+| 10 | 2202.9 | 2207.9 | 2269.9 | 2381.3 | 2376.0 |
+| 11 | 2178.1 | 2183.0 | 2242.8 | 2350.1 | 2344.9 |
+| 12 | 2140.7 | 2145.3 | 2202.0 | 2303.3 | 2298.4 |
+| 13 | 2117.9 | 2122.4 | 2177.3 | 2275.0 | 2270.3 |
+| 14 | 2088.2 | 2092.4 | 2145.0 | 2238.2 | 2233.8 |
 | 15 | 2067.0 | 2071.2 | 2122.1 | 2212.2 | 2207.9 |
 
 The table is the tank's small-signal resonance (coil, bank, varactor, the pair held off, the
@@ -253,7 +261,7 @@ final value from below.
 
 ![tuning curves at tt](tuning_tt.png)
 
-The tune bench at tt: f against VTUNE for every code, oscillating (the search's codes bold),
+The tune bench at tt: f against VTUNE at the codes its rows run, oscillating (the search's codes bold),
 and the 2.400-2.4835 GHz band the chirp must reach (`benches/plot_tank.py`).
 
 ![the amplitude window over the codes](window.png)
@@ -269,9 +277,10 @@ The model's table: f(code, VTUNE) at tt, and f(code) at mid-scale at the four co
 
 ![a hop at tt](hop_tt.png)
 
-The hop bench at tt: code 0111 to 1000 and back (the plot is of the 600 ns deck, hops at 200
-and 400 ns; since issue 14 the deck hops at 100 and 230 ns and ends at 360 ns), with each hop's
-settle time and ripple (`benches/plot_hop.py`).
+The hop bench at tt: code 0111 to 1000 at 100 ns and back at 230 ns, with each hop's settle
+time and ripple (`benches/plot_hop.py`); the dip at each hop is the make-before-break union of
+the two codes and the closing units' charge (design notes, "Code changes without a gap
+(issue 14)").
 
 ![calibration at tt](cal_tt.png)
 
