@@ -9,9 +9,11 @@ vc3 code3 0 pwl 0 0 {twake+150n} 0 {twake+150.1n} {vdd}
 vc2 code2 0 pwl 0 0 {twake+150n} 0 {twake+150.1n} {vdd}
 vc1 code1 0 pwl 0 0 {twake+150n} 0 {twake+150.1n} {vdd}
 vc0 code0 0 pwl 0 0 {twake+150n} 0 {twake+150.1n} {vdd}
-* trtol 1 (as ngspice sets with XSPICE devices in the cal bench): the default 7 read the
-* frequency 0.4% and the amplitude 1.7% low against a 4 ps step (startup bench, tt)
-.option trtol=1
+* trtol 1.5, not the architecture's 1 (design notes, "The sign-off's cost (issue 14)"): under the
+* trapezoidal rule it reads the tank's frequency within 1.2 MHz of trtol 1 at the band's top
+* (2.955 GHz) and 0.7 MHz at 2.36 GHz, every device voltage within 0.1 mV, in ~88% of the time
+* points; the cal bench keeps trtol 1, which ngspice sets with XSPICE devices
+.option trtol=1.5
 .control
 save v(xdut.tank_p) v(xdut.tank_n)
 tran 5p 310n 0 10p

@@ -25,8 +25,11 @@ vc3 code3 0 pwl 0 {a3*vdd} {th1} {a3*vdd} {th1+tedge} {b3*vdd} {th2} {b3*vdd} {t
 vc2 code2 0 pwl 0 {a2*vdd} {th1} {a2*vdd} {th1+tedge} {b2*vdd} {th2} {b2*vdd} {th2+tedge} {a2*vdd}
 vc1 code1 0 pwl 0 {a1*vdd} {th1} {a1*vdd} {th1+tedge} {b1*vdd} {th2} {b1*vdd} {th2+tedge} {a1*vdd}
 vc0 code0 0 pwl 0 {a0*vdd} {th1} {a0*vdd} {th1+tedge} {b0*vdd} {th2} {b0*vdd} {th2+tedge} {a0*vdd}
-* trtol 1, as in the startup bench (design notes, failure 11)
-.option trtol=1
+* trtol 1.5, not the architecture's 1 (design notes, "The sign-off's cost (issue 14)"): under the
+* trapezoidal rule it reads the tank's frequency within 1.2 MHz of trtol 1 at the band's top
+* (2.955 GHz) and 0.7 MHz at 2.36 GHz, every device voltage within 0.1 mV, in ~88% of the time
+* points; the cal bench keeps trtol 1, which ngspice sets with XSPICE devices
+.option trtol=1.5
 .control
 * the device list of benches/tank_devices.py (pair, varactor, bank, amp_ctl), the code, the
 * tail line and the limiter's integrator

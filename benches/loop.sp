@@ -14,8 +14,11 @@ vc0 code0 0 0
 * the step: 10 uA into vbias at 160 ns (the loop has settled from start-up by then), a
 * 4% step of the stage's IX: small enough to read the loop linearly
 istep 0 xdut.xcore.vbias pwl(0 0 160n 0 160.1n 10u)
-* trtol 1, as in the startup bench
-.option trtol=1
+* trtol 1.5, not the architecture's 1 (design notes, "The sign-off's cost (issue 14)"): under the
+* trapezoidal rule it reads the tank's frequency within 1.2 MHz of trtol 1 at the band's top
+* (2.955 GHz) and 0.7 MHz at 2.36 GHz, every device voltage within 0.1 mV, in ~88% of the time
+* points; the cal bench keeps trtol 1, which ngspice sets with XSPICE devices
+.option trtol=1.5
 .control
 save v(xdut.xcore.vbias) v(xdut.xcore.vcm) v(xdut.tank_p) v(xdut.tank_n)
 tran 5p 320n 0 10p

@@ -7,7 +7,7 @@ At the corner signoff sets (SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP), in $SIGN
      amplitude control and the bias block into the real tail);
   2. the model's parameters fitted to them (meas/model_fit.py), written as a .model card;
   3. model/pilot_wake.va compiled by OpenVAF and run from the same 1 mV kick at WAKE as the
-     transistors (DR-2): code 1000, VTUNE mid-scale, WAKE at 10 ns, 410 ns;
+     transistors (DR-2): code 1000, VTUNE mid-scale, WAKE at 10 ns, 300 ns;
   4. the transistor start-up itself (benches/startup.sp, the same deck as the startup bench,
      simulated here: benches share no results);
   5. the model's code-by-varactor table (16 codes by VTUNE 0, 0.25, 0.5, 0.75, 1.0 x VDD) in
@@ -34,7 +34,7 @@ from meas import model_fit as mf  # noqa: E402
 
 T_WAKE = 10e-9
 WINDOW = 100e-9
-T_END = 410e-9
+T_END = 300e-9
 N_WAKES = 1000
 T_AWAKE = 20e-6
 T_CYCLE = 1e-3

@@ -1,4 +1,4 @@
-pilot_wake startup: code 1000, WAKE at 10 ns with the 1 mV differential kick, 410 ns
+pilot_wake startup: code 1000, WAKE at 10 ns with the 1 mV differential kick, 300 ns
 * Architecture, Benches: startup row. Prints startup_ns, amplitude_v, power_mw, vcm_v,
 * bias_ns, ib_ma, freq_ghz, the pair's conduction_deg and i1_over_ib (review RV-1) and the
 * worst device voltage on the tank nodes over the whole run from WAKE, vdev_max_v (RV-2, RV-8),
@@ -7,6 +7,10 @@ pilot_wake startup: code 1000, WAKE at 10 ns with the 1 mV differential kick, 41
 * sets it, e.g. at = {vtune_frac = [0, 1]} (a later .param line overrides this one).
 * Supply, reference (always on; the macro gates it), macro, loads, the tank's kick at
 * twake (10 ns) and the divider's stated offset: benches/harness.sp
+* 300 ns (410 before; the architecture's table gives 400): the final figures are read over the
+* last 100 ns, and over 200-300 ns the power, VCM and tail current of the 410 ns runs read
+* their 310-410 ns values within 0.01% at all four corners, the envelope within 0.1 mV
+* (clean-clone CI run of 97984c0; design notes, "The sign-off's cost (issue 14)")
 .include benches/harness.sp
 .param vtune_frac=0.5
 vwake wake 0 pwl 0 0 {twake} 0 {twake+50p} {vdd}
@@ -28,9 +32,11 @@ esgn sgn 0 xdut.xcore.xpair.gn 0 1
 essc ssc 0 xdut.xcore.vcm 0 1
 xsp sdp sgp ssc 0 sg13_lv_nmos w=360u l=0.13u ng=90 mm_ok=0
 xsn sdn sgn ssc 0 sg13_lv_nmos w=360u l=0.13u ng=90 mm_ok=0
-* trtol 1 (as ngspice sets with XSPICE devices in the cal bench): the default 7 read the
-* frequency 0.4% and the amplitude 1.7% low against a 4 ps step (startup bench, tt)
-.option trtol=1
+* trtol 1.5, not the architecture's 1 (design notes, "The sign-off's cost (issue 14)"): under the
+* trapezoidal rule it reads the tank's frequency within 1.2 MHz of trtol 1 at the band's top
+* (2.955 GHz) and 0.7 MHz at 2.36 GHz, every device voltage within 0.1 mV, in ~88% of the time
+* points; the cal bench keeps trtol 1, which ngspice sets with XSPICE devices
+.option trtol=1.5
 .control
 save v(vdd) v(xdut.tank_p) v(xdut.tank_n) v(wake) i(vdd) v(xdut.xcore.vcm) v(xdut.xcore.vbias) i(l.xdut.xtank.l1) i(l.xdut.xtank.l2)
 save v(xdut.xcore.xpair.gp) v(xdut.xcore.xpair.gn) @n.xsp.nsg13_lv_nmos[ids] @n.xsn.nsg13_lv_nmos[ids] v(vtune)
@@ -40,7 +46,7 @@ save v(xdut.xbank.m3p) v(xdut.xbank.m3n) v(code3) v(xdut.xamp.gp) v(xdut.xamp.gn
 save v(xdut.xamp.nb1) v(xdut.xamp.bp) v(xdut.xamp.bn)
 save v(xdut.xbank.g0) v(xdut.xbank.g1) v(xdut.xbank.g2) v(xdut.xbank.g3)
 save v(xdut.xbank.pd0) v(xdut.xbank.pd1) v(xdut.xbank.pd2) v(xdut.xbank.pd3)
-tran 5p 410n 0 10p
+tran 5p 300n 0 10p
 write startup.raw
 .endc
 .end

@@ -16,8 +16,8 @@ pilot_wake tune: one code; VTUNE held at mid-scale with a supply step, then swep
 *   112-142 ns VTUNE rises linearly to VDD, then holds: the gates rise through 0.1 to 0.9 VDD;
 *              the post script reads the frequency against the varactor's own VSG
 *   165 ns     end
-* Steps of at most 10 ps, reltol 1e-4 (the project's [spice] options), trtol 1: the startup
-* bench's step control (architecture, Benches).
+* Steps of at most 10 ps, reltol 1e-4 (the project's [spice] options), trtol 1.5 (below): the
+* startup bench's step control.
 .include benches/harness.sp
 .param code=8
 .param b3={floor(code/8)} b2={floor(code/4)-2*floor(code/8)} b1={floor(code/2)-2*floor(code/4)} b0={code-2*floor(code/2)}
@@ -28,9 +28,11 @@ vc3 code3 0 {b3*vdd}
 vc2 code2 0 {b2*vdd}
 vc1 code1 0 {b1*vdd}
 vc0 code0 0 {b0*vdd}
-* trtol 1 (as ngspice sets with XSPICE devices in the cal bench): the default 7 read the
-* frequency 0.4% and the amplitude 1.7% low against a 4 ps step (startup bench, tt)
-.option trtol=1
+* trtol 1.5, not the architecture's 1 (design notes, "The sign-off's cost (issue 14)"): under the
+* trapezoidal rule it reads the tank's frequency within 1.2 MHz of trtol 1 at the band's top
+* (2.955 GHz) and 0.7 MHz at 2.36 GHz, every device voltage within 0.1 mV, in ~88% of the time
+* points; the cal bench keeps trtol 1, which ngspice sets with XSPICE devices
+.option trtol=1.5
 .control
 save v(xdut.tank_p) v(xdut.tank_n) v(vtune) v(vdd) v(xdut.xvar.gp) v(xdut.xvar.gn) v(xdut.xvar.vb) v(code3) v(code2) v(code1) v(code0)
 tran 5p 165n 0 10p

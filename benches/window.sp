@@ -18,8 +18,11 @@ vc3 code3 0 {b3*vdd}
 vc2 code2 0 {b2*vdd}
 vc1 code1 0 {b1*vdd}
 vc0 code0 0 {b0*vdd}
-* trtol 1, as in the startup bench (design notes, failure 11)
-.option trtol=1
+* trtol 1.5, not the architecture's 1 (design notes, "The sign-off's cost (issue 14)"): under the
+* trapezoidal rule it reads the tank's frequency within 1.2 MHz of trtol 1 at the band's top
+* (2.955 GHz) and 0.7 MHz at 2.36 GHz, every device voltage within 0.1 mV, in ~88% of the time
+* points; the cal bench keeps trtol 1, which ngspice sets with XSPICE devices
+.option trtol=1.5
 .control
 save v(xdut.tank_p) v(xdut.tank_n) v(vtune) v(code3) v(code2) v(code1) v(code0)
 save v(xdut.xcore.xpair.gp) v(xdut.xcore.xpair.gn) v(xdut.xcore.vcm) v(xdut.xcore.vbias)

@@ -25,7 +25,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 T_WAKE = 10e-9
-T_END = 410e-9
+T_END = 300e-9
 
 
 def startup_plot(run_dir, png):

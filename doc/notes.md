@@ -1328,6 +1328,78 @@ devices of ~210); the window bench's 16 device-voltage runs at ff_hot, if a reco
 shows which codes bind; the model bench's own 410 ns transistor run. `make test` is listed
 as missed (`signoff/pending`: ci_time).
 
+**The second cut: device count, the step's tolerance, the startup deck's length.** Where the
+time goes: `perf record` of the startup deck at tt (100 ns, trapezoidal rule, 2026-12-24
+04:48 UTC) puts 61% of the samples in the PSP model's own evaluation (psp103.osdi), 17% in
+libm (its powers, logs and exponentials), 17% in ngspice itself (loading, the solve) and 2%
+in the rsil resistors' model (r3_cmc.osdi). Each sg13_lv MOS costs a whole-circuit run about
+the same, whatever its width or fingers, so the run's time follows their count (KLU gave
+nothing: failure 63). Three cuts, each with its runs:
+
+1. *The bank: 79 MOS into 44* (`cells/cap_bank.sp`, ports and behaviour unchanged; failure 64
+   for the first try). The 2^k unit switches of a bit shared all four terminals: one device
+   of the summed width and fingers (2^k x 44 um, 2^k x 11 fingers) is what one would draw,
+   and the kit's threshold and mobility mismatch scale with 1/sqrt(area), so it draws the
+   spread of the units' sum (the unit capacitors stay separate instances). The pull-down
+   line is an rsil resistor into its MIM (~8 kohm with ~30 fF of its own, an edge of
+   ~0.4 ns) instead of two inverters: the edge needs no gain. cb, the bias resistors' far
+   end, is the gate driver's input (the third inverter, sized for the resistors' current)
+   instead of an inverter of its own after g. Runs (`signoff sim ... CONFIG BENCH --corner C
+   --samples 0 -j 1`, 04:49-05:21 UTC, several at once):
+
+   | figure | old bank | new bank |
+   |---|---|---|
+   | blk_bank, tt: pull-down line at VDD/2 / nodes under VDD/2 / g up / g down / make-before-break, ns (up; down) | 0.40 / 1.28 / 1.79 / 2.92 / 1.12; 0.28 / 1.12 / 1.71 / 3.08 / 1.38 | 0.32 / 1.33 / 1.90 / 3.34 / 1.43; 0.26 / 1.30 / 1.87 / 3.51 / 1.64 |
+   | blk_bank, ff_hot | 0.33 / 0.92 / 1.51 / 2.26 / 0.76; 0.22 / 0.80 / 1.44 / 2.39 / 0.96 | 0.32 / 1.03 / 1.63 / 2.51 / 0.88; 0.26 / 1.00 / 1.54 / 2.71 / 1.16 |
+   | blk_bank, ss_cold | 0.54 / 1.97 / 2.62 / 4.30 / 1.69; 0.39 / 1.82 / 2.48 / 4.53 / 2.05 | 0.31 / 1.90 / 2.72 / 5.14 / 2.42; 0.26 / 1.89 / 2.73 / 5.29 / 2.56 |
+   | blk_bank, the tank's common mode within 15 ns of an edge, mV (tt / ff_hot / ss_cold) | 22.3 / 34.4 / 8.5 | 13.1 / 22.7 / 5.8 |
+   | bank_dnl, LSB (tt / ss_cold / ss_hot / ff_hot) | 0.389 / 0.361 / 0.361 / 0.423 (CI) | 0.405 / 0.375 / 0.376 / 0.440 |
+   | band, code 0 / code 15, GHz (ff_hot; ss_cold) | 2.7857 / 2.2189; 2.6960 / 2.0860 (CI) | 2.7902 / 2.2188; 2.7005 / 2.0859 |
+   | cal, tt: code, error, f in the first gate, worst tank device | 7, -23.5 MHz, 2363.5 MHz, 1.44 V (CI) | 7, -21.5 MHz, 2364.5 MHz, 1.4386 V |
+   | cal, ff_hot | 8, -9.0 MHz, 1.5755 V (CI) | 8, -8.0 MHz, 2432.0 MHz, 1.5747 V |
+   | hop_dev, ff_hot, VTUNE VDD, worst device voltage, V: 0111<->1000, 0011<->0100, 1000<->0100, 0000<->1111 at 85 C | 1.5835, 1.580, 1.5845, 1.602 (CI) | 1.5829, 1.5796, 1.5849, 1.6013 |
+   | the same at -20 C | 1.5772, 1.569, 1.5739, 1.596 (CI) | 1.5767, 1.5686, 1.5778, 1.5804 |
+
+   The new bank opens a bit 0.2-0.8 ns later than the old (the margin of make-before-break
+   grows) and rings the tank's common mode less. Its off state holds ~5 fF diff less at code
+   0 (the merged switch's even fingers share their inner diffusions, so less junction), which
+   lifts code 0 by ~4.5 MHz and bit 3's step to 1.44 LSB at ff_hot: bank_dnl 0.440 LSB against
+   0.5. The same 120 ns startup deck at tt, both banks run at once on the same load: 82.6 s
+   old, 67.3 s new (-18.5%, 15,691 and 15,704 time points).
+2. *trtol 1.5 in the decks without XSPICE devices* (startup, window, hop, hop_dev, loop, tune,
+   band; the model bench's transistor start-up is the startup deck). The architecture's step
+   control (Benches) may change where a recorded run reads the same frequency within 2 MHz
+   and the device voltages within 5 mV (issue 14). Under the trapezoidal rule the step is
+   set by the truncation estimate, trtol 1 gives a median step of ~7 ps, and the error grows
+   with the frequency (~(w h)^2 / 12). Runs (ngspice on each run's own run.sp, trtol edited,
+   05:00-05:22 UTC):
+
+   | deck | trtol | frequency, MHz | device voltage, amplitude | time points |
+   |---|---|---|---|---|
+   | window, ff_hot 85 C, code 0, VTUNE VDD (the band's top) | 1 | 2955.48 | 1.5759 V, 0.5122 V | 25,714 |
+   | | 1.5 | 2954.33 (-1.15) | 1.5760, 0.5122 | 22,379 (-13%) |
+   | | 2 | 2953.24 (-2.24) | 1.5758, 0.5122 | 20,205 (-21%) |
+   | | 3 | 2951.65 (-3.83) | 1.5759, 0.5122 | 17,738 (-31%) |
+   | startup, tt, 200 ns | 1 | 2364.70 | | 26,912 (1 min 52 s) |
+   | | 1.5 | 2364.05 (-0.65) | | 23,862 (-11%, 1 min 40 s) |
+   | | 2 | 2363.67 (-1.03) | | 22,318 (-17%, 1 min 34 s) |
+   | window, ss_cold -20 C, code 15, VTUNE 0 | 1 | 2009.93 | 1.2626 V, 0.4159 V | 17,144 |
+   | | 2 | 2009.73 (-0.20) | 1.2627, 0.4160 | 16,240 (-5%) |
+   | startup, tt, 410 ns (the whole deck) | 1, 2, 3, 7 | 2363.7, 2362.6, 2362.0, 2361.8 | 1.4279, 1.4279, 1.4280, 1.4281 V | 56,306, 46,051, 42,064, 41,043 |
+
+   trtol 2 reads 2.24 MHz low at the band's top, over the 2 MHz; 1.5 reads 1.15 MHz low there
+   and 0.65 at 2.36 GHz, every device voltage and amplitude within 0.1 mV, in 87-89% of the
+   time points. The cal bench keeps trtol 1, which ngspice holds with XSPICE devices anyway:
+   a 250 ns cut of the cal deck at tt ran 31,279 time points at trtol 1 and at trtol 7
+   (04:50 UTC). So the tune and band benches read ~0.7 MHz under the cal bench at the same
+   point, against window margins of 6.8 MHz and more.
+3. *The startup deck at 300 ns* (410 before): its figures are read over the last 100 ns, and
+   over 200-300 ns the power, VCM and tail current of the CI run of 97984c0 read their
+   310-410 ns values within 0.01% at every corner (tt 8.9771 against 8.9770 mW; ss_hot
+   6.8740 / 6.8733 mW, 0.3429 / 0.3429 V, 2.4210 / 2.4207 mA), the envelope within 0.1 mV
+   (ss_hot 0.4188 at 250-290 ns against 0.4187 at 370-410). The model bench's transistor
+   start-up is the same deck (benches/model.py, model/plot_model.py: T_END 300 ns).
+
 ### Code changes without a gap (issue 14)
 
 Design review RV-12: a code change passed near code 0000. A bit turning off opened with its
@@ -1425,6 +1497,14 @@ codes as code_a and code_b):
     remaining driver inverters (seven a bit) cost ~26% over the old bank; KLU as the linear
     solver (tried on the same deck, 02:15 UTC) gave nothing (4.33 min): the device
     evaluations set the time, not the matrix.
+64. **The bank's lean driver let the bits open late at the slow corner.** The first cut of
+    the 44-device bank (04:53 UTC, blk_bank) took cb from the gate driver's input, sized as the
+    old bank's own cb inverter (2 um, 4 um at bit 3): opening the bit, the bias resistors draw
+    their switch nodes' charge from cb (~1.2 mA at bit 3), cb sagged, and g fell 8.6 ns after
+    the code at ss_cold (4.5 before), 2.8 at ff_hot. Fix: that inverter sized to the
+    resistors' current (2, 4, 8, 16 um for bits 0-3) and the one before it to its gate
+    (2 and 4 um at bits 2 and 3): g falls 5.1-5.3 ns after the code at ss_cold and 2.5-2.7 at
+    ff_hot (05:00 UTC), and rises 0.1 ns later than the old bank's.
 
 **The envelope budget** (rows hop_envelope_peak and hop_envelope_dip, stretch, printed on the
 device-voltage row's runs):
