@@ -1468,6 +1468,11 @@ codes as code_a and code_b):
       1 um into 24 fF): 1.6073, 1.6280 and 1.6801 V (01:15): the later the tail, the higher;
     - the bias resistors driven from the code at once (the nodes lifted off 0 V before the
       opening): 1.6055 V (01:19); the bias resistors' drive doubled: 1.6010 V (01:22).
+    - on the 44-device bank (failure 64; 1.6013 V as drawn, 05:07): the switch gates' fall
+      slowed, so the opening units pass through Ron ~ 1/wC and lose some of the energy the
+      1.27 would lift (the gate driver's nMOS at L 0.6 and 1.5 um, g down 0.2 and 0.7 ns
+      later at ff_hot): 1.6008 and 1.6019 V, 0111 -> 1000 unchanged (1.5825, 1.5833 V)
+      (05:28 UTC, scratch copies).
     At -20 C the same hop reads 1.5803 V (01:19). Out of reach in the bank and the tail
     line: the lead sets the dip before the opening, and the overshoot is the regrowth after
     it, whatever the dip (21 to 34%), which the limiter sets (amp_ctl; design review RV-10's
