@@ -17,7 +17,7 @@ istep 0 xdut.xcore.vbias pwl(0 0 160n 0 160.1n 10u)
 * trtol 1.5, not the architecture's 1 (design notes, "The sign-off's cost (issue 14)"): under the
 * trapezoidal rule it reads the tank's frequency within 1.2 MHz of trtol 1 at the band's top
 * (2.955 GHz) and 0.7 MHz at 2.36 GHz, every device voltage within 0.1 mV, in ~88% of the time
-* points; the cal bench keeps trtol 1, which ngspice sets with XSPICE devices
+* points (trtol 2 read 2.2 MHz low at the top); the cal bench, under 2.6 GHz, sets 3
 .option trtol=1.5
 .control
 save v(xdut.xcore.vbias) v(xdut.xcore.vcm) v(xdut.tank_p) v(xdut.tank_n)

@@ -31,7 +31,7 @@ vc0 code0 0 {b0*vdd}
 * trtol 1.5, not the architecture's 1 (design notes, "The sign-off's cost (issue 14)"): under the
 * trapezoidal rule it reads the tank's frequency within 1.2 MHz of trtol 1 at the band's top
 * (2.955 GHz) and 0.7 MHz at 2.36 GHz, every device voltage within 0.1 mV, in ~88% of the time
-* points; the cal bench keeps trtol 1, which ngspice sets with XSPICE devices
+* points (trtol 2 read 2.2 MHz low at the top); the cal bench, under 2.6 GHz, sets 3
 .option trtol=1.5
 .control
 save v(xdut.tank_p) v(xdut.tank_n) v(vtune) v(vdd) v(xdut.xvar.gp) v(xdut.xvar.gn) v(xdut.xvar.vb) v(code3) v(code2) v(code1) v(code0)

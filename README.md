@@ -48,9 +48,11 @@ leaves added and two grown:
   capacitance (RV-8).
 
 The bank (`cap_bank`, ports as the architecture's) changes code make-before-break (RV-12):
-each bit has grounded pull-downs on its switch nodes and a driver that closes its switches
-~1.5 ns after the code (ff_hot) once the nodes are down, and opens them ~2.4 ns after it,
-after the bits turning on conduct.
+each bit has grounded pull-downs on its switch nodes, driven from the code through an RC,
+and a driver that closes the bit's switch ~1.6 ns after the code (ff_hot) once the nodes
+are down, and opens it ~2.6 ns after it, after the bits turning on conduct. It holds 44 MOS
+(79 before issue 14's second cut): each MOS costs every whole-circuit run about the same
+(design notes, "The sign-off's cost (issue 14)").
 
 Logic: `logic/rtl/band_cal.sv` (inputs clk_ref, wake, clk_div and the power-on reset rst_n,
 RV-9), with `band_cal_cosim.sv` for ngspice's d_cosim (one input vector
@@ -91,10 +93,14 @@ signed off.
 | stretch: start-up | <= 20 ns | 31.3 ns | ss_hot | missed since the limiter's soft start (RV-10, `signoff/pending`) |
 | stretch: VBIAS noise at 1 MHz (.noise, an estimate) | <= 0.409 nV/rtHz | 21.3 nV/rtHz | ff_hot | missed after three recorded attempts (best 13.9) |
 
-The integration method: the oscillating benches keep their step control (steps of at most
-10 ps, reltol 1e-4, trtol 1) under the trapezoidal rule since issue 14; at tt it reads code
-1000 at 2366.4 MHz against 2368.3 MHz at 2 ps steps (gear at 10 ps: 2363.8), the
-device voltages within 0.5 mV (design notes, "The integration method (issue 14)").
+The integration method: the oscillating benches run at steps of at most 10 ps and reltol
+1e-4 under the trapezoidal rule since issue 14 (at tt, trtol 1, it read code 1000 at 2366.4
+MHz against 2368.3 MHz at 2 ps steps, gear at 10 ps 2363.8; design notes, "The integration
+method (issue 14)"). Since issue 14's second cut the truncation tolerance is trtol 1.5 in
+the decks without XSPICE devices and 3 in the cal bench, each within 2 MHz of trtol 1 at the
+frequencies its bench reads (1.15 MHz at the band's top, 2.955 GHz; 1.84 MHz in the cal
+bench) and every device voltage within 0.2 mV (design notes, "The sign-off's cost (issue
+14)").
 
 The project's own rows (the design review's findings; limits are the design's budgets):
 

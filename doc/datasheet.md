@@ -47,7 +47,7 @@ band_cal (logic/rtl/band_cal.sv, placed beside the macro):
 |---|---|---|
 | asleep | leakage only; the reference gated off, code 1000 held | 4.37 uA at ff_hot, VTUNE mid (4.62 at VTUNE 0, 4.35 at VDD; limit 5) |
 | waking | bias lines, the tail's precharge, the start-up stage at full gain, the limiter's soft start (its integrator starts at ~0.6 VDD and holds part of the tail current, released as the envelope grows) | tail current at 90% 10.8 (ff_hot) to 20.7 ns (ss_hot) after WAKE; envelope within 1 dB 16.7 (ff_hot) to 31.3 ns (ss_hot) at code 1000; the varactor's frequency within ~1 MHz 40 to 50 ns after WAKE (its bias line's kick on the gates) |
-| calibrating | band_cal's binary search, four 160 ns gates of div4; each code change make-before-break in the bank (its bits close ~1.5 ns and open ~2.4 ns after the code at ff_hot) | done 885 ns after the last WAKE rise at every corner (cal bench); at most 23 ref cycles, 920 ns, over the fsm bench's WAKE phases |
+| calibrating | band_cal's binary search, four 160 ns gates of div4; each code change make-before-break in the bank (its bits close ~1.6 ns and open ~2.6 ns after the code at ff_hot) | done 885 ns after the last WAKE rise at every corner (cal bench); at most 23 ref cycles, 920 ns, over the fsm bench's WAKE phases |
 | running | class-C oscillation at the calibrated code, amplitude held by the limiter at ~0.38 VDD | 8.98 mW at tt; 6.87 (ss_hot) to 10.91 mW (ff_hot) |
 | duty-cycled | 20 us awake per 1 ms (2%), start-up included: the model's 1,000 wakes | 147.0 uA mean at tt; 124.0 (ss_hot) to 167.4 uA (ff_hot) |
 
@@ -77,11 +77,14 @@ where it is worst.
 | stretch: start-up | <= 20 ns | 31.25 ns | missed, 11.3 ns over | ss_hot |
 | stretch: VBIAS noise at 1 MHz (.noise, an estimate) | <= 0.409 nV/rtHz | 21.3 nV/rtHz | missed, 34.3 dB over | ff_hot |
 
-Every oscillating bench, the cal bench included, runs at steps of at most 10 ps, reltol 1e-4
-and trtol 1, under the trapezoidal rule since issue 14: at tt it reads code 1000 at 2366.4
-MHz against 2368.3 MHz at 2 ps steps (gear at 10 ps read 2363.8), the device voltages within
-0.5 mV (design notes, "The integration method (issue 14)"); the cal bench's first gate reads
-the startup bench's frequency within 0.3 MHz at every corner.
+Every oscillating bench, the cal bench included, runs at steps of at most 10 ps and reltol
+1e-4 under the trapezoidal rule since issue 14 (at tt and trtol 1 it read code 1000 at
+2366.4 MHz against 2368.3 MHz at 2 ps steps, gear at 10 ps 2363.8; design notes, "The
+integration method (issue 14)"). The truncation tolerance is trtol 1.5 in the decks without
+XSPICE devices and 3 in the cal bench, each within 2 MHz of trtol 1 at the frequencies its
+bench reads (1.15 MHz at 2.955 GHz; 1.84 MHz in the cal bench) and every device voltage
+within 0.2 mV (design notes, "The sign-off's cost (issue 14)"); the cal bench's first gate
+reads ~1 MHz under the startup bench's frequency.
 
 The project's own rows (the design review's findings; limits are the design's budgets):
 

@@ -1400,6 +1400,61 @@ nothing: failure 63). Three cuts, each with its runs:
    (ss_hot 0.4188 at 250-290 ns against 0.4187 at 370-410). The model bench's transistor
    start-up is the same deck (benches/model.py, model/plot_model.py: T_END 300 ns).
 
+The clean-clone CI run of 2d81ade (these three cuts; `.ci/run`, empty HOME, 8 cores,
+2026-12-24 05:23 to 06:16 UTC): exit 0, `make test` 3141 s (52.4 minutes), pilot_wake SIGNOFF
+OPEN 39 of 42 as before (bias_ibt, window_amplitude, hop_device_voltage), faults 5 of 5,
+the drawn leaves SIGNOFF PASS. Every core was busy from the first minute to the last (the
+runs' start and end times: 8 at once throughout), so the wall time is the CPU time over 8.
+CPU time per bench (minutes of one core, a run's time from its run.sp to its log):
+
+| bench | runs | CI of 97984c0 | CI of 2d81ade |
+|---|---|---|---|
+| cal | 14 | 194.6 | 217.2 (longest 17.1, tt seed 10) |
+| window | 38 | 75.8 | 60.3 |
+| tune | 19 | 33.5 | 30.2 |
+| model (command) | 4 | 29.1 | 23.3 |
+| band | 4 | 13.5 | 14.7 |
+| hop_dev | 8 | 20.5 | 14.6 |
+| hop | 4 | 16.6 | 14.5 |
+| loop | 4 | 14.5 | 12.4 |
+| startup | 4 | 19.1 | 11.6 |
+| the rest | | ~6 | ~6 |
+| all | | ~424 | ~409 |
+
+The same benches took more time a run than the cuts predict: the band bench, whose 310 ns
+run is unchanged but for the bank and trtol 1.5 (-28% at equal load, above), took 14.7
+against 13.5 core-minutes, and the cal bench, at trtol 1 in both runs, 217 against 195. The
+machine gave each of eight runs less than it did three hours before; the cuts are measured
+against each other at equal load (above), and the wall time against 45 minutes on this
+machine as it is. So the cal bench, 53% of the whole, is cut too:
+
+4. *The cal bench at trtol 3, its timeline 30 ns earlier.* ngspice holds trtol at 1 in a
+   deck with XSPICE devices unless the control variable xtrtol says otherwise
+   (`set xtrtol=3` with `.option trtol=3`; it takes an integer). Runs of the CI run's cal
+   deck at tt and ff_hot with trtol edited (06:19-06:31 UTC, four at once):
+
+   | corner | trtol | code | freq_error_mhz | f_gate_mhz | vdev_tank_max_v | time points |
+   |---|---|---|---|---|---|---|
+   | tt | 1 (CI) | 7 | -21.545 | 2364.53 | 1.4386 | 156,209 |
+   | | 2 | 6 | +9.777 | 2363.44 (-1.09) | 1.4395 | 127,430 (-18%) |
+   | | 3 | 7 | -23.386 (-1.84) | 2362.84 (-1.69) | 1.4387 | 117,622 (-25%) |
+   | ff_hot | 1 (CI) | 8 | -8.005 | 2432.00 | 1.5747 | 154,034 |
+   | | 2 | 8 | -9.208 (-1.20) | 2430.80 (-1.20) | 1.5748 | 126,029 (-18%) |
+   | | 3 | 8 | -9.710 (-1.71) | 2430.29 (-1.71) | 1.5749 | 118,246 (-23%) |
+
+   At tt the search's last decision is a tie (code 0111's count sits at 96.6 against the
+   threshold of 97; "Cal: the sleep and the end" above): trtol 2 read it 96 and ended on
+   code 6, trtol 3 97 and code 7, as trtol 1 did; the frequency of each gate moves by the
+   step's error alone. Trtol 3 reads the frequencies the bench reports within 2 MHz of
+   trtol 1 (1.84 MHz at the most) and the worst tank device within 0.2 mV, in 75% of the time
+   points; the search's trials stay under ~2.6 GHz. The other benches keep trtol 1.5: at
+   trtol 2 the band bench's code 0 at ff_hot read 2.7880 against 2.7902 GHz (-2.2 MHz; 34,449
+   against 42,619 time points; 06:20 UTC), as the window bench's code 0 at 2.955 GHz did.
+   REFCLK's phase is the bench's to choose: its first edge now comes at 10 ns, just after
+   WAKE at 3.3 ns (band_cal's power-on reset released at 2 ns), so the first gate opens at
+   90 ns and the restarted search's at 210 ns, done at 1010 ns and the run ends at 1131 ns
+   (1161 before), the same timeline 30 ns earlier (benches/cal.sp).
+
 ### Code changes without a gap (issue 14)
 
 Design review RV-12: a code change passed near code 0000. A bit turning off opened with its
@@ -1510,6 +1565,14 @@ codes as code_a and code_b):
     resistors' current (2, 4, 8, 16 um for bits 0-3) and the one before it to its gate
     (2 and 4 um at bits 2 and 3): g falls 5.1-5.3 ns after the code at ss_cold and 2.5-2.7 at
     ff_hot (05:00 UTC), and rises 0.1 ns later than the old bank's.
+65. **The second cut's CI run still took 52.4 minutes.** The bank's 44 devices, trtol 1.5
+    and the 300 ns startup deck cut ~30% off every run but the cal bench's at equal load
+    (design notes, "The sign-off's cost (issue 14)"), but the clean-clone run of 2d81ade
+    (05:23-06:16 UTC) took 3141 s against 3283: each run was slower than the same run three
+    hours before (the band bench 14.7 against 13.5 core-minutes), and the cal bench, at
+    trtol 1 and unchanged but for the bank, took 217 of ~409 core-minutes. Fix: the cal bench
+    at trtol 3 (ngspice's xtrtol), within 1.84 MHz and 0.2 mV of trtol 1, in 75% of the time
+    points, and its timeline 30 ns earlier.
 
 **The envelope budget** (rows hop_envelope_peak and hop_envelope_dip, stretch, printed on the
 device-voltage row's runs):
