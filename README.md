@@ -61,9 +61,9 @@ RV-9), with `band_cal_cosim.sv` for ngspice's d_cosim (one input vector
 ## Results
 
 Every row of the specification, with its limit and the worst figure over the corners it is
-judged at, from the clean-clone CI run of commit 97984c0 (`.ci/run` with an empty HOME,
-2026-12-24 02:40 to 03:36 UTC, 8 cores: `make test` took 3283 s, 54.7 minutes, against the
-45 asked; `signoff/pending`: ci_time), unless another run is named. The drawn core
+judged at, from the clean-clone CI run of commit a11217c (`.ci/run` with an empty HOME,
+2026-12-24 06:40 to 07:16 UTC, 8 cores: `make test` took 2140 s, 35.7 minutes, against the
+45 asked; design notes, "The sign-off's cost (issue 14)"), unless another run is named. The drawn core
 (vco_pair and startup, `layout/vco_core.py`) is extracted and simulated in the whole
 circuit; the blocks that the specification does not have drawn (tank, bank, varactor,
 amplitude limiter, bias, CML chain) are simulated from their schematics, which signoff's
@@ -76,17 +76,17 @@ signed off.
 |---|---|---|---|---|
 | start-up to within 1 dB | <= 40 ns | 31.3 ns | ss_hot | met, extracted core |
 | amplitude, diff zero-peak | >= 0.40 V | 0.419 V | ss_hot | met, extracted core |
-| hop: within 5% | <= 30 ns | 10.3 ns | ss_hot | met, extracted core |
-| hop: ripple from hop + 30 ns | < 2% | 0.86% | ss_hot | met, extracted core |
-| frequency after calibration (the other benches' step control) | +-60 MHz | -23.5 MHz | tt (code 7) | met, extracted core |
-| the same, 10 mismatch seeds | +-60 MHz | -26.3 MHz (seed 7) | tt | met, extracted core |
+| hop: within 5% | <= 30 ns | 11.0 ns | ss_hot | met, extracted core |
+| hop: ripple from hop + 30 ns | < 2% | 0.91% | ss_hot | met, extracted core |
+| frequency after calibration | +-60 MHz | -23.4 MHz | tt (code 7) | met, extracted core |
+| the same, 10 mismatch seeds | +-60 MHz | -23.6 MHz (seed 4) | tt | met, extracted core |
 | wake to calibrated | <= 1200 ns | 885 ns | all | met, extracted core |
 | power while oscillating | <= 11 mW | 8.98 mW | tt | met, extracted core |
-| sleep current, reference on | <= 5 uA | 4.37 uA | ff_hot | met, extracted core |
-| band top, code 0 | >= 2.61 GHz | 2.696 GHz | ss_cold | met, extracted core |
-| band bottom, code 15 | <= 2.27 GHz | 2.219 GHz | ff_hot | met, extracted core |
+| sleep current, reference on | <= 5 uA | 4.42 uA | ff_hot | met, extracted core |
+| band top, code 0 | >= 2.61 GHz | 2.700 GHz | ss_cold | met, extracted core |
+| band bottom, code 15 | <= 2.27 GHz | 2.218 GHz | ff_hot | met, extracted core |
 | band-select bench failures | 0 | 0 | - | met |
-| Verilog-A model start-up against the transistors | +-20% | +6.53% | ff_hot | met, extracted core |
+| Verilog-A model start-up against the transistors | +-20% | +6.51% | ff_hot | met, extracted core |
 | counter setup slack at 750 MHz, 5% derate | >= 0 ns | 0.158 ns | slow Liberty | met, routed |
 | counter hold slack, 5% derate | >= 0 ns | 0.104 ns | fast Liberty | met, routed |
 | counter layout: DRC, routing and timing violations | 0 | 0 | both | met, routed |
@@ -106,36 +106,36 @@ The project's own rows (the design review's findings; limits are the design's bu
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
-| conduction angle of a pair device (RV-1) | < 180 deg | 170.7 deg | ss_hot | met, extracted core |
-| fundamental of the pair current over IB (RV-1) | > 1.27 | 1.566 | ss_hot | met, extracted core |
-| reach down: f at 0.1 VDD at the codes that can lie in the search's window (RV-6) | <= 2.400 GHz | 44.1 MHz to spare | tt, code 6 | met |
-| reach up: f at 0.9 VDD at those codes (RV-6) | >= 2.4835 GHz | 11.0 MHz to spare | ss_hot, code 6 | met |
+| conduction angle of a pair device (RV-1) | < 180 deg | 171.0 deg | ss_hot | met, extracted core |
+| fundamental of the pair current over IB (RV-1) | > 1.27 | 1.565 | ss_hot | met, extracted core |
+| reach down: f at 0.1 VDD at the codes that can lie in the search's window (RV-6) | <= 2.400 GHz | 43.0 MHz to spare | tt, code 6 | met |
+| reach up: f at 0.9 VDD at those codes (RV-6) | >= 2.4835 GHz | 12.4 MHz to spare | ss_hot, code 6 | met |
 | the window's codes held: end codes out, anchor code in (RV-14) | in_window 0 / 1 | held | every corner | met |
-| device voltage, whole wake, ff_hot 85/-20 C, codes 0/4/8/15, VTUNE 0/VDD (RV-8) | < 1.6 V | 1.580 V | ff_hot -20 C, code 15, VTUNE VDD | met, extracted core |
-| amplitude, ss_cold/ss_hot, codes 0/8/15, VTUNE 0/VDD (RV-8) | >= 0.40 V | 0.3873 V | ss_cold, code 0, VTUNE 0 | missed at that one point of twelve (RV-11, `signoff/pending`) |
-| wake overshoot at ff_hot (RV-8, printed) | budget 10% | 4.08% | ff_hot -20 C, code 0, VTUNE VDD | printed |
-| device voltage over the whole calibration (RV-8, RV-12) | < 1.6 V | 1.5755 V | ff_hot | met, extracted core |
-| device voltage through code changes, ff_hot 85/-20 C, VTUNE VDD (RV-12) | < 1.6 V | 1.602 V | 1111 -> 0000, 85 C | missed at that one point of eight (1.569 to 1.596 V elsewhere; `signoff/pending`) |
-| envelope through those code changes: peak / dip (RV-12, printed) | budgets +5% / 35% | +17.1% / 54.7% | 1111 <-> 0000 | printed (the one-code hops: +0.4 to +6.3%, 20.9 to 34.9%) |
-| the bank's steps, DNL (RV-12) | <= 0.5 LSB | 0.42 LSB | ff_hot | met |
-| sleep current with VTUNE at 0 and VDD (RV-14) | <= 5 uA | 4.62 uA | ff_hot, VTUNE 0 | met |
-| amplitude, 10 mismatch seeds (RV-2) | >= 0.40 V | 0.404 V (seed 1; mean 0.419 V, sigma 9.6 mV) | ss_cold | met, extracted core |
+| device voltage, whole wake, ff_hot 85/-20 C, codes 0/4/8/15, VTUNE 0/VDD (RV-8) | < 1.6 V | 1.5805 V | ff_hot -20 C, code 15, VTUNE VDD | met, extracted core |
+| amplitude, ss_cold/ss_hot, codes 0/8/15, VTUNE 0/VDD (RV-8) | >= 0.40 V | 0.3878 V | ss_cold, code 0, VTUNE 0 | missed at that one point of twelve (RV-11, `signoff/pending`) |
+| wake overshoot at ff_hot (RV-8, printed) | budget 10% | 4.07% | ff_hot -20 C, code 0, VTUNE VDD | printed |
+| device voltage over the whole calibration (RV-8, RV-12) | < 1.6 V | 1.5749 V | ff_hot | met, extracted core |
+| device voltage through code changes, ff_hot 85/-20 C, VTUNE VDD (RV-12) | < 1.6 V | 1.6012 V | 1111 -> 0000, 85 C | missed at that one point of eight (1.5695 to 1.585 V elsewhere; `signoff/pending`) |
+| envelope through those code changes: peak / dip (RV-12, printed) | budgets +5% / 35% | +17.1% / 51.8% | 1111 <-> 0000 | printed (the one-code hops: +0.4 to +6.5%, 16.3 to 34.5%) |
+| the bank's steps, DNL (RV-12) | <= 0.5 LSB | 0.44 LSB | ff_hot | met |
+| sleep current with VTUNE at 0 and VDD (RV-14) | <= 5 uA | 4.66 uA | ff_hot, VTUNE 0 | met |
+| amplitude, 10 mismatch seeds (RV-2) | >= 0.40 V | 0.413 V (seed 1; mean 0.423 V, sigma 6.8 mV) | ss_cold | met, extracted core |
 | ibt at code 1000, corners / 10 seeds (RV-2) | 208.05 to 229.95 uA | 205.9 (ss_cold) / 208.7 uA (seed 8) | - | corners missed (`signoff/pending`); seeds met |
 | bias loop phase margin, two-pole fit (RV-3, an estimate) | >= 60 deg | 90 deg (first order, no second pole found) | all | met, extracted core: 63% in 8.6 (ff_hot) to 15.0 ns (ss_hot), UGB 10.8 to 18.3 MHz |
 | divider leaves its balanced point, 10 seeds (RV-5) | <= 20 ns | 2.86 ns | tt, seed 5 | met |
 | band-select reset test failures (DR-3, RV-9) | 0 | 0 | - | met |
 | IB/ibt over VCM, the core's loss, the stage's transition (drawn leaves alone) | - | as in issue 7 (the leaves unchanged) | - | met: signoff/vco_pair.toml and signoff/startup.toml SIGNOFF PASS (DRC, LVS, extraction, 6 rows, 2 faults) |
 
-Calibration ends on code 7 at tt (-23.5 MHz), 5 at ss_cold (+5.0) and ss_hot (+7.9) and 8 at
-ff_hot (-9.0); the ten seeds on 7 (eight) or 6 (two), -26.3 to +11.0 MHz. The search counts
+Calibration ends on code 7 at tt (-23.4 MHz), 5 at ss_cold (+6.1) and ss_hot (+8.8) and 8 at
+ff_hot (-9.7); the ten seeds on 7 (five) or 6 (five), -23.6 to +11.0 MHz. The search counts
 each gate's frequency in whole div4 periods, so it ends 40 MHz under to 25 MHz over the
 2.44 GHz target by design; at tt code 0111's count sits at 96.6 against the keep threshold of
-97, and the restarted search's new timing reads it 97 (the run of fc51448 read 96 and ended
-on code 6, +7.8 MHz: design notes, "The sign-off's cost (issue 14)"). The tuning curves at
-the codes the tune rows run and the amplitude window over the codes are in the datasheet
-(doc/tuning_tt.png, doc/window.png). Supply pushing at mid-scale: -302 to -530 MHz/V at
-those codes; the tuning gain is a step (485 to 796 MHz/V at its peak, near zero at 0.1 and
-0.9 VDD: `signoff/pending`, RV-13).
+97, and the gate's phase decides it (this run read 97 and ended on code 7; the cal bench at
+trtol 2 read 96 and ended on code 6, +9.8 MHz: design notes, "The sign-off's cost (issue
+14)"). The tuning curves at the codes the tune rows run and the amplitude window over the
+codes are in the datasheet (doc/tuning_tt.png, doc/window.png). Supply pushing at
+mid-scale: -301 to -534 MHz/V at those codes; the tuning gain is a step (486 to 798 MHz/V
+at its peak, near zero at 0.1 and 0.9 VDD: `signoff/pending`, RV-13).
 
 ![start-up at the four corners](doc/startup_corners.png)
 
@@ -192,8 +192,10 @@ corner the codes that can lie in the search's window and one either side), the w
 amplitude and the wake's overshoot), the hop and hop_dev benches (code changes: device
 voltages and the envelope's peak and dip) and the bank's AC bench (its steps), and it plants
 five faults (`tests/faults/`: the bank's MSB short of units, caught by the bank's AC row,
-and four slips in band_cal, one of them rst_n left out of the ref domain). `make test` takes
-~55 minutes on 8 cores (the design notes give each bench's CPU time). `signoff/vco_pair.toml` and `signoff/startup.toml` (kind analog)
+and four slips in band_cal, one of them rst_n left out of the ref domain). `make test` took
+35.7 minutes on 8 cores in the run above, ~270 minutes of one core (the design notes give
+each bench's CPU time, and how much the same run's time moved between runs on this
+machine). `signoff/vco_pair.toml` and `signoff/startup.toml` (kind analog)
 run DRC, LVS and extraction of each drawn leaf, its rows on the leaf alone, and a planted
 fault each.
 

@@ -1365,7 +1365,12 @@ nothing: failure 63). Three cuts, each with its runs:
    0 (the merged switch's even fingers share their inner diffusions, so less junction), which
    lifts code 0 by ~4.5 MHz and bit 3's step to 1.44 LSB at ff_hot: bank_dnl 0.440 LSB against
    0.5. The same 120 ns startup deck at tt, both banks run at once on the same load: 82.6 s
-   old, 67.3 s new (-18.5%, 15,691 and 15,704 time points).
+   old, 67.3 s new (-18.5%, 15,691 and 15,704 time points). The mismatch runs take their
+   draws in the netlist's order, so 35 fewer devices move the draws of every device after
+   the bank: the ten seeds' amplitude at ss_cold reads 0.4129 to 0.4332 V (mean 0.4233 V,
+   sigma 6.8 mV, mean less 3 sigma 0.403 V) against 0.404 to 0.431 V (mean 0.419 V, sigma
+   9.6 mV, 0.390 V) in the run of 97984c0, the cal seeds -23.6 to +11.0 MHz against -26.3 to
+   +11.0 (clean-clone CI run of a11217c): a different sample of ten, not a better margin.
 2. *trtol 1.5 in the decks without XSPICE devices* (startup, window, hop, hop_dev, loop, tune,
    band; the model bench's transistor start-up is the startup deck). The architecture's step
    control (Benches) may change where a recorded run reads the same frequency within 2 MHz
@@ -1454,6 +1459,36 @@ machine as it is. So the cal bench, 53% of the whole, is cut too:
    WAKE at 3.3 ns (band_cal's power-on reset released at 2 ns), so the first gate opens at
    90 ns and the restarted search's at 210 ns, done at 1010 ns and the run ends at 1131 ns
    (1161 before), the same timeline 30 ns earlier (benches/cal.sp).
+
+The clean-clone CI run of a11217c (the four cuts; `.ci/run`, empty HOME, 8 cores, 2026-12-24
+06:40 to 07:16 UTC): exit 0, **`make test` 2140 s (35.7 minutes) on 8 cores**, `signoff run`
+of pilot_wake 2063 s of it; SIGNOFF OPEN 39 of 42 (bias_ibt 205.9 uA, window_amplitude
+0.3878 V, hop_device_voltage 1.6012 V, as before), faults 5 of 5, the drawn leaves SIGNOFF
+PASS; every figure of the cal bench as the runs of item 4 gave it (tt code 7, -23.386 MHz;
+ff_hot code 8, -9.71 MHz, 1.5749 V). CPU time per bench:
+
+| bench | runs | core-minutes | longest run |
+|---|---|---|---|
+| cal | 14 | 105.7 | 8.3 min (tt) |
+| window | 38 | 51.7 | 1.8 min |
+| tune | 19 | 27.1 | 1.7 min |
+| model (command) | 4 | 18.7 | 4.9 min |
+| hop | 4 | 14.3 | 4.0 min |
+| startup | 4 | 12.2 | 3.4 min |
+| hop_dev | 8 | 12.1 | 1.6 min |
+| loop | 4 | 11.5 | 3.1 min |
+| band | 4 | 9.7 | 2.7 min |
+| flow (command, 2 threads), divider, blk_bias, noise, bank_ac, sleep, fsm, reset | | ~6 | |
+| all | | ~270 | |
+
+The machine's speed moved between the runs, and not evenly over a run: the benches whose
+circuit and step control did not change between the runs of 2d81ade and a11217c took 0.95 (startup),
+1.01 (hop), 1.08 (loop), 1.17 (window) and 1.52 (band) times as long in the first as in the
+second; the cal bench's runs took 8.3 min each here against the ~11.3 that trtol 3 and the
+shorter timeline alone predict from that run. So ~270 core-minutes is this run's figure, not
+a bound, and the wall time moves with the machine by tens of percent: this run's 35.7 minutes
+leave 9.3 (26%) of the 45. `make test` within 45 minutes on 8 cores is met in this run;
+ci_time is out of `signoff/pending`.
 
 ### Code changes without a gap (issue 14)
 

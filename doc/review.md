@@ -38,7 +38,7 @@ States: **closed** (the test or run exists and passes; 'with the extracted core'
 | id | finding | test or run that closes it | state |
 |---|---|---|---|
 | RV-1 | The pair runs class-B, not class-C (200 deg of conduction, fundamental 1.36 IB) | the startup bench prints `conduction_deg` and `i1_over_ib` from the pair's own drain currents (sense copies driven by the pair's nets, which survive extraction); rows conduction_angle (under 180 deg) and class_c_current (over 4/pi = 1.27) at every corner. The cause was the tank's common mode resonating near 2 f0 (design notes, failure 20): the bank's fixed MIM now goes to vss; the pair is 360 um with CB 3.2 pF, IB 2.5 mA at tt | closed with the extracted core: 156.9 to 168.5 deg (ss_hot the widest, 11.5 deg under 180), i1/IB 1.57 to 1.63; power 8.36 mW at tt (9.33 before) |
-| RV-2 | IB spreads 2.9 to 4.2 mA; the tank peaks at the model cards' 1.6 V at ff_hot; no mismatch run looks at amplitude | a low-voltage cascoded tail mirror (rows tail_ratio_low_vcm and tail_ratio_high_vcm on the drawn vco_pair alone, VCM 0.30 and 0.45 V); the bias block's ibt over the corners and under mismatch (rows bias_ibt, bias_ibt_mismatch); the startup bench prints `vdev_max_v` over its last 100 ns, row device_voltage at ff_hot with VTUNE at 0 and VDD, at 85 and -20 C; row amplitude_mismatch (ten seeds at ss_cold); the cal bench prints the highest tank node over the whole calibration, row device_voltage_cal at ff_hot | IB/ibt closed: 12.26 to 12.75 over VCM at every corner (drawn leaf); ibt 196.2 to 207.1 uA, sigma 1.8%; device_voltage met with 1.8 mV to spare (1.5982 V, ff_hot, VTUNE at VDD); amplitude_mismatch met (0.425 to 0.467 V, every seed; sigma 13.3 mV), though the mean less three sigma, 0.3993 V, is 0.7 mV under 0.40 V (pending: amplitude_3sigma); device_voltage_cal open: 1.6266 V at ff_hot, from the start-up overshoot and the search's higher-frequency codes (pending, with the fix direction) |
+| RV-2 | IB spreads 2.9 to 4.2 mA; the tank peaks at the model cards' 1.6 V at ff_hot; no mismatch run looks at amplitude | a low-voltage cascoded tail mirror (rows tail_ratio_low_vcm and tail_ratio_high_vcm on the drawn vco_pair alone, VCM 0.30 and 0.45 V); the bias block's ibt over the corners and under mismatch (rows bias_ibt, bias_ibt_mismatch); the startup bench prints `vdev_max_v` over its last 100 ns, row device_voltage at ff_hot with VTUNE at 0 and VDD, at 85 and -20 C; row amplitude_mismatch (ten seeds at ss_cold); the cal bench prints the highest tank node over the whole calibration, row device_voltage_cal at ff_hot | IB/ibt closed: 12.26 to 12.75 over VCM at every corner (drawn leaf); ibt 196.2 to 207.1 uA, sigma 1.8%; device_voltage met with 1.8 mV to spare (1.5982 V, ff_hot, VTUNE at VDD); amplitude_mismatch met (0.425 to 0.467 V, every seed; sigma 13.3 mV), though the mean less three sigma, 0.3993 V, is 0.7 mV under 0.40 V (then pending as amplitude_3sigma; RV-11 carries it now: 0.403 V in the clean-clone CI run of a11217c); device_voltage_cal open: 1.6266 V at ff_hot, from the start-up overshoot and the search's higher-frequency codes (pending, with the fix direction) |
 | RV-3 | The bias loop is slower than its comments, and unmeasured | `benches/loop.sp`: 10 uA into vbias while oscillating, at every corner; the post script prints the 63% time, the overshoot, a two-pole fit's unity-gain frequency, phase margin and node capacitance (`meas/loop.py`, with `tests/test_loop.py`); row loop_phase_margin (at least 60 deg); the comments in startup.sp and the wake-path budget carry the measured capacitance | closed with the extracted core: first order at every corner, no overshoot (at most 0.03%), the fit's phase-margin estimate 90 deg (it finds no second pole); 63% time 8.7 to 14.8 ns, UGB 10.9 to 18.1 MHz, 6.2 to 7.7 pF on vbias (not the first cut's 2 pF) |
 | RV-4 | Power-down does not gate the reference: the benches do | a transmission gate driven by WAKE in series with IREF in `bias.sp`; every bench's reference stays on, with a ~0.2 V compliance and 0.2 pF of line, from a supply of its own (`benches/harness.sp`, one include for the supply, reference, macro, loads, kick and the divider's offset); the sleep bench prints the reference's own leakage into the gate; sleep_current row at ff_hot | closed: 3.30 uA asleep at ff_hot against 5 with the reference on (2.31 uA with the first cut's core and an ideal reference switched by the bench); the reference delivers 38 nA into the open gate asleep (its own supply, not counted) |
 | RV-5 | A simulation crutch and stale figures in product cells | the prescaler latch's loads are equal again; the benches state a 6 mV divider offset beside the tank's kick (`benches/harness.sp`); `benches/divider.sp` (no stated offset) runs ten mismatch seeds, row divider_starts; the comments in vco_pair.sp, startup.sp and bias.sp say what the netlist and the runs show | closed: the divider leaves its balanced point on its own mismatch within 2.9 ns at every seed; the hop, startup and cal rows are met with the symmetric latch (cal at tt read the same figures with and without the stated offset, design notes, failure 29) |
@@ -53,7 +53,7 @@ line), and their rows are judged again in the run named here (README, datasheet)
 | id | finding | test or run that closes it | state |
 |---|---|---|---|
 | RV-6 | After calibration the PLL could pull the frequency down only ~10 MHz: the varactor's C-V step sat at VTUNE ~ VDD - VT | `cells/varactor.sp`: pMOS varactors, gates AC-coupled from the tank (3.2 pF) and biased from VTUNE (2 kohm), channel and n-well on a bias line VDD/2 + VSG from a pMOS follower on a divider, so the step sits at mid-scale at every corner; the tune bench (`benches/tune.sp`, one code a run, all 16 codes at every corner) prints f at 0.1, 0.5 and 0.9 VDD, the gain's max and min over 0.1-0.9 VDD and the supply pushing at mid-scale; rows reach_down and reach_up judge the codes whose own mid-scale frequency lies in 2.39-2.475 GHz | closed: at every corner the search's codes (two each: 6 and 7 at tt, 5 and 6 at ss_cold and ss_hot, 8 and 9 at ff_hot) reach 2.400 GHz at 0.1 VDD with 43.2 to 111.7 MHz to spare and 2.4835 GHz at 0.9 VDD with 9.4 (ss_hot, code 6) to 83.5 MHz; gain 500 to 710 MHz/V at mid-scale, near zero at the ends (a step: `signoff/pending`, tuning_gain_spread); pushing -223 to -620 MHz/V |
-| RV-7 | The cal bench's tank ran 25 MHz slow (20 ps steps, reltol 1e-3) | the cal bench at the other benches' step control (10 ps, reltol 1e-4, trtol 1), bought back by a run that ends at 1.21 us and fewer saved nodes; it prints f_gate_mhz, code 1000's frequency in its first gate, against the startup bench's freq_ghz; a step-refinement run of the startup deck (design notes, failure 37) | closed: at every corner the cal bench's first gate reads the startup bench's frequency within 0.4 MHz (tt 2363.5 against 2363.8 MHz; design notes); the step-refinement run puts both 4.6 MHz (0.19%) under a 2 ps step; calibration at the new step control: codes 6 / 5 / 5 / 8 at tt / ss_cold / ss_hot / ff_hot, -8.7 to +7.8 MHz (the CI run of fc51448, re-read: design notes, failure 58) |
+| RV-7 | The cal bench's tank ran 25 MHz slow (20 ps steps, reltol 1e-3) | the cal bench at the other benches' step control (10 ps, reltol 1e-4, trtol 1), bought back by a run that ends at 1.21 us and fewer saved nodes; it prints f_gate_mhz, code 1000's frequency in its first gate, against the startup bench's freq_ghz; a step-refinement run of the startup deck (design notes, failure 37) | closed: at every corner the cal bench's first gate reads the startup bench's frequency within 0.4 MHz (tt 2363.5 against 2363.8 MHz; design notes); the step-refinement run puts both 4.6 MHz (0.19%) under a 2 ps step; calibration at the new step control: codes 6 / 5 / 5 / 8 at tt / ss_cold / ss_hot / ff_hot, -8.7 to +7.8 MHz (the CI run of fc51448, re-read: design notes, failure 58); since issue 14's second cut the cal bench runs at trtol 3 and the decks without XSPICE devices at 1.5 (each within 2 MHz of trtol 1 at the frequencies its bench reads): its first gate reads 0.4 to 1.2 MHz under the startup bench's frequency (clean-clone CI run of a11217c; design notes, "The sign-off's cost (issue 14)") |
 | RV-8 | In use the tank nodes passed 1.6 V: the amplitude was not held over codes, VTUNE and the wake | the tail line keyed to the code (`cells/bias.sp`: 155 uA + 8 uA a code) and an amplitude limiter (`cells/amp_ctl.sp`: a rectifying pair against a threshold of 0.149 VDD from matched rsil, integrating and proportional sinks on the tail line, a soft start at WAKE); the window bench (`benches/window.sp`, 160 ns wakes): rows window_device_voltage (ff_hot at 85 and -20 C, VTUNE 0 and VDD, codes 0, 4, 8, 15, every tank device over the whole run), window_amplitude (ss_cold and ss_hot, codes 0, 8, 15, VTUNE either end), wake_overshoot (printed, budget 10%), amplitude_mismatch (ten seeds at ss_cold); device_voltage_cal over every tank device | open: the window rows hold at ff_hot (every tank device under 1.6 V over the whole run: 1.585 V at worst, code 15, VTUNE VDD, -20 C; overshoot 4.9% at worst) and at eleven of twelve slow-corner points (0.404 to 0.438 V), but ss_cold at code 0, VTUNE 0 reads 0.3865 V (window_amplitude, `signoff/pending`); the tank node itself stays under 1.6 V in every state run (1.574 V at ff_hot on the startup bench, the whole run), but over the whole calibration an off bank switch's drain reaches 1.658 V at ff_hot at the search's code changes (device_voltage_cal; met since issue 14's make-before-break bank, 1.5755 V in the clean-clone CI run of 97984c0: RV-12) |
 | RV-9 | band_cal had no power-on reset | `rst_n` (asynchronous, active low) into both domains' reset synchronisers, through the d_cosim wrapper's input vector, the benches and the flow; the reset test's power-on lanes start every register at random 0/1 (fixed seeds) with WAKE high and pulse rst_n 388 times; fault rstn_not_in_ref | closed: the reset test's power-on lanes, 0 failures over 4 power-ups, 388 resets, 37,140 checks held in reset and 108 searches (CI run of fc51448); rstn_not_in_ref gives 63,253 failures on a scratch copy (caught in sign-off in sign-off); the flow closes with rst_n as an asynchronous input (setup 0.158 ns, hold 0.104 ns) |
 
@@ -69,10 +69,10 @@ failing cases.
 | id | finding | test or run that closes it | state |
 |---|---|---|---|
 | RV-10 | The limiter's soft start takes the gain away at WAKE: the kick decays ~2000-fold before the pair has net gain, and the start-up grows from a residue the netlist does not state | the startup and window benches print the envelope's least value after WAKE against the kick's and fail a run under half of it; the 20 ns stretch row met again at every corner (the issue of the amplitude control) | open, not built (`signoff/pending`: RV-10, startup_stretch): start-up 23.0 ns at tt and 31.3 ns at ss_hot (stretch 20 ns); the envelope 0.50 uV at 18.9 ns at tt in the review's run |
-| RV-11 | A threshold in proportion to VDD cannot hold the window: ~+-4% left for ~+-5% of corners and codes and ~+-8% of 3-sigma mismatch | the window's amplitude rows at 1.08 V at every process (ss and ff, -20 and 85 C), codes 0, 8, 15, VTUNE 0 and VDD, read at steady state; the ten seeds' mean less 3 sigma against 0.40 V (the issue of the amplitude control) | open, not built (`signoff/pending`: RV-11, window_amplitude, bias_ibt, amplitude_3sigma): ss_cold code 0 VTUNE 0 0.3873 V; ten seeds at ss_cold each >= 0.4042 V, mean less 3 sigma 0.390 V; fast silicon at 1.08 V, -20 C, code 0, VTUNE 0 0.3936 V in the review's run (no row runs it yet) |
-| RV-12 | A code change passes through code 0000: at the fast corner the bank's switch drains and the tank pass 1.6 V, and the envelope collapses | make-before-break in `cells/cap_bank.sp`: grounded pull-downs on each bit's switch nodes, the switch gate delayed to rise after the nodes are down and to fall later than it rises, the bias resistors on the gate's complement (design notes, "Code changes without a gap (issue 14)"); the hop bench judges every tank device and prints the envelope's peak and dip; the short hop deck `benches/hop_dev.sp` at ff_hot, 85 and -20 C, VTUNE VDD, on 0111 <-> 1000, 0011 <-> 0100, 1000 <-> 0100 and 0000 <-> 1111 (rows hop_device_voltage, hop_envelope_peak, hop_envelope_dip); device_voltage_cal over the whole calibration; the bank's own AC row bank_dnl | closed but one point: device_voltage_cal met (1.5755 V at ff_hot, 1.6584 V before; the bank's own devices 1.53 to 1.58 V against 1.653 to 1.680 V), seven of the eight hop points under 1.6 V (1.569 to 1.596 V), bank_dnl 0.42 LSB at worst; open at 1111 -> 0000, 85 C: 1.602 V, the envelope regrowing at code 0 faster than the limiter holds it, out of reach in the bank and the tail line after five recorded attempts (`signoff/pending`: hop_device_voltage; the limiter's speed is RV-10's); the envelope's dip 54.7% and peak +17.1% at that step (stretch, `signoff/pending`) |
+| RV-11 | A threshold in proportion to VDD cannot hold the window: ~+-4% left for ~+-5% of corners and codes and ~+-8% of 3-sigma mismatch | the window's amplitude rows at 1.08 V at every process (ss and ff, -20 and 85 C), codes 0, 8, 15, VTUNE 0 and VDD, read at steady state; the ten seeds' mean less 3 sigma against 0.40 V (the issue of the amplitude control) | open, not built (`signoff/pending`: RV-11, window_amplitude, bias_ibt): ss_cold code 0 VTUNE 0 0.3878 V (clean-clone CI run of a11217c); ten seeds at ss_cold each >= 0.4129 V, mean less 3 sigma 0.403 V in that run (0.4042 V and 0.390 V before issue 14's second cut: the seeds' draws moved with the bank's device count, not the design's margin); fast silicon at 1.08 V, -20 C, code 0, VTUNE 0 0.3936 V in the review's run (no row runs it yet) |
+| RV-12 | A code change passes through code 0000: at the fast corner the bank's switch drains and the tank pass 1.6 V, and the envelope collapses | make-before-break in `cells/cap_bank.sp`: grounded pull-downs on each bit's switch nodes, the switch gate delayed to rise after the nodes are down and to fall later than it rises, the bias resistors on the gate's complement (design notes, "Code changes without a gap (issue 14)"); the hop bench judges every tank device and prints the envelope's peak and dip; the short hop deck `benches/hop_dev.sp` at ff_hot, 85 and -20 C, VTUNE VDD, on 0111 <-> 1000, 0011 <-> 0100, 1000 <-> 0100 and 0000 <-> 1111 (rows hop_device_voltage, hop_envelope_peak, hop_envelope_dip); device_voltage_cal over the whole calibration; the bank's own AC row bank_dnl | closed but one point (clean-clone CI run of a11217c, the 44-device bank of issue 14's second cut): device_voltage_cal met (1.5749 V at ff_hot, 1.6584 V before; the bank's own devices 1.53 to 1.58 V against 1.653 to 1.680 V), seven of the eight hop points under 1.6 V (1.5695 to 1.585 V), bank_dnl 0.44 LSB at worst; open at 1111 -> 0000, 85 C: 1.6012 V, the envelope regrowing at code 0 faster than the limiter holds it, out of reach in the bank and the tail line after seven recorded attempts (`signoff/pending`: hop_device_voltage; the limiter's speed is RV-10's, and issue 15's rows judge the hop rows again); the envelope's dip 51.8% and peak +17.1% at that step (stretch, `signoff/pending`) |
 | RV-13 | The varactor's bias line and the supply frequency-modulate the VCO; the tuning gain changes 25-fold and turns negative | the tune bench's gain max/min over 0.1-0.9 VDD and its least value over 0-VDD (> 0), the pushing; a .noise of the varactor's bias line with its phase-noise share at 100 kHz and 1 MHz; the VTUNE pin's current asleep (the issue of the tuning line and the phase noise) | open, not built (`signoff/pending`: RV-13, tuning_gain_spread): gain 485 to 796 MHz/V at its peak and -6 to -35 MHz/V near 0.9 VDD, pushing -302 to -530 MHz/V (the tune rows' codes); the VTUNE pin asleep at VTUNE 0 sources 0.27 uA (the sleep bench now prints it); vb 8.4 nV/rtHz at 1 MHz in the review's run |
-| RV-14 | The benches still judged easy states, and the sign-off did not fit its time | the sleep bench at VTUNE 0 and VDD (row sleep_current_vtune, ff_hot); hops for device voltage (RV-12's rows); the sign-off's cost: the tune bench at each corner's in-window codes with end and anchor rows, the bank's planted fault on a short AC row, the cal bench's restarted search placed as early as the logic allows, the hop bench at 360 ns, the trapezoidal rule under the same step control; each bench's runs and CPU time in the design notes ("The sign-off's cost (issue 14)", "The integration method (issue 14)") | partly closed: sleep 4.62 uA at VTUNE 0 and 4.35 uA at VDD (limit 5); device voltage through hops (RV-12); `make test` 54.7 minutes on 8 cores (424 core-minutes) against 45, missed (`signoff/pending`: ci_time; the cal bench's 14 runs take 195); the amplitude at a process-fast, supply-low point is RV-11's |
+| RV-14 | The benches still judged easy states, and the sign-off did not fit its time | the sleep bench at VTUNE 0 and VDD (row sleep_current_vtune, ff_hot); hops for device voltage (RV-12's rows); the sign-off's cost: the tune bench at each corner's in-window codes with end and anchor rows, the bank's planted fault on a short AC row, the cal bench's restarted search placed as early as the logic allows (and REFCLK's phase so that its first gate opens 30 ns sooner), the hop bench at 360 ns, the startup deck at 300 ns, the trapezoidal rule, the bank in 44 MOS instead of 79 (each MOS costs a whole-circuit run about the same), trtol 1.5 in the decks without XSPICE devices and 3 in the cal bench, each within 2 MHz and 0.2 mV of trtol 1 at the frequencies its bench reads; each bench's runs and CPU time in the design notes ("The sign-off's cost (issue 14)", "The integration method (issue 14)") | closed: sleep 4.66 uA at VTUNE 0 and 4.39 uA at VDD (limit 5); device voltage through hops (RV-12); `make test` 35.7 minutes on 8 cores in the clean-clone CI run of a11217c (~270 core-minutes, the cal bench 106 of them; 54.7 minutes in the run of 97984c0); the amplitude at a process-fast, supply-low point is RV-11's |
 
 Faults planted (each a patch in `tests/faults/` whose first lines say it is a deliberate
 test bug; `signoff run` of the configuration that lists it plants it in a copy): on the drawn
