@@ -15,27 +15,30 @@
 *
 * Code changes without a gap (design review RV-12; design notes, "Code changes without a gap
 * (issue 14)"): make-before-break. Each bit has its own driver from its code pin:
-*   pd   the code through an rsil resistor into a MIM (R C ~0.4 ns): the gate of a small
+*   pd   the code through an rsil resistor into a MIM (R C ~0.4 ns; VDD/2 0.26-0.32 ns after the
+*        code at every corner, benches/blk_bank.sp, 2026-12-24 05:00 UTC): the gate of a small
 *        grounded pull-down on each switch node (source at vss, so it conducts with its own
 *        gate, unlike the floating switch whose source is the node). In saturation it is a
-*        current source: it takes the nodes from VDD under VDD/2 in ~1 ns (ff_hot; ~2 ns at
+*        current source: it takes the nodes from VDD under VDD/2 in 1.0 ns (ff_hot; 1.9 ns at
 *        ss_cold) without loading the tank. Its current rises over a few periods of the tank's
 *        common mode (~2.7 GHz), so the ramp does not ring it (benches/blk_bank.sp). An RC,
 *        not a pair of inverters: the edge needs no gain, and a MOS costs a whole-circuit run
 *        as much as a tank device (design notes, "The sign-off's cost (issue 14)").
 *   g    the switch gate: the code through a skewed inverter into a MIM (dl) and three
 *        inverters. dl falls through a weak nMOS (the bit turning on) and rises through a
-*        weaker pMOS (the bit turning off), so g rises ~1.5 ns after the code (ff_hot), when
+*        weaker pMOS (the bit turning off), so g rises ~1.6 ns after the code (ff_hot), when
 *        the pull-downs have taken the nodes to ~0.3-0.4 V (its overlap then kicks a node held
-*        low, and the switch closes at once), and falls ~2.3 ns after it, so a bit turning
-*        off opens only after the bits turning on conduct (timing over the corners:
-*        benches/blk_bank.sp, the bank on a stand-in tank, 0111 <-> 1000). g's rise and fall
+*        low, and the switch closes at once), and falls ~2.6 ns after it, so a bit turning
+*        off opens only after the bits turning on conduct: g up 1.54-1.63 / 1.87-1.90 /
+*        2.72-2.73 ns, down 2.51-2.71 / 3.34-3.51 / 5.14-5.29 ns, a margin of 0.88 / 1.43 /
+*        2.42 ns at ff_hot / tt / ss_cold (benches/blk_bank.sp, the bank on a stand-in tank,
+*        0111 <-> 1000, 05:00 UTC). g's rise and fall
 *        are each set by one device's current into a MIM, as the pull-downs' fall of the
 *        nodes is, so the three track over the corners.
 *   cb   the gate driver's input, the complement of g: the bias resistors' far end, so a
 *        switch node starts back up to VDD (R C ~3-5 ns) only as its switch opens.
 *   The tail line keyed by the code (bias) moves at once and settles in ~2.5 ns: on a step to
-*   less capacitance it leads the bank's opening by ~2.3 ns (ff_hot), so the old code's
+*   less capacitance it leads the bank's opening by ~2.5 ns (ff_hot), so the old code's
 *   larger tail current is not left on the smaller capacitance (design notes, failure 61).
 *
 * Sizing chain (frequency plan: LSB 69 fF diff, bank ~1.04 pF; Q >= 30 at 2.7 GHz):
@@ -70,8 +73,8 @@
 * bit 0: 1 unit(s), a step of 1 x 71 fF diff; driver from code0
 xr0d code0 pd0 vss rsil w=0.5u l=60u b=9 ; pull-down line: ~8 kohm, with its own ~30 fF a side and xq0c an edge of ~0.4 ns, so the pull-downs' current rises over a few common-mode periods
 xq0c pd0 vss cap_cmim w=3u l=3u ; 13 fF: the edge, and it holds pd against the code edge's Miller kick through the pull-downs' gate to drain
-xd0p dl0 code0 vdd vdd sg13_lv_pmos w=0.3u l=0.6u ng=1 ; d_off: dl rises through 54 fF, g falls ~2.3 ns (ff_hot) to ~4.4 ns (ss_cold) after the code
-xd0n dl0 code0 vss vss sg13_lv_nmos w=0.3u l=1.4u ng=1 ; d_on: dl falls through 54 fF, g rises ~1.5 ns (ff_hot) to ~2.5 ns (ss_cold) after the code, on nodes at ~0.3-0.4 V
+xd0p dl0 code0 vdd vdd sg13_lv_pmos w=0.3u l=0.6u ng=1 ; d_off: dl rises through 54 fF, g falls 2.5-2.7 ns (ff_hot) to 5.1-5.3 ns (ss_cold) after the code
+xd0n dl0 code0 vss vss sg13_lv_nmos w=0.3u l=1.4u ng=1 ; d_on: dl falls through 54 fF, g rises 1.5-1.6 ns (ff_hot) to 2.7 ns (ss_cold) after the code, on nodes at ~0.3-0.4 V
 xd0c dl0 vss cap_cmim w=6u l=6u ; 54 fF: sets both delays with xd0p and xd0n
 xe0p e0 dl0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; squares dl's slow edges
 xe0n e0 dl0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; inverter nMOS
@@ -84,7 +87,7 @@ xr0n m0n cb0 vss rsil w=0.5u l=100u b=9 ; matched to xr0p
 xc00p tank_p m0p cap_cmim w=10.5u l=10.5u ; unit CM 165 fF: ~72 fF diff step with the switch's off capacitance
 xc00n tank_n m0n cap_cmim w=10.5u l=10.5u ; matched to xc00p
 xs0 m0p g0 m0n vss sg13_lv_nmos w=44u l=0.13u ng=11 ; the bit's switch, 1 x 44 um: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
-xp0p m0p pd0 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; bit 0's pull-down on its shared node m0p (0.7 um a unit: ~0.35 mA (ff_hot) takes a unit's ~0.4 pC from VDD under 0.1 VDD in 1.7-1.8 ns, ss_cold 3.2-3.3 ns; ~1 fF of junction a unit); off in the off state and in parallel with the on switch, its mismatch plays no part
+xp0p m0p pd0 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; bit 0's pull-down on its shared node m0p (0.7 um a unit: ~0.35 mA (ff_hot) takes a unit's ~0.4 pC from VDD under 0.1 VDD 1.8-1.9 ns after the code, ss_cold 3.1-3.2 ns (05:00 UTC); ~1 fF of junction a unit); off in the off state and in parallel with the on switch, its mismatch plays no part
 xp0n m0n pd0 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ; matched to xp0p
 * bit 1: 2 unit(s), a step of 2 x 71 fF diff; driver from code1
 xr1d code1 pd1 vss rsil w=0.5u l=60u b=9 ; as bit 0: the edge slows with the bit's pull-down gates, as its current grows
@@ -105,7 +108,7 @@ xc10n tank_n m1n cap_cmim w=10.5u l=10.5u ; matched to xc10p
 xc11p tank_p m1p cap_cmim w=10.5u l=10.5u ; unit CM 165 fF: ~72 fF diff step with the switch's off capacitance
 xc11n tank_n m1n cap_cmim w=10.5u l=10.5u ; matched to xc11p
 xs1 m1p g1 m1n vss sg13_lv_nmos w=88u l=0.13u ng=22 ; the bit's switch, 2 x 44 um: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
-xp1p m1p pd1 vss vss sg13_lv_nmos w=1.4u l=0.13u ng=2 ; bit 1's pull-down on its shared node m1p (0.7 um a unit: ~0.35 mA (ff_hot) takes a unit's ~0.4 pC from VDD under 0.1 VDD in 1.7-1.8 ns, ss_cold 3.2-3.3 ns; ~1 fF of junction a unit); off in the off state and in parallel with the on switch, its mismatch plays no part
+xp1p m1p pd1 vss vss sg13_lv_nmos w=1.4u l=0.13u ng=2 ; bit 1's pull-down on its shared node m1p (0.7 um a unit: ~0.35 mA (ff_hot) takes a unit's ~0.4 pC from VDD under 0.1 VDD 1.8-1.9 ns after the code, ss_cold 3.1-3.2 ns (05:00 UTC); ~1 fF of junction a unit); off in the off state and in parallel with the on switch, its mismatch plays no part
 xp1n m1n pd1 vss vss sg13_lv_nmos w=1.4u l=0.13u ng=2 ; matched to xp1p
 * bit 2: 4 unit(s), a step of 4 x 71 fF diff; driver from code2
 xr2d code2 pd2 vss rsil w=0.5u l=60u b=9 ; as bit 0: the edge slows with the bit's pull-down gates, as its current grows
@@ -130,7 +133,7 @@ xc22n tank_n m2n cap_cmim w=10.5u l=10.5u ; matched to xc22p
 xc23p tank_p m2p cap_cmim w=10.5u l=10.5u ; unit CM 165 fF: ~72 fF diff step with the switch's off capacitance
 xc23n tank_n m2n cap_cmim w=10.5u l=10.5u ; matched to xc23p
 xs2 m2p g2 m2n vss sg13_lv_nmos w=176u l=0.13u ng=44 ; the bit's switch, 4 x 44 um: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
-xp2p m2p pd2 vss vss sg13_lv_nmos w=2.8u l=0.13u ng=4 ; bit 2's pull-down on its shared node m2p (0.7 um a unit: ~0.35 mA (ff_hot) takes a unit's ~0.4 pC from VDD under 0.1 VDD in 1.7-1.8 ns, ss_cold 3.2-3.3 ns; ~1 fF of junction a unit); off in the off state and in parallel with the on switch, its mismatch plays no part
+xp2p m2p pd2 vss vss sg13_lv_nmos w=2.8u l=0.13u ng=4 ; bit 2's pull-down on its shared node m2p (0.7 um a unit: ~0.35 mA (ff_hot) takes a unit's ~0.4 pC from VDD under 0.1 VDD 1.8-1.9 ns after the code, ss_cold 3.1-3.2 ns (05:00 UTC); ~1 fF of junction a unit); off in the off state and in parallel with the on switch, its mismatch plays no part
 xp2n m2n pd2 vss vss sg13_lv_nmos w=2.8u l=0.13u ng=4 ; matched to xp2p
 * bit 3: 8 unit(s), a step of 8 x 71 fF diff; driver from code3
 xr3d code3 pd3 vss rsil w=0.5u l=60u b=9 ; as bit 0: the edge slows with the bit's pull-down gates, as its current grows
@@ -163,7 +166,7 @@ xc36n tank_n m3n cap_cmim w=10.5u l=10.5u ; matched to xc36p
 xc37p tank_p m3p cap_cmim w=10.5u l=10.5u ; unit CM 165 fF: ~72 fF diff step with the switch's off capacitance
 xc37n tank_n m3n cap_cmim w=10.5u l=10.5u ; matched to xc37p
 xs3 m3p g3 m3n vss sg13_lv_nmos w=352u l=0.13u ng=88 ; the bit's switch, 8 x 44 um: Ron CM fixed, Q >= 30 at 2.7 GHz, ss_hot
-xp3p m3p pd3 vss vss sg13_lv_nmos w=5.6u l=0.13u ng=8 ; bit 3's pull-down on its shared node m3p (0.7 um a unit: ~0.35 mA (ff_hot) takes a unit's ~0.4 pC from VDD under 0.1 VDD in 1.7-1.8 ns, ss_cold 3.2-3.3 ns; ~1 fF of junction a unit); off in the off state and in parallel with the on switch, its mismatch plays no part
+xp3p m3p pd3 vss vss sg13_lv_nmos w=5.6u l=0.13u ng=8 ; bit 3's pull-down on its shared node m3p (0.7 um a unit: ~0.35 mA (ff_hot) takes a unit's ~0.4 pC from VDD under 0.1 VDD 1.8-1.9 ns after the code, ss_cold 3.1-3.2 ns (05:00 UTC); ~1 fF of junction a unit); off in the off state and in parallel with the on switch, its mismatch plays no part
 xp3n m3n pd3 vss vss sg13_lv_nmos w=5.6u l=0.13u ng=8 ; matched to xp3p
 * fixed part of the tank capacitance, to vss: sets the band (frequency plan, DR-6) and the common mode under 2 f0
 xfa tank_p vss cap_cmim w=26.6u l=26.6u ; 1.06 pF to vss: with xfb 0.53 pF diff of fixed MIM (the varactor's CC-coupled pair adds ~0.45 pF diff at mid-scale), and the tank's common mode resonates under 2 f0
