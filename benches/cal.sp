@@ -18,7 +18,7 @@
 * more keeps the window whole), and the code-1000 frequency from 100 ns after the last WAKE
 * rise to the first code change (225.3 to 409 ns: the restarted search's first gate; review
 * RV-7, against the startup bench's at code 1000). The same timeline as before issue 14's
-* second cut, 30 ns earlier: REFCLK's first edge then came at 40 ns, after WAKE at 13.3 ns.
+* second cut, 30 ns earlier: REFCLK's first edge after WAKE (13.3 ns) then came at 40 ns.
 * At each WAKE rise a differential charge of C_diff x 1 mV (2.127 fC at 2.44 GHz) is injected
 * between the tank nodes by a 40 ps triangular current pulse (DR-2: no .ic on the tank).
 * post_cal.py reads cal.raw: wake_to_cal_ns, freq_error_mhz, cal_code.
@@ -52,7 +52,7 @@ about [d_done d_c3 d_c2 d_c1 d_c0] [done code3 code2 code1 code0] calout
 * (issue 14)"). ngspice holds trtol at 1 with XSPICE devices unless xtrtol says otherwise.
 * Against trtol 1 it reads the first gate's frequency 1.7 MHz and the calibrated frequency
 * 1.7 to 1.8 MHz low (tt, ff_hot), the worst tank device within 0.2 mV, in 75% of the time
-* points; trtol 2 read them 0.5 to 1.2 MHz low in 82%. At 20 ps and reltol 1e-3 this bench
+* points; trtol 2 read them 1.1 to 1.2 MHz low in 82%. At 20 ps and reltol 1e-3 this bench
 * ran the tank 25 MHz slow (design notes, failure 37). Its time is bought back too by a run
 * that ends 1.131 us after power-up (the sleep as early in the first gate as the logic allows,
 * the frequency window the architecture's least) and by saving only the nodes the post script
