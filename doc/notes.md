@@ -1490,6 +1490,12 @@ a bound, and the wall time moves with the machine by tens of percent: this run's
 leave 9.3 (26%) of the 45. `make test` within 45 minutes on 8 cores is met in this run;
 ci_time is out of `signoff/pending`.
 
+The clean-clone CI run of 8b2096a (comments, documents, plots and model/freq_table.txt after
+a11217c; 2026-12-24 07:27 to 07:59 UTC, 8 cores): exit 0, `make test` 1878 s (31.3 minutes),
+the same verdicts, and every figure of every bench as in the run of a11217c (the post
+scripts' figures compared one by one); ~239 core-minutes (cal 99.2, window 45.0, tune 20.3,
+model 17.0, hop 12.1, hop_dev 10.3, band 10.2, startup 10.0, loop 8.9).
+
 ### Code changes without a gap (issue 14)
 
 Design review RV-12: a code change passed near code 0000. A bit turning off opened with its
