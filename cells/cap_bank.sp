@@ -71,14 +71,14 @@
 *   Junction areas: the kit's defaults from w and ng (as/ad computed).
 .subckt cap_bank tank_p tank_n code3 code2 code1 code0 vdd vss
 * bit 0: 1 unit(s), a step of 1 x 71 fF diff; driver from code0
-xr0d code0 pd0 vss rsil w=0.5u l=60u b=9 ; pull-down line: ~8 kohm, with its own ~30 fF a side and xq0c an edge of ~0.4 ns, so the pull-downs' current rises over a few common-mode periods
-xq0c pd0 vss cap_cmim w=3u l=3u ; 13 fF: the edge, and it holds pd against the code edge's Miller kick through the pull-downs' gate to drain
+xr0d code0 pd0 vss rsil w=0.5u l=60u b=9 ; pull-down line: ~8 kohm with ~30 fF of its own a side (estimates from the kit's 7 ohm/sq and its area and perimeter capacitance); with xq0c pd crosses VDD/2 0.26-0.32 ns after the code (blk_bank, 05:00 UTC), so the pull-downs' current rises over a few common-mode periods
+xq0c pd0 vss cap_cmim w=3u l=3u ; 13 fF: the edge, and a load that holds pd against the pull-downs' gate-to-drain kick as their nodes swing (kept from the inverter line, where it held a -0.23 V kick; not rerun on the RC line)
 xd0p dl0 code0 vdd vdd sg13_lv_pmos w=0.3u l=0.6u ng=1 ; d_off: dl rises through 54 fF, g falls 2.5-2.7 ns (ff_hot) to 5.1-5.3 ns (ss_cold) after the code
 xd0n dl0 code0 vss vss sg13_lv_nmos w=0.3u l=1.4u ng=1 ; d_on: dl falls through 54 fF, g rises 1.5-1.6 ns (ff_hot) to 2.7 ns (ss_cold) after the code, on nodes at ~0.3-0.4 V
 xd0c dl0 vss cap_cmim w=6u l=6u ; 54 fF: sets both delays with xd0p and xd0n
 xe0p e0 dl0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; squares dl's slow edges
 xe0n e0 dl0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; inverter nMOS
-xf0p cb0 e0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; cb, the complement of g, into xg0 and the bias resistors, which draw ~0.15 mA from it as the switch nodes start back up: sized so cb stays near VDD and g falls on time
+xf0p cb0 e0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; cb, the complement of g, into xg0 and the bias resistors, which draw ~0.15 mA from it (VDD over the resistor, an estimate) as the switch nodes start back up: sized so cb stays near VDD and g falls on time
 xf0n cb0 e0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; inverter nMOS, half the pMOS
 xg0p g0 cb0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; switch gate up: 2u for 1 x 44 um of gate (~60 fF), a ~0.1 ns edge: the switch closes at once on nodes at ~0.3 V
 xg0n g0 cb0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; switch gate down, half the pMOS
@@ -97,7 +97,7 @@ xd1n dl1 code1 vss vss sg13_lv_nmos w=0.3u l=1.4u ng=1 ; as bit 0
 xd1c dl1 vss cap_cmim w=6u l=6u ; as bit 0
 xe1p e1 dl1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; as bit 0
 xe1n e1 dl1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; as bit 0
-xf1p cb1 e1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; cb, the complement of g, into xg1 and the bias resistors, which draw ~0.3 mA from it as the switch nodes start back up: sized so cb stays near VDD and g falls on time
+xf1p cb1 e1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; cb, the complement of g, into xg1 and the bias resistors, which draw ~0.3 mA from it (VDD over the resistor, an estimate) as the switch nodes start back up: sized so cb stays near VDD and g falls on time
 xf1n cb1 e1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; inverter nMOS, half the pMOS
 xg1p g1 cb1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; switch gate up: 4u for 2 x 44 um of gate (~120 fF), a ~0.1 ns edge: the switch closes at once on nodes at ~0.3 V
 xg1n g1 cb1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; switch gate down, half the pMOS
@@ -118,7 +118,7 @@ xd2n dl2 code2 vss vss sg13_lv_nmos w=0.3u l=1.4u ng=1 ; as bit 0
 xd2c dl2 vss cap_cmim w=6u l=6u ; as bit 0
 xe2p e2 dl2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; squares dl's slow edges; 2u for xf2's 12 um of gate
 xe2n e2 dl2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; inverter nMOS, half the pMOS
-xf2p cb2 e2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; cb, the complement of g, into xg2 and the bias resistors, which draw ~0.6 mA from it as the switch nodes start back up: sized so cb stays near VDD and g falls on time
+xf2p cb2 e2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; cb, the complement of g, into xg2 and the bias resistors, which draw ~0.6 mA from it (VDD over the resistor, an estimate) as the switch nodes start back up: sized so cb stays near VDD and g falls on time
 xf2n cb2 e2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; inverter nMOS, half the pMOS
 xg2p g2 cb2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; switch gate up: 8u for 4 x 44 um of gate (~240 fF), a ~0.1 ns edge: the switch closes at once on nodes at ~0.3 V
 xg2n g2 cb2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ; switch gate down, half the pMOS
@@ -143,7 +143,7 @@ xd3n dl3 code3 vss vss sg13_lv_nmos w=0.3u l=1.4u ng=1 ; as bit 0
 xd3c dl3 vss cap_cmim w=6u l=6u ; as bit 0
 xe3p e3 dl3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; squares dl's slow edges; 4u for xf3's 24 um of gate
 xe3n e3 dl3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; inverter nMOS, half the pMOS
-xf3p cb3 e3 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; cb, the complement of g, into xg3 and the bias resistors, which draw ~1.2 mA from it as the switch nodes start back up: sized so cb stays near VDD and g falls on time
+xf3p cb3 e3 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; cb, the complement of g, into xg3 and the bias resistors, which draw ~1.2 mA from it (VDD over the resistor, an estimate) as the switch nodes start back up: sized so cb stays near VDD and g falls on time
 xf3n cb3 e3 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; inverter nMOS, half the pMOS
 xg3p g3 cb3 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; switch gate up: 16u for 8 x 44 um of gate (~480 fF), a ~0.1 ns edge: the switch closes at once on nodes at ~0.3 V
 xg3n g3 cb3 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; switch gate down, half the pMOS
