@@ -1,5 +1,6 @@
 blk_cml: tank sine -> cml_buf -> prescaler /4 -> cml2cmos: swing, division from the DC point, duty, currents, Cin, asleep
-* One VDD, a zero-volt ammeter per block; ideal bias currents (the bias block's outputs).
+* One VDD, a zero-volt ammeter per block (cml_bias on the prescaler's); ideal bias currents
+* (the bias block's ipre into cml_bias, whose line biases the buffer and the latches, and ic2c).
 * Tank: DC at VDD, amp zero-peak per side, ramped in over tramp from tdel. No .ic anywhere:
 * the latches are symmetric, and the divider leaves its balanced DC point on the 6 mV
 * offset stated below (the same as the whole-circuit benches', benches/harness.sp).
@@ -9,7 +10,7 @@ blk_cml: tank sine -> cml_buf -> prescaler /4 -> cml2cmos: swing, division from 
 * 30-45 ns; then asleep (bias 0, tank at rest).
 * Prints per run and frequency (tag <run>_<GHz x 100>): buf_amp (LO diff zero-peak, V),
 * div_err (largest |DIV4 period x fin - 4| over 4 periods), c2c_duty (%), i_buf/i_pre/i_c2c
-* (mA); then buf_cin_diff_ff and buf_rin_diff_kohm at 2.44 GHz, and sleep_ua.
+* (mA; i_pre with cml_bias); then buf_cin_diff_ff and buf_rin_diff_kohm at 2.44 GHz, and sleep_ua.
 .param fin=2.8e9 amp=0.25 ib=1 won=1 tw=2n tdel=0 tramp=2n
 vdd vdd 0 {vdd}
 vbuf vdd vdd_b 0
@@ -19,13 +20,14 @@ vinp tp mp dc 0 ac 0.5
 vinn tn mn dc 0 ac 0.5 180
 bp mp 0 v = {vdd} + {amp}*min(1, max(0, time-{tdel})/{tramp})*sin(2*pi*{fin}*time)
 bn mn 0 v = {vdd} - {amp}*min(1, max(0, time-{tdel})/{tramp})*sin(2*pi*{fin}*time)
-ibb 0 nbb pwl(0 {50u*ib*won} {tw} {50u*ib*won} {tw+1n} {50u*ib})
 ibp 0 nbp pwl(0 {50u*ib*won} {tw} {50u*ib*won} {tw+1n} {50u*ib})
 ibc 0 nbc pwl(0 {25u*ib*won} {tw} {25u*ib*won} {tw+1n} {25u*ib})
-xbuf tp tn lo_p lo_n nbb vdd_b 0 cml_buf
+vwk wk 0 pwl(0 {won*ib*vdd} {tw} {won*ib*vdd} {tw+50p} {vdd*ib})
+xcb nbp wk vcml vdd_p 0 cml_bias
+xbuf tp tn lo_p lo_n vcml vdd_b 0 cml_buf
 clop lo_p 0 100f
 clon lo_n 0 100f
-xpre lo_p lo_n d4p d4n nbp vdd_p 0 prescaler
+xpre lo_p lo_n d4p d4n vcml vdd_p 0 prescaler
 xc2c d4p d4n div4 nbc vdd_c 0 cml2cmos
 cbr div4 0 3f
 * the stated divider imbalance: 3 uA from the first master's q_n to its q_p, 6 mV diff

@@ -6,10 +6,14 @@
 *   twake2  a second WAKE rise with a second kick (the cal bench); default past any run
 *   dvdd, tvdd, tvdd2  a supply step of dvdd at tvdd (0.2 ns edge), back at tvdd2 (the tune
 *           bench's pushing); by default no step (dvdd 0, both instants past any run)
+*   div_ofs the divider's stated imbalance (below), 3 uA; 0 in the rows that run mismatch
+*           samples with no stated offset
+*   cdiv4   the chirp PLL's input on each of div4_p and div4_n, 20 fF (the datasheet's pin
+*           table)
 .include cells/pilot_wake.sp
 .include cells/vco_core.sp
 .include cells/prescaler.sp
-.param twake=10n twake2=1 dvdd=0 tvdd=1 tvdd2=2
+.param twake=10n twake2=1 dvdd=0 tvdd=1 tvdd2=2 div_ofs=3u cdiv4=20f
 * C_diff at 2.44 GHz (frequency plan): 2.127 pF; the kick is C_diff x 1 mV = 2.13 fC
 .param cdiff=2.127p qkick={cdiff*1m} tkick=40p
 
@@ -27,9 +31,12 @@ biref vrefs iref i = 50u*tanh(max(v(vrefs,iref), 0)/0.1)
 cref iref 0 0.2p
 
 xdut vdd 0 iref wake vtune code3 code2 code1 code0 lo_p lo_n div4_p div4_n div4 pilot_wake
-* the mixer port's load on each LO output; the counter's clock input on div4
+* the mixer port's load on each LO output; the chirp PLL's input on each /4 output; the
+* counter's clock input on div4
 clop lo_p 0 100f
 clon lo_n 0 100f
+cd4p div4_p 0 {cdiv4}
+cd4n div4_n 0 {cdiv4}
 cdiv div4 0 3f
 
 * The tank's 1 mV imbalance (DR-2): no .ic on the tank; a differential charge of
@@ -43,4 +50,4 @@ ikick xdut.tank_n xdut.tank_p pwl(0 0 {twake} 0 {twake+tkick/2} {2*qkick/tkick} 
 * the first master's q_n to its q_p (990 ohm loads: a 6 mV differential offset, the size of
 * a 1.3% load mismatch) stands in for the latch's random offset; the current returns
 * through the two loads, so the supply sees none of it, awake or asleep.
-idiv xdut.xpre.m1_n xdut.xpre.m1_p 3u
+idiv xdut.xpre.m1_n xdut.xpre.m1_p {div_ofs}

@@ -29,8 +29,7 @@ vbc3 bc3 0 {vdd}
 vbc2 bc2 0 0
 vbc1 bc1 0 0
 vbc0 bc0 0 0
-xb iref wake ibl ibuf ipre ic2c bc3 bc2 bc1 bc0 vdd 0 bias
-xbmd ibuf ibuf 0 0 sg13_lv_nmos w=2u l=0.2u ng=1
+xb iref wake ibl ipre ic2c bc3 bc2 bc1 bc0 vdd 0 bias
 xpmd ipre ipre 0 0 sg13_lv_nmos w=2u l=0.2u ng=1
 xcmd ic2c ic2c 0 0 sg13_lv_nmos w=1u l=0.2u ng=1
 vib ibl ibt 0

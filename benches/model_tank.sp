@@ -3,7 +3,7 @@ model_tank: the tank with the bank, the varactor, the pair (off), the buffer and
 * pair's conduction: the coil (tank), cap_bank, varactor, vco_pair held off
 * with the tail on and the pair off (vcm 0.4 V, vbias 0.3 V: VGS -0.1 V, no conduction, so no
 * gm of its own in the loss: the pair's current is the model's describing function; its off-state
-* capacitance and RB's loss through CB), and cml_buf on its 50 uA with the mixer port's
+* capacitance and RB's loss through CB), and cml_buf on cml_bias (50 uA into it) with the mixer port's
 * 100 fF on each output, and amp_ctl's detector (Cc, Rg and its gates; with no swing its o2
 * rests near vss and it sinks nothing from ibt). A 1 A differential AC current into tank_p; the impedance
 * v(tank_p) - v(tank_n) from 1.9 to 3.1 GHz for each of the 16 codes at VTUNE 0, 0.25, 0.5,
@@ -19,13 +19,14 @@ vvt vtune 0 0
 vvcm vcm 0 0.4
 vvb vbias 0 0.3
 iibt vdd ibt 200u
-ibuf vdd ibuf 50u
+ipre vdd ipre 50u
+xcb ipre wake vcml vdd 0 cml_bias
 iac tank_n tank_p dc 0 ac 1
 xtank tank_p tank_n vdd tank
 xbank tank_p tank_n code3 code2 code1 code0 vdd 0 cap_bank
 xvar tank_p tank_n vtune wake vdd 0 varactor
 xpair tank_p tank_n vbias vcm ibt wake vdd 0 vco_pair
-xbuf tank_p tank_n lo_p lo_n ibuf vdd 0 cml_buf
+xbuf tank_p tank_n lo_p lo_n vcml vdd 0 cml_buf
 xamp tank_p tank_n ibt wake vdd 0 amp_ctl
 clop lo_p 0 100f
 clon lo_n 0 100f

@@ -17,10 +17,9 @@ vbc3 bc3 0 {vdd}
 vbc2 bc2 0 0
 vbc1 bc1 0 0
 vbc0 bc0 0 0
-xb iref wake ibt ibuf ipre ic2c bc3 bc2 bc1 bc0 vdd 0 bias
-* the other lines into their blocks' input diodes, copies of cml_buf's XMD, cml_bias's and
+xb iref wake ibt ipre ic2c bc3 bc2 bc1 bc0 vdd 0 bias
+* the other lines into their blocks' input diodes, copies of cml_bias's XMB and
 * cml2cmos's (as loads only: the bias block sees its real compliance)
-xbmd ibuf ibuf 0 0 sg13_lv_nmos w=2u l=0.2u ng=1
 xpmd ipre ipre 0 0 sg13_lv_nmos w=2u l=0.2u ng=1
 xcmd ic2c ic2c 0 0 sg13_lv_nmos w=1u l=0.2u ng=1
 vtp vdd tank_p 0

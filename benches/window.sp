@@ -24,7 +24,7 @@ vc0 code0 0 {b0*vdd}
 * points (trtol 2 read 2.2 MHz low at the top); the cal bench, under 2.6 GHz, sets 3
 .option trtol=1.5
 .control
-save v(xdut.tank_p) v(xdut.tank_n) v(vtune) v(code3) v(code2) v(code1) v(code0)
+save v(xdut.tank_p) v(xdut.tank_n) v(div4_p) v(div4_n) v(vtune) v(code3) v(code2) v(code1) v(code0)
 save v(xdut.xcore.xpair.gp) v(xdut.xcore.xpair.gn) v(xdut.xcore.vcm) v(xdut.xcore.vbias)
 save v(xdut.xbank.m0p) v(xdut.xbank.m0n) v(xdut.xbank.m1p) v(xdut.xbank.m1n)
 save v(xdut.xbank.m2p) v(xdut.xbank.m2n) v(xdut.xbank.m3p) v(xdut.xbank.m3n)

@@ -1,14 +1,14 @@
 * bias: cascoded bias mirror with power-down
 *
-* Ports: iref wake ibt ibuf ipre ic2c code3 code2 code1 code0 vdd vss
+* Ports: iref wake ibt ipre ic2c code3 code2 code1 code0 vdd vss
 *   iref   50 uA from the system's reference, which stays on: a WAKE-driven switch in series
 *          gates it (power-down gates the reference); asleep the source goes into compliance
 *   wake   CMOS, high = awake
 *   ibt    155 uA + 8 uA x code out (155 to 275 uA, 219 at code 1000), into the tail
 *          diode of vco_pair
 *   code3..0  the band's code (CMOS): ibt follows the tank's capacitance (RV-8)
-*   ibuf   50 uA out, into the diode of cml_buf
-*   ipre   50 uA out, into the diode of the prescaler (cml_bias)
+*   ipre   50 uA out, into cml_bias, the CML chain's tail bias (the buffer's and the
+*          prescaler's: its replica loop sets their current, this line its amplifier's)
 *   ic2c   25 uA out, into the diode of cml2cmos
 *
 * Sizing chain (architecture: block 4, budget <= 0.45 mA without IREF, 5 ns to settle):
@@ -31,7 +31,7 @@
 *   a block input at ~0.6-0.72 V (the tail mirror's cascode gate at ss) down to VDD = 1.08 V.
 *   Unit pMOS 10 um / 0.2 um (two fingers) at 25 uA: 2.5 uA/um keeps VSG low at ss_cold
 *   (5 um units put xn4 at VDS 0.14 V there and ibt 4.5% low); input 4 units (100 uA),
-*   ibt 6.2 plus the code's 0.25 to 2 units (below), ibuf 2, ipre 2, ic2c 1; each with a
+*   ibt 6.2 plus the code's 0.25 to 2 units (below), ipre 2, ic2c 1; each with a
 *   like cascode. Cascodes at L 0.4 took the
 *   pMOS mirror's error from +-1.4% to +-0.6% but tripled the gate on Y and slowed the lines
 *   to 11.2 ns (ss_hot): not taken.
@@ -39,15 +39,15 @@
 *   into the cascoded tail input): 196.2
 *   (ss_cold), 196.6 (ss_hot), 201.6 (tt), 207.1 uA (ff_hot): -2.7% to +2.7% (the first
 *   cut's sizes gave 191.4 to 208.4 into the same input, -4.5% to +4.2%).
-*   Total 421 (ss) to 437 uA (ff_hot) from VDD.
-*   Settling (benches/blk_bias.sp, WAKE and the reference's line, no precharge): the
-*   blocks' mirrored currents within 10% of final at 7.1 ns after WAKE at ss_hot, 5.4 ns at
+*   Total 379 (ss) to 401 uA (ff_hot) from VDD (blk_bias, 2026-12-24 23:20 UTC).
+*   Settling (benches/blk_bias.sp, 2026-12-24 23:20 UTC, WAKE and the reference's line, no
+*   precharge): the blocks' mirrored currents within 10% of final at 7.3 ns after WAKE at ss_hot, 5.5 ns at
 *   tt; the L 1 um mirror's gates on B (~0.4 pF) charge from IREF through Rn and set the
 *   pace (3.8 ns with the first cut's L 0.2 um devices). The tail's own wake-edge precharge
 *   (vco_pair) carries the core over it.
 *   Asleep: the reference switch open, X and Y clamped to VDD, A and B to vss: every gate
 *   off, no static path, and no current from the reference.
-.subckt bias iref wake ibt ibuf ipre ic2c code3 code2 code1 code0 vdd vss
+.subckt bias iref wake ibt ipre ic2c code3 code2 code1 code0 vdd vss
 * power-down of the reference: transmission gate, iref pin to A
 xsn iref wake a vss sg13_lv_nmos w=4u l=0.13u ng=1 ; reference switch, nMOS half: A sits at ~0.6-0.75 V, VGS >= 0.33 V at 1.08 V
 xsp iref wakeb a vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; pMOS half, gate at 0 awake: VSG = the pin's ~0.7 V, carries the 50 uA at ss_cold
@@ -91,8 +91,6 @@ xi2p cb2 code2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; inverts code2 for bit 2'
 xi2n cb2 code2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; inverter nMOS, half the pMOS for a balanced edge; the code is static during a gate
 xi3p cb3 code3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; inverts code3 for bit 3's pMOS switch; minimum size: it drives one switch gate (2 to 16 um)
 xi3n cb3 code3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; inverter nMOS, half the pMOS for a balanced edge; the code is static during a gate
-xpo2 f2 x vdd vdd sg13_lv_pmos w=20u l=0.2u ng=4 ; ibuf: 2 units, 50 uA
-xpc2 ibuf y f2 vdd sg13_lv_pmos w=20u l=0.2u ng=4 ; ibuf cascode
 xpo3 f3 x vdd vdd sg13_lv_pmos w=20u l=0.2u ng=4 ; ipre: 2 units, 50 uA
 xpc3 ipre y f3 vdd sg13_lv_pmos w=20u l=0.2u ng=4 ; ipre cascode
 xpo4 f4 x vdd vdd sg13_lv_pmos w=10u l=0.2u ng=2 ; ic2c: 1 unit, 25 uA

@@ -3,8 +3,8 @@
 * Ports
 *   in_p in_n    tank nodes: DC at VDD, 0.25 to 0.4 V zero-peak per side; AC coupled here
 *   out_p out_n  CML outputs: LO_P/LO_N (100 fF each) and the prescaler's first clock pairs
-*   ibias        CURRENT input: 50 uA sourced by the bias block's PMOS mirror into the
-*                NMOS diode MD here; MT mirrors it x22 into the tail
+*   ibias        tail BIAS VOLTAGE from cml_bias: the gate of MT (22 x cml_bias's diode,
+*                2.2 x a latch tail), so IT x RL follows the latches' swing, 0.44 x VDD
 *   vdd vss
 *
 * Function: NMOS pair M1/M2 steers IT between rsil loads. Each input is coupled through a
@@ -13,13 +13,17 @@
 * down -> in_p down), so the gate level tracks RL and IT at every corner with no extra
 * branch current, and leaves the tail 0.28 V (ss_hot) to 0.58 V (ff_hot).
 *
-* Sizing chain (figures from build/cml_dev chain bench, tank 0.25 V zero-peak per side)
-*   IT  = 22 x 50 uA = 1.1 mA nominal; 1.26 mA tt, 1.13 ss_hot, 1.35 ff_hot (L 0.2 mirror:
-*          the tail's VDS differs from the diode's). Budget 1.5 mA.
-*   RL  = RLA + RLB = 2 x 180 ohm (tt)       low-f diff zero-peak IT*RL = 0.45 V (tt)
+* Sizing chain (IT: the chain's operating point at ten crossings, design notes, "The divider
+* at every crossing (issue 22)"; the output: the blk_cml bench, tank 0.25 V zero-peak a side;
+* the rest from the build/cml_dev chain bench)
+*   IT  = 2.2 x a latch's IT (cml_bias's loop): 1.45 mA tt, 1.00 ss_hot, 1.54 ff_hot, 1.78 at
+*          fast passives, 1.08 V and -20 C. Budget 1.5 mA at tt.
+*   RL  = RLA + RLB = 2 x 180 ohm (tt)       low-f diff zero-peak IT*RL ~0.43 x VDD at every
+*          corner (0.52 V tt; 0.47 V at fast passives, 1.08 V, -20 C): RL is rsil like the
+*          latches' RL, and IT follows their IT
 *   Cout ~ 150 fF a side (100 fF LO + two 8u clock gates of the prescaler + own drains):
 *          RL*Cout pole ~ 2.9 GHz (tt), 2.2 GHz (ss_hot, rsil +34%): at 2.8 GHz the output
-*          is 0.37 V diff zero-peak (tt), 0.38 (ss_hot), 0.36 (ff_hot) against >= 0.3
+*          is BUF_AMP_280
 *   M1/M2 18u/0.18u: 35 uA/um at 0.6 mA, switched by the ~0.4 V diff that reaches the
 *          gates (12u at 50 uA/um switched only 85% of IT: 0.28 V out at 2.8 GHz)
 *   CC 150 fF vs ~35 fF at the gate (Cgg 15 fF plus Miller and RG): ~80% of the tank
@@ -29,14 +33,13 @@
 *          the gate (38% of the swing lost); a short rsil RG of 3.5 kohm loaded the tank
 *          with 6.5 kohm diff. RG (CC + Cg) ~ 20 ns: a high-pass corner ~8 MHz; at wake the
 *          gates follow the taps' 0.1 V step in ~20 ns, during which the pair still switches.
-*   Asleep (ibias = 0): MD and MT off; every node rests at VDD; leakage only, MT's
-*          0.35 uA at ff_hot (L 0.2, whose halo VT leaks 3x less per uA than L 0.4).
+*   Asleep (ibias clamped to vss by cml_bias): MT off; every node rests at VDD; leakage
+*          only (L 0.2, whose halo VT leaks 3x less per uA than L 0.4).
 * Junction areas: kit defaults (as = ad = ps = pd = 0 -> computed from w, ng).
 
 .subckt cml_buf in_p in_n out_p out_n ibias vdd vss
-* bias: diode and tail mirror
-XMD  ibias ibias vss vss sg13_lv_nmos w=2u  l=0.2u ng=1  ; 50 uA diode, VGS 0.56 V (tt); L 0.2 leaks 3x less per uA than L 0.4
-XMT  tail  ibias vss vss sg13_lv_nmos w=44u l=0.2u ng=8  ; 22 x MD: IT 1.26 mA tt, 1.35 ff_hot (budget 1.5 mA)
+* tail, on cml_bias's line
+XMT  tail  ibias vss vss sg13_lv_nmos w=44u l=0.2u ng=8  ; 2.2 x a latch tail: IT RL ~0.4 x VDD diff; L 0.2 leaks 3x less per uA than L 0.4
 * input coupling and gate bias
 XCCP in_p gp cap_cmim w=10u l=10u        ; 150 fF: ~80% of the tank swing reaches the gate; 16 fF diff on the tank
 XCCN in_n gn cap_cmim w=10u l=10u        ; matched to XCCP

@@ -4,26 +4,32 @@
 *   d_p d_n      CML data in (VDD - 0.5 V swing)
 *   clk_p clk_n  CML clock: clk_p high tracks d, clk_n high holds
 *   q_p q_n      CML outputs (rsil loads to vdd)
-*   ibias        tail BIAS VOLTAGE: the gate of the NMOS tail MT, driven from the 50 uA
-*                diode in cml_bias (prescaler); not a current input
+*   ibias        tail BIAS VOLTAGE: the gate of the NMOS tail MT, from cml_bias's replica
+*                loop (its diode MBX); not a current input
 *   vdd vss
 *
 * Function: tail MT -> clock pair MC1/MC2 -> tracking pair MD1/MD2 (clk_p) or
 * cross-coupled hold pair MH1/MH2 (clk_n) -> loads RLP/RLN.
 *
-* Sizing chain (figures from the build/cml_dev chain bench)
-*   IT = 10 x 50 uA = 0.5 mA                (MT 20u = 10 x cml_bias diode 2u, L 0.2u);
-*                                           0.51 mA tt, 0.43 ss_hot (MT near triode),
-*                                           0.56 ff_hot: four latches 2.07 / 1.70 / 2.24 mA
-*                                           against the prescaler's 2.3 mA
-*   RL = 990 ohm (tt), 1.33 k (ss_hot)      swing IT*RL ~0.5 V per side at every corner.
+* Sizing chain (IT and swing: the chain's operating point at ten crossings, design notes,
+* "The divider at every crossing (issue 22)"; the rest from the build/cml_dev chain bench)
+*   IT = swing / RL, set by cml_bias       (MT 20u, L 0.2u, 10 x its diode MBX): 0.58 mA tt,
+*                                           0.38 ss_hot, 0.63 ff_hot, 0.69 at fast
+*                                           passives, 1.08 V and -20 C; four latches 2.33 mA
+*                                           at tt against the prescaler's 2.3 mA budget
+*   RL = 979 ohm (tt), 1.32 k (ss_hot),     swing IT*RL per side held by cml_bias's replica
+*        720 (ff, -20 C)                    at 0.44 x VDD: 0.47-0.48 V at 1.08 V, 0.53 at
+*                                           1.2, 0.58 at 1.32, at every corner (replica).
 *                                           The swing carries the divider: hold-loop gain
 *                                           gm*RL = (gm/Id) * IT*RL/2 ~ 2.5 needs ~0.5 V at
 *                                           the gm/Id of ~10 these devices reach; and the
 *                                           second stage, clocked at its own data's common
 *                                           mode, only steers when its clock swings well
 *                                           beyond a VGS: the first cut's 0.3 V (545 ohm)
-*                                           latched nothing, balanced at the DC point.
+*                                           latched nothing, balanced at the DC point, and
+*                                           a fixed IT (10 x 50 uA) gave 0.37 V at fast
+*                                           passives and -20 C, where the second stage
+*                                           divided by 2 or not at all (failure 66).
 *   MD, MH 12u/0.18u                        ~21 uA/um at IT/2 (gm/Id ~10), switched by
 *                                           ~0.35 V; twice the first cut's 6u
 *   MC 8u/0.18u                             steers IT with the buffer's ~0.37 V diff at its
@@ -40,7 +46,7 @@
 * Junction areas: kit defaults.
 
 .subckt cml_latch d_p d_n clk_p clk_n q_p q_n ibias vdd vss
-XMT  t    ibias vss vss sg13_lv_nmos w=20u l=0.2u ng=4 ; 10 x the 2u diode of cml_bias: IT 0.5 mA (prescaler budget 2.3 mA / 4)
+XMT  t    ibias vss vss sg13_lv_nmos w=20u l=0.2u ng=4 ; 10 x cml_bias's diode MBX: IT set by its replica loop, 0.58 mA at tt
 XMC1 a    clk_p t   vss sg13_lv_nmos w=8u l=0.18u ng=2 ; clock pair: steers IT with ~0.37 V diff
 XMC2 b    clk_n t   vss sg13_lv_nmos w=8u l=0.18u ng=2 ; matched to XMC1
 XMD1 q_n  d_p   a   vss sg13_lv_nmos w=12u l=0.18u ng=2 ; tracking pair: ~21 uA/um at IT/2, switched by ~0.35 V

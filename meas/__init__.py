@@ -23,6 +23,7 @@ figure, and the run fails, as a measurement that never triggers must.
 """
 
 from .corners import worst
+from .divide import div_ratio
 from .envelope import envelope, zero_crossings
 from .errors import MeasError
 from .freq import zc_frequency
@@ -36,6 +37,6 @@ __all__ = [
     "MeasError", "RawPlot", "read_raw", "read_raw_all", "require",
     "envelope", "zero_crossings", "final_amplitude", "startup_time",
     "settle_time", "ripple_pct", "hop_excursion_pct", "crossing_time", "zc_frequency",
-    "cycle_mean", "moving_cycle_mean", "rise_time_to", "worst",
+    "cycle_mean", "moving_cycle_mean", "rise_time_to", "worst", "div_ratio",
     "conduction_angle", "fundamental", "i1_over_ib", "window_max",
 ]

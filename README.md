@@ -27,7 +27,7 @@ the drawn core.
     |  tail, CTAIL,    |
     |  wake precharge  |       (vco_pair + startup: the drawn core, vco_core)
     +------------------+
-    IREF 50 uA --> bias: power-down switch, cascoded mirror --> ibt 155 + 8 x code, ibuf 50, ipre 50, ic2c 25 uA
+    IREF 50 uA --> bias: power-down switch, cascoded mirror --> ibt 155 + 8 x code, ipre 50, ic2c 25 uA
 ```
 
 Blocks, one a file in `cells/`: `tank`, `vco_pair`, `startup`, `cap_bank`, `varactor`,
@@ -35,17 +35,19 @@ Blocks, one a file in `cells/`: `tank`, `vco_pair`, `startup`, `cap_bank`, `vara
 levels above `prescaler`, `vco_core` (the drawn core: pair and start-up stage) and
 `pilot_wake` (the macro). Ports are those of the architecture's block table, with two
 leaves added and two grown:
-- `cml_bias` (`ibias vss`), the prescaler's shared tail diode, so that the four latches take
-  one 50 uA line as a voltage (design notes);
+- `cml_bias` (`ibias wake vb vdd vss`), the CML chain's tail bias: a replica loop that holds the
+  latches' swing IT x RL at 0.44 x VDD whatever rsil, the temperature or the transistors do,
+  on one line for the buffer's tail and the four latch tails (`cml_buf`'s and the
+  prescaler's `ibias` are that bias voltage; design notes);
 - `amp_ctl` (`tank_p tank_n ibt wake vdd vss`), the amplitude limiter (design review RV-8): a
   rectifying differential pair on the tank, AC-coupled, against a threshold that is a ratio
   of matched rsil resistors times VDD, with an integrating and a proportional path that sink
   current from the tail line ibt when the amplitude passes it;
 - `varactor` (`tank_p tank_n vtune wake vdd vss`): AC-coupled pMOS varactors whose channel
   sits on a bias line VDD/2 + VSG, so the C-V step is centred on mid-scale (RV-6);
-- `bias` (`iref wake ibt ibuf ipre ic2c code3 code2 code1 code0 vdd vss`): the tail line
+- `bias` (`iref wake ibt ipre ic2c code3 code2 code1 code0 vdd vss`): the tail line
   keyed by the code, 155 uA + 8 uA per LSB, so the tail current follows the tank's
-  capacitance (RV-8).
+  capacitance (RV-8); its ibuf line is gone, as the buffer's tail is on cml_bias.
 
 The bank (`cap_bank`, ports as the architecture's) changes code make-before-break (RV-12):
 each bit has grounded pull-downs on its switch nodes, driven from the code through an RC,

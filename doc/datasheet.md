@@ -29,7 +29,7 @@ signoff/vco_pair.toml and signoff/startup.toml: SIGNOFF PASS. Not signed off.
 | vtune | in | varactor, 0 to VDD, mid-scale VDD/2 (the chirp PLL's input): it drives only the varactor's gates, through 2 kohm each (no DC current; an 11 to 16 MHz pole with the gates' capacitance); frequency rises with VTUNE |
 | code3..code0 | in | coarse band from band_cal; code 0 is the highest frequency; the code also keys the tail current (155 uA + 8 uA a code into the tail mirror) |
 | lo_p, lo_n | out | CML LO for the mixer port (100 fF each) |
-| div4_p, div4_n | out | CML /4 for the chirp PLL |
+| div4_p, div4_n | out | CML /4 for the chirp PLL, 20 fF each |
 | div4 | out | CMOS /4, the band counter's clock |
 
 band_cal (logic/rtl/band_cal.sv, placed beside the macro):

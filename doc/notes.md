@@ -11,11 +11,12 @@ runs are private configurations under `build/` that list the same cells and deck
 
 ## Ports against the architecture's block table
 
-Every block keeps the ports of the architecture's table. One leaf is added: `cml_bias`
-(`ibias vss`), the prescaler's tail diode. The four latches share one 50 uA line; a diode
-inside each latch would put four diodes in parallel on it, so the diode sits once in its
-own leaf (the prescaler, a level above, holds instances only) and `cml_latch`'s `ibias` is
-the tail gate voltage. The README's block list says the same.
+Every block keeps the ports of the architecture's table, with these changes. One leaf is
+added: `cml_bias` (`ibias wake vb vdd vss`), the CML chain's tail bias, a replica loop (failure
+66). It takes the bias block's 50 uA ipre line for its amplifier and gives one tail bias
+voltage to the buffer and the four latches, so `cml_buf`'s, the prescaler's and
+`cml_latch`'s `ibias` are that voltage, not a current. The bias block's ibuf output is gone
+with it. The README's block list says the same.
 
 ## Design failures
 
@@ -1703,3 +1704,136 @@ regrowth). The peak budget is missed at the hops to lower codes at 85 C (+5.4 to
 were run on the hop bench only (ss_hot: dip 30.5%, settle 9.8 ns). The envelope's dip at a
 bit's closing is the closing's phase against the swing; a closing timed to the swing's zero
 crossing would take the charge sharing away, and is not built.
+
+### The divider at every crossing (issue 22)
+
+The issue: at fast transistors with the fast corner's passives (bcs), 1.08 V and -20 C, a
+point inside the stated ranges that no row ran, the CML /4 did not divide by 4 on every chip
+(the issue's runs: no div4 edge on one whole-circuit seed, a divide-by-2 on one chain seed,
+and a band search that counted nothing and ended on code 0000, 344 MHz over 2.44 GHz).
+
+**The rows that show it** (signoff/pilot_wake.toml, the project's own): the divider bench
+now runs the chain as pilot_wake wires it (bias block, cml_bias, cml_buf, prescaler,
+cml2cmos, the chirp PLL's 20 fF on each DIV4 output, the mixer port's 100 fF on each LO
+output), with no stated offset, the tank's sine at a row's fin and amp; `div_ratio` is the
+DIV4 period farthest from 4 input periods over 20-40 ns (meas.div_ratio, tests/
+test_divide.py), 0 when DIV4 makes no period there. divider_fast_cold (the crossing, 0.435 V
+at 2.429 GHz, the whole circuit's tank there at code 1000, 10 seeds), divider_band_top
+(3.0 GHz at 0.40 V, 1.08 V and 85 C, fast and slow, 4 seeds: the least swing of the sweep
+below), divider_in_circuit (the window bench at the crossing, code 1000, VTUNE mid-scale,
+harness offset 0, 5 seeds, DIV4 over the last 50 ns), divider_in_use_ff and _ss (the same
+figure on the window rows' own runs: codes 0, 4, 8, 15, VTUNE 0 and VDD), cal_fast_cold
+(the cal bench at the crossing). The harness carries the 20 fF on div4_p and div4_n and its
+divider offset as a parameter (div_ofs, 3 uA; 0 in divider_in_circuit).
+
+On the circuit before the fix (`signoff sim signoff/pilot_wake.toml divider --corner ff_hot
+--at vdd=1.08 --at temp=-20 --samples 6`, 22:07 UTC, then seeds 1-14 of the same deck by
+hand, 22:10-22:25 UTC, build/d22/e_base): seeds 2 and 13 divided by 2, seed 14 by 1.3
+(periods of 1.1 to 1.6 input periods); the other eleven by 4. Row divider_fast_cold fails
+there (its figure 2 on seed 2).
+
+66. **The /4 stopped or divided by 2 at fast passives, 1.08 V and -20 C.** Each latch's tail
+    was a copy of the 50 uA reference (10 x the 2u cml_bias diode), so its swing IT x RL
+    followed rsil: 979 ohm at tt, 720 at bcs and -20 C (3100 ppm/K), 1316 at wcs and 85 C.
+    At the crossing the swing was 0.37 V (0.50 at tt), and the shared 2u diode's mismatch
+    moved all four latches together: 0.33 to 0.43 V over ten seeds (balanced operating
+    point, build/d22/st, 22:30 UTC). The second stage, clocked by the first's slave output
+    at its own common mode, then had no regeneration to spare, and a seed's offsets chose
+    /4, /2 or nothing. The buffer's swing followed its rsil load the same way (0.33 V diff).
+    Tried by hand on seeds 1-14 (22:25-22:35 UTC): the latch tails 1.3x wider divided on 13 (seed 8
+    at 2.6); the buffer's 1.3x on 12; both on 14 (both the power and the sleep current
+    would rise with the widths). Fix at the cause: `cells/cml_bias.sp`, a replica loop. A
+    1/8-scale copy of one latch's conducting branch (tail, clock and data devices, a load of
+    8 x RL of the same rsil) is held by an amplifier so that it drops 0.44 x VDD, against a
+    divider of rsil segments (2/3 VDD at the replica's 3/4 tap); the amplifier sets the
+    current into a diode whose gate biases the four latch tails and the buffer's tail (2.2x
+    a latch's). The swing no longer follows rsil, the temperature or the transistors, and
+    the diode's mismatch is out of it.
+67. **The loop's first cut raised the sleep current to 5.39 uA.** Asleep the amplifier had
+    no current and weak always-on pull-ups held its output at VDD: PC's leakage into the
+    bias diode held the tail line at 47 mV at ff_hot, and every tail leaked 3x (sleep bench
+    at ff_hot, VTUNE 0, 0.5 and 1: 5.39, 5.12, 5.12 uA, 23:22 UTC). Fix: cml_bias takes
+    WAKE: asleep the tail line is clamped to vss and the amplifier's output to VDD, and the
+    divider's footer is on WAKE: 3.00, 2.75, 2.72 uA (23:27 UTC), under the 4.39 to 4.66
+    uA before the loop, since the tails' gates no longer float on the reference line's
+    leakage.
+
+**The operating point** of the chain (the divider bench's chain with no mismatch, `op` at ten
+crossings, build/d22/op2, 23:45 UTC; before: the same chain on the old cells, build/d22/st):
+
+| transistors, passives, temp, VDD | latch IT, mA | buffer IT, mA | replica swing, V | latch swing at balance, V (before) | cml_bias, uA |
+|---|---|---|---|---|---|
+| tt, typ, 27 C, 1.20 V | 0.582 | 1.450 | 0.530 | 0.569 (0.503) | 208 |
+| tt, typ, 27 C, 1.08 V | 0.513 | 1.326 | 0.476 | 0.502 (0.460) | 193 |
+| tt, typ, 27 C, 1.32 V | 0.644 | 1.579 | 0.584 | 0.630 (0.537) | 223 |
+| ss, wcs, -20 C, 1.08 V | 0.502 | 1.396 | 0.475 | 0.478 (0.426) | 198 |
+| ss, wcs, 85 C, 1.08 V | 0.384 | 1.003 | 0.479 | 0.506 (0.533) | 154 |
+| ss, wcs, -20 C, 1.32 V | 0.663 | 1.644 | 0.583 | 0.632 (0.508) | 227 |
+| ff, bcs, 85 C, 1.32 V | 0.633 | 1.536 | 0.585 | 0.630 (0.569) | 222 |
+| ff, bcs, -20 C, 1.08 V | 0.693 | 1.778 | 0.474 | 0.499 (0.372) | 247 |
+| ff, bcs, 85 C, 1.08 V | 0.514 | 1.284 | 0.478 | 0.512 (0.495) | 192 |
+| ff, bcs, -20 C, 1.32 V | 0.868 | 2.115 | 0.581 | 0.626 (0.424) | 288 |
+
+The latch's own swing sits 4-8% over the replica's (its tail's VDS under the switching
+differs from the replica's at DC). At tt the four latches take 2.33 mA and cml_bias 0.21 mA,
+against the prescaler's 2.3 mA budget, and the buffer 1.45 mA against 1.5: `signoff/pending`
+keeps the budget line. Power at tt, startup bench: 9.75 mW (8.98 before; row <= 11), 23:12
+UTC.
+
+**At wake** (the chain with the bias block waking at 5 ns, seed 1, the tank running,
+build/d22/wk2): tail line within 1% of final and its overshoot, and DIV4 at 4 from (after WAKE):
+
+| transistors, passives, temp, VDD | tail line, final | within 1% | overshoot | every DIV4 period at 4 from |
+|---|---|---|---|---|
+| ff, bcs, -20 C, 1.08 V | 0.568 V | 23.9 ns | 10.1% | 16.3 ns |
+| ss, wcs, 85 C, 1.08 V | 0.577 V | 35.1 ns | 12.9% | 21.3 ns |
+| tt, 27 C, 1.2 V | 0.578 V | 27.6 ns | 12.1% | 17.5 ns |
+
+The amplifier's output slews from VDD into its 1 pF for ~15 ns before PC conducts; the line
+then settles with one overshoot. The band search's first gate opens at the synchronised
+WAKE, 2 to 3 reference cycles (80 to 120 ns) after it.
+
+**The sweep** (`signoff sim signoff/pilot_wake.toml divider --corner C --at vdd=1.08,1.32
+--at temp=-20,85 --at fin=2.15e9,3.0e9 --at amp=0.40 --samples 4 -j 7`, C = ff_hot, ss_cold,
+tt, 23:25-23:40 UTC; 96 runs; the corner's passives as in the table; every run divides by 4):
+
+| transistors, passives | VDD | temp | fin | div_ratio, 4 seeds | div_start_ns, worst | s1_swing_v, least | lo_swing_v, least |
+|---|---|---|---|---|---|---|---|
+| ff, bcs | 1.08 V | -20 C | 2.15 GHz | 4.0000 to 4.0000 | 3.20 | 0.410 | 0.356 |
+| ff, bcs | 1.32 V | -20 C | 2.15 GHz | 4.0000 to 4.0001 | 1.80 | 0.512 | 0.393 |
+| ff, bcs | 1.08 V | 85 C | 2.15 GHz | 4.0000 to 4.0001 | 4.64 | 0.366 | 0.317 |
+| ff, bcs | 1.32 V | 85 C | 2.15 GHz | 4.0001 to 4.0001 | 3.71 | 0.457 | 0.351 |
+| ff, bcs | 1.08 V | -20 C | 3.00 GHz | 4.0000 to 4.0000 | 2.34 | 0.372 | 0.333 |
+| ff, bcs | 1.32 V | -20 C | 3.00 GHz | 4.0000 to 4.0001 | 2.00 | 0.464 | 0.368 |
+| ff, bcs | 1.08 V | 85 C | 3.00 GHz | 4.0000 to 4.0000 | 3.71 | 0.320 | 0.286 |
+| ff, bcs | 1.32 V | 85 C | 3.00 GHz | 4.0000 to 4.0001 | 3.38 | 0.402 | 0.319 |
+| ss, wcs | 1.08 V | -20 C | 2.15 GHz | 4.0000 to 4.0001 | 2.78 | 0.429 | 0.383 |
+| ss, wcs | 1.32 V | -20 C | 2.15 GHz | 4.0001 to 4.0002 | 1.84 | 0.537 | 0.424 |
+| ss, wcs | 1.08 V | 85 C | 2.15 GHz | 4.0001 to 4.0001 | 3.30 | 0.374 | 0.334 |
+| ss, wcs | 1.32 V | 85 C | 2.15 GHz | 4.0001 to 4.0001 | 2.83 | 0.468 | 0.373 |
+| ss, wcs | 1.08 V | -20 C | 3.00 GHz | 4.0000 to 4.0001 | 2.37 | 0.384 | 0.345 |
+| ss, wcs | 1.32 V | -20 C | 3.00 GHz | 4.0001 to 4.0001 | 1.70 | 0.486 | 0.384 |
+| ss, wcs | 1.08 V | 85 C | 3.00 GHz | 4.0000 to 4.0001 | 4.43 | 0.315 | 0.286 |
+| ss, wcs | 1.32 V | 85 C | 3.00 GHz | 4.0001 to 4.0001 | 2.76 | 0.402 | 0.321 |
+| tt, typ | 1.08 V | -20 C | 2.15 GHz | 4.0000 to 4.0001 | 1.83 | 0.415 | 0.371 |
+| tt, typ | 1.32 V | -20 C | 2.15 GHz | 4.0000 to 4.0001 | 1.82 | 0.517 | 0.411 |
+| tt, typ | 1.08 V | 85 C | 2.15 GHz | 4.0001 to 4.0001 | 3.74 | 0.365 | 0.327 |
+| tt, typ | 1.32 V | 85 C | 2.15 GHz | 4.0001 to 4.0001 | 3.27 | 0.454 | 0.365 |
+| tt, typ | 1.08 V | -20 C | 3.00 GHz | 4.0000 to 4.0001 | 1.69 | 0.380 | 0.341 |
+| tt, typ | 1.32 V | -20 C | 3.00 GHz | 4.0000 to 4.0001 | 1.35 | 0.475 | 0.379 |
+| tt, typ | 1.08 V | 85 C | 3.00 GHz | 4.0000 to 4.0000 | 3.73 | 0.318 | 0.288 |
+| tt, typ | 1.32 V | 85 C | 3.00 GHz | 4.0000 to 4.0001 | 3.07 | 0.402 | 0.323 |
+
+The least swing is at 85 C, 1.08 V and the band's top at every process (the first stage's
+output, RL x C at the hot corner's rsil): row divider_band_top runs it at the fast and slow
+corners. There the chain still divides at 0.30 and 0.22 V of tank amplitude (ss_hot,
+3.0 GHz, 4 seeds each, MARGIN_RUN): over 5 dB under the amplitude row's 0.40 V.
+
+**The whole circuit at the crossing**: the window bench (code 1000, VTUNE mid-scale, no
+stated offset; 23:18 UTC, on the loop's first cut, awake as now): the nominal run and
+seeds 1-5 divide by 4 over the last 50 ns, the tank at 0.431 to 0.457 V and 2.4258 to
+2.4286 GHz. The cal bench at the crossing (`signoff sim signoff/pilot_wake.toml cal
+--corner ff_hot --at vdd=1.08 --at temp=-20`, 23:25-23:40 UTC): code 1000, -13.6 MHz,
+done 884.7 ns after WAKE; CAL_SEEDS
+
+**The cost**: NEW_COST

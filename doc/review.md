@@ -74,6 +74,12 @@ failing cases.
 | RV-13 | The varactor's bias line and the supply frequency-modulate the VCO; the tuning gain changes 25-fold and turns negative | the tune bench's gain max/min over 0.1-0.9 VDD and its least value over 0-VDD (> 0), the pushing; a .noise of the varactor's bias line with its phase-noise share at 100 kHz and 1 MHz; the VTUNE pin's current asleep (the issue of the tuning line and the phase noise) | open, not built (`signoff/pending`: RV-13, tuning_gain_spread): gain 485 to 796 MHz/V at its peak and -6 to -35 MHz/V near 0.9 VDD, pushing -302 to -530 MHz/V (the tune rows' codes); the VTUNE pin asleep at VTUNE 0 sources 0.27 uA (the sleep bench now prints it); vb 8.4 nV/rtHz at 1 MHz in the review's run |
 | RV-14 | The benches still judged easy states, and the sign-off did not fit its time | the sleep bench at VTUNE 0 and VDD (row sleep_current_vtune, ff_hot); hops for device voltage (RV-12's rows); the sign-off's cost: the tune bench at each corner's in-window codes with end and anchor rows, the bank's planted fault on a short AC row, the cal bench's restarted search placed as early as the logic allows (and REFCLK's phase so that its first gate opens 30 ns sooner), the hop bench at 360 ns, the startup deck at 300 ns, the trapezoidal rule, the bank in 44 MOS instead of 79 (each MOS costs a whole-circuit run about the same), trtol 1.5 in the decks without XSPICE devices and 3 in the cal bench, each within 2 MHz and 0.2 mV of trtol 1 at the frequencies its bench reads; each bench's runs and CPU time in the design notes ("The sign-off's cost (issue 14)", "The integration method (issue 14)") | closed: sleep 4.66 uA at VTUNE 0 and 4.39 uA at VDD (limit 5); device voltage through hops (RV-12); `make test` 35.7 minutes on 8 cores in the clean-clone CI run of a11217c (~270 core-minutes, the cal bench 106 of them; 54.7 minutes in the run of 97984c0); the amplitude at a process-fast, supply-low point is RV-11's |
 
+## The divider at every crossing (issue 22)
+
+| id | finding | test or run that closes it | state |
+|---|---|---|---|
+| RV-15 | The /4 stopped or divided by 2 at fast silicon, 1.08 V, -20 C: the latches' swing followed rsil | cml_bias's replica loop holds it at 0.44 x VDD; the divider_* rows, cal_fast_cold | closed: /4 on every run (CI_RUN) |
+
 Faults planted (each a patch in `tests/faults/` whose first lines say it is a deliberate
 test bug; `signoff run` of the configuration that lists it plants it in a copy): on the drawn
 core (issue 6, the leaves' configurations), and in the model's blocks and the logic (issue
