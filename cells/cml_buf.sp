@@ -11,11 +11,11 @@
 * MIM cap CC; each gate is biased through RG from the mid-tap of the OPPOSITE side's load
 * (VDD - IT*RL/4 at balance). The DC loop is negative (in_p up -> out_n down -> tap_n
 * down -> in_p down), so the gate level tracks RL and IT at every corner with no extra
-* branch current, and leaves the tail 0.28 V (ss_hot) to 0.58 V (ff_hot).
+* branch current, and left the tail 0.28 V (ss_hot) to 0.58 V (ff_hot) in the first cut.
 *
 * Sizing chain (IT: the chain's operating point at ten crossings, design notes, "The divider
 * at every crossing (issue 22)"; the output: the blk_cml bench, tank 0.25 V zero-peak a side;
-* the rest from the build/cml_dev chain bench)
+* the rest from the build/cml_dev chain bench of the first cut)
 *   IT  = 2.2 x a latch's IT (cml_bias's loop): 1.45 mA tt, 1.00 ss_hot, 1.54 ff_hot, 1.78 at
 *          fast passives, 1.08 V and -20 C. Budget 1.5 mA at tt.
 *   RL  = RLA + RLB = 2 x 180 ohm (tt)       low-f diff zero-peak IT*RL ~0.43 x VDD at every
@@ -23,7 +23,8 @@
 *          latches' RL, and IT follows their IT
 *   Cout ~ 150 fF a side (100 fF LO + two 8u clock gates of the prescaler + own drains):
 *          RL*Cout pole ~ 2.9 GHz (tt), 2.2 GHz (ss_hot, rsil +34%): at 2.8 GHz the output
-*          is BUF_AMP_280
+*          is 0.41 V diff zero-peak (tt), 0.35 (ss_hot), 0.39 (ff_hot) against >= 0.3
+*          (blk_cml, 2026-12-24 23:52-00:02 UTC)
 *   M1/M2 18u/0.18u: 35 uA/um at 0.6 mA, switched by the ~0.4 V diff that reaches the
 *          gates (12u at 50 uA/um switched only 85% of IT: 0.28 V out at 2.8 GHz)
 *   CC 150 fF vs ~35 fF at the gate (Cgg 15 fF plus Miller and RG): ~80% of the tank

@@ -1721,7 +1721,8 @@ test_divide.py), 0 when DIV4 makes no period there. divider_fast_cold (the cross
 at 2.429 GHz, the whole circuit's tank there at code 1000, 10 seeds), divider_band_top
 (3.0 GHz at 0.40 V, 1.08 V and 85 C, fast and slow, 4 seeds: the least swing of the sweep
 below), divider_in_circuit (the window bench at the crossing, code 1000, VTUNE mid-scale,
-harness offset 0, 5 seeds, DIV4 over the last 50 ns), divider_in_use_ff and _ss (the same
+harness offset 0, 5 seeds, DIV4 over the last 50 ns) and divider_in_circuit_plain (the same
+with no mismatch), divider_in_use_ff and _ss (the same
 figure on the window rows' own runs: codes 0, 4, 8, 15, VTUNE 0 and VDD), cal_fast_cold
 (the cal bench at the crossing). The harness carries the 20 fF on div4_p and div4_n and its
 divider offset as a parameter (div_ofs, 3 uA; 0 in divider_in_circuit).
@@ -1778,7 +1779,9 @@ The latch's own swing sits 4-8% over the replica's (its tail's VDS under the swi
 differs from the replica's at DC). At tt the four latches take 2.33 mA and cml_bias 0.21 mA,
 against the prescaler's 2.3 mA budget, and the buffer 1.45 mA against 1.5: `signoff/pending`
 keeps the budget line. Power at tt, startup bench: 9.75 mW (8.98 before; row <= 11), 23:12
-UTC.
+UTC. The buffer's output at 2.8 GHz (blk_cml, tank 0.25 V a side, 23:52-00:02 UTC): 0.41 V
+diff zero-peak at tt, 0.35 at ss_hot, 0.39 at ff_hot (0.37, 0.38, 0.36 before), against the
+plan's 0.3; its IT follows the latches' down at ss_hot (1.02 mA).
 
 **At wake** (the chain with the bias block waking at 5 ns, seed 1, the tank running,
 build/d22/wk2): tail line within 1% of final and its overshoot, and DIV4 at 4 from (after WAKE):
@@ -1827,13 +1830,28 @@ tt, 23:25-23:40 UTC; 96 runs; the corner's passives as in the table; every run d
 The least swing is at 85 C, 1.08 V and the band's top at every process (the first stage's
 output, RL x C at the hot corner's rsil): row divider_band_top runs it at the fast and slow
 corners. There the chain still divides at 0.30 and 0.22 V of tank amplitude (ss_hot,
-3.0 GHz, 4 seeds each, MARGIN_RUN): over 5 dB under the amplitude row's 0.40 V.
+3.0 GHz, 4 seeds each, `--corner ss_hot --at vdd=1.08 --at temp=85 --at fin=3.0e9 --at
+amp=0.30,0.22`, 23:51-23:57 UTC): over 5 dB under the amplitude row's 0.40 V.
 
 **The whole circuit at the crossing**: the window bench (code 1000, VTUNE mid-scale, no
 stated offset; 23:18 UTC, on the loop's first cut, awake as now): the nominal run and
 seeds 1-5 divide by 4 over the last 50 ns, the tank at 0.431 to 0.457 V and 2.4258 to
-2.4286 GHz. The cal bench at the crossing (`signoff sim signoff/pilot_wake.toml cal
+2.4286 GHz. On the circuit before the loop (the same benches on c5d6c09's cells, a
+worktree, 23:58-00:18 UTC) the nominal run read 1.22 (DIV4 crossing at near the tank's
+rate: no division) while seeds 1-10 divided by 4: with this project's seed draws the
+mismatch row divider_in_circuit does not show the fault, and the row on the plain run,
+divider_in_circuit_plain, does (the issue's failing whole-circuit seed was of its own
+draws). That plain run leaves the balanced point on the simulator's asymmetry alone, which
+is no promise of silicon; what it judges is that the chain, once off it, regenerates and
+divides at the crossing. The cal bench at the crossing (`signoff sim signoff/pilot_wake.toml cal
 --corner ff_hot --at vdd=1.08 --at temp=-20`, 23:25-23:40 UTC): code 1000, -13.6 MHz,
-done 884.7 ns after WAKE; CAL_SEEDS
+done 884.7 ns after WAKE; with no stated offset (`--at div_ofs=0 --samples 5`, 23:38-00:10
+UTC) the nominal run and seeds 1-5 end on code 1000 too, -12.5 to -15.2 MHz, done at
+884.7 ns.
 
-**The cost**: NEW_COST
+**The cost**: cml_bias holds 16 MOS (1 before), the buffer loses its diode and the bias block
+two devices: 12 MOS more in all. The window deck at ff_hot
+(code 0, VTUNE VDD, -20 C) took 208.3 s of CPU against 199.1 s on c5d6c09's cells, run side
+by side (23:45-23:49 UTC): +4.6% a whole-circuit run. The new rows add 18 divider runs
+(~0.26 of a window run each, under the same load), 6 window runs and one cal run; the
+divider_starts row's 10 runs now carry the whole chain and the bias block.
