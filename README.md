@@ -63,36 +63,38 @@ RV-9), with `band_cal_cosim.sv` for ngspice's d_cosim (one input vector
 ## Results
 
 Every row of the specification, with its limit and the worst figure over the corners it is
-judged at, from the clean-clone CI run of commit a11217c (`.ci/run` with an empty HOME,
-2026-12-24 06:40 to 07:16 UTC, 8 cores: `make test` took 2140 s, 35.7 minutes, against the
-45 asked; design notes, "The sign-off's cost (issue 14)"), unless another run is named. The drawn core
+judged at, from the clean-clone CI run of commit 5c7a24e (`.ci/run` with an empty HOME,
+2026-12-25 00:18 to 01:32 UTC, 8 cores: `make test` took 4299 s, 71.7 minutes, against the
+45 asked, on a machine that ran the unchanged benches ~1.9 times slower than the last run;
+`signoff/pending`, ci_time; design notes, "The divider at every crossing (issue 22)"),
+unless another run is named. The drawn core
 (vco_pair and startup, `layout/vco_core.py`) is extracted and simulated in the whole
 circuit; the blocks that the specification does not have drawn (tank, bank, varactor,
 amplitude limiter, bias, CML chain) are simulated from their schematics, which signoff's
-table writes as "met on the schematic". Verdicts: SIGNOFF OPEN for pilot_wake (spec 39 of
-42 items, every miss in `signoff/pending`: bias_ibt, window_amplitude, hop_device_voltage;
+table writes as "met on the schematic". Verdicts: SIGNOFF OPEN for pilot_wake (spec 46 of
+49 items, every miss in `signoff/pending`: bias_ibt, window_amplitude, hop_device_voltage;
 faults 5 of 5 caught); signoff/vco_pair.toml and signoff/startup.toml SIGNOFF PASS. Not
 signed off.
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
-| start-up to within 1 dB | <= 40 ns | 31.3 ns | ss_hot | met, extracted core |
+| start-up to within 1 dB | <= 40 ns | 31.5 ns | ss_hot | met, extracted core |
 | amplitude, diff zero-peak | >= 0.40 V | 0.419 V | ss_hot | met, extracted core |
-| hop: within 5% | <= 30 ns | 11.0 ns | ss_hot | met, extracted core |
-| hop: ripple from hop + 30 ns | < 2% | 0.91% | ss_hot | met, extracted core |
-| frequency after calibration | +-60 MHz | -23.4 MHz | tt (code 7) | met, extracted core |
-| the same, 10 mismatch seeds | +-60 MHz | -23.6 MHz (seed 4) | tt | met, extracted core |
+| hop: within 5% | <= 30 ns | 10.9 ns | ss_hot | met, extracted core |
+| hop: ripple from hop + 30 ns | < 2% | 0.91% | ss_cold | met, extracted core |
+| frequency after calibration | +-60 MHz | -23.6 MHz | tt (code 7) | met, extracted core |
+| the same, 10 mismatch seeds | +-60 MHz | -25.3 MHz (seed 6) | tt | met, extracted core |
 | wake to calibrated | <= 1200 ns | 885 ns | all | met, extracted core |
-| power while oscillating | <= 11 mW | 8.98 mW | tt | met, extracted core |
-| sleep current, reference on | <= 5 uA | 4.42 uA | ff_hot | met, extracted core |
-| band top, code 0 | >= 2.61 GHz | 2.700 GHz | ss_cold | met, extracted core |
+| power while oscillating | <= 11 mW | 9.76 mW | tt | met, extracted core |
+| sleep current, reference on | <= 5 uA | 2.75 uA | ff_hot | met, extracted core |
+| band top, code 0 | >= 2.61 GHz | 2.699 GHz | ss_cold | met, extracted core |
 | band bottom, code 15 | <= 2.27 GHz | 2.218 GHz | ff_hot | met, extracted core |
 | band-select bench failures | 0 | 0 | - | met |
-| Verilog-A model start-up against the transistors | +-20% | +6.51% | ff_hot | met, extracted core |
+| Verilog-A model start-up against the transistors | +-20% | -9.66% | ss_cold | met, extracted core |
 | counter setup slack at 750 MHz, 5% derate | >= 0 ns | 0.158 ns | slow Liberty | met, routed |
 | counter hold slack, 5% derate | >= 0 ns | 0.104 ns | fast Liberty | met, routed |
 | counter layout: DRC, routing and timing violations | 0 | 0 | both | met, routed |
-| stretch: start-up | <= 20 ns | 31.3 ns | ss_hot | missed since the limiter's soft start (RV-10, `signoff/pending`) |
+| stretch: start-up | <= 20 ns | 31.5 ns | ss_hot | missed since the limiter's soft start (RV-10, `signoff/pending`) |
 | stretch: VBIAS noise at 1 MHz (.noise, an estimate) | <= 0.409 nV/rtHz | 21.3 nV/rtHz | ff_hot | missed after three recorded attempts (best 13.9) |
 
 The integration method: the oscillating benches run at steps of at most 10 ps and reltol
@@ -108,35 +110,40 @@ The project's own rows (the design review's findings; limits are the design's bu
 
 | row | limit | worst | where | state |
 |---|---|---|---|---|
-| conduction angle of a pair device (RV-1) | < 180 deg | 171.0 deg | ss_hot | met, extracted core |
-| fundamental of the pair current over IB (RV-1) | > 1.27 | 1.565 | ss_hot | met, extracted core |
-| reach down: f at 0.1 VDD at the codes that can lie in the search's window (RV-6) | <= 2.400 GHz | 43.0 MHz to spare | tt, code 6 | met |
-| reach up: f at 0.9 VDD at those codes (RV-6) | >= 2.4835 GHz | 12.4 MHz to spare | ss_hot, code 6 | met |
+| conduction angle of a pair device (RV-1) | < 180 deg | 170.9 deg | ss_hot | met, extracted core |
+| fundamental of the pair current over IB (RV-1) | > 1.27 | 1.566 | ss_hot | met, extracted core |
+| reach down: f at 0.1 VDD at the codes that can lie in the search's window (RV-6) | <= 2.400 GHz | 43.3 MHz to spare | tt, code 6 | met |
+| reach up: f at 0.9 VDD at those codes (RV-6) | >= 2.4835 GHz | 12.6 MHz to spare | ss_hot, code 6 | met |
 | the window's codes held: end codes out, anchor code in (RV-14) | in_window 0 / 1 | held | every corner | met |
-| device voltage, whole wake, ff_hot 85/-20 C, codes 0/4/8/15, VTUNE 0/VDD (RV-8) | < 1.6 V | 1.5805 V | ff_hot -20 C, code 15, VTUNE VDD | met, extracted core |
-| amplitude, ss_cold/ss_hot, codes 0/8/15, VTUNE 0/VDD (RV-8) | >= 0.40 V | 0.3878 V | ss_cold, code 0, VTUNE 0 | missed at that one point of twelve (RV-11, `signoff/pending`) |
-| wake overshoot at ff_hot (RV-8, printed) | budget 10% | 4.07% | ff_hot -20 C, code 0, VTUNE VDD | printed |
-| device voltage over the whole calibration (RV-8, RV-12) | < 1.6 V | 1.5749 V | ff_hot | met, extracted core |
-| device voltage through code changes, ff_hot 85/-20 C, VTUNE VDD (RV-12) | < 1.6 V | 1.6012 V | 1111 -> 0000, 85 C | missed at that one point of eight (1.5695 to 1.585 V elsewhere; `signoff/pending`) |
-| envelope through those code changes: peak / dip (RV-12, printed) | budgets +5% / 35% | +17.1% / 51.8% | 1111 <-> 0000 | printed (the one-code hops: +0.4 to +6.5%, 16.3 to 34.5%) |
+| device voltage, whole wake, ff_hot 85/-20 C, codes 0/4/8/15, VTUNE 0/VDD (RV-8) | < 1.6 V | 1.5801 V | ff_hot -20 C, code 15, VTUNE VDD | met, extracted core |
+| amplitude, ss_cold/ss_hot, codes 0/8/15, VTUNE 0/VDD (RV-8) | >= 0.40 V | 0.3872 V | ss_cold, code 0, VTUNE 0 | missed at that one point of twelve (RV-11, `signoff/pending`) |
+| wake overshoot at ff_hot (RV-8, printed) | budget 10% | 4.23% | ff_hot -20 C, code 0, VTUNE VDD | printed |
+| device voltage over the whole calibration (RV-8, RV-12) | < 1.6 V | 1.5748 V | ff_hot | met, extracted core |
+| device voltage through code changes, ff_hot 85/-20 C, VTUNE VDD (RV-12) | < 1.6 V | 1.6005 V | 1111 -> 0000, 85 C | missed at that one point of eight (1.5679 to 1.5848 V elsewhere; `signoff/pending`) |
+| envelope through those code changes: peak / dip (RV-12, printed) | budgets +5% / 35% | +17.4% / 51.9% | 1111 <-> 0000 | printed (the one-code hops: +0.4 to +6.5%, 16.6 to 34.0%) |
 | the bank's steps, DNL (RV-12) | <= 0.5 LSB | 0.44 LSB | ff_hot | met |
-| sleep current with VTUNE at 0 and VDD (RV-14) | <= 5 uA | 4.66 uA | ff_hot, VTUNE 0 | met |
-| amplitude, 10 mismatch seeds (RV-2) | >= 0.40 V | 0.413 V (seed 1; mean 0.423 V, sigma 6.8 mV) | ss_cold | met, extracted core |
+| sleep current with VTUNE at 0 and VDD (RV-14) | <= 5 uA | 3.00 uA | ff_hot, VTUNE 0 | met |
+| amplitude, 10 mismatch seeds (RV-2) | >= 0.40 V | 0.402 V (seed 9; mean 0.417 V, sigma 11.2 mV) | ss_cold | met, extracted core |
 | ibt at code 1000, corners / 10 seeds (RV-2) | 208.05 to 229.95 uA | 205.9 (ss_cold) / 208.7 uA (seed 8) | - | corners missed (`signoff/pending`); seeds met |
-| bias loop phase margin, two-pole fit (RV-3, an estimate) | >= 60 deg | 90 deg (first order, no second pole found) | all | met, extracted core: 63% in 8.6 (ff_hot) to 15.0 ns (ss_hot), UGB 10.8 to 18.3 MHz |
-| divider leaves its balanced point, 10 seeds (RV-5) | <= 20 ns | 2.86 ns | tt, seed 5 | met |
+| bias loop phase margin, two-pole fit (RV-3, an estimate) | >= 60 deg | 90 deg (first order, no second pole found) | all | met, extracted core: 63% in 8.6 (ff_hot) to 15.0 ns (ss_hot), UGB 10.75 to 18.3 MHz |
+| divider leaves its balanced point, 10 seeds (RV-5) | <= 20 ns | 1.65 ns | tt, seed 1 (the crossing's ten: 2.85 ns; the row now judges those) | met |
+| the /4 at fast silicon and passives, 1.08 V, -20 C, tank 0.435 V at 2.429 GHz, 10 seeds, no stated offset (RV-15) | every period 4 | 4.0000 | every seed | met |
+| the /4 at the band's top, 3.0 GHz, 0.40 V, 1.08 V, 85 C, ff and ss, 4 seeds each (RV-15) | every period 4 | 4.0000 to 4.0001 | every seed | met |
+| the /4 in the whole circuit at that crossing, code 1000, VTUNE mid, 5 seeds and the plain run, no stated offset (RV-15) | every period 4 | 3.9999 to 4.0001 | every run | met, extracted core |
+| the /4 on the window rows' runs: codes 0/4/8/15, VTUNE 0/VDD, ff_hot 85/-20 C, ss_cold, ss_hot (RV-15) | every period 4 | 3.9998 to 4.0002 | every run | met, extracted core |
+| frequency after calibration at fast silicon and passives, 1.08 V, -20 C (RV-15) | +-60 MHz | -13.6 MHz | code 1000 | met, extracted core |
 | band-select reset test failures (DR-3, RV-9) | 0 | 0 | - | met |
 | IB/ibt over VCM, the core's loss, the stage's transition (drawn leaves alone) | - | as in issue 7 (the leaves unchanged) | - | met: signoff/vco_pair.toml and signoff/startup.toml SIGNOFF PASS (DRC, LVS, extraction, 6 rows, 2 faults) |
 
-Calibration ends on code 7 at tt (-23.4 MHz), 5 at ss_cold (+6.1) and ss_hot (+8.8) and 8 at
-ff_hot (-9.7); the ten seeds on 7 (five) or 6 (five), -23.6 to +11.0 MHz. The search counts
+Calibration ends on code 7 at tt (-23.6 MHz), 5 at ss_cold (+5.8) and ss_hot (+9.0) and 8 at
+ff_hot (-9.9); the ten seeds on 7 (seven) or 6 (three), -25.3 to +9.7 MHz. The search counts
 each gate's frequency in whole div4 periods, so it ends 40 MHz under to 25 MHz over the
 2.44 GHz target by design; at tt code 0111's count sits at 96.6 against the keep threshold of
 97, and the gate's phase decides it (this run read 97 and ended on code 7; the cal bench at
 trtol 2 read 96 and ended on code 6, +9.8 MHz: design notes, "The sign-off's cost (issue
 14)"). The tuning curves at the codes the tune rows run and the amplitude window over the
 codes are in the datasheet (doc/tuning_tt.png, doc/window.png). Supply pushing at
-mid-scale: -301 to -534 MHz/V at those codes; the tuning gain is a step (486 to 798 MHz/V
+mid-scale: -302 to -521 MHz/V at those codes; the tuning gain is a step (486 to 801 MHz/V
 at its peak, near zero at 0.1 and 0.9 VDD: `signoff/pending`, RV-13).
 
 ![start-up at the four corners](doc/startup_corners.png)
@@ -195,9 +202,9 @@ amplitude and the wake's overshoot), the hop and hop_dev benches (code changes: 
 voltages and the envelope's peak and dip) and the bank's AC bench (its steps), and it plants
 five faults (`tests/faults/`: the bank's MSB short of units, caught by the bank's AC row,
 and four slips in band_cal, one of them rst_n left out of the ref domain). `make test` took
-35.7 minutes on 8 cores in the run above, ~270 minutes of one core (the design notes give
-each bench's CPU time, and how much the same run's time moved between runs on this
-machine). `signoff/vco_pair.toml` and `signoff/startup.toml` (kind analog)
+71.7 minutes on 8 cores in the run above, ~506 minutes of one core, on a machine ~1.9 times
+slower than the one of the run before (35.7 minutes): over the 45 asked (`signoff/pending`,
+ci_time; the design notes give each bench's CPU time). `signoff/vco_pair.toml` and `signoff/startup.toml` (kind analog)
 run DRC, LVS and extraction of each drawn leaf, its rows on the leaf alone, and a planted
 fault each.
 

@@ -7,15 +7,16 @@ tail line, its coarse band found by a counter-based binary search before each ch
 centred varactor that reaches the whole 2.400-2.4835 GHz band from the search's code.
 Supply 1.08 to 1.32 V, -20 to 85 C.
 
-Every figure comes from the clean-clone CI run of commit a11217c (`.ci/run`, empty HOME,
-2026-12-24 06:40 to 07:16 UTC, 8 cores, `make test` 35.7 minutes: `signoff run
+Every figure comes from the clean-clone CI run of commit 5c7a24e (`.ci/run`, empty HOME,
+2026-12-25 00:18 to 01:32 UTC, 8 cores, `make test` 71.7 minutes on a machine ~1.9 times
+slower than the last run's, over the 45 asked: `signoff/pending`, ci_time; `signoff run
 signoff/pilot_wake.toml` and, beside it, the two drawn leaves' configurations), unless
 another run is named. The drawn core (vco_pair
 and startup) is extracted by Magic (capacitance only, parallel fingers merged by
 `layout/reduce.py`) and simulated in the whole circuit; the blocks that the specification
 does not have drawn (the tank, bank, varactor, amplitude limiter, bias block and CML chain)
 are simulated from their schematics, which signoff's table writes as "met on the schematic".
-Verdicts: SIGNOFF OPEN for pilot_wake, spec 39 of 42 items (bias_ibt, window_amplitude and
+Verdicts: SIGNOFF OPEN for pilot_wake, spec 46 of 49 items (bias_ibt, window_amplitude and
 hop_device_voltage missed, all three in `signoff/pending`), its five planted faults caught;
 signoff/vco_pair.toml and signoff/startup.toml: SIGNOFF PASS. Not signed off.
 
@@ -46,11 +47,11 @@ band_cal (logic/rtl/band_cal.sv, placed beside the macro):
 
 | mode | what runs | current / time (worst over the corners unless named) |
 |---|---|---|
-| asleep | leakage only; the reference gated off, code 1000 held | 4.42 uA at ff_hot, VTUNE mid (4.66 at VTUNE 0, 4.39 at VDD; limit 5) |
-| waking | bias lines, the tail's precharge, the start-up stage at full gain, the limiter's soft start (its integrator starts at ~0.6 VDD and holds part of the tail current, released as the envelope grows) | tail current at 90% 10.8 (ff_hot) to 20.7 ns (ss_hot) after WAKE; envelope within 1 dB 16.7 (ff_hot) to 31.3 ns (ss_hot) at code 1000; the varactor's frequency within ~1 MHz 40 to 50 ns after WAKE (its bias line's kick on the gates) |
+| asleep | leakage only; the reference gated off, code 1000 held; the CML chain's tail line clamped to vss | 2.75 uA at ff_hot, VTUNE mid (3.00 at VTUNE 0, 2.72 at VDD; limit 5) |
+| waking | bias lines, the tail's precharge, the start-up stage at full gain, the limiter's soft start (its integrator starts at ~0.6 VDD and holds part of the tail current, released as the envelope grows) | tail current at 90% 10.7 (ff_hot) to 20.4 ns (ss_hot) after WAKE; envelope within 1 dB 16.3 (ff_hot) to 31.5 ns (ss_hot) at code 1000; the CML chain's tail line within 1% 24 to 35 ns and div4 at 4 from 16 to 21 ns after WAKE (design notes, "The divider at every crossing (issue 22)"); the varactor's frequency within ~1 MHz 40 to 50 ns after WAKE (its bias line's kick on the gates) |
 | calibrating | band_cal's binary search, four 160 ns gates of div4; each code change make-before-break in the bank (its bits close ~1.6 ns and open ~2.6 ns after the code at ff_hot) | done 885 ns after the last WAKE rise at every corner (cal bench); at most 23 ref cycles, 920 ns, over the fsm bench's WAKE phases |
-| running | class-C oscillation at the calibrated code, amplitude held by the limiter at ~0.38 VDD | 8.98 mW at tt; 6.87 (ss_hot) to 10.91 mW (ff_hot) |
-| duty-cycled | 20 us awake per 1 ms (2%), start-up included: the model's 1,000 wakes | 147.0 uA mean at tt; 124.0 (ss_hot) to 167.5 uA (ff_hot) |
+| running | class-C oscillation at the calibrated code, amplitude held by the limiter at ~0.38 VDD | 9.76 mW at tt; 6.76 (ss_hot) to 11.68 mW (ff_hot) |
+| duty-cycled | 20 us awake per 1 ms (2%), start-up included: the model's 1,000 wakes | 159.4 uA mean at tt; 122.3 (ss_hot) to 177.3 uA (ff_hot) |
 
 ## Every row of the specification
 
@@ -59,23 +60,23 @@ where it is worst.
 
 | row | limit | worst | margin | where |
 |---|---|---|---|---|
-| start-up to within 1 dB | <= 40 ns | 31.26 ns | 8.7 ns (22%) | ss_hot |
+| start-up to within 1 dB | <= 40 ns | 31.45 ns | 8.5 ns (21%) | ss_hot |
 | steady amplitude, diff zero-peak | >= 0.40 V | 0.419 V | 19 mV (4.7%) | ss_hot |
-| hop: within 5% | <= 30 ns | 10.97 ns | 19.0 ns (63%) | ss_hot |
-| hop: ripple after settling | < 2% | 0.91% | 1.09 points | ss_hot |
-| frequency after calibration, VTUNE mid | +-60 MHz | -23.4 MHz | 36.6 MHz | tt |
-| the same, 10 mismatch seeds | +-60 MHz | -23.6 MHz | 36.4 MHz | tt, seed 4 |
+| hop: within 5% | <= 30 ns | 10.87 ns | 19.1 ns (64%) | ss_hot |
+| hop: ripple after settling | < 2% | 0.91% | 1.09 points | ss_cold |
+| frequency after calibration, VTUNE mid | +-60 MHz | -23.6 MHz | 36.4 MHz | tt |
+| the same, 10 mismatch seeds | +-60 MHz | -25.3 MHz | 34.7 MHz | tt, seed 6 |
 | wake to calibrated | <= 1200 ns | 885 ns | 315 ns (26%) | every corner |
-| supply power oscillating | <= 11 mW | 8.98 mW | 2.02 mW (18%) | tt |
-| sleep current, bench reference excluded | <= 5 uA | 4.42 uA | 0.58 uA (12%) | ff_hot |
-| band top, code 0, VTUNE mid | >= 2.61 GHz | 2.700 GHz | 90 MHz | ss_cold |
+| supply power oscillating | <= 11 mW | 9.76 mW | 1.24 mW (11%) | tt |
+| sleep current, bench reference excluded | <= 5 uA | 2.75 uA | 2.25 uA (45%) | ff_hot |
+| band top, code 0, VTUNE mid | >= 2.61 GHz | 2.699 GHz | 89 MHz | ss_cold |
 | band bottom, code 15, VTUNE mid | <= 2.27 GHz | 2.218 GHz | 52 MHz | ff_hot |
-| model start-up against the transistors | +-20% | +6.51% | 13.5 points | ff_hot |
+| model start-up against the transistors | +-20% | -9.66% | 10.3 points | ss_cold |
 | band-select bench failures | 0 | 0 | - | - |
 | counter setup slack at 750 MHz, 5% derate | >= 0 ns | 0.158 ns | 12% of the period | slow Liberty (1.08 V, 125 C) |
 | counter hold slack, 5% derate | >= 0 ns | 0.104 ns | - | fast Liberty (1.32 V, -40 C) |
 | counter layout: DRC, routing, timing violations | 0 | 0 | - | both |
-| stretch: start-up | <= 20 ns | 31.26 ns | missed, 11.3 ns over | ss_hot |
+| stretch: start-up | <= 20 ns | 31.45 ns | missed, 11.5 ns over | ss_hot |
 | stretch: VBIAS noise at 1 MHz (.noise, an estimate) | <= 0.409 nV/rtHz | 21.3 nV/rtHz | missed, 34.3 dB over | ff_hot |
 
 Every oscillating bench, the cal bench included, runs at steps of at most 10 ps and reltol
@@ -91,85 +92,93 @@ The project's own rows (the design review's findings; limits are the design's bu
 
 | row | limit | worst | where |
 |---|---|---|---|
-| conduction angle of a pair device (RV-1) | < 180 deg | 171.0 deg | ss_hot |
-| fundamental of the pair current over IB (RV-1) | > 1.27 | 1.565 | ss_hot |
-| reach down at the codes that can lie in the search's window (RV-6) | f(0.1 VDD) <= 2.400 GHz | 43.0 MHz to spare | tt, code 6 |
-| reach up at those codes (RV-6) | f(0.9 VDD) >= 2.4835 GHz | 12.4 MHz to spare | ss_hot, code 6 |
-| device voltage, whole run, codes 0/4/8/15, VTUNE 0/VDD (RV-8) | < 1.6 V | 1.5805 V | ff_hot -20 C, code 15, VTUNE VDD |
-| amplitude at the slow corners, codes 0/8/15, VTUNE 0/VDD (RV-8) | >= 0.40 V | 0.3878 V, missed | ss_cold, code 0, VTUNE 0 |
-| wake overshoot at ff_hot (RV-8, printed) | budget 10% | 4.07% | ff_hot -20 C, code 0, VTUNE VDD |
-| device voltage over the whole calibration (RV-8, RV-12) | < 1.6 V | 1.5749 V | ff_hot, the pair's drain |
-| device voltage through code changes, ff_hot 85/-20 C, VTUNE VDD (RV-12) | < 1.6 V | 1.6012 V, missed | 1111 -> 0000, 85 C (the other seven 1.5695 to 1.585 V) |
-| envelope through those code changes, peak / dip (RV-12, printed) | budgets +5% / 35% | +17.1% / 51.8% | 1111 <-> 0000 (one-code hops +0.4 to +6.5%, 16.3 to 34.5%) |
+| conduction angle of a pair device (RV-1) | < 180 deg | 170.9 deg | ss_hot |
+| fundamental of the pair current over IB (RV-1) | > 1.27 | 1.566 | ss_hot |
+| reach down at the codes that can lie in the search's window (RV-6) | f(0.1 VDD) <= 2.400 GHz | 43.3 MHz to spare | tt, code 6 |
+| reach up at those codes (RV-6) | f(0.9 VDD) >= 2.4835 GHz | 12.6 MHz to spare | ss_hot, code 6 |
+| device voltage, whole run, codes 0/4/8/15, VTUNE 0/VDD (RV-8) | < 1.6 V | 1.5801 V | ff_hot -20 C, code 15, VTUNE VDD |
+| amplitude at the slow corners, codes 0/8/15, VTUNE 0/VDD (RV-8) | >= 0.40 V | 0.3872 V, missed | ss_cold, code 0, VTUNE 0 |
+| wake overshoot at ff_hot (RV-8, printed) | budget 10% | 4.23% | ff_hot -20 C, code 0, VTUNE VDD |
+| device voltage over the whole calibration (RV-8, RV-12) | < 1.6 V | 1.5748 V | ff_hot, the pair's drain |
+| device voltage through code changes, ff_hot 85/-20 C, VTUNE VDD (RV-12) | < 1.6 V | 1.6005 V, missed | 1111 -> 0000, 85 C (the other seven 1.5679 to 1.5848 V) |
+| envelope through those code changes, peak / dip (RV-12, printed) | budgets +5% / 35% | +17.4% / 51.9% | 1111 <-> 0000 (one-code hops +0.4 to +6.5%, 16.6 to 34.0%) |
 | the bank's DNL (RV-12) | <= 0.5 LSB | 0.44 LSB | ff_hot |
-| sleep current, VTUNE 0 and VDD (RV-14) | <= 5 uA | 4.66 uA | ff_hot, VTUNE 0 |
-| amplitude, 10 mismatch seeds (RV-2) | >= 0.40 V | 0.413 V (seed 1; mean 0.423 V, sigma 6.8 mV) | ss_cold |
+| sleep current, VTUNE 0 and VDD (RV-14) | <= 5 uA | 3.00 uA | ff_hot, VTUNE 0 |
+| amplitude, 10 mismatch seeds (RV-2) | >= 0.40 V | 0.402 V (seed 9; mean 0.417 V, sigma 11.2 mV) | ss_cold |
 | bias block's ibt at code 1000, corners (RV-2) | 208.05 to 229.95 uA | 205.9 uA, missed (tt 213.5, ff_hot 220.9) | ss_cold |
 | bias loop phase margin, two-pole fit (RV-3, an estimate) | >= 60 deg | 90 deg (first order, no second pole found) | every corner |
-| divider leaves its balanced point, 10 seeds (RV-5) | <= 20 ns | 2.86 ns | tt, seed 5 |
+| divider leaves its balanced point, 10 seeds (RV-5) | <= 20 ns | 1.65 ns | tt, seed 1 (the crossing's ten seeds, where the row now judges: 2.85 ns) |
+| the /4 at fast silicon and passives, 1.08 V, -20 C, tank 0.435 V at 2.429 GHz, 10 seeds, no stated offset (RV-15) | every period 4 | 4.0000 | every seed |
+| the /4 at the band's top, 3.0 GHz, 0.40 V, 1.08 V, 85 C, ff and ss (RV-15) | every period 4 | 4.0000 to 4.0001 | every seed |
+| the /4 in the whole circuit at that crossing, code 1000, VTUNE mid, 5 seeds and the plain run (RV-15) | every period 4 | 3.9999 to 4.0001 | every run |
+| the /4 on the window rows' runs, codes 0/4/8/15, VTUNE 0/VDD (RV-15) | every period 4 | 3.9998 to 4.0002 | every run |
+| frequency after calibration at fast silicon and passives, 1.08 V, -20 C (RV-15) | +-60 MHz | -13.6 MHz | code 1000 |
 | band-select reset test failures (DR-3, RV-9) | 0 | 0 | - |
 
 ## Per corner
 
 | figure | tt 1.20 V 27 C | ss_cold 1.08 V -20 C | ss_hot 1.08 V 85 C | ff_hot 1.32 V 85 C | limit |
 |---|---|---|---|---|---|
-| start-up to 1 dB, code 1000, ns | 23.03 | 28.73 | 31.26 | 16.68 | <= 40 (stretch 20) |
-| start-up, the Verilog-A model, ns | 23.93 | 28.21 | 30.76 | 17.77 | - |
-| model against transistors, % | +3.90 | -1.83 | -1.60 | +6.51 | +-20 |
+| start-up to 1 dB, code 1000, ns | 22.65 | 30.98 | 31.45 | 16.34 | <= 40 (stretch 20) |
+| start-up, the Verilog-A model, ns | 23.79 | 27.99 | 30.40 | 17.64 | - |
+| model against transistors, % | +5.04 | -9.66 | -3.35 | +7.98 | +-20 |
 | amplitude, V diff zero-peak | 0.475 | 0.423 | 0.419 | 0.524 | >= 0.40 |
-| frequency at code 1000, GHz | 2.364 | 2.310 | 2.311 | 2.431 | - |
-| supply power oscillating, mW | 8.98 | 7.19 | 6.87 | 10.91 | <= 11 at tt |
-| tail current IB (oscillating), mA | 2.62 | 2.46 | 2.42 | 2.73 | budget 3.0 |
+| frequency at code 1000, GHz | 2.364 | 2.310 | 2.312 | 2.431 | - |
+| supply power oscillating, mW | 9.76 | 8.00 | 6.76 | 11.68 | <= 11 at tt |
+| tail current IB (oscillating), mA | 2.62 | 2.47 | 2.42 | 2.74 | budget 3.0 |
 | VCM oscillating, V | 0.417 | 0.305 | 0.343 | 0.536 | - |
-| tail current at 90%, from WAKE, ns | 14.1 | 19.3 | 20.7 | 10.8 | budget 5 (missed: the soft start) |
-| conduction angle of a pair device, deg | 161.7 | 158.8 | 171.0 | 164.2 | < 180 (class-C) |
-| fundamental of the pair current over IB | 1.609 | 1.624 | 1.565 | 1.596 | > 1.27 (class-B 4/pi) |
-| device voltage on the tank, whole run, code 1000, V | 1.428 | 1.285 | 1.286 | 1.569 | < 1.6 |
-| hop settle, worst hop, ns | 4.6 | 8.2 | 11.0 | 4.1 | <= 30 |
-| hop ripple from hop + 30 ns, % | 0.46 | 0.81 | 0.91 | 0.17 | < 2 |
-| hop: device voltage, whole run, V | 1.436 | 1.294 | 1.295 | 1.578 | < 1.6 (RV-12) |
-| hop: envelope dip, worst hop, % | 27.2 | 26.8 | 32.9 | 27.8 | budget 35 |
-| code 0, GHz | 2.737 | 2.700 | 2.705 | 2.789 | >= 2.61 |
-| code 15, GHz | 2.145 | 2.086 | 2.086 | 2.218 | <= 2.27 |
+| tail current at 90%, from WAKE, ns | 14.0 | 19.3 | 20.4 | 10.7 | budget 5 (missed: the soft start) |
+| conduction angle of a pair device, deg | 161.7 | 158.8 | 170.9 | 164.2 | < 180 (class-C) |
+| fundamental of the pair current over IB | 1.609 | 1.624 | 1.566 | 1.595 | > 1.27 (class-B 4/pi) |
+| device voltage on the tank, whole run, code 1000, V | 1.428 | 1.286 | 1.287 | 1.569 | < 1.6 |
+| hop settle, worst hop, ns | 4.5 | 6.2 | 10.9 | 4.1 | <= 30 |
+| hop ripple from hop + 30 ns, % | 0.45 | 0.91 | 0.90 | 0.16 | < 2 |
+| hop: device voltage, whole run, V | 1.436 | 1.293 | 1.295 | 1.578 | < 1.6 (RV-12) |
+| hop: envelope dip, worst hop, % | 27.7 | 26.2 | 30.3 | 28.5 | budget 35 |
+| code 0, GHz | 2.737 | 2.699 | 2.706 | 2.789 | >= 2.61 |
+| code 15, GHz | 2.145 | 2.085 | 2.086 | 2.218 | <= 2.27 |
 | the bank's DNL, LSB | 0.405 | 0.375 | 0.376 | 0.440 | <= 0.5 |
 | calibrated code | 7 | 5 | 5 | 8 | - |
-| frequency error after calibration, MHz | -23.4 | +6.1 | +8.8 | -9.7 | +-60 |
-| code 1000 in the cal bench's first gate, MHz | 2362.8 | 2309.6 | 2311.0 | 2430.3 | - |
+| frequency error after calibration, MHz | -23.6 | +5.8 | +9.0 | -9.9 | +-60 |
+| code 1000 in the cal bench's first gate, MHz | 2362.6 | 2309.3 | 2311.2 | 2430.1 | - |
 | wake to calibrated, ns | 885 | 885 | 885 | 885 | <= 1200 |
-| worst tank device over the calibration, V | 1.439 | 1.299 | 1.305 | 1.575 | < 1.6 |
+| worst tank device over the calibration, V | 1.438 | 1.299 | 1.305 | 1.575 | < 1.6 |
 | bias block's ibt at code 1000, uA | 213.5 | 205.9 | 206.5 | 220.9 | 208.05 to 229.95 (missed at ss) |
 | VBIAS noise at 1 MHz, nV/rtHz (estimate) | 19.5 | 16.9 | 20.6 | 21.3 | <= 0.409 (stretch) |
-| sleep current, uA (sleep bench, transient) | - | - | - | 4.42 | <= 5 at ff_hot |
-| mean supply current, 1,000 wakes at 2% duty, uA | 147.0 | 129.4 | 124.0 | 167.5 | - |
+| sleep current, uA (sleep bench, transient) | - | - | - | 2.75 | <= 5 at ff_hot |
+| mean supply current, 1,000 wakes at 2% duty, uA | 159.4 | 142.3 | 122.3 | 177.3 | - |
 
 The codes that lie in the search's window at each corner (the tune bench: each run decides
 from its own mid-scale frequency whether its code lies in 2.39-2.475 GHz; the rows run these
 codes and one either side, and code 4 at the slow corners and 7 at ff_hot, which lie within
 10 MHz above it), oscillating:
 
-| corner | code | f at 0.1 / 0.5 / 0.9 VDD, GHz | margin down / up, MHz | gain max / min, MHz/V | pushing at mid-scale, MHz/V | amplitude, V |
+| corner | code | f at 0.1 / 0.5 / 0.9 VDD, GHz | margin down / up, MHz | gain max / min, MHz/V | pushing at mid-scale, MHz/V | amplitude at mid-scale, 30-40 ns after WAKE, V |
 |---|---|---|---|---|---|---|
-| tt | 6 | 2.3570 / 2.4514 / 2.5691 | 43.0 / 85.6 | 623 / -20 | -422 | 0.474 |
-| tt | 7 | 2.3278 / 2.4190 / 2.5314 | 72.2 / 47.9 | 594 / -19 | -402 | 0.478 |
-| ss_cold | 5 | 2.3336 / 2.4486 / 2.5567 | 66.4 / 73.2 | 712 / -7 | -483 | 0.428 |
-| ss_cold | 6 | 2.2912 / 2.4003 / 2.5014 | 108.8 / 17.9 | 675 / -8 | -452 | 0.428 |
-| ss_hot | 5 | 2.3375 / 2.4510 / 2.5511 | 62.5 / 67.6 | 617 / -23 | -432 | 0.427 |
-| ss_hot | 6 | 2.2947 / 2.4024 / 2.4959 | 105.3 / 12.4 | 585 / -22 | -402 | 0.424 |
-| ff_hot | 8 | 2.3558 / 2.4322 / 2.5441 | 44.2 / 60.6 | 532 / -32 | -329 | 0.525 |
-| ff_hot | 9 | 2.3301 / 2.4043 / 2.5117 | 69.9 / 28.2 | 510 / -31 | -315 | 0.530 |
+| tt | 6 | 2.3567 / 2.4512 / 2.5688 | 43.3 / 85.3 | 623 / -20 | -422 | 0.474 |
+| tt | 7 | 2.3276 / 2.4188 / 2.5312 | 72.4 / 47.7 | 595 / -19 | -403 | 0.477 |
+| ss_cold | 5 | 2.3333 / 2.4493 / 2.5563 | 66.7 / 72.8 | 716 / -7 | -434 | 0.408 |
+| ss_cold | 6 | 2.2909 / 2.4010 / 2.5010 | 109.1 / 17.5 | 679 / -8 | -426 | 0.397 |
+| ss_hot | 5 | 2.3378 / 2.4519 / 2.5513 | 62.2 / 67.8 | 619 / -23 | -405 | 0.420 |
+| ss_hot | 6 | 2.2949 / 2.4031 / 2.4961 | 105.1 / 12.6 | 586 / -21 | -389 | 0.414 |
+| ff_hot | 8 | 2.3557 / 2.4321 / 2.5439 | 44.3 / 60.4 | 532 / -32 | -330 | 0.524 |
+| ff_hot | 9 | 2.3300 / 2.4041 / 2.5115 | 70.0 / 28.0 | 510 / -31 | -317 | 0.530 |
 
-Over the 19 runs (codes 3 to 10) the supply pushing at mid-scale is -534 (ss_cold, code 3) to
--301 MHz/V (ff_hot, code 10); the tuning gain is a step, 486 to 798 MHz/V at its peak and near
+Over the 19 runs (codes 3 to 10) the supply pushing at mid-scale is -521 (ss_cold, code 4) to
+-302 MHz/V (ff_hot, code 10); the tuning gain is a step, 486 to 801 MHz/V at its peak and near
 zero (slightly negative) at 0.1 and 0.9 VDD (`signoff/pending`, RV-13).
 
 ## Mismatch (fixed seeds 1 to 10)
 
 | figure | corner | least | greatest | limit |
 |---|---|---|---|---|
-| frequency error after calibration, MHz | tt | -23.6 (seed 4) | +11.0 (seed 9) | +-60 |
-| amplitude, V | ss_cold | 0.413 (seed 1) | 0.433 (seed 5) | >= 0.40 every seed |
+| frequency error after calibration, seeds, MHz | tt | -25.3 (seed 6) | +9.7 (seed 3) | +-60 |
+| amplitude, V | ss_cold | 0.402 (seed 9) | 0.435 (seed 3) | >= 0.40 every seed |
 | bias block's ibt, uA | tt | 208.7 (seed 8) | 220.7 (seed 10) | 208.05 to 229.95 |
-| divider start with no stated offset, ns | tt | 0 | 2.86 | <= 20 |
+| divider start with no stated offset, ns | tt | 0 | 1.65 | <= 20 |
+| divider start, no stated offset, fast passives, 1.08 V, -20 C, ns | ff | 0 | 2.85 | <= 20 |
+| the /4's worst period, input periods, the same crossing | ff | 4.0000 | 4.0000 | 4 |
+| frequency after calibration at that crossing, no stated offset, MHz (seeds 1-5, design notes) | ff | -15.2 | -12.5 | +-60 |
 
 ## Frequency against code and VTUNE
 
@@ -178,22 +187,22 @@ model bench at each corner of the run above; the four corners are in the file). 
 
 | code | VTUNE 0 | 0.25 VDD | 0.5 VDD | 0.75 VDD | VDD |
 |---|---|---|---|---|---|
-| 0 | 2604.5 | 2612.8 | 2717.3 | 2914.8 | 2905.0 |
-| 1 | 2563.8 | 2571.7 | 2671.2 | 2858.1 | 2848.9 |
-| 2 | 2511.2 | 2518.7 | 2611.9 | 2785.8 | 2777.3 |
-| 3 | 2474.7 | 2481.8 | 2570.8 | 2736.2 | 2728.1 |
-| 4 | 2419.6 | 2426.3 | 2509.3 | 2662.3 | 2654.8 |
-| 5 | 2386.9 | 2393.3 | 2472.8 | 2618.9 | 2611.8 |
-| 6 | 2344.3 | 2350.4 | 2425.5 | 2562.9 | 2556.3 |
-| 7 | 2314.5 | 2320.3 | 2392.6 | 2524.1 | 2517.7 |
-| 8 | 2265.8 | 2271.2 | 2338.9 | 2461.3 | 2455.4 |
-| 9 | 2238.8 | 2244.1 | 2309.2 | 2426.8 | 2421.2 |
-| 10 | 2203.6 | 2208.6 | 2270.6 | 2382.1 | 2376.8 |
-| 11 | 2178.7 | 2183.6 | 2243.5 | 2350.8 | 2345.7 |
-| 12 | 2140.9 | 2145.5 | 2202.2 | 2303.5 | 2298.7 |
-| 13 | 2118.1 | 2122.6 | 2177.4 | 2275.2 | 2270.6 |
-| 14 | 2088.2 | 2092.5 | 2145.0 | 2238.2 | 2233.8 |
-| 15 | 2067.0 | 2071.2 | 2122.1 | 2212.2 | 2207.9 |
+| 0 | 2604.2 | 2612.5 | 2717.0 | 2914.4 | 2904.6 |
+| 1 | 2563.5 | 2571.4 | 2670.9 | 2857.7 | 2848.5 |
+| 2 | 2511.0 | 2518.4 | 2611.6 | 2785.4 | 2776.9 |
+| 3 | 2474.4 | 2481.6 | 2570.5 | 2735.8 | 2727.7 |
+| 4 | 2419.4 | 2426.1 | 2509.0 | 2662.0 | 2654.5 |
+| 5 | 2386.7 | 2393.1 | 2472.5 | 2618.6 | 2611.5 |
+| 6 | 2344.1 | 2350.1 | 2425.3 | 2562.6 | 2556.0 |
+| 7 | 2314.3 | 2320.1 | 2392.3 | 2523.8 | 2517.5 |
+| 8 | 2265.6 | 2271.0 | 2338.6 | 2461.0 | 2455.1 |
+| 9 | 2238.6 | 2243.9 | 2309.0 | 2426.6 | 2420.9 |
+| 10 | 2203.4 | 2208.4 | 2270.4 | 2381.9 | 2376.5 |
+| 11 | 2178.6 | 2183.4 | 2243.3 | 2350.6 | 2345.5 |
+| 12 | 2140.7 | 2145.3 | 2202.0 | 2303.3 | 2298.5 |
+| 13 | 2117.9 | 2122.4 | 2177.3 | 2275.0 | 2270.3 |
+| 14 | 2088.0 | 2092.3 | 2144.8 | 2238.0 | 2233.6 |
+| 15 | 2066.9 | 2071.0 | 2121.9 | 2212.0 | 2207.8 |
 
 The table is the tank's small-signal resonance (coil, bank, varactor, the pair held off, the
 limiter's detector, buffer) fitted at each corner, with the centred varactor's C-V as a tanh

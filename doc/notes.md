@@ -1855,3 +1855,35 @@ two devices: 12 MOS more in all. The window deck at ff_hot
 by side (23:45-23:49 UTC): +4.6% a whole-circuit run. The new rows add 18 divider runs
 (~0.26 of a window run each, under the same load), 6 window runs and one cal run; the
 divider_starts row's 10 runs now carry the whole chain and the bias block.
+
+**The clean-clone CI run of 5c7a24e** (`.ci/run`, empty HOME, 2026-12-25 00:18 to 01:32
+UTC): exit 0; SIGNOFF OPEN for pilot_wake, spec 46 of 49 (bias_ibt 205.9 uA, window_amplitude
+0.3872 V, hop_device_voltage 1.6005 V, all three pending as before), faults 5 of 5;
+vco_pair and startup SIGNOFF PASS. Every new row met: divider_fast_cold and divider_band_top
+4.0000 to 4.0001 on every seed, divider_in_circuit and _plain 3.9999 to 4.0001,
+divider_in_use_ff and _ss 3.9998 to 4.0002 over the window rows' 28 runs, cal_fast_cold
+-13.6 MHz on code 1000, divider_starts 1.65 ns (tt; 2.85 ns on the crossing's ten).
+
+`make test` took 4299 s, 71.7 minutes, against the 45 asked. The machine was slower: a cal
+run took 13.5 minutes (7.1 in the run of 8b2096a, the bench unchanged but for the chain's
++4.6%), and every other bench in proportion. The runs' time, each from its deck's writing
+to its log's last write under the 8-way load (minutes): cal 202.1 (15 runs), window 117.1
+(44), tune 42.0 (19), hop_dev 28.2 (8), divider 27.6 (28), hop 26.0 (4), startup 22.5 (4),
+band 20.2 (4), loop 18.7 (4), and the model bench; 506 in all, of which issue 22's rows
+57.2 (11.3%: the crossing's cal run, six window runs, the 28 divider runs). Cut since
+(signoff/pilot_wake.toml, after this run; not run again as a whole): divider_starts judges
+divider_fast_cold's ten runs (its own ten at tt, 9.8 minutes here, gone: on this run's data
+the crossing's ten read 0 to 2.85 ns against 20), and divider_band_top keeps seeds 1 and 2
+of its four at each corner (this run's seeds 1-2: 4.0000 and 4.0001): -2.8%. `make test` on
+the previous landing's machine took ~42 minutes for c5d6c09; this change's +14% would put it
+near 48: `signoff/pending`, ci_time.
+
+Two figures moved that this issue did not aim at. The start-up at ss_cold reads 30.98 ns
+(28.73 in the run of a11217c; ss_hot 31.45 against 31.26, tt and ff_hot faster), and the
+tune bench's amplitude 30-40 ns after WAKE at ss_cold, code 6, 0.397 V (0.428): the
+envelope there is still settling. Not traced yet; a likely cause is the buffer's tail, which
+now follows cml_bias's loop at WAKE (20 to 35 ns) where it was a mirror of its line, so the
+buffer's load on the tank changes during the start-up. The steady amplitudes (startup,
+window) are as before. The ten seeds' amplitude at ss_cold (row amplitude_mismatch) reads
+0.402 to 0.435 V (mean 0.417, sigma 11.2 mV; 0.413 to 0.433 before): mean less 3 sigma
+0.384 V, back in `signoff/pending` as amplitude_3sigma.

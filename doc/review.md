@@ -3,8 +3,9 @@
 The faults found in the plan (the project's design review of the plan, one round, DR-1 to
 DR-8), the cases of its second review (issue 4), the findings of the review of the
 first whole circuit (RV-1 to RV-5) and of the review of the drawn core, the model and the
-logic (RV-6 to RV-9, issue 11) and of the tank in use (RV-10 to RV-14, issue 14), each with
-the test or run that closes it and its state.
+logic (RV-6 to RV-9, issue 11), of the tank in use (RV-10 to RV-14, issue 14) and of the
+divider at every crossing (RV-15, issue 22), each with the test or run that closes it and its
+state.
 Figures of DR-1 to RV-5: the clean-clone CI run of commit affbe28 (2026-12-23 09:12 UTC: `signoff run` of
 signoff/pilot_wake.toml with the drawn core extracted, vco_pair and startup, the blocks that
 are not drawn from their schematics; and the two drawn leaves' own runs, signoff/vco_pair.toml
@@ -78,7 +79,7 @@ failing cases.
 
 | id | finding | test or run that closes it | state |
 |---|---|---|---|
-| RV-15 | The /4 stopped or divided by 2 at fast silicon, 1.08 V, -20 C: the latches' swing followed rsil | cml_bias's replica loop holds it at 0.44 x VDD; the divider_* rows, cal_fast_cold | closed: /4 on every run (CI_RUN) |
+| RV-15 | The /4 stopped or divided by 2 at fast silicon, 1.08 V, -20 C: the latches' swing followed rsil | cml_bias's replica loop holds it at 0.44 x VDD; the divider_* rows, cal_fast_cold | closed: /4 on every run (CI run of 5c7a24e) |
 
 Faults planted (each a patch in `tests/faults/` whose first lines say it is a deliberate
 test bug; `signoff run` of the configuration that lists it plants it in a copy): on the drawn
