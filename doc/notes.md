@@ -1874,9 +1874,9 @@ band 20.2 (4), loop 18.7 (4), and the model bench; 506 in all, of which issue 22
 (signoff/pilot_wake.toml, after this run; not run again as a whole): divider_starts judges
 divider_fast_cold's ten runs (its own ten at tt, 9.8 minutes here, gone: on this run's data
 the crossing's ten read 0 to 2.85 ns against 20), and divider_band_top keeps seeds 1 and 2
-of its four at each corner (this run's seeds 1-2: 4.0000 and 4.0001): -2.8%. `make test` on
-the previous landing's machine took ~42 minutes for c5d6c09; this change's +14% would put it
-near 48: `signoff/pending`, ci_time.
+of its four at each corner (this run's seeds 1-2: 4.0000 and 4.0001): -2.8%. The previous
+landing's CI run (c5d6c09) took 2674 s, 44.6 minutes in all, on its machine; this change's
+~+14% would put `make test` over 45 minutes there too: `signoff/pending`, ci_time.
 
 Two figures moved that this issue did not aim at. The start-up at ss_cold reads 30.98 ns
 (28.73 in the run of a11217c; ss_hot 31.45 against 31.26, tt and ff_hot faster), and the

@@ -79,7 +79,7 @@ failing cases.
 
 | id | finding | test or run that closes it | state |
 |---|---|---|---|
-| RV-15 | The /4 stopped or divided by 2 at fast silicon, 1.08 V, -20 C: the latches' swing followed rsil | cml_bias's replica loop holds it at 0.44 x VDD; the divider_* rows, cal_fast_cold | closed: /4 on every run (CI run of 5c7a24e) |
+| RV-15 | The /4 stopped or divided by 2 at fast silicon, 1.08 V, -20 C: latches' swing followed rsil | cml_bias's replica loop holds it at 0.44 x VDD; the divider_* rows, cal_fast_cold | closed: /4 on every run (CI run of 5c7a24e) |
 
 Faults planted (each a patch in `tests/faults/` whose first lines say it is a deliberate
 test bug; `signoff run` of the configuration that lists it plants it in a copy): on the drawn
