@@ -13,8 +13,9 @@ ib_ma          the tail current (the two coil currents), cycle mean over the las
 freq_ghz       frequency over the last 50 ns (an indication: the bench's window is short)
 div_ratio      the DIV4 period farthest from 4 tank periods over the last 50 ns, in tank
                periods (meas.div_ratio: rising crossings of div4_p - div4_n against the
-               tank's): 4 only when every period is 4; 2 when the prescaler divides by 2; 0
-               when DIV4 makes under two rising crossings there (no division)
+               tank's): 4 only when every period is 4; 2 when the prescaler divides by 2;
+               not printed when DIV4 makes under two rising crossings there (no division:
+               the rows on it then fail for want of the figure; the log says why)
 
 Any measurement that does not trigger raises, and the script exits non-zero with no
 figure printed for it.
@@ -50,8 +51,11 @@ t_su = meas.startup_time(t_pk, a_pk, T_WAKE, t_end, WINDOW)
 f = meas.zc_frequency(t, vd, t_end - WINDOW, t_end, min_window=WINDOW)
 ib = meas.cycle_mean(t, il1 + il2, t_end - WINDOW, t_end, 1 / f)
 
-_, per, _ = meas.div_ratio(t, d4p - d4n, vd, t_end - WINDOW, t_end)
-div_worst = float(per[np.argmax(np.abs(per - 4.0))]) if per.size else 0.0
+try:
+    _, per, _ = meas.div_ratio(t, d4p - d4n, vd, t_end - WINDOW, t_end)
+    div_worst, div_why = float(per[np.argmax(np.abs(per - 4.0))]), ""
+except meas.MeasError as e:
+    div_worst, div_why = None, str(e)
 
 volts = devv.pair_voltages(d, PAIRS, T_WAKE, t_end)
 label, vmax = devv.worst(volts)
@@ -62,7 +66,10 @@ print(f"overshoot_pct = {over:.2f}")
 print(f"startup_ns = {t_su * 1e9:.3f}")
 print(f"ib_ma = {ib * 1e3:.4f}")
 print(f"freq_ghz = {f / 1e9:.4f}")
-print(f"div_ratio = {div_worst:.4f}")
+if div_worst is None:
+    print(f"# div_ratio not printed: {div_why}")
+else:
+    print(f"div_ratio = {div_worst:.4f}")
 print(f"# vdev_max_v is set by {label}")
 for k in sorted({td.kind(lb) for lb in volts}):
     lb, v = devv.worst({x: y for x, y in volts.items() if td.kind(x) == k})

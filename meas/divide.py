@@ -4,8 +4,8 @@
 
 Each period is taken between rising zero crossings (linearly interpolated); a divide-by-4
 reads 4, a divide-by-2 reads 2. A vdiv with fewer than two rising crossings in the window
-reads 0 (it did not divide: no period to measure), so that a row's minimum fails it as a
-figure rather than as a missing one. Each vdiv period in input periods and the rising
+(no division: no period to measure) raises MeasError, as every measurement of this package
+that never triggers. Each vdiv period in input periods and the rising
 crossings that bound them are returned too, so that a caller can require every period at
 the ratio and say when the last one off it ended.
 """
@@ -28,7 +28,8 @@ def div_ratio(t, vdiv, vin, t0, t1, min_in=8):
     periods holds each vdiv period (rising to rising) over the mean vin period, and rising
     the vdiv rising crossings (periods[k] ends at rising[k + 1]). Raises when
     the window lies outside the record or vin has fewer than min_in rising crossings in it
-    (the clock itself is not running: nothing can be said of the divider).
+    (the clock itself is not running: nothing can be said of the divider) or vdiv has fewer
+    than two (no division).
     """
     t, vdiv = pair(t, vdiv, "t", "vdiv", min_len=3)
     _, vin = pair(t, vin, "t", "vin", min_len=3)
@@ -50,6 +51,7 @@ def div_ratio(t, vdiv, vin, t0, t1, min_in=8):
     except MeasError:
         cd = np.array([])
     if cd.size < 2:
-        return 0.0, np.array([]), cd
+        raise MeasError(f"divider: the output has {cd.size} rising crossing(s) in "
+                        f"[{t0:.4g}, {t1:.4g}] s: no division")
     per = np.diff(cd) / t_in
     return float((cd[-1] - cd[0]) / (cd.size - 1) / t_in), per, cd

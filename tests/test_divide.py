@@ -27,9 +27,9 @@ def test_both_polarities_read_the_same():
     assert a == pytest.approx(b, abs=2e-3)
 
 
-def test_a_stopped_divider_reads_zero():
-    r, per, _ = meas.div_ratio(T, np.full_like(T, 0.01), CLK, 20e-9, 40e-9)
-    assert r == 0.0 and per.size == 0
+def test_a_stopped_divider_raises():
+    with pytest.raises(meas.MeasError):
+        meas.div_ratio(T, np.full_like(T, 0.01), CLK, 20e-9, 40e-9)
 
 
 def test_a_missed_edge_shows_in_the_periods():

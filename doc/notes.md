@@ -1717,8 +1717,8 @@ now runs the chain as pilot_wake wires it (bias block, cml_bias, cml_buf, presca
 cml2cmos, the chirp PLL's 20 fF on each DIV4 output, the mixer port's 100 fF on each LO
 output), with no stated offset, the tank's sine at a row's fin and amp; `div_ratio` is the
 DIV4 period farthest from 4 input periods over 20-40 ns (meas.div_ratio, tests/
-test_divide.py), 0 when DIV4 makes no period there. divider_fast_cold (the crossing, 0.435 V
-at 2.429 GHz, the whole circuit's tank there at code 1000, 10 seeds), divider_band_top
+test_divide.py); a DIV4 that makes no period there gives no figure (the run fails).
+divider_fast_cold (the crossing, 0.435 V at 2.429 GHz, the whole circuit's tank there at code 1000, 10 seeds), divider_band_top
 (3.0 GHz at 0.40 V, 1.08 V and 85 C, fast and slow, 4 seeds: the least swing of the sweep
 below), divider_in_circuit (the window bench at the crossing, code 1000, VTUNE mid-scale,
 harness offset 0, 5 seeds, DIV4 over the last 50 ns) and divider_in_circuit_plain (the same
